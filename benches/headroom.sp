@@ -1,0 +1,148 @@
+GIRTA front end headroom: VDS minus VDSAT of every front-end FinFET at 0 and 1 mA
+.include circuits/bias.sp
+.include circuits/tia_rgc.sp
+.include circuits/tia_replica.sp
+.include circuits/dc_loop.sp
+.include circuits/s2d.sp
+.include circuits/postamp.sp
+.include circuits/slicer.sp
+
+* SUPPLY AND BIAS
+Vdd vdd 0 {vdd}
+Iref 0 iref dc 20e-6
+Rref iref 0 100e6
+Xbias iref nb_tia nb_cml nb_ota vdd 0 bias
+
+* PHOTODIODE AND PAD
+* DC only, so the trace is left out.
+Ipd 0 in dc 0
+Cpd in 0 0.3e-12
+Cpad in 0 {150e-15*cfactor}
+Cwin in 0 {cwire*cfactor}
+
+* FRONT END
+Xtia in tout nb_tia vdd 0 tia_rgc
+Xrep ref nb_tia vdd 0 tia_replica
+Xdc tout ref fast preset in nb_ota vdd 0 dc_loop
+Vfast fast 0 0
+Vpreset preset 0 0
+Xs2d tout ref mute s2p s2n nb_cml vdd 0 s2d
+Vmute mute 0 0
+Xpa s2p s2n outp outn nb_cml vdd 0 postamp
+
+* SLICER LOADS
+Vclk clk 0 0
+Xd0 outp outn clk 0 0 0 0 0 0 d0p d0n vdd 0 slicer
+Xd1 outp outn clk 0 0 0 0 0 0 d1p d1n vdd 0 slicer
+Xe0 outp outn clk 0 0 0 0 0 0 e0p e0n vdd 0 slicer
+Xe1 outp outn clk 0 0 0 0 0 0 e1p e1n vdd 0 slicer
+
+* DEVICES CHECKED
+* Every FinFET that carries bias current in normal mode. Left out: switches and control
+* inverters, the muted pair of s2d and its tail, the fast transconductor of dc_loop (all off
+* in normal mode), and the upper five devices of each six-high load stack in dc_loop, which
+* act as one long device whose drain end is checked.
+*  0 tia_rgc Nmb
+*  1 tia_rgc Nm1
+*  2 tia_rgc Nm3
+*  3 tia_replica Nmb
+*  4 tia_replica Nm1
+*  5 tia_replica Nm3
+*  6 dc_loop Na
+*  7 dc_loop Nb
+*  8 dc_loop Nt1
+*  9 dc_loop Npa6
+* 10 dc_loop Npb6
+* 11 dc_loop Ndv1
+* 12 dc_loop Ndv2
+* 13 dc_loop Ndv3
+* 14 dc_loop Ndv4
+* 15 dc_loop Nrp
+* 16 dc_loop Nld
+* 17 dc_loop Npc
+* 18 dc_loop Nl
+* 19 dc_loop Nsk
+* 20 s2d Nd1
+* 21 s2d Nd2
+* 22 s2d Ntd
+* 23 postamp Np1
+* 24 postamp Np2
+* 25 postamp Ntp
+* 26 postamp Ntn
+* 27 bias Nref
+* 28 bias Nsrc
+* 29 bias Npb
+* 30 bias Npt
+* 31 bias Nnt
+* 32 bias Npc
+* 33 bias Nnc
+* 34 bias Npo
+* 35 bias Nno
+
+.control
+foreach iavg 0 1e-3
+  alter ipd dc = $iavg
+  op
+  let hr = vector(36)*0 + 1
+  let hr[0] = v(xtia.nbst) - @n.xtia.nmb[vdssat]
+  let hr[1] = v(xtia.n2) - v(in) - @n.xtia.nm1[vdssat]
+  let hr[2] = v(tout) - @n.xtia.nm3[vdssat]
+  let hr[3] = v(xrep.nbst) - @n.xrep.nmb[vdssat]
+  let hr[4] = v(xrep.n2) - v(xrep.in) - @n.xrep.nm1[vdssat]
+  let hr[5] = v(xrep.raw) - @n.xrep.nm3[vdssat]
+  let hr[6] = v(xdc.d1) - v(xdc.s1) - @n.xdc.na[vdssat]
+  let hr[7] = v(xdc.o1) - v(xdc.s1) - @n.xdc.nb[vdssat]
+  let hr[8] = v(xdc.s1) - @n.xdc.nt1[vdssat]
+  let hr[9] = v(xdc.xa5) - v(xdc.d1) - @n.xdc.npa6[vdssat]
+  let hr[10] = v(xdc.xb5) - v(xdc.o1) - @n.xdc.npb6[vdssat]
+  let hr[11] = v(xdc.pdiv) - @n.xdc.ndv1[vdssat]
+  let hr[12] = v(vdd) - v(xdc.pdiv) - @n.xdc.ndv2[vdssat]
+  let hr[13] = v(vdd) - v(xdc.nslow) - @n.xdc.ndv3[vdssat]
+  let hr[14] = v(xdc.nslow) - @n.xdc.ndv4[vdssat]
+  let hr[15] = v(vdd) - v(xdc.nld) - @n.xdc.nrp[vdssat]
+  let hr[16] = v(xdc.nld) - @n.xdc.nld[vdssat]
+  let hr[17] = v(vdd) - v(xdc.sg) - @n.xdc.npc[vdssat]
+  let hr[18] = v(xdc.sg) - @n.xdc.nl[vdssat]
+  let hr[19] = v(in) - @n.xdc.nsk[vdssat]
+  let hr[20] = v(s2p) - v(xs2d.sd) - @n.xs2d.nd1[vdssat]
+  let hr[21] = v(s2n) - v(xs2d.sd) - @n.xs2d.nd2[vdssat]
+  let hr[22] = v(xs2d.sd) - @n.xs2d.ntd[vdssat]
+  let hr[23] = v(outn) - v(xpa.sp) - @n.xpa.np1[vdssat]
+  let hr[24] = v(outp) - v(xpa.sn) - @n.xpa.np2[vdssat]
+  let hr[25] = v(xpa.sp) - @n.xpa.ntp[vdssat]
+  let hr[26] = v(xpa.sn) - @n.xpa.ntn[vdssat]
+  let hr[27] = v(iref) - @n.xbias.nref[vdssat]
+  let hr[28] = v(xbias.pb) - @n.xbias.nsrc[vdssat]
+  let hr[29] = v(vdd) - v(xbias.pb) - @n.xbias.npb[vdssat]
+  let hr[30] = v(vdd) - v(nb_tia) - @n.xbias.npt[vdssat]
+  let hr[31] = v(nb_tia) - @n.xbias.nnt[vdssat]
+  let hr[32] = v(vdd) - v(nb_cml) - @n.xbias.npc[vdssat]
+  let hr[33] = v(nb_cml) - @n.xbias.nnc[vdssat]
+  let hr[34] = v(vdd) - v(nb_ota) - @n.xbias.npo[vdssat]
+  let hr[35] = v(nb_ota) - @n.xbias.nno[vdssat]
+  let hmin = vecmin(hr)*1e3
+  let k = 0
+  while k < length(hr)
+    if hr[k]*1e3 < hmin + 1e-6
+      let kw = k
+    end
+    let k = k + 1
+  end
+  echo "at $iavg A: smallest $&hmin mV, device $&kw of the list"
+end
+let h0 = op1.hr
+let h1 = op2.hr
+let k = 0
+while k < length(h0)
+  let a = h0[k]*1e3
+  let b = h1[k]*1e3
+  echo "device $&k: $&a mV at 0 mA, $&b mV at 1 mA"
+  let k = k + 1
+end
+let headroom_mv = vecmin(h0)*1e3
+if vecmin(h1)*1e3 < headroom_mv
+  let headroom_mv = vecmin(h1)*1e3
+end
+echo "headroom_mv = $&headroom_mv"
+.endc
+.end

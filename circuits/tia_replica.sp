@@ -1,0 +1,28 @@
+.subckt tia_replica out nb vdd vss
+
+* INPUT BIAS
+Rs in vss {3000*rfactor}
+
+* BOOSTER
+Nmb nbst in vss vss nmos_lvt nfin=75 adej=5.467e-14 asej=5.467e-14 pdej=4.05e-06 psej=4.05e-06
+Rb vdd nbst {360*rfactor}
+
+* COMMON GATE
+Nm1 n2 nbst in vss nmos_lvt nfin=150 adej=1.093e-13 asej=1.093e-13 pdej=8.1e-06 psej=8.1e-06
+R1 vdd n2 {2200*rfactor}
+
+* GAIN STAGE
+Nm3 raw n2 vss vss nmos_lvt nfin=25 adej=1.822e-14 asej=1.822e-14 pdej=1.35e-06 psej=1.35e-06
+R3 vdd raw {545*rfactor}          $ 3% low: ref sits about 10 mV above the TIA, so the sink never quite turns off
+Rf raw n2 {24000*rfactor}
+
+* OUTPUT FILTER
+Rflt raw out {20e3*rfactor}
+Cflt out vss {2e-12*cfactor}          $ 4 MHz, keeps replica noise off ref
+
+Cw1 in 0 {cwire*cfactor}
+Cw2 nbst 0 {cwire*cfactor}
+Cw3 n2 0 {cwire*cfactor}
+Cw4 raw 0 {cwire*cfactor}
+Cw5 out 0 {cwire*cfactor}
+.ends tia_replica
