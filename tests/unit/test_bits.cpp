@@ -13,16 +13,11 @@
 #include "measure/prbs.h"
 #include "measure/wave.h"
 
+#include "check.h"
+
 namespace {
 
-int failures = 0;
-
-void check(const std::string& name, bool passed)
-{
-    std::printf("%s %s\n", passed ? "PASS" : "FAIL", name.c_str());
-    if (!passed)
-        ++failures;
-}
+using unit::check;
 
 // Bit k of the stream goes to stream (rotation + k) mod 8; with wrap, the part past
 // stream 7 lands in the next word.
@@ -181,5 +176,5 @@ int main(int, char** argv)
     }
     std::system(("rm -rf " + folder).c_str());
 
-    return failures ? 1 : 0;
+    return unit::failures ? 1 : 0;
 }

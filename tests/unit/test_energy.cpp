@@ -11,18 +11,13 @@
 #include "measure/energy.h"
 #include "measure/wave.h"
 
+#include "check.h"
+
 namespace {
 
-int failures = 0;
+using unit::check;
 
-void check(const std::string& name, bool passed)
-{
-    std::printf("%s %s\n", passed ? "PASS" : "FAIL", name.c_str());
-    if (!passed)
-        ++failures;
-}
-
-bool near(double value, double expected, double tolerance) { return std::fabs(value - expected) <= tolerance; }
+using unit::near;
 
 bool fails_with(const std::string& path, const std::string& words)
 {
@@ -113,5 +108,5 @@ int main()
     }
     std::system(("rm -rf " + folder).c_str());
 
-    return failures ? 1 : 0;
+    return unit::failures ? 1 : 0;
 }

@@ -8,18 +8,13 @@
 #include "measure/prbs.h"
 #include "measure/wave.h"
 
+#include "check.h"
+
 namespace {
 
-int failures = 0;
+using unit::check;
 
-void check(const std::string& name, bool passed)
-{
-    std::printf("%s %s\n", passed ? "PASS" : "FAIL", name.c_str());
-    if (!passed)
-        ++failures;
-}
-
-bool near(double value, double expected, double tolerance) { return std::fabs(value - expected) <= tolerance; }
+using unit::near;
 
 constexpr double ui = 80e-12;
 
@@ -184,5 +179,5 @@ int main()
         check("code_target_one_period_on", measure::choose_code(phase, edge(33) + 3 * clock, clock) == 33);
     }
 
-    return failures ? 1 : 0;
+    return unit::failures ? 1 : 0;
 }

@@ -4,16 +4,11 @@
 
 #include "measure/prbs.h"
 
+#include "check.h"
+
 namespace {
 
-int failures = 0;
-
-void check(const std::string& name, bool passed)
-{
-    std::printf("%s %s\n", passed ? "PASS" : "FAIL", name.c_str());
-    if (!passed)
-        ++failures;
-}
+using unit::check;
 
 }  // namespace
 
@@ -62,5 +57,5 @@ int main()
     }
     check("prbs7_zero_seed_refused", refused);
 
-    return failures ? 1 : 0;
+    return unit::failures ? 1 : 0;
 }

@@ -1,5 +1,7 @@
 #include "measure/pulse.h"
 
+#include "check.h"
+
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
@@ -11,14 +13,7 @@
 namespace {
 
 const double pi = 3.14159265358979323846;
-int failures = 0;
-
-void check(const std::string& name, bool ok)
-{
-    std::printf("%s %s\n", ok ? "PASS" : "FAIL", name.c_str());
-    if (!ok)
-        ++failures;
-}
+using unit::check;
 
 bool throws_with(const std::function<void()>& action, const std::string& fragment)
 {
@@ -201,5 +196,5 @@ int main()
         check("grid_without_dc_fails", throws_with([&] { measure::pulse_response(late, pulse); }, "0 Hz"));
     }
 
-    return failures ? 1 : 0;
+    return unit::failures ? 1 : 0;
 }
