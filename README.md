@@ -25,7 +25,54 @@ interpolators.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one whole sign-off run, `bash .ci/run` on a clean clone of commit
+4e3058f (2026-12-20, 8 cores). Its run folder is build/signoff/girta in that clone, not kept. "Transistors" means the
+schematic netlists of every block on the kit's models, with estimated wire loads and junction
+areas. There is no layout, and no figure comes from an extracted layout or from a model.
+
+| Row | Limit | Figure | Corner | Source | Status |
+|---|---|---|---|---|---|
+| prbs7_typical | 0 errors | 0 errors | tt | transistors, lane bench | met |
+| prbs7_typical_bits | at least 254 bits | 264 bits | tt | transistors, lane bench | met |
+| prbs7_corners | 0 errors | 0, 0, 0 errors | tt, ss, ff | transistors, lane bench | met |
+| prbs7_bits | at least 254 bits | 264 bits at each | tt, ss, ff | transistors, lane bench | met |
+| energy | at most 1.6 pJ/bit | 0.579 pJ/bit | tt | transistors, lane bench | met |
+| eye_height (stretch) | reported | 109.7, 81.3, 107.1 mV | tt, ss, ff | transistors, lane bench | reported |
+| sampling_margin (stretch) | reported | 28.4, 34.0, 25.8 ps | tt, ss, ff | transistors, lane bench | reported |
+| eye_agreement | at most 20% | none | all | needs the link model | pending |
+| margin_agreement | at most 20% | none | all | needs the link model | pending |
+| transimpedance | at least 58 dBOhm | 58.74 dBOhm | ss | schematic, frontend bench | met |
+| bandwidth | at least 7.5 GHz | 8.17 GHz | ss | schematic, frontend bench | met |
+| input_noise | at most 25 pA/rtHz | 27.47 pA/rtHz | ss | schematic, frontend bench (.noise) | missed, pending |
+| transimpedance_all (stretch) | at least 58 dBOhm | 61.07, 58.74, 61.08 dBOhm | tt, ss, ff | schematic, frontend bench | met |
+| bandwidth_all (stretch) | at least 7.5 GHz | 10.38, 8.17, 11.49 GHz | tt, ss, ff | schematic, frontend bench | met |
+| input_noise_all (stretch) | at most 25 pA/rtHz | 22.95, 27.47, 22.12 pA/rtHz | tt, ss, ff | schematic, frontend bench | missed at ss |
+| channel_loss | 1.9 to 2.1 dB | 2.000 dB | tt | trace model, channel bench | met |
+| dc_offset | at most 10 mV | 0.79, 2.90, 0.52 mV | tt, ss, ff | transistors, dcloop bench | met |
+| dc_cutoff | at most 1 MHz | 0.32, 0.16, 0.51 MHz | tt, ss, ff | transistors, dcloop bench | met |
+| dc_fast_settle | at most 100 ns | 44.7, 75.4, 31.5 ns | tt, ss, ff | transistors, dcloop bench | met |
+| pi_inl | at most 15 deg | 6.51, 5.56, 8.07 deg | tt, ss, ff | transistors, pi bench | met |
+| pi_dnl | at most 1 LSB | 0.54, 0.62, 0.66 LSB | tt, ss, ff | transistors, pi bench | met |
+| slicer_offset, slicer_seeds | at most 12 mV, at least 32 seeds | none | | slicer mismatch bench not built | pending |
+| wakeup | at most 2000 ns | none | | needs the link model and the logic | pending |
+| jitter_tolerance, ber_50uapp (stretch) | 0.2 UIpp, 1e-12 | none | | needs the link model | not built |
+| logic_bench, logic_cases, logic_reset | 0, at least 5, 0 | none | | logic not built | pending |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | none | | flow not built | pending |
+| wire2x_transimpedance, wire2x_bandwidth, wire2x_noise (stretch) | as their rows | 58.74 dBOhm, 8.14 GHz, 27.46 pA/rtHz | ss | schematic, frontend bench, cwire 0.3 fF | noise missed |
+| wire2x_dc_fast_settle (stretch) | at most 100 ns | 44.7, 75.4, 31.5 ns | tt, ss, ff | transistors, dcloop bench, cwire 0.3 fF | met |
+| wire2x_pi_inl (stretch) | at most 15 deg | 6.33, 8.17, 7.91 deg | tt, ss, ff | transistors, pi bench, cwire 0.3 fF | met |
+| wire2x_errors (stretch) | 0 errors | 0, 16, 0 errors (the 16 are edge bits) | tt, ss, ff | transistors, lane bench, cwire 0.3 fF | missed at ss |
+| wire2x_eye_height, wire2x_sampling_margin (stretch) | reported | 110.1, 81.1, 107.2 mV; 29.8, 34.4, 27.8 ps | tt, ss, ff | transistors, lane bench, cwire 0.3 fF | reported |
+| wire2x_energy (stretch) | at most 1.6 pJ/bit | 0.582 pJ/bit | tt | transistors, lane bench, cwire 0.3 fF | met |
+
+The OTA's DC gain in the dcloop bench is 565, 159 and 738 at tt, ss and ff. The lane bench at tt
+cost 7.1 CPU seconds a simulated bit (2145 s for 301.5 bits of simulated time, lane transient
+alone), seven times the plan's estimate. The whole CI run took 58 minutes on 8 cores (`make check`, 3452 s),
+most of it the six lane runs in parallel.
+
+The verdict of that run is SIGNOFF OPEN. Every item that failed stands in `signoff/pending`, with the
+parts of the specification that are not built yet (link model, logic, flow, slicer mismatch bench,
+faults, firmware, datasheet, crossed corners).
 
 ## Set-up and commands
 
