@@ -12,15 +12,50 @@
 #include "measure/bits.h"
 #include "measure/energy.h"
 #include "measure/eye.h"
-#include "measure/options.h"
 #include "measure/prbs.h"
 #include "measure/wave.h"
 
 namespace {
 
-using measure::Options;
+struct Options {
+    std::map<std::string, std::string> values;
 
-Options parse(int argc, char** argv) { return measure::parse_options(argc, argv, 2); }
+    bool has(const std::string& key) const { return values.count(key) > 0; }
+    double number(const std::string& key) const
+    {
+        const auto it = values.find(key);
+        if (it == values.end())
+            throw std::runtime_error("missing option --" + key);
+        char* end = nullptr;
+        const double value = std::strtod(it->second.c_str(), &end);
+        if (!end || *end != '\0' || !std::isfinite(value))
+            throw std::runtime_error("--" + key + " takes a number, not '" + it->second + "'");
+        return value;
+    }
+    double number(const std::string& key, double fallback) const { return has(key) ? number(key) : fallback; }
+    std::string text(const std::string& key, const std::string& fallback = "") const
+    {
+        const auto it = values.find(key);
+        if (it == values.end()) {
+            if (fallback.empty())
+                throw std::runtime_error("missing option --" + key);
+            return fallback;
+        }
+        return it->second;
+    }
+};
+
+Options parse(int argc, char** argv)
+{
+    Options options;
+    for (int index = 2; index < argc; index += 2) {
+        const std::string key = argv[index];
+        if (key.rfind("--", 0) != 0 || index + 1 >= argc)
+            throw std::runtime_error("option '" + key + "' needs the form --name value");
+        options.values[key.substr(2)] = argv[index + 1];
+    }
+    return options;
+}
 
 std::vector<std::string> names(const std::string& stem, int count)
 {
