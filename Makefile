@@ -26,7 +26,7 @@ $(BUILD)/bin/%: src/tools/%.cpp $(BUILD)/libmeasure.a
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -Isrc $< $(BUILD)/libmeasure.a -o $@
 
-$(BUILD)/tests/%: tests/unit/%.cpp $(BUILD)/libmeasure.a
+$(BUILD)/tests/%: tests/unit/%.cpp $(wildcard tests/unit/*.h) $(BUILD)/libmeasure.a
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -Isrc $< $(BUILD)/libmeasure.a -o $@
 

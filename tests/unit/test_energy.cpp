@@ -16,7 +16,6 @@
 namespace {
 
 using unit::check;
-
 using unit::near;
 
 bool fails_with(const std::string& path, const std::string& words)

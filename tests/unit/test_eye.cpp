@@ -13,7 +13,6 @@
 namespace {
 
 using unit::check;
-
 using unit::near;
 
 constexpr double ui = 80e-12;

@@ -1,5 +1,7 @@
 #include "measure/inl.h"
 
+#include "check.h"
+
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -12,15 +14,8 @@ constexpr double kPeriod = 160.0;
 constexpr int kCodes = 64;
 constexpr double kLsb = kPeriod / kCodes;
 constexpr double kPi = 3.14159265358979323846;
-int failures = 0;
-
-void check(bool ok, const std::string &name) {
-    std::printf("%s %s\n", ok ? "PASS" : "FAIL", name.c_str());
-    if (!ok)
-        ++failures;
-}
-
-bool near(double a, double b, double tolerance) { return std::fabs(a - b) <= tolerance; }
+using unit::check;
+using unit::near;
 
 // Edge times as the bench reads them: a path delay, then folded into one period.
 girta::EdgeTable raw_table(double delay, const double *error_ps = nullptr) {
@@ -62,17 +57,17 @@ int main() {
     // With 100 ps of delay the raw times wrap between codes 23 and 24, not at 63 to 0.
     {
         const auto table = raw_table(100.0);
-        check(table.times[23] > 150.0 && table.times[24] < 10.0, "delay_wraps_at_code_24");
+        check("delay_wraps_at_code_24", table.times[23] > 150.0 && table.times[24] < 10.0);
         const auto times = girta::unwrap(table, kPeriod, kCodes);
         bool rising = true;
         for (int k = 1; k < kCodes; ++k)
             rising = rising && near(times[k] - times[k - 1], kLsb, 1e-9);
-        check(rising, "delay_unwrapped_steps");
+        check("delay_unwrapped_steps", rising);
         const auto result = girta::linearity(times, kPeriod);
-        check(result.inl_deg < 1e-6, "delay_inl_zero");
-        check(result.dnl_lsb < 1e-6, "delay_dnl_zero");
+        check("delay_inl_zero", result.inl_deg < 1e-6);
+        check("delay_dnl_zero", result.dnl_lsb < 1e-6);
         const auto folded = girta::linearity(table.times, kPeriod);
-        check(folded.inl_deg > 90.0, "delay_without_unwrap_is_caught");
+        check("delay_without_unwrap_is_caught", folded.inl_deg > 90.0);
     }
 
     // KNOWN INL
@@ -82,18 +77,18 @@ int main() {
         for (int k = 0; k < kCodes; ++k)
             error[k] = 2.0 * std::sin(2 * kPi * (k - 16) / kCodes);
         const auto result = measure(raw_table(100.0, error));
-        check(near(result.inl_deg, 4.5, 1e-3), "sine_inl_4p5_deg");
-        check(result.inl_code == 32 || result.inl_code == 0, "sine_inl_code");
-        check(near(result.inl_ps[32], 2.0, 1e-6) && near(result.inl_ps[0], -2.0, 1e-6), "sine_inl_sign");
+        check("sine_inl_4p5_deg", near(result.inl_deg, 4.5, 1e-3));
+        check("sine_inl_code", result.inl_code == 32 || result.inl_code == 0);
+        check("sine_inl_sign", near(result.inl_ps[32], 2.0, 1e-6) && near(result.inl_ps[0], -2.0, 1e-6));
     }
     {
         // One code 3 ps late: the mean offset is 3/64 ps, so code 10 sits 2.953 ps above the line.
         double error[kCodes] = {};
         error[10] = 3.0;
         const auto result = measure(raw_table(37.0, error));
-        check(result.inl_code == 10 && near(result.inl_ps[10], 3.0 - 3.0 / 64, 1e-6), "single_code_late");
-        check(near(result.inl_deg, (3.0 - 3.0 / 64) * 2.25, 1e-6), "single_code_inl_deg");
-        check(near(result.dnl_lsb, 1.2, 1e-6) && result.dnl_code == 9, "single_code_dnl");
+        check("single_code_late", result.inl_code == 10 && near(result.inl_ps[10], 3.0 - 3.0 / 64, 1e-6));
+        check("single_code_inl_deg", near(result.inl_deg, (3.0 - 3.0 / 64) * 2.25, 1e-6));
+        check("single_code_dnl", near(result.dnl_lsb, 1.2, 1e-6) && result.dnl_code == 9);
     }
     {
         // Edges that move earlier with the code are 180 degrees off the line at the ends.
@@ -102,7 +97,7 @@ int main() {
             table.codes.push_back(k);
             table.times.push_back(std::fmod(100.0 - kLsb * k + kPeriod, kPeriod));
         }
-        check(measure(table).inl_deg > 90.0, "reversed_slope_fails");
+        check("reversed_slope_fails", measure(table).inl_deg > 90.0);
     }
 
     // WORST STEP
@@ -113,8 +108,8 @@ int main() {
         for (int k = 41; k < kCodes; ++k)
             error[k] -= 1.5;  // step 40 to 41: -0.6 LSB, wrap +0.2 LSB
         const auto result = measure(raw_table(100.0, error));
-        check(near(result.dnl_lsb, 0.6, 1e-6) && result.dnl_code == 40, "dnl_worst_second");
-        check(near(result.step_ps[63], kLsb + 0.5, 1e-6), "dnl_wrap_step_closes_turn");
+        check("dnl_worst_second", near(result.dnl_lsb, 0.6, 1e-6) && result.dnl_code == 40);
+        check("dnl_wrap_step_closes_turn", near(result.step_ps[63], kLsb + 0.5, 1e-6));
     }
     {
         double error[kCodes] = {};
@@ -123,7 +118,7 @@ int main() {
         for (int k = 41; k < kCodes; ++k)
             error[k] += 1.0;
         const auto result = measure(raw_table(100.0, error));
-        check(near(result.dnl_lsb, 0.6, 1e-6) && result.dnl_code == 20, "dnl_worst_first");
+        check("dnl_worst_first", near(result.dnl_lsb, 0.6, 1e-6) && result.dnl_code == 20);
     }
     {
         // Code 0 late by 2 ps and code 1 by 1 ps: the wrap step 63 to 0 is the worst, +0.8 LSB.
@@ -131,7 +126,7 @@ int main() {
         error[0] = 2.0;
         error[1] = 1.0;
         const auto result = measure(raw_table(100.0, error));
-        check(near(result.dnl_lsb, 0.8, 1e-6) && result.dnl_code == 63, "dnl_worst_wrap");
+        check("dnl_worst_wrap", near(result.dnl_lsb, 0.8, 1e-6) && result.dnl_code == 63);
     }
 
     // FILES
@@ -142,29 +137,29 @@ int main() {
             text += std::to_string(k) + " " + std::to_string(table.times[k]) + "\n";
         const auto path = write_file("good.txt", text);
         const auto read = girta::read_table(path, kCodes);
-        check(read.codes.size() == 64 && near(measure(read).inl_deg, 0.0, 1e-3), "file_good");
+        check("file_good", read.codes.size() == 64 && near(measure(read).inl_deg, 0.0, 1e-3));
         unlink(path.c_str());
     }
     {
         const auto message = error_of([] { girta::read_table("/nonexistent/pi_table.txt", kCodes); });
-        check(message.find("cannot open") != std::string::npos, "file_missing");
+        check("file_missing", message.find("cannot open") != std::string::npos);
     }
     {
         const auto path = write_file("garbled.txt", "0 12.5\n1 15.0\n2 1x7.5\n");
         const auto message = error_of([&] { girta::read_table(path, kCodes); });
-        check(message.find(":3: not a number") != std::string::npos, "file_garbled");
+        check("file_garbled", message.find(":3: not a number") != std::string::npos);
         unlink(path.c_str());
     }
     {
         const auto path = write_file("short.txt", "0 12.5\n1\n");
         const auto message = error_of([&] { girta::read_table(path, kCodes); });
-        check(message.find(":2: expected two columns") != std::string::npos, "file_one_column");
+        check("file_one_column", message.find(":2: expected two columns") != std::string::npos);
         unlink(path.c_str());
     }
     {
         const auto path = write_file("empty.txt", "# nothing\n");
         const auto message = error_of([&] { girta::read_table(path, kCodes); });
-        check(message.find("holds no rows") != std::string::npos, "file_empty");
+        check("file_empty", message.find("holds no rows") != std::string::npos);
         unlink(path.c_str());
     }
     {
@@ -172,8 +167,8 @@ int main() {
         table.codes.erase(table.codes.begin() + 17);
         table.times.erase(table.times.begin() + 17);
         const auto message = error_of([&] { measure(table); });
-        check(message.find("first missing code 17") != std::string::npos, "table_missing_code");
+        check("table_missing_code", message.find("first missing code 17") != std::string::npos);
     }
 
-    return failures ? 1 : 0;
+    return unit::failures ? 1 : 0;
 }
