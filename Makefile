@@ -9,10 +9,23 @@ TOOL_SRC := $(wildcard src/tools/*.cpp)
 TOOLS    := $(patsubst src/tools/%.cpp,$(BUILD)/bin/%,$(TOOL_SRC))
 TEST_SRC := $(wildcard tests/unit/*.cpp)
 TESTS    := $(patsubst tests/unit/%.cpp,$(BUILD)/tests/%,$(TEST_SRC))
+LIBS     := -lfftw3 -lm
 
-.PHONY: all test check checks lane signoff plots tables clean
+# LINK MODEL
+# logic.cpp, session.cpp and main.cpp need the Verilated logic, so the tests link the rest alone.
+MODEL_SRC   := $(filter-out model/logic.cpp model/main.cpp model/session.cpp,$(wildcard model/*.cpp))
+MODEL_OBJ   := $(patsubst %.cpp,$(BUILD)/obj/%.o,$(MODEL_SRC))
+RTL         := $(wildcard rtl/*.sv)
+VERILATOR   ?= verilator
+VL_ROOT     := $(shell $(VERILATOR) --getenv VERILATOR_ROOT 2>/dev/null)
+VL_DIR      := $(BUILD)/verilated
+VL_LIB      := $(VL_DIR)/Vgirta_logic__ALL.a
+VL_FLAGS    := -I$(VL_DIR) -isystem $(VL_ROOT)/include -isystem $(VL_ROOT)/include/vltstd
+MODEL       := $(BUILD)/bin/girta_model
 
-all: $(TOOLS) $(TESTS)
+.PHONY: all test check checks lane signoff plots tables clean phase
+
+all: $(TOOLS) $(TESTS) $(MODEL)
 
 $(BUILD)/obj/%.o: src/%.cpp $(wildcard src/measure/*.h)
 	@mkdir -p $(dir $@)
@@ -24,11 +37,38 @@ $(BUILD)/libmeasure.a: $(LIB_OBJ)
 
 $(BUILD)/bin/%: src/tools/%.cpp $(BUILD)/libmeasure.a
 	@mkdir -p $(dir $@)
-	$(CXX) $(CXXFLAGS) -Isrc $< $(BUILD)/libmeasure.a -o $@
+	$(CXX) $(CXXFLAGS) -Isrc $< $(BUILD)/libmeasure.a $(LIBS) -o $@
 
 $(BUILD)/tests/%: tests/unit/%.cpp $(wildcard tests/unit/*.h) $(BUILD)/libmeasure.a
 	@mkdir -p $(dir $@)
-	$(CXX) $(CXXFLAGS) -Isrc $< $(BUILD)/libmeasure.a -o $@
+	$(CXX) $(CXXFLAGS) -Isrc $< $(BUILD)/libmeasure.a $(LIBS) -o $@
+
+$(BUILD)/obj/model/%.o: model/%.cpp $(wildcard model/*.h) $(wildcard src/measure/*.h)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -I. -Isrc -c $< -o $@
+
+$(BUILD)/libmodel.a: $(MODEL_OBJ)
+	@mkdir -p $(dir $@)
+	ar rcs $@ $^
+
+$(BUILD)/tests/test_model%: tests/unit/test_model%.cpp $(wildcard tests/unit/*.h) $(BUILD)/libmodel.a $(BUILD)/libmeasure.a
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -I. -Isrc $< $(BUILD)/libmodel.a $(BUILD)/libmeasure.a $(LIBS) -o $@
+
+# VERILATED LOGIC
+$(VL_LIB): $(RTL)
+	@test -n "$(RTL)" || { echo "no rtl/*.sv to verilate" >&2; exit 1; }
+	@mkdir -p $(VL_DIR)
+	$(VERILATOR) --cc --build -O2 $(RTL) --top-module girta_logic -Mdir $(VL_DIR) \
+		-CFLAGS "-O2 -std=c++17" >$(VL_DIR)/verilator.log 2>&1 || { cat $(VL_DIR)/verilator.log >&2; exit 1; }
+
+$(BUILD)/obj/model/logic.o $(BUILD)/obj/model/session.o $(BUILD)/obj/model/main.o: $(VL_LIB)
+$(BUILD)/obj/model/logic.o: CXXFLAGS += $(VL_FLAGS)
+
+$(MODEL): $(BUILD)/obj/model/main.o $(BUILD)/obj/model/session.o $(BUILD)/obj/model/logic.o $(BUILD)/libmodel.a \
+		$(BUILD)/libmeasure.a $(VL_LIB)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) $^ $(VL_DIR)/libverilated.a $(LIBS) -pthread -o $@
 
 # UNIT TESTS
 test: all
@@ -65,3 +105,14 @@ checks: all
 	signoff sim $(CONFIG) pi_step --corner tt
 	signoff sim $(CONFIG) sampler --corner tt
 	signoff sim $(CONFIG) slicer_trim --corner tt
+
+# DATA PHASE AGAINST CODE (outside CI): the model bench at tt, then the logic's code on the model
+# with the deck's stimulus and with its data 40 ps later
+PHASE_CHAR := $(BUILD)/signoff/girta.sim.model/spec/model/tt/char
+phase: all
+	signoff sim $(CONFIG) model --corner tt
+	for shift in 0 40; do \
+		printf 'shift %s ps: ' $$shift; \
+		$(MODEL) lane --char $(PHASE_CHAR) --t0 0.8e-9 --ui 80e-12 --pp 100e-6 --mean 100e-6 \
+			--from 3e-9 --to 24.1e-9 --shift $${shift}e-12 | awk '$$1 == "code" { print "code", $$3 }'; \
+	done

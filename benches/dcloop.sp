@@ -1,4 +1,4 @@
-GIRTA DC-cancellation loop: offset, low cutoff, fast settle and start from preset
+GIRTA DC-cancellation loop: offset, low cutoff and peaking, fast settle and start from preset
 .include circuits/bias.sp
 .include circuits/tia_rgc.sp
 .include circuits/tia_replica.sp
@@ -71,13 +71,22 @@ foreach iavg 100e-6 1e-3
   let f = real(frequency)
   let fc = f[m] + (f[m+1] - f[m])*(zmid - 3 - zt[m])/(zt[m+1] - zt[m])
   let fc_mhz = fc/1e6
-  echo "cutoff at $iavg A: $&fc_mhz MHz"
+  let pk_db = vecmax(zt) - zmid
+  echo "cutoff at $iavg A: $&fc_mhz MHz, peaking $&pk_db dB"
 end
 let cutoff_mhz = ac1.fc_mhz
 if ac2.fc_mhz > cutoff_mhz
   let cutoff_mhz = ac2.fc_mhz
 end
 echo "cutoff_mhz = $&cutoff_mhz"
+
+* LOW-FREQUENCY PEAKING
+* Highest point of either sweep above its 100 MHz value, the larger of 100 uA and 1 mA
+let peaking_db = ac1.pk_db
+if ac2.pk_db > peaking_db
+  let peaking_db = ac2.pk_db
+end
+echo "peaking_db = $&peaking_db"
 
 * FAST SETTLE, 0 TO 500 UA AT 5 NS
 alter ipd dc = 0
@@ -91,6 +100,19 @@ let idx = vector(length(isk))
 let m = vecmax(out*idx)
 let settle_ns = (time[m+1] - 5e-9)*1e9
 echo "settle_ns = $&settle_ns"
+
+* FAST SETTLE, 0 TO 100 UA AT 5 NS
+* The sink's gm is lowest near zero current, so the small step is the slower one.
+alter @istep[pwl] = [ 0 0 5n 0 5.02n 100e-6 ]
+tran 1p 205n 0 10p
+let isk = i(vsink)
+linearize isk
+let iend = isk[length(isk)-1]
+let out = abs(isk - iend) gt 5e-6
+let idx = vector(length(isk))
+let m = vecmax(out*idx)
+let settle_100ua_ns = (time[m+1] - 5e-9)*1e9
+echo "settle_100ua_ns = $&settle_100ua_ns"
 
 * START FROM PRESET, FAST MODE, RELEASE AT 5 NS
 alter @istep[pwl] = [ 0 0 1n 0 ]

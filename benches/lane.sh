@@ -16,21 +16,19 @@ FIRST=$(awk -v t0=$T0 'BEGIN { print t0 + 2.2e-9 }')   # first clk_hs read holdi
 WORDS=${LANE_WORDS:-33}                 # 33 or 34 reads, 256 bits at least even when wrapped
 TSTOP=$(awk -v f=$FIRST -v w=$WORDS 'BEGIN { printf "%.4e", f + w * 640e-12 }')
 SENT=$(awk -v t0=$T0 -v s=$TSTOP -v ui=$UI 'BEGIN { printf "%d", (s - t0) / ui + 2 }')
-PULSE_AT=0.2e-9
-PULSE_STOP=0.9e-9
 
-# SLICER AND DEMUX TIMING
-# Aperture: the slicer's effective sampling instant after its clock's rising edge at vdd/2. It is
-# not measured yet, so 0 stands in and the data slicers sample at the pulse peak's clock edge.
-# Read: clk_hs rising + 340 ps, the middle of the window in which all sixteen streams hold.
-APERTURE_PS=${LANE_APERTURE_PS:-0}
+# DEMUX READ
+# clk_hs rising + 340 ps, the middle of the window in which all sixteen streams hold.
 READ_PS=${LANE_READ_PS:-340}
 
 # SETTINGS FOR HAND RUNS
-PI_CODES_CHAR=${LANE_PI_CODES:-"0 4 8 12 16 20 24 28 32 36 40 44 48 52 56 60"}
+# A 2 ps step limit with KLU costs about half the CPU of 1 ps with Sparse, and moves the postamp
+# by 0.09 mV at the sampling edges and the clock edges by 0.13 ps (doc/lane_speed.rst).
 SHIFT_PS=${LANE_SHIFT_PS:-0}            # moves the data phase, to show the code follows
+MAX_STEP=${LANE_MAX_STEP:-2p}           # transient step limit of the lane deck
+OPTIONS=${LANE_OPTIONS:-klu}            # option line of the lane deck's control block
 
-for tool in lane_stimulus lane_eval; do
+for tool in lane_stimulus lane_eval girta_model; do
     [[ -x $BIN/$tool ]] || { echo "lane: $BIN/$tool is missing, run make first" >&2; exit 1; }
 done
 mkdir -p "$RUN"
@@ -58,9 +56,19 @@ pins() {
     done
 }
 
-# Deck of the whole lane: name, stimulus file, stop time, code, wrdata vectors
+# Slicer trim pins t0..t5 of a signed code: t5 the sign, t4..t0 the magnitude
+trim() {
+    local code=$1 sign=1
+    if (( code <= 0 )); then
+        sign=0
+        code=$(( -code ))
+    fi
+    echo $(( code & 1 )) $(( (code >> 1) & 1 )) $(( (code >> 2) & 1 )) $(( (code >> 3) & 1 )) $(( (code >> 4) & 1 )) $sign
+}
+
+# Deck of the whole lane: name, stimulus file, stop time, code, trims of d0 d1 e0 e1, wrdata vectors
 lane_deck() {
-    local name=$1 stimulus=$2 stop=$3 code=$4 vectors=$5
+    local name=$1 stimulus=$2 stop=$3 code=$4 trims=$5 vectors=$6
     local edge=$(( (code + 16) % 64 ))
     {
         echo "GIRTA lane, $name"
@@ -89,7 +97,11 @@ lane_deck() {
         echo "* LOGIC LEVELS"
         pins cd $(gray $code)
         pins ce $(gray $edge)
-        for slicer in td0_ td1_ te0_ te1_; do pins $slicer 0 0 0 0 0 0; done
+        local index=1
+        for slicer in td0_ td1_ te0_ te1_; do
+            pins $slicer $(trim $(echo $trims | cut -d' ' -f$index))
+            index=$(( index + 1 ))
+        done
         pins dc_ 0 0
         echo "Rmute mute 0 1k"
         echo
@@ -109,47 +121,9 @@ lane_deck() {
         echo "set wr_singlescale"
         echo "set wr_vecnames"
         echo "save $vectors"
-        echo "tran 0.5p $stop 0 1p"
+        [[ -n $OPTIONS ]] && echo "option $OPTIONS"
+        echo "tran 0.5p $stop 0 $MAX_STEP"
         echo "wrdata $name.txt $vectors"
-        echo ".endc"
-        echo ".end"
-    } > "$RUN/$name.sp"
-}
-
-# Front end as wired in the lane, loaded by the four slicers with their clocks low
-pulse_deck() {
-    local name=$1 stimulus=$2 stop=$3
-    {
-        echo "GIRTA lane front end, $name"
-        echo ".include $HEADER"
-        echo ".include $NETLIST"
-        echo ".include $ROOT/benches/trace.inc"
-        echo
-        echo "Vlane vdd 0 {vdd}"
-        echo "Iref 0 iref dc 20e-6"
-        cat "$stimulus"
-        echo "Cpd pd 0 0.3e-12"
-        echo "Xtrace pd in trace"
-        echo "Cpad in 0 {150e-15*cfactor}"
-        echo "Cw1 in 0 {cwire*cfactor}"
-        echo
-        echo "Xbias iref nb_tia nb_cml nb_ota vdd 0 bias"
-        echo "Xtia in tout nb_tia vdd 0 tia_rgc"
-        echo "Xrep ref nb_tia vdd 0 tia_replica"
-        echo "Xdc tout ref lo lo in nb_ota vdd 0 dc_loop"
-        echo "Xs2d tout ref lo s2p s2n nb_cml vdd 0 s2d"
-        echo "Xpa s2p s2n pop pon nb_cml vdd 0 postamp"
-        echo "Rlo lo 0 1k"
-        for slicer in d0 d1 e0 e1; do
-            echo "X$slicer pop pon lo lo lo lo lo lo lo ${slicer}p ${slicer}n vdd 0 slicer"
-        done
-        echo
-        echo ".control"
-        echo "set wr_singlescale"
-        echo "set wr_vecnames"
-        echo "save v(pop) v(pon)"
-        echo "tran 0.5p $stop 0 1p"
-        echo "wrdata $name.txt v(pop) v(pon)"
         echo ".endc"
         echo ".end"
     } > "$RUN/$name.sp"
@@ -171,39 +145,51 @@ simulate() {
     fi
 }
 
-# 1. CHARACTERISATION
-if [[ -n ${LANE_CODE:-} ]]; then
-    echo "code = $LANE_CODE" > "$RUN/code.txt"
-else
-    "$BIN/lane_stimulus" pulse --t0 $PULSE_AT --ui $UI --stop $PULSE_STOP > "$RUN/pulse.inc"
-    pulse_deck pulse "$RUN/pulse.inc" $PULSE_STOP
-    simulate pulse $PULSE_STOP
-
-    mkdir -p "$RUN/pi"
-    ( export SIGNOFF_DIR=$RUN/pi PI_CODES="$PI_CODES_CHAR"; bash "$PI_SH" ) > "$RUN/pi.log" 2>&1 \
-        || { echo "lane: the interpolator table failed, see $RUN/pi.log" >&2; exit 1; }
-    [[ -s $RUN/pi/pi_table.txt ]] || { echo "lane: $RUN/pi/pi_table.txt is missing" >&2; exit 1; }
-
-    "$BIN/lane_eval" code --wave "$RUN/pulse.txt" --pos "v(pop)" --neg "v(pon)" --launch $PULSE_AT --t0 $T0 --ui $UI \
-        --table "$RUN/pi/pi_table.txt" --scale 1e-12 --aperture ${APERTURE_PS}e-12 --shift ${SHIFT_PS}e-12 > "$RUN/code.txt"
-fi
-CODE=$(awk '$1 == "code" { print $3 }' "$RUN/code.txt")
-[[ -n $CODE ]] || { echo "lane: no code chosen" >&2; exit 1; }
-if [[ ${LANE_STOP:-} == char ]]; then
-    cat "$RUN/code.txt"
+# 1. MODEL BENCH AND 0 PPM MODEL RUN
+# The model bench characterises the blocks at this corner into char/ and wakes the model at
+# +200 and -200 ppm. The 0 ppm run takes the deck's own stimulus, and girta_logic finds the
+# interpolator code and the four trims that the transistor lane then runs on.
+( export SIGNOFF_DIR=$RUN; bash "$ROOT/benches/model.sh" ) > "$RUN/model.txt" 2> "$RUN/model.log" \
+    || { cat "$RUN/model.log" >&2; echo "lane: the model bench failed" >&2; exit 1; }
+cat "$RUN/model.txt"
+"$BIN/girta_model" lane --char "$RUN/char" --t0 $T0 --shift ${SHIFT_PS}e-12 --ui $UI --pp 100e-6 --mean 100e-6 \
+    --from $FIRST --to $TSTOP > "$RUN/model_lane.txt" 2> "$RUN/model_lane.log" \
+    || { cat "$RUN/model_lane.log" >&2; echo "lane: the 0 ppm model run failed" >&2; exit 1; }
+figure() {
+    local value
+    value=$(awk -v name="$1" '$1 == name && $2 == "=" { print $3 }' "$2")
+    [[ $value =~ ^-?[0-9.]+([eE][-+]?[0-9]+)?$ ]] || { echo "lane: no $1 in $2" >&2; exit 1; }
+    echo "$value"
+}
+CODE=$(figure code "$RUN/model_lane.txt")
+TRIMS=""
+for slicer in d0 d1 e0 e1; do
+    value=$(figure trim_$slicer "$RUN/model_lane.txt")
+    TRIMS="$TRIMS $value"
+done
+MODEL_EYE=$(figure eye_mv "$RUN/model_lane.txt")
+MODEL_MARGIN=$(figure margin_ps "$RUN/model_lane.txt")
+APERTURE=$(figure aperture_s "$RUN/char/slicer.txt")
+echo "pi_code = $CODE"
+echo "# trims d0 d1 e0 e1:$TRIMS"
+echo "model_eye_mv = $MODEL_EYE"
+echo "model_margin_ps = $MODEL_MARGIN"
+if [[ ${LANE_STOP:-} == model ]]; then
     exit 0
 fi
 
 # 2. LANE TRANSIENT
-"$BIN/lane_stimulus" prbs --t0 $T0 --ui $UI --ramp 20e-12 --mean 100e-6 --pp 100e-6 --bits $SENT --stop $TSTOP > "$RUN/prbs.inc"
+T0_DECK=$(awk -v t=$T0 -v s=$SHIFT_PS 'BEGIN { printf "%.6e", t + s * 1e-12 }')
+"$BIN/lane_stimulus" prbs --t0 $T0_DECK --ui $UI --ramp 20e-12 --mean 100e-6 --pp 100e-6 --bits $SENT --stop $TSTOP > "$RUN/prbs.inc"
 STREAMS="v(din0) v(din1) v(din2) v(din3) v(din4) v(din5) v(din6) v(din7)"
 STREAMS="$STREAMS v(ein0) v(ein1) v(ein2) v(ein3) v(ein4) v(ein5) v(ein6) v(ein7) v(clk_hs)"
-lane_deck lane "$RUN/prbs.inc" $TSTOP $CODE "$STREAMS v(xlane.pop) v(xlane.pon) v(xlane.ck0) v(xlane.ck180) i(vlane) i(vsampler)"
+lane_deck lane "$RUN/prbs.inc" $TSTOP $CODE "$TRIMS" "$STREAMS v(xlane.pop) v(xlane.pon) v(xlane.ck0) v(xlane.ck180) i(vlane) i(vsampler)"
 simulate lane $TSTOP
 awk -v stop=$TSTOP -v ui=$UI 'END { cpu = $1 + $2
     printf "cpu_s = %.1f\nsimulated_bits = %.1f\ncpu_s_per_bit = %.3f\n", cpu, stop / ui, cpu / (stop / ui) }' "$RUN/lane.cpu" > "$RUN/cpu.txt"
 
 # 3. EVALUATION
 "$BIN/lane_eval" lane --wave "$RUN/lane.txt" --vdd $VDD --ui $UI --from $FIRST --read-delay ${READ_PS}e-12 \
-    --aperture ${APERTURE_PS}e-12 --supply "i(vlane) i(vsampler)" 2> "$RUN/eval.log" || { cat "$RUN/eval.log" >&2; exit 1; }
-echo "pi_code = $CODE"
+    --aperture $APERTURE --supply "i(vlane) i(vsampler)" --model-eye-mv $MODEL_EYE --model-margin-ps $MODEL_MARGIN \
+    2> "$RUN/eval.log" || { cat "$RUN/eval.log" >&2; exit 1; }
+cat "$RUN/cpu.txt"

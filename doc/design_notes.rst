@@ -111,3 +111,35 @@ Lane
   clock periods.
 - **Editing a running bench.** bash reads a script as it runs, so editing benches/lane.sh during a
   run could corrupt it. Own runs execute a copy in their run folder.
+
+Logic
+-----
+
+- **A 50 mV offset passed as trimmed.** The first calibration failed a slicer only when all 64
+  samples at magnitude 31 were equal. Against the 46.5 mV range of the synthetic trim and 2 mV of
+  noise, 50 mV leaves 3.5 mV (1.75 sigma) and about 3 samples in 64 on the other side, so the
+  slicer passed and the lane woke on it. A trim at its end now fails when 56 or more of its 64
+  samples still lean the way the sign corrects (logic bench cases offset_d0_plus_50mv and
+  offset_d1_minus_50mv).
+- **The code walked with no data.** With the data held constant from the lock step, the CDR's
+  integral, left at 512 by the last votes in the pipeline, moved the code four times in 600
+  words. A word without a vote now leaves the phase alone (case no_transitions_in_lock).
+- **Lock under swapped votes.** With the early and late votes swapped the lock detector still
+  reports lock, at the wrong phase, and only the PRBS step fails the lane. Not fixed; the logic
+  bench catches the fault through the PRBS step.
+
+Link model
+----------
+
+- **Front end did not settle.** On the measured transimpedance at tt the step response stays
+  0.02 to 0.1 % off its final value for tens of ns (the replica and ref filters), and the model
+  stopped on a settle test of 0.02 % within 25 ns. The tail is dropped below 0.1 % of zt_mid,
+  0.06 mV at 100 uApp.
+- **Large interpolator steps refused.** The model refused any table step over a quarter period as
+  not unwrapped, so a table with a broken decoder (a 70 ps step) stopped the model bench instead
+  of reaching the model. The model now takes pi_inl's rule, every step within half a period of
+  its nominal size.
+- **Wake-up from one data phase.** The first model bench woke the lane once at each offset. With a
+  broken interpolator decoder the wake-up moved only at some data phases (436 ns at phase 0, up
+  to 695 ns elsewhere), so the bench now starts each offset at eight phases across the clock
+  period and takes the worst.

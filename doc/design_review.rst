@@ -50,8 +50,11 @@ First review
        PRBS pass, so a 0 ppm deck samples on the crossings
      - blocks the lane rows
      - A 0 ppm model run with the deck's own stimulus gives the codes and trims
-     - The link model is not built. Until it is, the lane bench takes its code from its own
-       characterisation at the corner (pending)
+     - Lane bench at every corner: a 0 ppm model run with the deck's stimulus gives the code and
+       the four trims that the transistor lane runs on. ``make phase`` (outside CI): with the
+       data 40 ps later the logic's code moves from 60 to 14 at tt, 18 steps modulo 32, within
+       the loop's dither of two codes of the 16 expected (model, tables of ``signoff sim
+       model --corner tt``)
    * - DR6
      - Reading the offset at the node that the loop forces to zero hides 25 to 50 mV at the slicers
      - blocks dc_offset
@@ -62,7 +65,10 @@ First review
      - A noisy model against a noiseless deck reads the eye 17 to 25% low
      - likely miss
      - The comparison runs the model with noise and random jitter off
-     - The link model is not built (pending)
+     - Lane bench: the model's eye and margin with noise and RJ off, over the deck's span and
+       on its code and trims (rows eye_agreement and margin_agreement). Unit test
+       test_model_link: with zero noise the model reproduces the eye of an analytic first-order
+       front end within 1% (65.836 mV both), and a doubled time constant moves it by more than 5%
    * - DR8
      - Wrong interleaving of d0 and d1, and edge bits retimed on their own clocks, leave the phase
        detector without phase
@@ -81,7 +87,9 @@ First review
      - A model without the DC loop never times the loop's steps at wake-up
      - risk
      - First-order loop state in the model, time constants from dcloop
-     - The link model is not built (pending)
+     - The model bench prints each wake-up step's entry time at +200 and -200 ppm, from the
+       loop's tau_fast and tau_normal that its characterisation measures at the corner. dcloop
+       prints settle_100ua_ns beside settle_ns (61.1 and 44.7 ns at tt)
    * - DR11
      - With the filter at 0 V at power-up the loop needs about 2 us to start
      - blocks wakeup
@@ -92,7 +100,9 @@ First review
      - A balance check on uncalibrated slicers makes calibration's failure path unreachable
      - likely miss
      - Fast mode for a set time, calibration, then a balance check with its own fail code
-     - The logic is not built (pending)
+     - Logic bench: +50 mV on d0 and -50 mV on d1 fail as calibration (fail 1), +40 mV on d0
+       and -40 mV on e1 at 50 uApp lock. The first calibration rule passed the 50 mV case
+       (design notes)
    * - DR13
      - Edge times wrap at a code set by the path delay, and a binary decode can pass through a code
        half a turn away
@@ -100,8 +110,9 @@ First review
      - Unwrapped table, INL and DNL over modular steps, one unit cell moved a step, a sign changed
        only at zero weight
      - pi bench (unit test of the measurement with a 100 ps path delay), pi_step bench through
-       codes 15 to 16, 31 to 32 and 63 to 0 both ways counting divider edges. One step an update
-       belongs to the logic, not built (pending)
+       codes 15 to 16, 31 to 32 and 63 to 0 both ways counting divider edges. Logic bench: two
+       full turns of the code each way at +200 and -200 ppm after READY, at most one step and one
+       Gray line a word, no PRBS31 error. The model unwraps the measured table across 63 to 0
 
 Second review
 -------------

@@ -1,8 +1,247 @@
-Logic interface rules
-=====================
+Logic
+=====
 
-The logic (girta_logic) is not built yet. Two rules from the design review bind it, and the
-transistor blocks already follow the analog side of each.
+girta_logic is the digital back end of the lane. It takes the sixteen retimed slicer streams on
+clk_hs, builds 16-bit words, and runs the wake-up sequence that settles the DC loop, trims the four
+slicers, locks the CDR and checks a PRBS. It is synthesisable SystemVerilog under rtl/, one module
+a file:
+
+============================ ==============================================================
+File                         Contents
+============================ ==============================================================
+girta_logic.sv               top, trim and analog output registers
+girta_clock.sv               clk_word divider, reset synchronisers for both clocks
+girta_demux.sv               8:16 demux, first stage on clk_hs
+girta_registers.sv           register file and read port
+girta_sequencer.sv           wake-up state machine, balance check, PRBS pass count
+girta_calibration.sv         successive-approximation slicer trim
+girta_phase_detector.sv      Alexander votes over one word
+girta_cdr.sv                 loop filter, phase accumulator, Gray code registers
+girta_lock_detector.sv       vote balance over a window
+girta_prbs_checker.sv        self-seeding PRBS checker (PRBS7 and PRBS31 instances)
+============================ ==============================================================
+
+Ports
+-----
+
+============ ========= ===== ======== ==================================================================
+Port         Direction Width Clock    Meaning
+============ ========= ===== ======== ==================================================================
+clk_hs       in        1              1.5625 GHz from the analog divider
+rst_n        in        1     async    reset, asserted low, released through synchronisers
+data_in      in        8     clk_hs   data samples, bit 0 the oldest, d0 on even and d1 on odd bits
+edge_in      in        8     clk_hs   edge_in[k] between data_in[k] and data_in[k+1], edge_in[7] ahead of the next data_in[0]
+reg_addr     in        6     clk_word register address
+reg_wdata    in        16    clk_word write data
+reg_write    in        1     clk_word write strobe
+reg_read     in        1     clk_word read strobe
+reg_rdata    out       16    clk_word read data, loaded on the edge that samples reg_read
+pi_code_data out       6     clk_word data interpolator code, Gray form
+pi_code_edge out       6     clk_word edge interpolator code, Gray form of (data code + 16) mod 64
+trim_d0      out       6     clk_word slicer trim of d0, bit 5 sign (1 raises the threshold), bits 4:0 magnitude
+trim_d1      out       6     clk_word slicer trim of d1, as trim_d0
+trim_e0      out       6     clk_word slicer trim of e0, as trim_d0
+trim_e1      out       6     clk_word slicer trim of e1, as trim_d0
+dc_preset    out       1     clk_word DC-loop filter preset, 1 in reset and IDLE
+dc_fast      out       1     clk_word DC-loop fast mode
+mute         out       1     clk_word s2d mute
+word         out       16    clk_word recovered data, bit 0 the oldest
+word_valid   out       1     clk_word high in READY
+state        out       3     clk_word wake-up step
+fail         out       3     clk_word reason of a failure, held until the next start
+clk_word     out       1              781.25 MHz word clock, clk_hs divided by two inside the logic
+============ ========= ===== ======== ==================================================================
+
+Word clock
+----------
+
+clk_word is a toggle flop on clk_hs, put out as a port. word, word_valid and the register port are
+timed against clk_word, the flow constrains them to it, and the logic bench drives and samples them
+on clk_word alone. Everything except the first demux stage runs on clk_word. clk_word rises on
+every other rising edge of clk_hs, so register inputs must be set before the clk_hs edge on which
+clk_word rises.
+
+The first demux stage registers data_in and edge_in on every clk_hs edge. On the clk_hs edge where
+clk_word falls, it joins the group of that edge with the one before into a 16-bit pair, so the pair
+is stable for a whole clk_hs period before clk_word rises. The word register therefore never samples
+a value that changes on the same clk_hs edge, in simulation or in silicon, and the path from the
+pair to the word register is timed as one clk_hs period.
+
+rst_n clears every flop asynchronously. Its release goes through two flops on clk_hs, which then
+start the divider, and through two flops on clk_word. Because Verilator only acts on edges, a model
+that starts with rst_n low must keep clk_hs running for a few cycles after the release, and every
+word-domain flop takes its reset value on the first clk_word edges.
+
+Registers
+---------
+
+Registers are 16 bits wide, on clk_word. A write takes effect on the clk_word edge that samples
+reg_write. All times are counted in word cycles of 1.28 ns. Unused bits read 0, and unused addresses
+read 0 and ignore writes.
+
+======= =============== ======== ======= ==============================================================
+Address Name            Bits     Reset   Meaning
+======= =============== ======== ======= ==============================================================
+0x00    CONTROL         0        0       start: a rising edge starts the sequence, 0 returns to IDLE
+0x00    CONTROL         1        0       code override: the data code walks to CODE_MANUAL
+0x00    CONTROL         2        0       trim override: the trims come from TRIM_MANUAL_D and _E
+0x00    CONTROL         3        0       analog override: dc_preset, dc_fast, mute from ANALOG_MANUAL
+0x00    CONTROL         4        0       CDR freeze: code and integral held
+0x00    CONTROL         5        0       prbs7: the PRBS step checks PRBS7 instead of PRBS31
+0x01    PRESET_WORDS    15:0     32      length of PRESET (41 ns)
+0x02    FAST_WORDS      15:0     125     length of FAST (160 ns)
+0x03    CAL_TIMEOUT     15:0     160     time-out of CALIBRATE (205 ns)
+0x04    BALANCE_TIMEOUT 15:0     120     time-out of BALANCE (154 ns)
+0x05    LOCK_TIMEOUT    15:0     600     time-out of LOCK (768 ns)
+0x06    PRBS_TIMEOUT    15:0     400     time-out of PRBS (512 ns)
+0x07    CDR_GAIN        3:0      1       proportional shift p, Kp = 2^-p codes, 0 turns the path off
+0x07    CDR_GAIN        7:4      8       integral shift i, Ki = 2^-i codes a word, 0 turns the path off
+0x08    LOCK_CONFIG     7:0      32      lock window in words
+0x08    LOCK_CONFIG     15:8     64      largest abs(early - late) over a window that counts as locked
+0x09    PRBS_WORDS      15:0     64      consecutive error-free words for a PRBS pass
+0x0A    CODE_MANUAL     5:0      0       binary data code under code override
+0x0B    TRIM_MANUAL_D   5:0      0       d0 trim under trim override
+0x0B    TRIM_MANUAL_D   13:8     0       d1 trim under trim override
+0x0C    TRIM_MANUAL_E   5:0      0       e0 trim under trim override
+0x0C    TRIM_MANUAL_E   13:8     0       e1 trim under trim override
+0x0D    ANALOG_MANUAL   0        1       dc_preset under analog override
+0x0D    ANALOG_MANUAL   1        0       dc_fast under analog override
+0x0D    ANALOG_MANUAL   2        0       mute under analog override
+0x0E    CAL_SETTLE      7:0      4       words discarded after a trim or mute change
+0x10    STATUS          2:0      0       state
+0x10    STATUS          5:3      0       fail
+0x10    STATUS          6        0       CDR locked
+0x10    STATUS          7        0       PRBS pass (selected checker)
+0x10    STATUS          8        0       PRBS7 checker synced
+0x10    STATUS          9        0       PRBS31 checker synced
+0x11    CODE            5:0      0       binary data code
+0x12    TRIM_D          5:0      0       d0 trim on the slicer
+0x12    TRIM_D          13:8     0       d1 trim on the slicer
+0x13    TRIM_E          5:0      0       e0 trim on the slicer
+0x13    TRIM_E          13:8     0       e1 trim on the slicer
+0x14    PRBS7_ERRORS    15:0     0       bit errors since PRBS7 sync, saturating, a write clears it
+0x15    PRBS31_ERRORS   15:0     0       bit errors since PRBS31 sync, saturating, a write clears it
+0x16    WAKE_WORDS      15:0     0       words from start to READY or a failure, saturating
+0x17    FREQUENCY       15:0     0       CDR integral register, signed, 2^-16 codes a word a unit
+======= =============== ======== ======= ==============================================================
+
+Registers 0x00 to 0x0E read back what was written. Registers from 0x10 up are read-only. A read of
+CODE_MANUAL and the manual trims returns the stored value whether or not the override is on, and
+TRIM_D and TRIM_E return the trims that the slicers actually receive.
+
+States and fail codes
+---------------------
+
+===== ========= ============================================= ======== ==========================
+State Name      Action                                        Leaves   Time-out, fail code
+===== ========= ============================================= ======== ==========================
+0     IDLE      dc_preset on, waits for a rising start        start    none
+1     PRESET    dc_preset on                                  fixed    none
+2     FAST      dc_fast on                                    fixed    none
+3     CALIBRATE normal DC loop, mute on, trim search          done     CAL_TIMEOUT, 1 CALIBRATION
+4     BALANCE   mute off, data slicers must be balanced       balanced BALANCE_TIMEOUT, 2 BALANCE
+5     LOCK      CDR runs, lock detector watched               locked   LOCK_TIMEOUT, 3 LOCK
+6     PRBS      selected checker must stay clean              pass     PRBS_TIMEOUT, 4 PRBS
+7     READY     CDR runs, word_valid high                     never    none
+===== ========= ============================================= ======== ==========================
+
+A step that waits for a condition lasts at most its time-out in words. A fixed step lasts exactly
+its register's value in words (at least one). On a failure the state stays at the failing step,
+the controls stay as that step set them, and fail holds its code until the next rising start.
+Clearing start returns the state to IDLE from any step but leaves fail as it was. Calibration also
+fails with code 1 when a trim ends at magnitude 31 and its slicer still gave 64 equal samples in the
+last step. Under trim override the CALIBRATE step lasts one word and the manual trims are used.
+
+The analog outputs are registered once more in the top, so dc_preset, dc_fast and mute change one
+word after the state. The CDR runs in LOCK, PRBS and READY only, and a rising start clears its
+integral. WAKE_WORDS counts every word in which the state is neither IDLE nor READY and no failure
+is held.
+
+Wake-up sequence
+----------------
+
+With the reset values, a write of CONTROL = 1 runs the steps below. The typical times come from a
+Verilator run of girta_logic against a simple behavioural channel outside the benches (PRBS31,
+110 mV of eye, 2 mV rms of noise, offsets up to 31 mV, +200, 0 and -200 ppm, four data phases). Every time-out is well above its typical time, and the fixed steps
+and all time-outs together take 1437 words (1.84 us), which bounds a successful wake-up.
+
+========= ============== ============= ===================================================
+Step      Typical        Limit         What sets it
+========= ============== ============= ===================================================
+PRESET    32 words 41 ns 32 words      PRESET_WORDS
+FAST      125 w, 160 ns  125 words     FAST_WORDS, the 100 ns fast settle with margin
+CALIBRATE 73 w, 93 ns    160 words     6 steps of CAL_SETTLE + 8 words
+BALANCE   12 w, 15 ns    120 words     CAL_SETTLE + one 8-word window
+LOCK      33 to 97 words 600 words     acquisition, then one to three 32-word windows
+PRBS      65 w, 83 ns    400 words     PRBS_WORDS after the checker's sync
+Total     340 to 404 w   1437 words    435 to 517 ns, start to READY
+========= ============== ============= ===================================================
+
+Calibration
+-----------
+
+The four slicers are trimmed in parallel with the s2d muted, so each sees only its own offset and
+that of the postamp. Every word gives eight samples of each slicer: d0 is the even bits of the data
+word, d1 the odd bits, e0 the even bits of the edge word and e1 the odd ones. A step waits
+CAL_SETTLE words for the trim and the mute to reach the samples, then counts the ones of each slicer
+over 8 words (64 samples).
+
+* The first step runs at trim 0 and sets the sign. More than 32 ones means the threshold sits low,
+  so the sign bit (which raises it) is set. 32 or fewer clears it.
+* The next five steps try magnitude bits 4 to 0 in turn. The bit stays while the slicer still leans
+  the way the sign corrects (more than 32 ones with the sign set, fewer than 32 with it clear).
+* After bit 0, a slicer whose magnitude is 31 and whose last 64 samples still lean at least 56 to 8
+  the way the sign corrects fails the calibration.
+
+The search leaves each slicer within one trim step of its offset, on the side that the sign started
+from. At the 1.5 mV step of the slicer the range is 46.5 mV. With 2 mV rms of noise, a 50 mV offset
+ends at magnitude 31 with 3.5 mV left, about 1.75 sigma, and about 61 samples in 64 on one side, so
+it fails. A rule of 64 equal samples would have passed it as trimmed. A 40 mV offset ends near
+magnitude 27 and passes.
+
+Balance check
+-------------
+
+After calibration the mute is released and the DC loop is in normal mode. After CAL_SETTLE words
+the sequencer counts the ones of d0 and of d1 over 8-word windows (64 samples each). A window in
+which both counts lie from 16 to 48 passes the step. A slicer held one-sided by a DC error that the
+loop has not removed never passes, and the step fails with code 2 when BALANCE_TIMEOUT runs out.
+
+Clock recovery
+--------------
+
+The phase detector looks at the 16 pairs of adjacent data bits of a word, the first pair made of
+the previous word's bit 15 and this word's bit 0 with the previous word's edge_in[7] sample between
+them. A pair whose bits differ gives a vote. When the edge sample equals the earlier bit the
+transition came after the edge sample, so the clock is early and the vote is E (code up). When it
+equals the later bit the vote is L (code down). A higher code samples later.
+
+The loop filter works once a word on the sign of the votes, v = sign(E - L), in units of 2^-16
+codes:
+
+* integral: F[n] = sat(F[n-1] + v * 2^(16 - i)), saturated at +-32767 (0.5 codes a word)
+* phase: P[n] = (P[n-1] + v * 2^(16 - p) + F[n]) mod 2^22, with the step clamped to +-65535
+* code: bits 21:16 of P, so the code wraps from 63 to 0 and moves at most one step a word
+* hold: a word with no vote (no transition among its 16 pairs) leaves P alone, so the stored
+  frequency F does not walk the code while the data stop
+
+With the reset gains (p = 1, i = 8) the proportional step is half a code and the integral step
+1/256 code a word per word. At +-200 ppm the phase moves 0.256 ps (about 0.1 codes) a word, which
+the integral reaches in about 26 one-sided words. It settles near +-5400 to +-6400 (FREQUENCY) in
+the behavioural runs. The integral saturates at 0.5 codes a word, about 1000 ppm.
+
+Under code override the code walks one step a word towards CODE_MANUAL by the shorter way round,
+with the integral held. A freeze holds the code and the integral. From three words of loop latency
+(code register, slicers and both demux stages) and the half-code proportional step, the locked code
+dithers by one or two codes.
+
+The lock detector sums E - L, E + L and the disagreements (an edge sample unlike two equal data
+neighbours) over LOCK_CONFIG[7:0] words. At the end of a window it reports lock when abs(E - L) is
+at most LOCK_CONFIG[15:8], E + L is at least one a word, and the disagreements are at most an eighth
+of E + L. Balanced votes also appear with the data samples on the crossings or with the slicers
+seeing noise alone, and only a centred clock leaves the edge samples between equal bits clean. A
+pattern without transitions therefore fails at LOCK (code 3). The detector is cleared whenever the
+CDR is not running.
 
 Interpolator codes
 ------------------
@@ -11,19 +250,33 @@ The interpolators take c5..c0 as a cyclic binary-reflected Gray code, code k dri
 k xor (k >> 1), c0 the least significant line. pi_code_data and pi_code_edge leave the logic from
 registers that hold the Gray form, so that exactly one line changes at a code step, 63 to 0
 included, and the lines never pass through a binary carry. The code moves at most one step an
-update.
+update, including under code override. The reset value is code 0, so pi_code_data is 0 and
+pi_code_edge is 24, the Gray form of 16.
 
-Word clock
+PRBS checkers
+-------------
+
+Both checkers run on every word. PRBS7 follows bit[n] = bit[n-6] xor bit[n-7] (x^7 + x^6 + 1) and
+PRBS31 bit[n] = bit[n-28] xor bit[n-31] (x^31 + x^28 + 1), bit 0 of a word the earliest, with no
+inversion. A received 1 is a bit that was sent as 1.
+
+* Before sync the checker's history is loaded from the received bits and each bit is compared with
+  the prediction from the bits before it. Four error-free words in a row, with a history that is
+  not all zeros, declare sync and clear the error count.
+* After sync the history runs on its own, so an isolated bit error counts once. Errors add to the
+  16-bit count, which saturates.
+* Four words in a row with more than 4 errors each drop sync, and the checker seeds again.
+
+In the PRBS step the sequencer counts consecutive words that the selected checker passes as synced
+and error-free, and the step passes when the count reaches PRBS_WORDS. The count runs on in READY,
+where STATUS bit 7 shows it live.
+
+Reset test
 ----------
 
-girta_logic puts out the word clock that it makes from clk_hs:
-
-======== ========= ====== ====== ==============================================================
-Port     Direction Width  Clock  Meaning
-======== ========= ====== ====== ==============================================================
-clk_word out       1             781.25 MHz word clock, divided from clk_hs inside the logic
-======== ========= ====== ====== ==============================================================
-
-word, word_valid and the register port (reg_addr, reg_wdata, reg_write, reg_read, reg_rdata) are
-timed against clk_word, the flow constrains them to it, and the logic bench drives and samples
-them on clk_word alone.
+benches/logic_reset.sh builds benches/logic_reset_tb.sv with girta_logic in Icarus Verilog. The
+inputs start unknown, rst_n is asserted with random inputs and clk_hs running, and after the
+release the testbench reads all 64 addresses. It counts the output bits that are x or z after the
+first read and once more after the last, adds the reg_rdata bits of every read, and prints
+unknown_bits. It also fails unless clk_word toggles and PRESET_WORDS reads 32. The count is 0. A
+register left without its reset value reads as unknown, and one such register gave 8.

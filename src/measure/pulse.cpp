@@ -7,6 +7,8 @@
 #include <sstream>
 #include <stdexcept>
 
+#include <fftw3.h>
+
 namespace measure {
 
 namespace {
@@ -110,34 +112,19 @@ Waveform read_waveform(const std::string& path)
 
 void fft(std::vector<std::complex<double>>& data, int sign)
 {
-    std::size_t n = data.size();
-    if (n == 0 || (n & (n - 1)) != 0)
-        throw std::invalid_argument("fft length must be a power of two");
+    if (data.empty())
+        throw std::invalid_argument("fft of no data");
+    if (sign != -1 && sign != +1)
+        throw std::invalid_argument("fft sign must be -1 or +1");
 
-    // bit reversal
-    for (std::size_t i = 1, j = 0; i < n; ++i) {
-        std::size_t bit = n >> 1;
-        for (; j & bit; bit >>= 1)
-            j ^= bit;
-        j ^= bit;
-        if (i < j)
-            std::swap(data[i], data[j]);
-    }
-
-    // butterflies
-    for (std::size_t length = 2; length <= n; length <<= 1) {
-        std::complex<double> step = std::polar(1.0, sign * 2.0 * pi / double(length));
-        for (std::size_t start = 0; start < n; start += length) {
-            std::complex<double> twiddle = 1.0;
-            for (std::size_t k = 0; k < length / 2; ++k) {
-                std::complex<double> even = data[start + k];
-                std::complex<double> odd = data[start + k + length / 2] * twiddle;
-                data[start + k] = even + odd;
-                data[start + k + length / 2] = even - odd;
-                twiddle *= step;
-            }
-        }
-    }
+    // std::complex<double> and fftw_complex share one layout.
+    auto* buffer = reinterpret_cast<fftw_complex*>(data.data());
+    fftw_plan plan = fftw_plan_dft_1d(static_cast<int>(data.size()), buffer, buffer,
+                                      sign < 0 ? FFTW_FORWARD : FFTW_BACKWARD, FFTW_ESTIMATE);
+    if (!plan)
+        throw std::runtime_error("fftw could not plan a transform of " + std::to_string(data.size()));
+    fftw_execute(plan);
+    fftw_destroy_plan(plan);
 }
 
 Waveform pulse_response(const Spectrum& response, const TrapezoidPulse& pulse, double max_step)

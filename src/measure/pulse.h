@@ -40,7 +40,7 @@ struct PulseComparison {
 Spectrum read_spectrum(const std::string& path);
 Waveform read_waveform(const std::string& path);
 
-// In-place radix-2 FFT, sign -1 forward, +1 inverse, no scaling.
+// In-place FFT by FFTW, any length, sign -1 forward, +1 inverse, no scaling.
 void fft(std::vector<std::complex<double>>& data, int sign);
 
 // y(t) = integral of H(f) P(f) exp(j 2 pi f t) df over the grid, zero above its end.

@@ -9,53 +9,17 @@
 #include <string>
 #include <vector>
 
+#include "measure/agreement.h"
 #include "measure/bits.h"
 #include "measure/energy.h"
 #include "measure/eye.h"
+#include "measure/options.h"
 #include "measure/prbs.h"
 #include "measure/wave.h"
 
 namespace {
 
-struct Options {
-    std::map<std::string, std::string> values;
-
-    bool has(const std::string& key) const { return values.count(key) > 0; }
-    double number(const std::string& key) const
-    {
-        const auto it = values.find(key);
-        if (it == values.end())
-            throw std::runtime_error("missing option --" + key);
-        char* end = nullptr;
-        const double value = std::strtod(it->second.c_str(), &end);
-        if (!end || *end != '\0' || !std::isfinite(value))
-            throw std::runtime_error("--" + key + " takes a number, not '" + it->second + "'");
-        return value;
-    }
-    double number(const std::string& key, double fallback) const { return has(key) ? number(key) : fallback; }
-    std::string text(const std::string& key, const std::string& fallback = "") const
-    {
-        const auto it = values.find(key);
-        if (it == values.end()) {
-            if (fallback.empty())
-                throw std::runtime_error("missing option --" + key);
-            return fallback;
-        }
-        return it->second;
-    }
-};
-
-Options parse(int argc, char** argv)
-{
-    Options options;
-    for (int index = 2; index < argc; index += 2) {
-        const std::string key = argv[index];
-        if (key.rfind("--", 0) != 0 || index + 1 >= argc)
-            throw std::runtime_error("option '" + key + "' needs the form --name value");
-        options.values[key.substr(2)] = argv[index + 1];
-    }
-    return options;
-}
+using measure::Options;
 
 std::vector<std::string> names(const std::string& stem, int count)
 {
@@ -223,6 +187,14 @@ int evaluate(const Options& options)
     std::printf("energy_pj = %.4f\n", energy);
     std::printf("eye_mv = %.3f\n", std::max(0.0, eye.height) * 1e3);
     std::printf("margin_ps = %.3f\n", margin.margin * 1e12);
+
+    // AGREEMENT WITH THE MODEL
+    if (options.has("model-eye-mv") || options.has("model-margin-ps")) {
+        std::printf("eye_error_pct = %.3f\n",
+                    measure::error_pct(options.number("model-eye-mv"), eye.height * 1e3));
+        std::printf("margin_error_pct = %.3f\n",
+                    measure::error_pct(options.number("model-margin-ps"), margin.margin * 1e12));
+    }
     return 0;
 }
 
@@ -233,12 +205,12 @@ int main(int argc, char** argv)
     const std::string mode = argc > 1 ? argv[1] : "";
     try {
         if (mode == "code")
-            return choose(parse(argc, argv));
+            return choose(measure::parse_options(argc, argv, 2));
         if (mode == "lane")
-            return evaluate(parse(argc, argv));
+            return evaluate(measure::parse_options(argc, argv, 2));
         std::fprintf(stderr,
                      "usage: lane_eval code --wave F [--base F] --launch S --t0 S --table F --aperture S [--clock-ref S] [--shift S]\n"
-                     "       lane_eval lane --wave F --vdd V --from S --read-delay S --aperture S\n");
+                     "       lane_eval lane --wave F --vdd V --from S --read-delay S --aperture S [--model-eye-mv X --model-margin-ps X]\n");
         return 2;
     } catch (const std::exception& error) {
         std::fprintf(stderr, "lane_eval: %s\n", error.what());

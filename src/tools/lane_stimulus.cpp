@@ -1,34 +1,13 @@
 #include <cstdio>
 #include <cstdlib>
-#include <map>
 #include <stdexcept>
 #include <string>
 #include <vector>
 
+#include "measure/options.h"
 #include "measure/prbs.h"
 
 namespace {
-
-struct Options {
-    std::map<std::string, std::string> values;
-
-    double number(const std::string& key, double fallback) const
-    {
-        const auto it = values.find(key);
-        if (it == values.end())
-            return fallback;
-        char* end = nullptr;
-        const double value = std::strtod(it->second.c_str(), &end);
-        if (!end || *end != '\0')
-            throw std::runtime_error("--" + key + " takes a number, not '" + it->second + "'");
-        return value;
-    }
-    std::string text(const std::string& key, const std::string& fallback) const
-    {
-        const auto it = values.find(key);
-        return it == values.end() ? fallback : it->second;
-    }
-};
 
 void usage()
 {
@@ -49,13 +28,7 @@ int main(int argc, char** argv)
         const std::string mode = argv[1];
         if (mode != "prbs" && mode != "pulse")
             throw std::runtime_error("unknown mode '" + mode + "'");
-        Options options;
-        for (int index = 2; index < argc; index += 2) {
-            const std::string key = argv[index];
-            if (key.rfind("--", 0) != 0 || index + 1 >= argc)
-                throw std::runtime_error("option '" + key + "' needs the form --name value");
-            options.values[key.substr(2)] = argv[index + 1];
-        }
+        const measure::Options options = measure::parse_options(argc, argv, 2);
 
         const double t0 = options.number("t0", 1e-9);
         const double ui = options.number("ui", 80e-12);

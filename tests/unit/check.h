@@ -2,6 +2,8 @@
 
 #include <cmath>
 #include <cstdio>
+#include <exception>
+#include <functional>
 #include <string>
 
 namespace unit {
@@ -16,5 +18,16 @@ inline void check(const std::string& name, bool passed)
 }
 
 inline bool near(double value, double expected, double tolerance) { return std::fabs(value - expected) <= tolerance; }
+
+// True when action throws with fragment in its message
+inline bool throws_with(const std::function<void()>& action, const std::string& fragment)
+{
+    try {
+        action();
+    } catch (const std::exception& error) {
+        return std::string(error.what()).find(fragment) != std::string::npos;
+    }
+    return false;
+}
 
 }  // namespace unit

@@ -14,16 +14,8 @@ namespace {
 
 const double pi = 3.14159265358979323846;
 using unit::check;
+using unit::throws_with;
 
-bool throws_with(const std::function<void()>& action, const std::string& fragment)
-{
-    try {
-        action();
-    } catch (const std::exception& error) {
-        return std::string(error.what()).find(fragment) != std::string::npos;
-    }
-    return false;
-}
 
 std::string scratch_file(const std::string& name, const std::string& text)
 {

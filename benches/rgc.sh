@@ -1,0 +1,104 @@
+#!/usr/bin/env bash
+set -euo pipefail
+
+root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+: "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}"
+tool=$root/build/bin/rgc_compare
+[ -x "$tool" ] || { echo "rgc.sh: $tool is missing; run make first" >&2; exit 1; }
+header=$(realpath "$SIGNOFF_HEADER")
+netlist=$(realpath "$SIGNOFF_NETLIST")
+mkdir -p "$SIGNOFF_DIR"
+cd "$SIGNOFF_DIR"
+
+fail() {
+    echo "rgc.sh: $*" >&2
+    exit 1
+}
+
+# CORNER
+# Read from the header, so that the deck and the equations see the same values.
+param() {
+    local value
+    value=$(sed -n "s/^\.param $1 *= *\([^ ]*\).*/\1/p" "$header" | tail -n 1)
+    [ -n "$value" ] || fail "no .param $1 in $header"
+    echo "$value"
+}
+vdd=$(param vdd)
+rfactor=$(param rfactor)
+cfactor=$(param cfactor)
+cwire=$(param cwire)
+temp=$(sed -n 's/^\.temp *\([^ ]*\).*/\1/p' "$header" | tail -n 1)
+[ -n "$temp" ] || fail "no .temp in $header"
+process=${SIGNOFF_PROCESS:-$(sed -n 's/.*7nm_\([A-Z][A-Z]\)\.pm.*/\1/p' "$header" | head -n 1 | tr 'A-Z' 'a-z')}
+[ -n "$process" ] || fail "no process in $header"
+
+# TIA SIZES
+# Values are taken from the tia_rgc subcircuit itself, without its rfactor.
+sizes=$(awk '
+    tolower($1) == ".subckt" && $2 == "tia_rgc" { inside = 1; next }
+    tolower($1) == ".ends" { inside = 0 }
+    !inside { next }
+    $1 ~ /^[Rr](s|b|1|3|f)$/ {
+        value = $4
+        gsub(/[{}]/, "", value)
+        sub(/\*.*/, "", value)
+        print "--" tolower($1), value
+    }
+    $1 ~ /^[Nn]m(b|1|3)$/ {
+        for (i = 6; i <= NF; i++)
+            if ($i ~ /^nfin=/) { sub(/^nfin=/, "", $i); print "--fins-" tolower(substr($1, 2)), $i }
+    }' "$netlist")
+for option in --rs --rb --r1 --r3 --rf --fins-mb --fins-m1 --fins-m3; do
+    [ "$(grep -c -- "^$option " <<< "$sizes")" -eq 1 ] || fail "$option not found once in tia_rgc of $netlist"
+done
+
+# DECK
+# The signoff deck with its cell includes replaced by the header and the netlist.
+deck=$root/benches/rgc_tia.sp
+if grep -i '^\.include' "$deck" | grep -v -q '^\.include circuits/'; then
+    fail "$deck includes more than cells"
+fi
+{
+    head -n 1 "$deck"
+    echo ".include $header"
+    echo ".include $netlist"
+    tail -n +2 "$deck" | grep -v -i '^\.include circuits/'
+} > rgc_tia.sp
+
+cat > .spiceinit <<INIT
+set num_threads=1
+set ng_nomodcheck
+osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
+INIT
+export SPICE_USERINIT_DIR=$PWD
+
+# SIMULATION
+# An aborted ngspice run can exit 0, so the deck's closing echo is required.
+ngspice -b rgc_tia.sp > rgc_tia.log 2>&1 || fail "ngspice failed, see $PWD/rgc_tia.log"
+if grep -E -q "^(Error|ERROR)|[Aa]borted|Timestep too small|Unable to open" rgc_tia.log; then
+    fail "$(grep -E -m1 "^(Error|ERROR)|[Aa]borted|Timestep too small|Unable to open" rgc_tia.log), see $PWD/rgc_tia.log"
+fi
+grep -q '^rgc_tia done' rgc_tia.log || fail "the deck did not finish, see $PWD/rgc_tia.log"
+figure() {
+    local value
+    value=$(awk -v name="$1" '$1 == name && $2 == "=" { value = $3 } END { print value }' rgc_tia.log)
+    [[ $value =~ ^[-+0-9.eE]+$ ]] || fail "no number for $1 in $PWD/rgc_tia.log"
+    echo "$value"
+}
+
+zt=$(figure zt_dbohm)
+pole=$(figure pole_ghz)
+noise=$(figure noise_pa)
+vin=$(figure vin_v)
+vb=$(figure vb_v)
+v2=$(figure v2_v)
+vout=$(figure vout_v)
+
+# EQUATIONS AND COMPARISON
+# shellcheck disable=SC2086
+"$tool" --nmos "$root/char/nmos_lvt.csv" $sizes \
+    --process "$process" --vdd "$vdd" --temp "$temp" --rfactor "$rfactor" --cfactor "$cfactor" --cwire "$cwire" \
+    --sim-zt-dbohm "$zt" --sim-pole-ghz "$pole" --sim-noise-pa "$noise" \
+    --sim-vin "$vin" --sim-vb "$vb" --sim-v2 "$v2" --sim-vout "$vout" > rgc_compare.txt \
+    || fail "rgc_compare failed"
+cat rgc_compare.txt

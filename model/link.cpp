@@ -1,0 +1,176 @@
+#include "model/link.h"
+
+#include <cmath>
+#include <stdexcept>
+
+namespace model {
+
+namespace {
+
+const double pi = 3.14159265358979323846;
+
+}  // namespace
+
+// GAUSSIAN
+double Gaussian::uniform()
+{
+    // splitmix64
+    state_ += 0x9e3779b97f4a7c15ull;
+    std::uint64_t z = state_;
+    z = (z ^ (z >> 30)) * 0xbf58476d1ce4e5b9ull;
+    z = (z ^ (z >> 27)) * 0x94d049bb133111ebull;
+    z ^= z >> 31;
+    return (double(z >> 11) + 0.5) * (1.0 / 9007199254740992.0);
+}
+
+double Gaussian::next()
+{
+    if (spare_ready_) {
+        spare_ready_ = false;
+        return spare_;
+    }
+    const double radius = std::sqrt(-2.0 * std::log(uniform()));
+    const double angle = 2.0 * pi * uniform();
+    spare_ = radius * std::sin(angle);
+    spare_ready_ = true;
+    return radius * std::cos(angle);
+}
+
+// TRANSMITTER
+Transmitter::Transmitter(const TransmitterSettings& settings)
+    : settings_(settings), source_(settings.pattern, settings.flipped), jitter_(settings.seed * 2 + 1)
+{
+    if (settings_.ui <= 0.0 || settings_.pp < 0.0)
+        throw std::invalid_argument("transmitter: ui must be positive and pp not negative");
+}
+
+void Transmitter::make(long k)
+{
+    while (static_cast<long>(bits_.size()) <= k) {
+        const long index = static_cast<long>(bits_.size());
+        const double at = nominal(index);
+        double moved = at;
+        if (settings_.sj_uipp > 0.0 && at > settings_.sj_start)
+            moved += 0.5 * settings_.sj_uipp * settings_.ui * std::sin(2.0 * pi * settings_.sj_hz * (at - settings_.sj_start));
+        if (settings_.rj > 0.0)
+            moved += settings_.rj * jitter_.next();
+        starts_.push_back(moved);
+        bits_.push_back(static_cast<signed char>(source_.next()));
+    }
+}
+
+double Transmitter::start(long k)
+{
+    make(k);
+    return starts_[static_cast<std::size_t>(k)];
+}
+
+int Transmitter::bit(long k)
+{
+    make(k);
+    return bits_[static_cast<std::size_t>(k)];
+}
+
+double Transmitter::level(long k)
+{
+    if (k < 0)
+        return settings_.mean;
+    return settings_.mean + (bit(k) ? 0.5 : -0.5) * settings_.pp;
+}
+
+// RECEIVER
+double dc_loop_step(double sink, double target, double elapsed, double tau)
+{
+    return target + (sink - target) * std::exp(-elapsed / tau);
+}
+
+Link::Link(const Tables& tables, const Frontend& frontend, Transmitter& transmitter, const ReceiverSettings& settings)
+    : tables_(tables), frontend_(frontend), transmitter_(transmitter), settings_(settings), noise_(settings.seed)
+{
+}
+
+double Link::instant(Slicer slicer, long period_index, long code) const
+{
+    const double period = tables_.period;
+    if (slicer == e0 || slicer == e1)
+        code += 16;
+    const long wraps = code >= 0 ? code / 64 : -((63 - code) / 64);
+    const double phase = tables_.pi[static_cast<std::size_t>(code - wraps * 64)] + double(wraps) * period;
+    double at = tables_.tin + phase + tables_.aperture + double(period_index) * period;
+    if (slicer == d1 || slicer == e1)
+        at += period / 2;
+    return at;
+}
+
+double Link::data_signal(double t)
+{
+    const auto& tx = transmitter_.settings();
+    const double unit = transmitter_.unit();
+    const double reach = (0.5 * tx.sj_uipp + 1.0) * tx.ui + 10.0 * tx.rj;
+    const long first = static_cast<long>(std::floor((t - frontend_.span() - reach - tx.t0 - tx.shift) / unit));
+    const long last = static_cast<long>(std::ceil((t + frontend_.lead() + reach - tx.t0 - tx.shift) / unit));
+    if (last < 0)
+        return 0.0;
+
+    double sum = frontend_.settled() * (transmitter_.level(first - 1) - tx.mean);
+    for (long k = std::max(first, 0L); k <= last; ++k) {
+        const double change = transmitter_.level(k) - transmitter_.level(k - 1);
+        if (change != 0.0)
+            sum += change * frontend_.step_response(t - transmitter_.start(k));
+    }
+    return sum;
+}
+
+double Link::signal(double t, double sink)
+{
+    const double dc = tables_.zt_mid * (transmitter_.settings().mean - sink);
+    return data_signal(t) + dc + tables_.offset_data + settings_.extra_data_offset;
+}
+
+double Link::threshold(Slicer slicer, int trim) const
+{
+    return tables_.slicer_offset[slicer] + settings_.extra_offset[slicer] + tables_.trim(trim);
+}
+
+Cycle Link::step(const Controls& controls)
+{
+    Cycle cycle;
+    cycle.time = double(cycle_) * periods_per_cycle * tables_.period;
+
+    // SAMPLES
+    for (int j = 0; j < periods_per_cycle; ++j) {
+        const long n = cycle_ * periods_per_cycle + j;
+        const Slicer order[4] = {d0, d1, e0, e1};
+        for (Slicer slicer : order) {
+            const double at = instant(slicer, n, controls.code);
+            double v = controls.mute ? tables_.offset_mute : signal(at, sink_);
+            if (settings_.noise)
+                v += tables_.noise_vrms * noise_.next();
+            const int decision = v > threshold(slicer, controls.trim[slicer]) ? 1 : 0;
+            const int index = 2 * j + ((slicer == d1 || slicer == e1) ? 1 : 0);
+            if (slicer == d0 || slicer == d1)
+                cycle.data[static_cast<std::size_t>(index)] = decision;
+            else
+                cycle.edge[static_cast<std::size_t>(index)] = decision;
+        }
+    }
+
+    // DC LOOP
+    const double length = periods_per_cycle * tables_.period;
+    if (controls.preset) {
+        sink_ = tables_.preset_sink;
+    } else {
+        const auto& tx = transmitter_.settings();
+        double average = 0.0;
+        for (int i = 0; i < 8; ++i) {
+            const double t = cycle.time + (i + 0.5) * length / 8;
+            average += transmitter_.level(static_cast<long>(std::floor((t - tx.t0 - tx.shift) / transmitter_.unit())));
+        }
+        average /= 8;
+        sink_ = dc_loop_step(sink_, average, length, controls.fast ? tables_.tau_fast : tables_.tau_normal);
+    }
+    ++cycle_;
+    return cycle;
+}
+
+}  // namespace model

@@ -1,0 +1,546 @@
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <map>
+#include <memory>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "measure/eye.h"
+#include "measure/options.h"
+#include "measure/prbs.h"
+#include "measure/wave.h"
+#include "model/frontend.h"
+#include "model/session.h"
+#include "model/synthetic.h"
+#include "model/tables.h"
+
+namespace {
+
+using namespace model;
+
+constexpr int control_start = 0x01;
+constexpr int control_prbs7 = 0x20;
+constexpr double default_rj = 0.5e-12;
+constexpr double fine_step = 0.25e-12;
+
+// COMMAND LINE
+using measure::Options;
+
+const std::set<std::string> flag_names = {"no-noise"};
+
+Options parse(int argc, char** argv, const std::set<std::string>& known)
+{
+    return measure::parse_options(argc, argv, 2, known, flag_names);
+}
+
+long integer(const std::string& text, const std::string& what)
+{
+    char* end = nullptr;
+    const long value = std::strtol(text.c_str(), &end, 0);
+    if (text.empty() || !end || *end != '\0')
+        throw std::runtime_error(what + ": '" + text + "' is not an integer");
+    return value;
+}
+
+// "ADDR=VALUE,ADDR=VALUE", C notation
+std::vector<std::pair<int, int>> register_writes(const Options& options, const std::string& key = "write")
+{
+    std::vector<std::pair<int, int>> writes;
+    std::stringstream list(options.text(key, ""));
+    for (std::string item; std::getline(list, item, ',');) {
+        const auto equals = item.find('=');
+        if (equals == std::string::npos)
+            throw std::runtime_error("--" + key + " takes ADDR=VALUE items, not '" + item + "'");
+        writes.emplace_back(integer(item.substr(0, equals), "--" + key + " address"),
+                            integer(item.substr(equals + 1), "--" + key + " value"));
+    }
+    return writes;
+}
+
+std::vector<int> register_reads(const Options& options)
+{
+    std::vector<int> addresses;
+    std::stringstream list(options.text("read", ""));
+    for (std::string item; std::getline(list, item, ',');) {
+        const long address = integer(item, "--read address");
+        if (address < 0 || address > 63)
+            throw std::runtime_error("--read address " + item + " lies outside 0x00 to 0x3f");
+        addresses.push_back(static_cast<int>(address));
+    }
+    return addresses;
+}
+
+std::set<long> bit_list(const std::string& text)
+{
+    std::set<long> bits;
+    std::stringstream list(text);
+    for (std::string item; std::getline(list, item, ',');)
+        bits.insert(integer(item, "--errors"));
+    return bits;
+}
+
+void print(const char* name, double value) { std::printf("%s = %.6g\n", name, value); }
+
+struct Setup {
+    Tables tables;
+    std::unique_ptr<Frontend> frontend;
+};
+
+Setup load(const Options& options)
+{
+    Setup setup{read_tables(options.text("char")), nullptr};
+    setup.frontend = std::make_unique<Frontend>(setup.tables.zt, 80e-12, 20e-12, fine_step);
+    return setup;
+}
+
+ReceiverSettings receiver(const Options& options)
+{
+    ReceiverSettings settings;
+    settings.noise = !options.flag("no-noise");
+    settings.seed = static_cast<std::uint64_t>(options.number("seed", 1));
+    const char* names[4] = {"offset-d0", "offset-d1", "offset-e0", "offset-e1"};
+    for (int index = 0; index < 4; ++index)
+        settings.extra_offset[static_cast<std::size_t>(index)] = options.number(names[index], 0.0);
+    settings.extra_data_offset = options.number("offset-data", 0.0);
+    return settings;
+}
+
+void print_wake(const WakeResult& result, double noise, double rj)
+{
+    const char* steps[8] = {nullptr, "step_preset_ns", "step_fast_ns", "step_calibrate_ns", "step_balance_ns",
+                            "step_lock_ns", "step_prbs_ns", "step_ready_ns"};
+    for (int state = 1; state < 8; ++state)
+        print(steps[state], result.entry[static_cast<std::size_t>(state)] < 0 ? -1.0 : result.entry[static_cast<std::size_t>(state)] * 1e9);
+    print("code", result.code);
+    print("trim_d0", result.trim[0]);
+    print("trim_d1", result.trim[1]);
+    print("trim_e0", result.trim[2]);
+    print("trim_e1", result.trim[3]);
+    print("fail", result.fail);
+    print("noise_mv", noise * 1e3);
+    print("rj_ps", rj * 1e12);
+    print("wakeup_ns", result.wakeup * 1e9);
+    print("wake_words", result.wake_words);
+    print("state", result.state);
+    if (!result.ready)
+        std::printf("# never reached READY: state %d, fail %d (%s)\n", result.state, result.fail, fail_name(result.fail));
+}
+
+// WAKE
+int wake(const Options& options)
+{
+    const Setup setup = load(options);
+    TransmitterSettings tx;
+    tx.pattern = pattern_named(options.text("pattern", "prbs31"));
+    tx.mean = options.number("mean", 100e-6);
+    tx.pp = options.number("pp", 100e-6);
+    tx.ppm = options.number("ppm", 0.0);
+    tx.rj = options.flag("no-noise") ? 0.0 : options.number("rj-ps", default_rj * 1e12) * 1e-12;
+    tx.sj_uipp = options.number("sj-uipp", 0.0);
+    tx.sj_hz = options.number("sj-hz", 5e6);
+    tx.seed = static_cast<std::uint64_t>(options.number("seed", 1));
+    tx.shift = options.number("shift", 0.0);
+    tx.flipped = bit_list(options.text("errors", ""));
+    const ReceiverSettings rx = receiver(options);
+    const double limit = options.number("limit-ns", 10000.0) * 1e-9;
+    const double after = options.number("after-ns", 0.0) * 1e-9;
+
+    // PERIODIC ERRORS
+    if (options.has("error-every")) {
+        const long every = integer(options.text("error-every"), "--error-every");
+        const long from = integer(options.text("error-from", "0"), "--error-from");
+        // Without a count the errors run to the end of the longest run
+        const long count = options.has("error-count")
+                               ? integer(options.text("error-count"), "--error-count")
+                               : static_cast<long>((limit + after + 1e-6) / tx.ui) / std::max(every, 1L) + 1;
+        const std::set<long> bits = periodic_bits(from, every, count);
+        tx.flipped.insert(bits.begin(), bits.end());
+    } else if (options.has("error-from") || options.has("error-count")) {
+        throw std::runtime_error("--error-from and --error-count need --error-every");
+    }
+
+    std::FILE* trace = nullptr;
+    if (options.has("trace")) {
+        trace = std::fopen(options.text("trace").c_str(), "w");
+        if (!trace)
+            throw std::runtime_error(options.text("trace") + ": cannot write");
+        std::fprintf(trace, "# time_ns code code_unwrapped trim_d0 trim_d1 trim_e0 trim_e1 state fail preset fast mute sink_ua\n");
+    }
+
+    Session session(setup.tables, *setup.frontend, tx, rx);
+    if (options.has("quiet-from-state"))
+        session.hold_data(static_cast<int>(integer(options.text("quiet-from-state"), "--quiet-from-state")),
+                          static_cast<int>(integer(options.text("quiet-level", "1"), "--quiet-level")), limit + after);
+    else if (options.has("quiet-level"))
+        throw std::runtime_error("--quiet-level needs --quiet-from-state");
+    const int control = control_start | (tx.pattern == Pattern::prbs7 ? control_prbs7 : 0);
+    const WakeResult result = session.wake(control, register_writes(options), limit, trace);
+    print_wake(result, session.link().noise_rms(), tx.rj);
+
+    // CODE OVER THE WAKE
+    const WordWatch& watch = session.watch();
+    print("code_max_step", watch.max_step);
+    print("code_gray_lines", watch.max_lines);
+    print("code_edge_mismatches", double(watch.edge_mismatches));
+
+    // DATA HELD
+    if (options.has("quiet-from-state")) {
+        const WordWatch& held = session.hold_watch();
+        const bool begun = session.hold_start() >= 0.0;
+        const double word = 2.0 * Link::periods_per_cycle * setup.tables.period;
+        print("quiet_start_ns", begun ? (session.hold_start() - result.start) * 1e9 : -1.0);
+        print("quiet_words", double(held.quiet_words));
+        print("quiet_busy_words", double(held.busy_words));
+        print("quiet_last_busy_ns", held.last_busy < 0 ? -1.0 : double(held.last_busy) * word * 1e9);
+        print("quiet_code_moves", double(held.quiet_moves));
+    }
+
+    // WRITES AT READY
+    const auto ready_writes = register_writes(options, "ready-write");
+    if (result.ready && !ready_writes.empty()) {
+        for (const auto& write : ready_writes)
+            session.logic().write(write.first, write.second);
+        while (!session.logic().idle())
+            session.step();
+    }
+
+    // HOLD AFTER READY
+    if (after > 0.0 && result.ready) {
+        session.clear_watch();
+        Prbs31Check check;
+        const long first = session.code();
+        long lowest = first, highest = first;
+        const double stop = session.time() + after;
+        while (session.time() < stop) {
+            session.step();
+            lowest = std::min(lowest, session.code());
+            highest = std::max(highest, session.code());
+            const LogicOutputs& out = session.logic().outputs();
+            if (session.logic().word_edge() && out.word_valid)
+                for (int k = 0; k < 16; ++k)
+                    check.push((out.word >> k) & 1);
+        }
+        print("after_ns", after * 1e9);
+        print("after_state", session.logic().outputs().state);
+        print("after_fail", session.logic().outputs().fail);
+        print("code_travel", double(std::max(highest - first, first - lowest)));
+        print("code_turns", double(session.code() - first) / 64.0);
+        if (tx.pattern == Pattern::prbs31) {
+            print("after_bits", double(check.checked()));
+            print("after_errors", double(check.errors()));
+        }
+        const WordWatch& held = session.watch();
+        print("after_max_step", held.max_step);
+        print("after_gray_lines", held.max_lines);
+        print("after_wraps_up", double(held.wraps_up));
+        print("after_wraps_down", double(held.wraps_down));
+        print("after_wraps", double(held.wraps_up - held.wraps_down));
+        print("after_edge_mismatches", double(held.edge_mismatches));
+    }
+
+    // READ-BACK
+    for (int address : register_reads(options)) {
+        session.logic().read(address);
+        while (!session.logic().read_ready())
+            session.step();
+        char name[16];
+        std::snprintf(name, sizeof name, "reg_0x%02x", address);
+        print(name, session.logic().last_read());
+    }
+    if (trace)
+        std::fclose(trace);
+    return 0;
+}
+
+// LANE COMPARISON
+int lane(const Options& options)
+{
+    const Setup setup = load(options);
+    TransmitterSettings tx;
+    tx.pattern = Pattern::prbs7;
+    tx.t0 = options.number("t0");
+    tx.ui = options.number("ui");
+    tx.pp = options.number("pp");
+    tx.mean = options.number("mean");
+    tx.shift = options.number("shift", 0.0);
+    const double from = options.number("from");
+    const double to = options.number("to");
+    if (to <= from)
+        throw std::runtime_error("--to must lie after --from");
+    ReceiverSettings rx = receiver(options);
+    rx.noise = false;
+
+    // WAKE AT 0 PPM
+    Session session(setup.tables, *setup.frontend, tx, rx);
+    const WakeResult result =
+        session.wake(control_start | control_prbs7, register_writes(options), options.number("limit-ns", 10000.0) * 1e-9, nullptr);
+    if (!result.ready) {
+        print_wake(result, 0.0, 0.0);
+        throw std::runtime_error(std::string("the logic never reached READY (fail ") + fail_name(result.fail) +
+                                 "), so there is no code to compare");
+    }
+
+    // THE DECK'S SPAN, LOOP SETTLED
+    Transmitter deck(tx);
+    Link link(setup.tables, *setup.frontend, deck, rx);
+    const double sink = tx.mean;
+    std::vector<double> instants;
+    const double period = setup.tables.period;
+    const long first = static_cast<long>(std::floor((from - setup.tables.tin) / period)) - 2;
+    const long last = static_cast<long>(std::ceil((to - setup.tables.tin) / period)) + 2;
+    for (long n = first; n <= last; ++n)
+        for (Slicer slicer : {d0, d1}) {
+            const double at = link.instant(slicer, n, result.code);
+            if (at >= from && at <= to)
+                instants.push_back(at);
+        }
+    std::sort(instants.begin(), instants.end());
+    if (instants.size() < 16)
+        throw std::runtime_error("fewer than sixteen data instants in [from, to]");
+    std::vector<double> samples;
+    for (double at : instants)
+        samples.push_back(link.signal(at, sink));
+    const measure::EyeHeight eye = measure::eye_height(samples, measure::prbs7(measure::prbs7_period));
+
+    std::vector<double> time, value;
+    for (double t = instants.front(); t <= instants.back(); t += fine_step) {
+        time.push_back(t);
+        value.push_back(link.signal(t, sink));
+    }
+    const measure::TimingMargin margin = measure::timing_margin(
+        measure::crossings(time, value, 0.0, measure::Slope::either, instants.front(), instants.back()), instants);
+
+    print("code", result.code);
+    print("trim_d0", result.trim[0]);
+    print("trim_d1", result.trim[1]);
+    print("trim_e0", result.trim[2]);
+    print("trim_e1", result.trim[3]);
+    print("eye_mv", std::max(0.0, eye.height) * 1e3);
+    print("margin_ps", margin.margin * 1e12);
+    print("wakeup_ns", result.wakeup * 1e9);
+    std::fprintf(stderr, "girta_model lane: %zu instants, worst one %.2f mV, worst zero %.2f mV, left %.2f ps, right %.2f ps\n",
+                 instants.size(), eye.worst_one * 1e3, eye.worst_zero * 1e3, margin.left * 1e12, margin.right * 1e12);
+    return 0;
+}
+
+// JITTER TOLERANCE
+struct Trial {
+    bool ready = false;
+    long bits = 0;
+    long errors = 0;
+};
+
+Trial tolerance_trial(const Setup& setup, const Options& options, double amplitude, long bits)
+{
+    TransmitterSettings tx;
+    tx.pattern = Pattern::prbs31;
+    tx.rj = options.number("rj-ps", default_rj * 1e12) * 1e-12;
+    tx.sj_hz = options.number("sj-hz", 5e6);
+    tx.ppm = options.number("ppm", 0.0);
+    tx.seed = static_cast<std::uint64_t>(options.number("seed", 1));
+    Session session(setup.tables, *setup.frontend, tx, receiver(options));
+    const WakeResult result = session.wake(control_start, register_writes(options), 10e-6, nullptr);
+    Trial trial;
+    trial.ready = result.ready;
+    if (!result.ready)
+        return trial;
+
+    // SJ from the next bit on, starting at zero phase
+    session.transmitter().settings().sj_uipp = amplitude;
+    session.transmitter().settings().sj_start = session.time() + 2e-9;
+    Prbs31Check check;
+    const long words = bits / 16 + 8;
+    long seen = 0;
+    while (seen < words) {
+        session.step();
+        const LogicOutputs& out = session.logic().outputs();
+        if (!session.logic().word_edge() || !out.word_valid)
+            continue;
+        ++seen;
+        for (int k = 0; k < 16; ++k)
+            check.push((out.word >> k) & 1);
+    }
+    trial.bits = check.checked();
+    trial.errors = check.errors();
+    return trial;
+}
+
+int jtol(const Options& options)
+{
+    const Setup setup = load(options);
+    const long bits = static_cast<long>(options.number("bits", 1e6));
+    constexpr int doublings = 6;
+    constexpr int halvings = 7;
+
+    auto passes = [&](double amplitude) {
+        const Trial trial = tolerance_trial(setup, options, amplitude, bits);
+        if (!trial.ready)
+            throw std::runtime_error("the logic never reached READY before SJ was applied");
+        std::fprintf(stderr, "girta_model jtol: %.4f UIpp, %ld bits checked, %ld check errors\n", amplitude,
+                     trial.bits, trial.errors);
+        return trial.errors == 0;
+    };
+
+    double good = 0.0, bad = 0.25;
+    int step = 0;
+    while (step < doublings && passes(bad)) {
+        good = bad;
+        bad *= 2;
+        ++step;
+    }
+    const bool bounded = step < doublings;
+    for (int i = 0; bounded && i < halvings; ++i) {
+        const double middle = 0.5 * (good + bad);
+        if (passes(middle))
+            good = middle;
+        else
+            bad = middle;
+    }
+    print("jtol_uipp", good);
+    print("sj_hz", options.number("sj-hz", 5e6));
+    print("bits", double(bits));
+    print("noise_mv", options.flag("no-noise") ? 0.0 : setup.tables.noise_vrms * 1e3);
+    print("rj_ps", options.number("rj-ps", default_rj * 1e12));
+    std::printf("# model estimate: largest SJ with no error in the stated bits, with the noise and RJ above%s\n",
+                bounded ? "" : "; errors never appeared, so the figure is the largest amplitude tried");
+    return 0;
+}
+
+// BER ESTIMATE
+// log10 of the Gaussian tail Q(x), asymptotic where erfc underflows
+double log10_tail(double x)
+{
+    if (x < 20.0)
+        return std::log10(0.5 * std::erfc(x / std::sqrt(2.0)));
+    return (-0.5 * x * x - std::log(x * std::sqrt(2.0 * 3.14159265358979323846))) / std::log(10.0);
+}
+
+int ber(const Options& options)
+{
+    const Setup setup = load(options);
+    const double rj = options.number("rj-ps", default_rj * 1e12) * 1e-12;
+    TransmitterSettings tx;
+    tx.pattern = Pattern::prbs31;
+    tx.pp = options.number("pp", 50e-6);
+    tx.mean = options.number("mean", 100e-6);
+    tx.rj = rj;
+    tx.seed = static_cast<std::uint64_t>(options.number("seed", 1));
+    const ReceiverSettings rx = receiver(options);
+
+    // LOCKED CODE AND TRIMS
+    Session session(setup.tables, *setup.frontend, tx, rx);
+    const WakeResult result = session.wake(control_start, register_writes(options), 10e-6, nullptr);
+    if (!result.ready)
+        throw std::runtime_error(std::string("the logic never reached READY at this swing (fail ") +
+                                 fail_name(result.fail) + "), so there is no locked code for the estimate");
+
+    // PRBS7 ISI PATTERNS, NOISE-FREE
+    TransmitterSettings clean = tx;
+    clean.pattern = Pattern::prbs7;
+    clean.rj = 0.0;
+    clean.t0 = 0.0;
+    Transmitter source(clean);
+    ReceiverSettings quiet = rx;
+    quiet.noise = false;
+    Link link(setup.tables, *setup.frontend, source, quiet);
+    const long start = 64;  // periods of lead-in, longer than the step response
+    std::vector<double> samples, thresholds, slopes;
+    for (long n = start; n < start + measure::prbs7_period; ++n)
+        for (Slicer slicer : {d0, d1}) {
+            const double at = link.instant(slicer, n, result.code);
+            samples.push_back(link.signal(at, tx.mean));
+            slopes.push_back((link.signal(at + 0.5e-12, tx.mean) - link.signal(at - 0.5e-12, tx.mean)) / 1e-12);
+            thresholds.push_back(link.threshold(slicer, result.trim[slicer]));
+        }
+    const auto period = measure::prbs7(measure::prbs7_period);
+    const measure::EyeHeight eye = measure::eye_height(samples, period);
+    const double noise = setup.tables.noise_vrms * (rx.noise ? 1.0 : 0.0);
+
+    double largest = -1e300;
+    std::vector<double> logs;
+    for (std::size_t k = 0; k < samples.size(); ++k) {
+        const int bit = period[(static_cast<std::size_t>(eye.offset) + k) % period.size()];
+        const double distance = bit ? samples[k] - thresholds[k] : thresholds[k] - samples[k];
+        const double sigma = std::hypot(noise, slopes[k] * rj);
+        double value;
+        if (sigma <= 0.0)
+            value = distance > 0.0 ? -300.0 : 0.0;
+        else
+            value = log10_tail(distance / sigma);
+        logs.push_back(value);
+        largest = std::max(largest, value);
+    }
+    double sum = 0.0;
+    for (double value : logs)
+        sum += std::pow(10.0, value - largest);
+    const double estimate = largest + std::log10(sum / double(logs.size()));
+
+    print("ber_log10", std::max(estimate, -300.0));
+    print("pp_ua", tx.pp * 1e6);
+    print("eye_mv", eye.height * 1e3);
+    print("code", result.code);
+    print("noise_mv", noise * 1e3);
+    print("rj_ps", rj * 1e12);
+    std::printf("# model estimate: Gaussian tails of the noise and RJ at each PRBS7 sample, with the locked code, "
+                "trims, offsets and ISI\n");
+    return 0;
+}
+
+int synthetic(const Options& options)
+{
+    write_synthetic_tables(options.text("out"));
+    return 0;
+}
+
+void usage()
+{
+    std::fprintf(stderr,
+                 "usage: girta_model wake --char DIR [--ppm P] [--pattern prbs31|prbs7|ones|zeros] [--pp A] [--mean A]\n"
+                 "                        [--seed N] [--rj-ps X] [--sj-uipp A --sj-hz F] [--offset-d0 V] [--offset-d1 V]\n"
+                 "                        [--offset-e0 V] [--offset-e1 V] [--offset-data V] [--errors K,K]\n"
+                 "                        [--error-every N [--error-from K] [--error-count C]]\n"
+                 "                        [--quiet-from-state S [--quiet-level 0|1]] [--write ADDR=VALUE,...]\n"
+                 "                        [--ready-write ADDR=VALUE,...] [--read ADDR,...] [--no-noise] [--limit-ns N]\n"
+                 "                        [--after-ns N] [--trace FILE]\n"
+                 "       girta_model lane --char DIR --t0 S --ui S --pp A --mean A --from S --to S [--shift S]\n"
+                 "       girta_model jtol --char DIR [--sj-hz F] [--bits N] [--rj-ps X] [--ppm P]\n"
+                 "       girta_model ber --char DIR [--pp A] [--rj-ps X]\n"
+                 "       girta_model synthetic --out DIR\n");
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    const std::string mode = argc > 1 ? argv[1] : "";
+    const std::set<std::string> receiver_options = {"char", "seed", "no-noise", "offset-d0", "offset-d1", "offset-e0",
+                                                    "offset-e1", "offset-data", "write"};
+    auto with = [&](std::set<std::string> extra) {
+        extra.insert(receiver_options.begin(), receiver_options.end());
+        return extra;
+    };
+    try {
+        if (mode == "wake")
+            return wake(parse(argc, argv, with({"ppm", "shift", "pattern", "pp", "mean", "rj-ps", "sj-uipp", "sj-hz", "errors",
+                                                "limit-ns", "after-ns", "trace", "error-every", "error-from", "error-count",
+                                                "quiet-from-state", "quiet-level", "ready-write", "read"})));
+        if (mode == "lane")
+            return lane(parse(argc, argv, with({"t0", "ui", "pp", "mean", "from", "to", "shift", "limit-ns"})));
+        if (mode == "jtol")
+            return jtol(parse(argc, argv, with({"sj-hz", "bits", "rj-ps", "ppm"})));
+        if (mode == "ber")
+            return ber(parse(argc, argv, with({"pp", "mean", "rj-ps"})));
+        if (mode == "synthetic")
+            return synthetic(parse(argc, argv, {"out"}));
+        usage();
+        return 2;
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "girta_model %s: %s\n", mode.c_str(), error.what());
+        return 1;
+    }
+}

@@ -1,0 +1,160 @@
+#include "model/session.h"
+
+#include <algorithm>
+#include <cmath>
+#include <stdexcept>
+
+namespace model {
+
+namespace {
+
+constexpr int reset_cycles = 8;
+constexpr int settle_cycles = 16;
+
+}  // namespace
+
+const char* fail_name(int fail)
+{
+    switch (fail) {
+    case 0: return "none";
+    case 1: return "calibration";
+    case 2: return "balance";
+    case 3: return "lock time-out";
+    case 4: return "prbs time-out";
+    default: return "unknown";
+    }
+}
+
+Session::Session(const Tables& tables, const Frontend& frontend, const TransmitterSettings& transmitter,
+                 const ReceiverSettings& receiver)
+    : tables_(tables), frontend_(frontend), transmitter_(transmitter), link_(tables, frontend, transmitter_, receiver)
+{
+    last_binary_ = binary_of(logic_.outputs().code_data);
+    code_ = last_binary_;
+}
+
+Controls Session::controls() const
+{
+    const LogicOutputs& out = logic_.outputs();
+    Controls controls;
+    controls.code = code_;
+    for (std::size_t index = 0; index < 4; ++index)
+        controls.trim[index] = signed_trim(out.trim[index]);
+    controls.preset = out.preset;
+    controls.fast = out.fast;
+    controls.mute = out.mute;
+    return controls;
+}
+
+void Session::step()
+{
+    const Cycle cycle = link_.step(controls());
+    const LogicOutputs& out = logic_.step(cycle.data, cycle.edge);
+
+    // UNWRAP THE CODE
+    const int binary = binary_of(out.code_data);
+    int change = (binary - last_binary_ + 64) % 64;
+    if (change >= 32)
+        change -= 64;
+    code_ += change;
+    last_binary_ = binary;
+
+    if (logic_.word_edge()) {
+        watch_.push(out.code_data, out.code_edge, out.word);
+        if (hold_start_ >= 0.0)
+            hold_watch_.push(out.code_data, out.code_edge, out.word);
+    }
+    if (hold_state_ >= 0 && hold_start_ < 0.0 && out.state == hold_state_)
+        begin_hold();
+}
+
+void Session::hold_data(int state, int level, double span)
+{
+    if (state < 0 || state > 7 || (level != 0 && level != 1) || span <= 0.0)
+        throw std::invalid_argument("data hold: state 0 to 7, level 0 or 1 and a positive span");
+    hold_state_ = state;
+    hold_level_ = level;
+    hold_span_ = span;
+}
+
+// The transmitter is built again with more flipped bits. Its jitter draws do not depend on
+// the bits, so every bit before the hold keeps its value and its edge time.
+void Session::begin_hold()
+{
+    const TransmitterSettings& tx = transmitter_.settings();
+    const long last_period = link_.cycles() * Link::periods_per_cycle - 1;
+    double latest = 0.0;
+    for (Slicer slicer : {d0, d1, e0, e1})
+        latest = std::max(latest, link_.instant(slicer, last_period, code_ + 1));
+    const double reach = frontend_.lead() + (0.5 * tx.sj_uipp + 1.0) * tx.ui + 10.0 * tx.rj;
+    const long first = std::max(0L, static_cast<long>(std::ceil((latest + reach - tx.t0 - tx.shift) / transmitter_.unit())));
+    const long last = first + static_cast<long>(std::ceil(hold_span_ / transmitter_.unit()));
+
+    TransmitterSettings held = tx;
+    held.flipped = held_bits(tx.pattern, tx.flipped, first, last, hold_level_);
+    transmitter_ = Transmitter(held);
+    hold_start_ = transmitter_.nominal(first);
+}
+
+WakeResult Session::wake(int control, const std::vector<std::pair<int, int>>& writes, double limit, std::FILE* trace)
+{
+    WakeResult result;
+    result.entry.fill(-1.0);
+
+    // RESET
+    logic_.set_reset(true);
+    for (int i = 0; i < reset_cycles; ++i)
+        step();
+    logic_.set_reset(false);
+    for (int i = 0; i < settle_cycles; ++i)
+        step();
+
+    // REGISTERS, THEN START
+    for (const auto& write : writes)
+        logic_.write(write.first, write.second);
+    logic_.write(0x00, control);
+    while (!logic_.idle())
+        step();
+    result.start = time();
+    watch_.clear();
+
+    // RUN
+    int state = logic_.outputs().state;
+    result.entry[static_cast<std::size_t>(state & 7)] = 0.0;
+    while (time() - result.start < limit) {
+        step();
+        const LogicOutputs& out = logic_.outputs();
+        if (out.state != state) {
+            state = out.state;
+            auto& entry = result.entry[static_cast<std::size_t>(state & 7)];
+            if (entry < 0.0)
+                entry = time() - result.start;
+        }
+        if (trace && logic_.word_edge()) {
+            const Controls now = controls();
+            std::fprintf(trace, "%.4f %d %ld %d %d %d %d %d %d %d %d %d %.4f\n", (time() - result.start) * 1e9,
+                         binary_of(out.code_data), code_, now.trim[0], now.trim[1], now.trim[2], now.trim[3], out.state,
+                         out.fail, now.preset ? 1 : 0, now.fast ? 1 : 0, now.mute ? 1 : 0, link_.sink() * 1e6);
+        }
+        if (out.state == 7 || out.fail != 0)
+            break;
+    }
+
+    // The logic's own count, read back through the register port
+    logic_.read(0x16);
+    while (!logic_.read_ready())
+        step();
+    result.wake_words = logic_.last_read();
+
+    const LogicOutputs& out = logic_.outputs();
+    result.ready = out.state == 7 && out.fail == 0;
+    result.fail = out.fail;
+    result.state = out.state;
+    result.code = binary_of(out.code_data);
+    for (std::size_t index = 0; index < 4; ++index)
+        result.trim[index] = signed_trim(out.trim[index]);
+    result.wakeup = result.ready ? result.entry[7] : limit;
+    return result;
+}
+
+}  // namespace model

@@ -1,0 +1,80 @@
+#include "model/synthetic.h"
+
+#include <cmath>
+#include <complex>
+#include <cstdio>
+#include <filesystem>
+#include <stdexcept>
+
+namespace model {
+
+namespace {
+
+const double pi = 3.14159265358979323846;
+
+// SYNTHETIC FRONT END
+constexpr double zt_mid = 1400.0;      // ohm
+constexpr double pole_hz = 9e9;        // two equal poles
+constexpr double delay_s = 30e-12;     // trace
+constexpr double df = 20e6;
+constexpr int bins = 5000;             // to 100 GHz
+
+std::FILE* create(const std::string& folder, const std::string& name)
+{
+    const std::string path = folder + "/" + name;
+    std::FILE* file = std::fopen(path.c_str(), "w");
+    if (!file)
+        throw std::runtime_error(path + ": cannot write");
+    std::fprintf(file, "# synthetic table, written by girta_model synthetic\n");
+    return file;
+}
+
+}  // namespace
+
+void write_synthetic_tables(const std::string& folder)
+{
+    std::filesystem::create_directories(folder);
+
+    std::FILE* zt = create(folder, "zt.txt");
+    for (int k = 1; k <= bins; ++k) {
+        const double f = k * df;
+        const std::complex<double> pole(1.0, f / pole_hz);
+        const std::complex<double> value = zt_mid / (pole * pole) * std::polar(1.0, -2.0 * pi * f * delay_s);
+        std::fprintf(zt, "%.6e %.9e %.9e\n", f, value.real(), value.imag());
+    }
+    std::fclose(zt);
+
+    std::FILE* frontend = create(folder, "frontend.txt");
+    std::fprintf(frontend, "zt_mid_ohm = %.6g\nnoise_vrms = 2e-3\nnoise_pa = 20e-12\npeaking_db = 0\n", zt_mid);
+    std::fclose(frontend);
+
+    std::FILE* dcloop = create(folder, "dcloop.txt");
+    std::fprintf(dcloop, "tau_normal_s = 500e-9\ntau_fast_s = 20e-9\npreset_sink_a = 0\n"
+                         "settle_100ua_ns = 92.1\nsettle_500ua_ns = 92.1\n");
+    std::fclose(dcloop);
+
+    std::FILE* offsets = create(folder, "offsets.txt");
+    std::fprintf(offsets, "offset_data_v = 0\noffset_mute_v = 0\n"
+                          "slicer_d0_v = 0\nslicer_d1_v = 0\nslicer_e0_v = 0\nslicer_e1_v = 0\n");
+    std::fclose(offsets);
+
+    std::FILE* trim = create(folder, "trim.txt");
+    for (int code = -31; code <= 31; ++code)
+        std::fprintf(trim, "%d %.6e\n", code, 1.5e-3 * code);
+    std::fclose(trim);
+
+    std::FILE* slicer = create(folder, "slicer.txt");
+    std::fprintf(slicer, "aperture_s = 5e-12\nclk_to_q_s = 25e-12\n");
+    std::fclose(slicer);
+
+    std::FILE* table = create(folder, "pi.txt");
+    for (int code = 0; code < 64; ++code)
+        std::fprintf(table, "%d %.3f\n", code, 100.0 + 2.5 * code);
+    std::fclose(table);
+
+    std::FILE* clock = create(folder, "clock.txt");
+    std::fprintf(clock, "tin_s = 62.5e-12\nperiod_s = 160e-12\n");
+    std::fclose(clock);
+}
+
+}  // namespace model

@@ -1,0 +1,225 @@
+#include "model/tables.h"
+
+#include <cmath>
+#include <complex>
+#include <cstdlib>
+#include <fstream>
+#include <sstream>
+#include <stdexcept>
+
+namespace model {
+
+namespace {
+
+std::string where(const std::string& path, int line) { return path + " line " + std::to_string(line); }
+
+std::string strip(const std::string& text)
+{
+    const auto first = text.find_first_not_of(" \t\r");
+    if (first == std::string::npos)
+        return "";
+    const auto last = text.find_last_not_of(" \t\r");
+    return text.substr(first, last - first + 1);
+}
+
+bool parse_number(const std::string& text, double& value)
+{
+    if (text.empty())
+        return false;
+    char* end = nullptr;
+    value = std::strtod(text.c_str(), &end);
+    return end && *end == '\0' && std::isfinite(value);
+}
+
+std::ifstream open(const std::string& path)
+{
+    std::ifstream in(path);
+    if (!in)
+        throw std::runtime_error(path + ": cannot open");
+    return in;
+}
+
+std::string join(const std::string& folder, const std::string& name) { return folder + "/" + name; }
+
+}  // namespace
+
+double Scalars::get(const std::string& name) const
+{
+    const auto it = values.find(name);
+    if (it == values.end())
+        throw std::runtime_error(path + ": no value named " + name);
+    return it->second;
+}
+
+Scalars read_scalars(const std::string& path)
+{
+    auto in = open(path);
+    Scalars result;
+    result.path = path;
+    std::string line;
+    int number = 0;
+    while (std::getline(in, line)) {
+        ++number;
+        const std::string text = strip(line.substr(0, line.find('#')));
+        if (text.empty())
+            continue;
+        const auto equals = text.find('=');
+        if (equals == std::string::npos)
+            throw std::runtime_error(where(path, number) + ": expected 'name = value', found '" + text + "'");
+        const std::string name = strip(text.substr(0, equals));
+        const std::string field = strip(text.substr(equals + 1));
+        double value = 0.0;
+        if (name.empty() || name.find_first_of(" \t") != std::string::npos)
+            throw std::runtime_error(where(path, number) + ": bad name '" + name + "'");
+        if (!parse_number(field, value))
+            throw std::runtime_error(where(path, number) + ": " + name + " is not a number: '" + field + "'");
+        if (!result.values.emplace(name, value).second)
+            throw std::runtime_error(where(path, number) + ": " + name + " given twice");
+    }
+    return result;
+}
+
+Rows read_rows(const std::string& path, std::size_t columns)
+{
+    auto in = open(path);
+    Rows result;
+    result.path = path;
+    std::string line;
+    int number = 0;
+    while (std::getline(in, line)) {
+        ++number;
+        std::istringstream fields(line.substr(0, line.find('#')));
+        std::vector<double> row;
+        for (std::string field; fields >> field;) {
+            double value = 0.0;
+            if (!parse_number(field, value))
+                throw std::runtime_error(where(path, number) + ": not a number: '" + field + "'");
+            row.push_back(value);
+        }
+        if (row.empty())
+            continue;
+        if (row.size() != columns)
+            throw std::runtime_error(where(path, number) + ": expected " + std::to_string(columns) + " columns, found " +
+                                     std::to_string(row.size()));
+        result.values.push_back(row);
+        result.lines.push_back(number);
+    }
+    if (result.values.empty())
+        throw std::runtime_error(path + ": no rows");
+    return result;
+}
+
+Tables read_tables(const std::string& folder)
+{
+    Tables tables;
+    tables.folder = folder;
+
+    // SCALARS
+    const Scalars frontend = read_scalars(join(folder, "frontend.txt"));
+    tables.zt_mid = frontend.get("zt_mid_ohm");
+    tables.noise_vrms = frontend.get("noise_vrms");
+    tables.noise_pa = frontend.get("noise_pa");
+    tables.peaking_db = frontend.get("peaking_db");
+    if (tables.zt_mid <= 0.0 || tables.noise_vrms < 0.0)
+        throw std::runtime_error(frontend.path + ": zt_mid_ohm must be positive and noise_vrms not negative");
+
+    const Scalars dcloop = read_scalars(join(folder, "dcloop.txt"));
+    tables.tau_normal = dcloop.get("tau_normal_s");
+    tables.tau_fast = dcloop.get("tau_fast_s");
+    tables.preset_sink = dcloop.get("preset_sink_a");
+    dcloop.get("settle_100ua_ns");
+    dcloop.get("settle_500ua_ns");
+    if (tables.tau_normal <= 0.0 || tables.tau_fast <= 0.0)
+        throw std::runtime_error(dcloop.path + ": time constants must be positive");
+
+    const Scalars offsets = read_scalars(join(folder, "offsets.txt"));
+    tables.offset_data = offsets.get("offset_data_v");
+    tables.offset_mute = offsets.get("offset_mute_v");
+    const char* slicers[4] = {"slicer_d0_v", "slicer_d1_v", "slicer_e0_v", "slicer_e1_v"};
+    for (int index = 0; index < 4; ++index)
+        tables.slicer_offset[index] = offsets.get(slicers[index]);
+
+    const Scalars slicer = read_scalars(join(folder, "slicer.txt"));
+    tables.aperture = slicer.get("aperture_s");
+    tables.clk_to_q = slicer.get("clk_to_q_s");
+
+    const Scalars clock = read_scalars(join(folder, "clock.txt"));
+    tables.tin = clock.get("tin_s");
+    tables.period = clock.get("period_s");
+    if (tables.period <= 0.0)
+        throw std::runtime_error(clock.path + ": period_s must be positive");
+
+    // TRANSIMPEDANCE
+    const Rows zt = read_rows(join(folder, "zt.txt"), 3);
+    const double df = zt.values.front()[0];
+    if (df <= 0.0 || zt.values.size() < 2)
+        throw std::runtime_error(zt.path + ": needs two or more rows from a positive first frequency");
+    tables.zt.frequency.push_back(0.0);
+    tables.zt.value.emplace_back(tables.zt_mid, 0.0);
+    for (std::size_t k = 0; k < zt.values.size(); ++k) {
+        const double expected = double(k + 1) * df;
+        const auto& row = zt.values[k];
+        // Printed frequencies carry a few digits, so a tenth of a step is allowed.
+        if (std::fabs(row[0] - expected) > 0.1 * df)
+            throw std::runtime_error(where(zt.path, zt.lines[k]) + ": frequency " + std::to_string(row[0]) +
+                                     " is off the linear grid k * " + std::to_string(df));
+        tables.zt.frequency.push_back(expected);
+        tables.zt.value.emplace_back(row[1], row[2]);
+    }
+
+    // Below the DC loop's edge zt_mid stands in, with the phase slope of zt at the edge, so the
+    // replaced bins join the measured ones without a step in phase and the pulse keeps no long tail.
+    std::size_t edge = 1;
+    while (edge < tables.zt.frequency.size() && tables.zt.frequency[edge] < dc_loop_edge_hz)
+        ++edge;
+    if (edge >= tables.zt.frequency.size())
+        throw std::runtime_error(zt.path + ": no row at or above 100 MHz");
+    const double delay = -std::arg(tables.zt.value[edge]) / (2.0 * 3.14159265358979323846 * tables.zt.frequency[edge]);
+    for (std::size_t k = 1; k < edge; ++k)
+        tables.zt.value[k] = std::polar(tables.zt_mid, -2.0 * 3.14159265358979323846 * tables.zt.frequency[k] * delay);
+
+    // TRIM
+    const Rows trim = read_rows(join(folder, "trim.txt"), 2);
+    std::array<bool, 63> seen{};
+    for (std::size_t index = 0; index < trim.values.size(); ++index) {
+        const double code = trim.values[index][0];
+        if (code != std::round(code) || code < -31 || code > 31)
+            throw std::runtime_error(where(trim.path, trim.lines[index]) + ": code must be an integer from -31 to 31");
+        const auto slot = static_cast<std::size_t>(code + 31);
+        if (seen[slot])
+            throw std::runtime_error(where(trim.path, trim.lines[index]) + ": code given twice");
+        seen[slot] = true;
+        tables.trim_shift[slot] = trim.values[index][1];
+    }
+    for (int code = -31; code <= 31; ++code)
+        if (!seen[static_cast<std::size_t>(code + 31)])
+            throw std::runtime_error(trim.path + ": no row for code " + std::to_string(code));
+
+    // INTERPOLATOR
+    const Rows pi = read_rows(join(folder, "pi.txt"), 2);
+    std::array<bool, 64> found{};
+    for (std::size_t index = 0; index < pi.values.size(); ++index) {
+        const double code = pi.values[index][0];
+        if (code != std::round(code) || code < 0 || code > 63)
+            throw std::runtime_error(where(pi.path, pi.lines[index]) + ": code must be an integer from 0 to 63");
+        const auto slot = static_cast<std::size_t>(code);
+        if (found[slot])
+            throw std::runtime_error(where(pi.path, pi.lines[index]) + ": code given twice");
+        found[slot] = true;
+        tables.pi[slot] = pi.values[index][1] * 1e-12;
+    }
+    for (int code = 0; code < 64; ++code)
+        if (!found[static_cast<std::size_t>(code)])
+            throw std::runtime_error(pi.path + ": no row for code " + std::to_string(code));
+    // The unwrap rule of pi_inl: every step within half a period of its nominal size
+    for (int code = 1; code < 64; ++code)
+        if (std::fabs(tables.pi[code] - tables.pi[code - 1] - tables.period / 64) >= tables.period / 2)
+            throw std::runtime_error(pi.path + ": step of half a period or more off nominal between codes " +
+                                     std::to_string(code - 1) + " and " + std::to_string(code) +
+                                     ", so the table is not unwrapped");
+    if (tables.pi[63] - tables.pi[0] <= 0.0 || tables.pi[63] - tables.pi[0] >= tables.period)
+        throw std::runtime_error(pi.path + ": codes 0 to 63 must span less than one period, rising");
+    return tables;
+}
+
+}  // namespace model

@@ -1,0 +1,70 @@
+#pragma once
+
+#include <array>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "measure/pulse.h"
+
+namespace model {
+
+// "name = value" lines of one file
+struct Scalars {
+    std::string path;
+    std::map<std::string, double> values;
+
+    double get(const std::string& name) const;
+};
+
+Scalars read_scalars(const std::string& path);
+
+// Numeric rows with exactly `columns` fields, line numbers kept for messages
+struct Rows {
+    std::string path;
+    std::vector<std::vector<double>> values;
+    std::vector<int> lines;
+};
+
+Rows read_rows(const std::string& path, std::size_t columns);
+
+enum Slicer { d0 = 0, d1 = 1, e0 = 2, e1 = 3 };
+
+struct Tables {
+    std::string folder;
+
+    // FRONT END
+    measure::Spectrum zt;  // from 0 Hz, zt_mid at 0 Hz and in magnitude below 100 MHz
+    double zt_mid = 0.0;
+    double noise_vrms = 0.0;
+    double noise_pa = 0.0;
+    double peaking_db = 0.0;
+
+    // DC LOOP
+    double tau_normal = 0.0;
+    double tau_fast = 0.0;
+    double preset_sink = 0.0;
+
+    // OFFSETS AND TRIM
+    double offset_data = 0.0;
+    double offset_mute = 0.0;
+    std::array<double, 4> slicer_offset{};  // d0, d1, e0, e1
+    std::array<double, 63> trim_shift{};    // code -31..31 at index code + 31
+
+    // CLOCK PATH
+    double aperture = 0.0;
+    double clk_to_q = 0.0;
+    std::array<double, 64> pi{};  // s, unwrapped
+    double tin = 0.0;
+    double period = 0.0;
+
+    double trim(int code) const { return trim_shift.at(static_cast<std::size_t>(code + 31)); }
+};
+
+// Every file of the folder; throws std::runtime_error naming the file and line
+Tables read_tables(const std::string& folder);
+
+// Frequency below which zt is replaced by zt_mid, because the DC loop is its own state
+constexpr double dc_loop_edge_hz = 100e6;
+
+}  // namespace model
