@@ -188,3 +188,29 @@ PRBS31 errors in those 3 us     0             0
 The lane run (t0 0.8 ns, 100 uApp, span 3.0 to 24.1 ns) gives code 8, eye_mv 109.4 and margin_ps
 37.4. jtol gives 1.19 UIpp at 5 MHz over 10^6 bits, and ber at 50 uApp gives ber_log10 = -47,
 both with 2 mV of noise and 0.5 ps of RJ.
+
+Runs at the corners
+-------------------
+
+From the whole sign-off run on commit 9ad2bb8, model on the tables that each bench characterised
+at its corner, beside the transistor lane on the same code and trims:
+
+==============================  ==========  ==========  ==========
+Figure                          tt          ss          ff
+==============================  ==========  ==========  ==========
+noise_vrms at the postamp       4.36 mV     3.21 mV     4.82 mV
+tau_fast, tau_normal            13.1 ns,    23.6 ns,    9.7 ns,
+                                1.09 us     2.11 us     0.73 us
+aperture                        4.99 ps     7.12 ps     3.60 ps
+wakeup_ns, worst of 16 starts   477         477         518
+code found at 0 ppm             60          60          60
+eye_mv, model                   113.2       81.5        107.7
+eye_mv, transistors             109.1       79.8        103.7
+margin_ps, model                33.6        37.3        31.6
+margin_ps, transistors          33.3        37.4        31.2
+jtol_uipp at 5 MHz (estimate)   1.12        1.13        1.08
+ber_log10 at 50 uApp (estimate) -11.1       -10.6       -8.9
+==============================  ==========  ==========  ==========
+
+The trims came out 0 at every corner, because the lane has no mismatch yet and the systematic
+slicer offsets are under a trim step.
