@@ -3,6 +3,8 @@ set -euo pipefail
 
 ROOT=$PWD
 
+source "$ROOT/benches/ngspice.sh"
+
 fail() { echo "char: $*" >&2; exit 1; }
 
 # MEASUREMENTS
@@ -226,14 +228,10 @@ HALF=$(calc "$VDD / 2")
 START=$(date +%s)
 
 # Runs a deck in the run folder; fails on any error, and on a control script that did not end
-ERRORS="^(Error|ERROR)|[Aa]borted|Timestep too small|Unable to open|no such vector|Using KLU"
 simulate() {
     local name=$1
-    ( cd "$RUN" && /usr/bin/time -f "%U %S" -o $name.cpu ngspice -b $name.sp > $name.log 2>&1 ) \
-        || fail "ngspice failed on $name, see $RUN/$name.log"
-    if grep -E -q "$ERRORS" "$RUN/$name.log"; then
-        fail "$name failed: $(grep -E -m1 "$ERRORS" "$RUN/$name.log")"
-    fi
+    spice_run "$RUN" $name || fail "$name failed"
+    ! grep -q "Using KLU" "$RUN/$name.log" || fail "$name ran under KLU, which breaks .noise"
     grep -q "^char_end $name" "$RUN/$name.log" || fail "$name stopped before the end of its script, see $RUN/$name.log"
 }
 
@@ -644,9 +642,6 @@ done > "$RUN/trim_measured.txt"
 # 4. INTERPOLATOR AND CLOCK
 ( unset PI_CODES; export SIGNOFF_DIR=$OUT/pi; /usr/bin/time -f "%U %S" -o "$RUN/pi.cpu" bash "$ROOT/benches/pi.sh" ) > "$RUN/pi.log" 2>&1 \
     || fail "benches/pi.sh failed, see $RUN/pi.log"
-if grep -E -q "$ERRORS" "$OUT/pi/pi.log"; then
-    fail "the interpolator run failed: $(grep -E -m1 "$ERRORS" "$OUT/pi/pi.log")"
-fi
 pi_rows "$OUT/pi/pi_table.txt" || fail "the interpolator table is incomplete"
 {
     echo "# code time_ps: rising vdd/2 edge of ck0 after the bench clock's rising i = ib crossing, unwrapped"

@@ -7,6 +7,7 @@ HEADER=${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}
 NETLIST=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
 VDD=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
 BIN=$ROOT/build/bin
+source "$ROOT/benches/ngspice.sh"
 PI_SH=${LANE_PI_SH:-$ROOT/benches/pi.sh}
 
 # TIMING
@@ -132,11 +133,7 @@ lane_deck() {
 # Runs a deck in the run folder; fails on any error or a run short of its stop time
 simulate() {
     local name=$1 stop=$2
-    ( cd "$RUN" && /usr/bin/time -f "%U %S" -o $name.cpu ngspice -b $name.sp > $name.log 2>&1 ) || { echo "lane: ngspice failed on $name, see $RUN/$name.log" >&2; exit 1; }
-    if grep -E -q "^(Error|ERROR)|[Aa]borted|Timestep too small|Unable to open" "$RUN/$name.log"; then
-        echo "lane: $name failed: $(grep -E -m1 "^(Error|ERROR)|[Aa]borted|Timestep too small|Unable to open" "$RUN/$name.log")" >&2
-        exit 1
-    fi
+    spice_run "$RUN" $name || { echo "lane: $name failed" >&2; exit 1; }
     local last
     last=$(tail -n 1 "$RUN/$name.txt" 2>/dev/null | awk '{ print $1 }')
     if [[ -z $last ]] || ! awk -v l="$last" -v s="$stop" 'BEGIN { exit !(l >= 0.999 * s) }'; then

@@ -5,6 +5,7 @@ root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 : "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_VDD:?}"
 codes=${PI_CODES:-$(seq -s ' ' 0 63)}
 tool=$root/build/bin/pi_inl
+source "$root/benches/ngspice.sh"
 [ -x "$tool" ] || { echo "pi.sh: $tool is missing; run make first" >&2; exit 1; }
 for code in $codes; do
     [[ $code =~ ^[0-9]+$ ]] && [ "$code" -le 63 ] || { echo "pi.sh: bad code '$code' in PI_CODES" >&2; exit 1; }
@@ -143,7 +144,7 @@ $measures
 .end
 DECK
 
-ngspice -b pi.sp > pi.log 2>&1 || { echo "pi.sh: ngspice failed, see $PWD/pi.log" >&2; exit 1; }
+spice_run "$PWD" pi || { echo "pi.sh: the edge table run failed" >&2; exit 1; }
 
 # TABLE
 # Edge times are folded into one period after the input crossing; pi_inl unwraps them.

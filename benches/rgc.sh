@@ -4,6 +4,7 @@ set -euo pipefail
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 : "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}"
 tool=$root/build/bin/rgc_compare
+source "$root/benches/ngspice.sh"
 [ -x "$tool" ] || { echo "rgc.sh: $tool is missing; run make first" >&2; exit 1; }
 header=$(realpath "$SIGNOFF_HEADER")
 netlist=$(realpath "$SIGNOFF_NETLIST")
@@ -74,10 +75,7 @@ export SPICE_USERINIT_DIR=$PWD
 
 # SIMULATION
 # An aborted ngspice run can exit 0, so the deck's closing echo is required.
-ngspice -b rgc_tia.sp > rgc_tia.log 2>&1 || fail "ngspice failed, see $PWD/rgc_tia.log"
-if grep -E -q "^(Error|ERROR)|[Aa]borted|Timestep too small|Unable to open" rgc_tia.log; then
-    fail "$(grep -E -m1 "^(Error|ERROR)|[Aa]borted|Timestep too small|Unable to open" rgc_tia.log), see $PWD/rgc_tia.log"
-fi
+spice_run "$PWD" rgc_tia || fail "the TIA run failed"
 grep -q '^rgc_tia done' rgc_tia.log || fail "the deck did not finish, see $PWD/rgc_tia.log"
 figure() {
     local value

@@ -109,6 +109,10 @@ Lane
 - **Interpolator table unit.** The lane read pi.sh's edge times (ps) as seconds and chose code 62
   where 37 was right. lane.sh passes the scale, and lane_eval refuses a table time beyond 100
   clock periods.
+- **Log checks in four places.** lane.sh, char.sh and rgc.sh each searched their ngspice logs
+  with their own copy of the error pattern, and pi.sh searched none, so char.sh checked pi.sh's log
+  from outside. Every command bench now runs ngspice through spice_run in benches/ngspice.sh,
+  which also fails on a control script that reads a missing vector.
 - **Editing a running bench.** bash reads a script as it runs, so editing benches/lane.sh during a
   run could corrupt it. Own runs execute a copy in their run folder.
 
