@@ -192,7 +192,7 @@ both with 2 mV of noise and 0.5 ps of RJ.
 Runs at the corners
 -------------------
 
-From the whole sign-off run on commit 9ad2bb8, model on the tables that each bench characterised
+From the whole sign-off runs on commits 9ad2bb8 and ffa622a (the same figures), model on the tables that each bench characterised
 at its corner, beside the transistor lane on the same code and trims:
 
 ==============================  ==========  ==========  ==========

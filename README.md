@@ -39,7 +39,7 @@ found on the model, and the lane bench compares its eye and margin with the mode
 ## Results
 
 All figures below come from one whole sign-off run, `bash .ci/run` on a clean clone of commit
-9ad2bb8 with an empty HOME (2026-12-21, 8 cores, `make check` 3193 s). Its run folder was
+ffa622a with an empty HOME (2026-12-21, 8 cores, `make check` 3220 s). Its run folder was
 build/signoff/girta in that clone, not kept. "Transistors" means the schematic netlists of every
 block on the kit's models, with estimated wire loads and junction areas. There is no layout, and
 no figure comes from an extracted layout. "Model" means the link model on tables that the same
@@ -101,24 +101,25 @@ firmware, datasheet, the front-end fault, crossed corners).
 
 ## Run time
 
-The whole CI run took 53 minutes on 8 cores (`make check` 3193 s, of which the spec check 2732 s
-and the faults 358 s). The spec check runs up to eight jobs at once. Each bench's wall time, from
+The whole CI run took 54 minutes on 8 cores (`make check` 3220 s, of which the spec check 2742 s
+and the faults 376 s). An earlier whole run on commit 9ad2bb8 gave the same figures in 53 minutes. The spec check runs up to eight jobs at once. Each bench's wall time, from
 that run, added over its runs:
 
 | Bench | Runs | Wall time, each | Share of the added time |
 |---|---|---|---|
-| lane (characterisation, model and transistor lane) | 6 | 1209 to 1520 s | 50% |
-| dcloop | 6 | 771 to 873 s | 31% |
-| pi | 6 | 215 to 249 s | 8% |
-| model | 3 | 322 to 397 s | 7% |
-| frontend, channel, logic | 8 | 0 to 20 s | under 1% |
-| faults (model at three corners, logic) | 4 | 358 s in all | 2% |
+| lane (characterisation, model and transistor lane) | 6 | 1284 to 1457 s | 52% |
+| dcloop | 6 | 767 to 845 s | 31% |
+| pi | 6 | 193 to 233 s | 8% |
+| model | 3 | 287 to 362 s | 6% |
+| frontend, channel, logic | 8 | 0 to 12 s | under 1% |
+| faults (model at three corners, logic) | 4 | 376 s in all | 2% |
 
-The lane transient now runs with a 2 ps step limit and KLU. It cost 3.6, 3.3 and 3.9 CPU seconds
-a simulated bit at tt, ss and ff (1087, 1006 and 1174 s for 301.5 bits), against 6.6 at the
+The lane transient now runs with a 2 ps step limit and KLU. It cost 3.4, 3.2 and 3.7 CPU seconds
+a simulated bit at tt, ss and ff over 301.5 bits (3.6, 3.3 and 3.9 in the run on 9ad2bb8, the
+spread being the machine's load), against 6.6 at the
 first lane's 1 ps step with Sparse. The eye moved by 0.44 mV and the margin by 0.08 ps between
 the two settings at tt. What was tried is in doc/lane_speed.rst. The characterisation behind the
-model takes 290 to 370 CPU seconds a corner, two thirds of it the 64-code interpolator table.
+model takes 270 to 363 CPU seconds a corner, two thirds of it the 64-code interpolator table.
 
 ## Set-up and commands
 
