@@ -23,7 +23,7 @@ VL_LIB      := $(VL_DIR)/Vgirta_logic__ALL.a
 VL_FLAGS    := -I$(VL_DIR) -isystem $(VL_ROOT)/include -isystem $(VL_ROOT)/include/vltstd
 MODEL       := $(BUILD)/bin/girta_model
 
-.PHONY: all test check checks lane signoff plots tables clean phase
+.PHONY: all test check checks lane signoff plots tables clean phase input-sweep
 
 all: $(TOOLS) $(TESTS) $(MODEL)
 
@@ -109,6 +109,13 @@ checks: all
 # DATA PHASE AGAINST CODE (outside CI): the model bench at tt, then the logic's code on the model
 # with the deck's stimulus and with its data 40 ps later
 PHASE_CHAR := $(BUILD)/signoff/girta.sim.model/spec/model/tt/char
+# INPUT NODE SWEEP (outside CI)
+# Pad and wire at 1, 2 and 3 times nominal and the photodiode from 0.2 to 0.4 pF at ss: the
+# frontend deck's figures, then the model's eye from a characterisation of each point.
+input-sweep: all
+	bash benches/input_sweep.sh ss
+	bash benches/input_eye.sh ss
+
 phase: all
 	signoff sim $(CONFIG) model --corner tt
 	for shift in 0 40; do \

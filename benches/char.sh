@@ -225,6 +225,27 @@ set ng_nomodcheck
 osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
 INIT
 HALF=$(calc "$VDD / 2")
+
+# INPUT NODE SWEEP
+# Hand runs of the input node sweep scale the pad and its wire and change the photodiode.
+INPUT_SCALE=${CHAR_INPUT_SCALE:-1}
+PHOTODIODE_F=${CHAR_PHOTODIODE_F:-0.3e-12}
+[[ $INPUT_SCALE =~ $NUMBER && $PHOTODIODE_F =~ $NUMBER ]] || fail "CHAR_INPUT_SCALE and CHAR_PHOTODIODE_F must be numbers"
+
+# MISMATCHED SLICERS
+# A netlist from build/bin/mismatch holds each lane slicer as its own cell (slicer_d0 and so
+# on), and each is then measured on its own. A plain netlist gives all four the same cell.
+declare -A SLICER_CELL
+MISMATCH=no
+for slicer in d0 d1 e0 e1; do
+    SLICER_CELL[$slicer]=slicer
+    if grep -qi "^\.subckt slicer_$slicer " "$NETLIST"; then
+        SLICER_CELL[$slicer]=slicer_$slicer
+        MISMATCH=yes
+    elif [[ $MISMATCH == yes ]]; then
+        fail "the netlist holds some mismatched slicer copies but not slicer_$slicer"
+    fi
+done
 START=$(date +%s)
 
 # Runs a deck in the run folder; fails on any error, and on a control script that did not end
@@ -252,8 +273,8 @@ Vfast fast 0 $1
 Vpreset preset 0 0
 Vmute mute 0 0
 Rlo lo 0 1k
-Cpad in 0 {150e-15*cfactor}
-Cw1 in 0 {cwire*cfactor}
+Cpad in 0 {150e-15*cfactor*$INPUT_SCALE}
+Cw1 in 0 {cwire*cfactor*$INPUT_SCALE}
 Xbias iref nb_tia nb_cml nb_ota vdd 0 bias
 Xtia in tout nb_tia vdd 0 tia_rgc
 Xrep ref nb_tia vdd 0 tia_replica
@@ -265,7 +286,7 @@ NET
 }
 slicer_loads() {
     for slicer in d0 d1 e0 e1; do
-        echo "X$slicer pop pon lo lo lo lo lo lo lo ${slicer}p ${slicer}n vdd 0 slicer"
+        echo "X$slicer pop pon lo lo lo lo lo lo lo ${slicer}p ${slicer}n vdd 0 ${SLICER_CELL[$slicer]}"
     done
 }
 
@@ -286,7 +307,7 @@ frontend_deck() {
     echo ".options sparse"
     echo
     echo "Ipd 0 pd dc 100e-6 ac 1"
-    echo "Cpd pd 0 0.3e-12"
+    echo "Cpd pd 0 $PHOTODIODE_F"
     echo "Xtrace pd in trace"
     front_end 0
     slicer_loads
@@ -414,7 +435,7 @@ offset_mute=$(value offset_mute_v "$log")
     echo ".include $NETLIST"
     echo
     echo "Istep 0 in dc 0 pwl(0 0 5n 0 5.02n 100e-6)"
-    echo "Cpd in 0 0.3e-12"
+    echo "Cpd in 0 $PHOTODIODE_F"
     front_end "{vdd}"
     cat <<CONTROL
 
@@ -457,6 +478,17 @@ settle_500=$(settle_time "$RUN/settle_500ua.txt" 5e-9 5e-6) || fail "the sink do
 TRIM_CODES=(-31 -21 -11 0 11 21 31)
 CODES=("${TRIM_CODES[@]}" 0)
 HELD=(low low low low low low low high)
+CELLS=(slicer slicer slicer slicer slicer slicer slicer slicer)
+HIGH=${#TRIM_CODES[@]}
+declare -A INSTANCE
+if [[ $MISMATCH == yes ]]; then
+    for slicer in d0 d1 e0 e1; do
+        INSTANCE[$slicer]=${#CODES[@]}
+        CODES+=(0)
+        HELD+=(low)
+        CELLS+=("${SLICER_CELL[$slicer]}")
+    done
+fi
 ZERO=-1
 for k in "${!TRIM_CODES[@]}"; do
     (( TRIM_CODES[k] == 0 )) && ZERO=$k
@@ -480,7 +512,7 @@ trim_pins() {
 # bench clock. The held decision is set during the operating point by a small current into
 # the latch, which ends 5 ps in, long before the clock edge.
 slicer_copy() {
-    local name=$1 pins=$2 held=$3
+    local name=$1 pins=$2 held=$3 cell=${4:-slicer}
     local fins
     for fins in 4 8; do
         local a=ckg b=ck1_$name
@@ -491,7 +523,7 @@ slicer_copy() {
     done
     echo "Rp_$name sp_$name p_$name {220*rfactor}"
     echo "Rn_$name sn_$name n_$name {220*rfactor}"
-    echo "X$name p_$name n_$name ck_$name$pins o_$name ob_$name vdd 0 slicer"
+    echo "X$name p_$name n_$name ck_$name$pins o_$name ob_$name vdd 0 $cell"
     if [[ $held == low ]]; then
         echo "Bh_$name x$name.sp 0 i = (time < 5p) ? 5u : 0"
         echo "Bl_$name 0 x$name.sn i = (time < 5p) ? 5u : 0"
@@ -515,7 +547,7 @@ slicer_deck() {
     for k in "${!CODES[@]}"; do
         echo "Vp_t$k sp_t$k 0 $common_mode"
         echo "Vn_t$k sn_t$k 0 $common_mode"
-        slicer_copy t$k "$(trim_pins ${CODES[k]})" ${HELD[k]}
+        slicer_copy t$k "$(trim_pins ${CODES[k]})" ${HELD[k]} ${CELLS[k]}
     done
     echo "Vts ts 0 0"
     echo "Bp_ap sp_ap 0 v = $common_mode + 0.03*tanh($SLOPE*(time - v(ts))/0.06)"
@@ -609,7 +641,7 @@ output_edge=$(first_rise "$RUN/slicer_wave.txt" 4 4 "$HALF" 0) || fail "the cloc
 cq_clock=$(first_rise "$RUN/slicer_wave.txt" 4 3 "$HALF" 0) || fail "no clock edge in $RUN/slicer_wave.txt"
 
 # Code 0 held low is the reference of the trim table and of the aperture ramp.
-threshold=$(calc "(${thresholds[ZERO]} + ${thresholds[${#CODES[@]} - 1]}) / 2")
+threshold=$(calc "(${thresholds[ZERO]} + ${thresholds[HIGH]}) / 2")
 aperture=$(calc "$ramp_zero + ${thresholds[ZERO]} / $SLOPE - $clock_edge")
 clk_to_q=$(calc "$output_edge - $cq_clock")
 {
@@ -620,13 +652,18 @@ clk_to_q=$(calc "$output_edge - $cq_clock")
 } > "$OUT/slicer.txt"
 {
     echo "# operating point at 100 uA DC, loop settled; slicer thresholds at trim 0 at the postamp's"
-    echo "# common mode of $common_mode V. One slicer is measured, with either decision held"
-    echo "# (${thresholds[ZERO]} and ${thresholds[${#CODES[@]} - 1]} V), and the mean given for all four,"
-    echo "# which are alike without mismatch."
+    echo "# common mode of $common_mode V. The plain slicer is measured with either decision held"
+    echo "# (${thresholds[ZERO]} and ${thresholds[HIGH]} V) and their mean taken. A mismatched copy"
+    echo "# is measured with its decision held low and moved by the same half difference."
+    echo "# mismatched slicer copies: $MISMATCH"
     echo "offset_data_v = $offset_data"
     echo "offset_mute_v = $offset_mute"
     for slicer in d0 d1 e0 e1; do
-        echo "slicer_${slicer}_v = $threshold"
+        if [[ $MISMATCH == yes ]]; then
+            echo "slicer_${slicer}_v = $(calc "${thresholds[INSTANCE[$slicer]]} + ($threshold - ${thresholds[ZERO]})")"
+        else
+            echo "slicer_${slicer}_v = $threshold"
+        fi
     done
 } > "$OUT/offsets.txt"
 for k in "${!TRIM_CODES[@]}"; do

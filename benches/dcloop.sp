@@ -1,4 +1,4 @@
-GIRTA DC-cancellation loop: offset, low cutoff and peaking, fast settle and start from preset
+GIRTA DC-cancellation loop: offset, low cutoff and peaking, fast settle and start from reset
 .include circuits/bias.sp
 .include circuits/tia_rgc.sp
 .include circuits/tia_replica.sp
@@ -10,7 +10,7 @@ GIRTA DC-cancellation loop: offset, low cutoff and peaking, fast settle and star
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Iref 0 iref dc 20e-6
-Rref iref 0 100e6
+Rref iref 0 {100e6*rfactor}
 Xbias iref nb_tia nb_cml nb_ota vdd 0 bias
 
 * PHOTODIODE AND PAD
@@ -40,6 +40,9 @@ Xd0 outp outn clk 0 0 0 0 0 0 d0p d0n vdd 0 slicer
 Xd1 outp outn clk 0 0 0 0 0 0 d1p d1n vdd 0 slicer
 Xe0 outp outn clk 0 0 0 0 0 0 e0p e0n vdd 0 slicer
 Xe1 outp outn clk 0 0 0 0 0 0 e1p e1n vdd 0 slicer
+* With clk low the slicers' output latches solve to their balanced point, and a transient
+* started there aborts on a time step too small. Each transient starts them set instead.
+.ic v(xd0.sp)=0.6 v(xd0.sn)=0 v(xd1.sp)=0.6 v(xd1.sn)=0 v(xe0.sp)=0.6 v(xe0.sn)=0 v(xe1.sp)=0.6 v(xe1.sn)=0
 
 * Figures come from vector arithmetic, never from a .meas that may fail. The loop
 * transients print 1 ps but step at up to 10 ps, as the loop moves in nanoseconds.
@@ -89,9 +92,12 @@ end
 echo "peaking_db = $&peaking_db"
 
 * FAST SETTLE, 0 TO 500 UA AT 5 NS
+* A transient that stops short prints no figure.
 alter ipd dc = 0
 alter vfast dc = $vs
 tran 1p 205n 0 10p
+let tlast = time[length(time)-1]
+set tend = "$&tlast"
 let isk = i(vsink)
 linearize isk
 let iend = isk[length(isk)-1]
@@ -99,12 +105,18 @@ let out = abs(isk - iend) gt 5e-6
 let idx = vector(length(isk))
 let m = vecmax(out*idx)
 let settle_ns = (time[m+1] - 5e-9)*1e9
-echo "settle_ns = $&settle_ns"
+if $tend < 204.9e-9
+  echo "error: fast settle transient stopped at $tend s"
+else
+  echo "settle_ns = $&settle_ns"
+end
 
 * FAST SETTLE, 0 TO 100 UA AT 5 NS
 * The sink's gm is lowest near zero current, so the small step is the slower one.
 alter @istep[pwl] = [ 0 0 5n 0 5.02n 100e-6 ]
 tran 1p 205n 0 10p
+let tlast = time[length(time)-1]
+set tend = "$&tlast"
 let isk = i(vsink)
 linearize isk
 let iend = isk[length(isk)-1]
@@ -112,25 +124,59 @@ let out = abs(isk - iend) gt 5e-6
 let idx = vector(length(isk))
 let m = vecmax(out*idx)
 let settle_100ua_ns = (time[m+1] - 5e-9)*1e9
-echo "settle_100ua_ns = $&settle_100ua_ns"
+if $tend < 204.9e-9
+  echo "error: 100 uA settle transient stopped at $tend s"
+else
+  echo "settle_100ua_ns = $&settle_100ua_ns"
+end
 
-* START FROM PRESET, FAST MODE, RELEASE AT 5 NS
+* START FROM RESET
+* As the sequencer runs it: preset for 41 ns (PRESET_WORDS), fast for 160 ns (FAST_WORDS), then
+* normal mode. The final value is the normal-mode operating point, and the transient starts
+* from the operating point with preset high. Steps of up to 50 ps, since nothing here moves
+* faster than the fast loop.
 alter @istep[pwl] = [ 0 0 1n 0 ]
-alter @vpreset[pwl] = [ 0 $vs 5n $vs 5.02n 0 ]
 foreach iavg 100e-6 1e-3
+  set held = reset_held_100ua_ua
+  set rel = reset_release_100ua_ua
+  set st = reset_settle_100ua_ns
+  if $iavg > 5e-4
+    set held = reset_held_1ma_ua
+    set rel = reset_release_1ma_ua
+    set st = reset_settle_1ma_ns
+  end
   alter ipd dc = $iavg
-  tran 1p 155n 0 10p
+  alter vpreset dc = 0
+  alter vfast dc = 0
+  op
+  let ifin = i(vsink)
+  set ifin = "$&ifin"
+  alter vpreset dc = $vs
+  alter @vpreset[pwl] = [ 0 $vs 41n $vs 41.02n 0 ]
+  alter @vfast[pwl] = [ 0 0 41n 0 41.02n $vs 201n $vs 201.02n 0 ]
+  tran 1p 300n 0 50p
+  let tlast = time[length(time)-1]
+  set tend = "$&tlast"
   let isk = i(vsink)
   linearize isk
-  let iend = isk[length(isk)-1]
-  let istart = isk[0]
-  let out = abs(isk - iend) gt 5e-6
   let idx = vector(length(isk))
+  let i0 = abs(isk[0])*1e6
+  let irel = isk[vecmax((time le 201e-9)*idx)]
+  let release_ua = abs(irel - $ifin)*1e6
+  let out = abs(isk - $ifin) gt 5e-6
   let m = vecmax(out*idx)
-  let ts = (time[m+1] - 5e-9)*1e9
-  let i0 = istart*1e6
-  let i1 = iend*1e6
-  echo "preset release at $iavg A: sink $&i0 uA held, $&i1 uA at 155 ns, within 5 uA after $&ts ns"
+  let ts = (time[m+1] - 41e-9)*1e9
+  if $tend < 299.9e-9
+    echo "error: start from reset at $iavg A stopped at $tend s"
+  else
+    echo "$held = $&i0"
+    echo "$rel = $&release_ua"
+    if out[length(out)-1] > 0
+      echo "$st = not within 5 uA of the final $ifin A by 300 ns"
+    else
+      echo "$st = $&ts"
+    end
+  end
 end
 .endc
 .end

@@ -10,7 +10,7 @@ GIRTA front end headroom: VDS minus VDSAT of every front-end FinFET at 0 and 1 m
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Iref 0 iref dc 20e-6
-Rref iref 0 100e6
+Rref iref 0 {100e6*rfactor}
 Xbias iref nb_tia nb_cml nb_ota vdd 0 bias
 
 * PHOTODIODE AND PAD
@@ -39,51 +39,21 @@ Xe1 outp outn clk 0 0 0 0 0 0 e1p e1n vdd 0 slicer
 
 * DEVICES CHECKED
 * Every FinFET that carries bias current in normal mode. Left out: switches and control
-* inverters, the muted pair of s2d and its tail, the fast transconductor of dc_loop (all off
-* in normal mode), and the upper five devices of each six-high load stack in dc_loop, which
-* act as one long device whose drain end is checked.
-*  0 tia_rgc Nmb
-*  1 tia_rgc Nm1
-*  2 tia_rgc Nm3
-*  3 tia_replica Nmb
-*  4 tia_replica Nm1
-*  5 tia_replica Nm3
-*  6 dc_loop Na
-*  7 dc_loop Nb
-*  8 dc_loop Nt1
-*  9 dc_loop Npa6
-* 10 dc_loop Npb6
-* 11 dc_loop Ndv1
-* 12 dc_loop Ndv2
-* 13 dc_loop Ndv3
-* 14 dc_loop Ndv4
-* 15 dc_loop Nrp
-* 16 dc_loop Nld
-* 17 dc_loop Npc
-* 18 dc_loop Nl
-* 19 dc_loop Nsk
-* 20 s2d Nd1
-* 21 s2d Nd2
-* 22 s2d Ntd
-* 23 postamp Np1
-* 24 postamp Np2
-* 25 postamp Ntp
-* 26 postamp Ntn
-* 27 bias Nref
-* 28 bias Nsrc
-* 29 bias Npb
-* 30 bias Npt
-* 31 bias Nnt
-* 32 bias Npc
-* 33 bias Nnc
-* 34 bias Npo
-* 35 bias Nno
+* inverters, the fast transconductor of dc_loop (off in normal mode), and the upper five
+* devices of each six-high load stack in dc_loop, which act as one long device whose drain
+* end is checked.
 
 .control
+set devices = ( xtia.nmb xtia.nm1 xtia.nm3 xrep.nmb xrep.nm1 xrep.nm3 xdc.na xdc.nb )
+set devices = ( $devices xdc.nt1 xdc.npa6 xdc.npb6 xdc.ndv1 xdc.ndv2 xdc.ndv3 xdc.ndv4 xdc.nrp )
+set devices = ( $devices xdc.nld xdc.npc xdc.nl xdc.nsk xs2d.nd1 xs2d.nd2 xs2d.ntd xpa.np1 )
+set devices = ( $devices xpa.np2 xpa.ntp xpa.ntn xpa.nbq1 xpa.nbq3 xpa.nbq4 xbias.nref xbias.nsrc xbias.npb xbias.ncs xbias.npcd )
+set devices = ( $devices xbias.npt xbias.nnt xbias.npc xbias.nnc xbias.npo xbias.nno )
+let ndevices = $#devices
 foreach iavg 0 1e-3
   alter ipd dc = $iavg
   op
-  let hr = vector(36)*0 + 1
+  let hr = vector(ndevices)
   let hr[0] = v(xtia.nbst) - @n.xtia.nmb[vdssat]
   let hr[1] = v(xtia.n2) - v(in) - @n.xtia.nm1[vdssat]
   let hr[2] = v(tout) - @n.xtia.nm3[vdssat]
@@ -111,38 +81,54 @@ foreach iavg 0 1e-3
   let hr[24] = v(outp) - v(xpa.sn) - @n.xpa.np2[vdssat]
   let hr[25] = v(xpa.sp) - @n.xpa.ntp[vdssat]
   let hr[26] = v(xpa.sn) - @n.xpa.ntn[vdssat]
-  let hr[27] = v(iref) - @n.xbias.nref[vdssat]
-  let hr[28] = v(xbias.pb) - @n.xbias.nsrc[vdssat]
-  let hr[29] = v(vdd) - v(xbias.pb) - @n.xbias.npb[vdssat]
-  let hr[30] = v(vdd) - v(nb_tia) - @n.xbias.npt[vdssat]
-  let hr[31] = v(nb_tia) - @n.xbias.nnt[vdssat]
-  let hr[32] = v(vdd) - v(nb_cml) - @n.xbias.npc[vdssat]
-  let hr[33] = v(nb_cml) - @n.xbias.nnc[vdssat]
-  let hr[34] = v(vdd) - v(nb_ota) - @n.xbias.npo[vdssat]
-  let hr[35] = v(nb_ota) - @n.xbias.nno[vdssat]
-  let hmin = vecmin(hr)*1e3
-  let k = 0
-  while k < length(hr)
-    if hr[k]*1e3 < hmin + 1e-6
-      let kw = k
+  let hr[27] = v(xpa.pq) - @n.xpa.nbq1[vdssat]
+  let hr[28] = v(vdd) - v(xpa.nq) - @n.xpa.nbq3[vdssat]
+  let hr[29] = v(xpa.nq) - @n.xpa.nbq4[vdssat]
+  let hr[30] = v(iref) - @n.xbias.nref[vdssat]
+  let hr[31] = v(xbias.pb) - @n.xbias.nsrc[vdssat]
+  let hr[32] = v(vdd) - v(xbias.pb) - @n.xbias.npb[vdssat]
+  let hr[33] = v(xbias.pc) - v(xbias.ncs) - @n.xbias.ncs[vdssat]
+  let hr[34] = v(vdd) - v(xbias.pc) - @n.xbias.npcd[vdssat]
+  let hr[35] = v(vdd) - v(nb_tia) - @n.xbias.npt[vdssat]
+  let hr[36] = v(nb_tia) - @n.xbias.nnt[vdssat]
+  let hr[37] = v(vdd) - v(nb_cml) - @n.xbias.npc[vdssat]
+  let hr[38] = v(nb_cml) - @n.xbias.nnc[vdssat]
+  let hr[39] = v(vdd) - v(nb_ota) - @n.xbias.npo[vdssat]
+  let hr[40] = v(nb_ota) - @n.xbias.nno[vdssat]
+  let worst = 0
+  let k = 1
+  while k < ndevices
+    if hr[k] < hr[worst]
+      let worst = k
     end
     let k = k + 1
   end
-  echo "at $iavg A: smallest $&hmin mV, device $&kw of the list"
+  let hmin = hr[worst]*1e3
+  let j = worst + 1
+  set name = $devices[$&j]
+  echo "at $iavg A: worst $name with $&hmin mV"
 end
+
+* EVERY DEVICE
 let h0 = op1.hr
 let h1 = op2.hr
 let k = 0
-while k < length(h0)
+while k < ndevices
+  let j = k + 1
+  set name = $devices[$&j]
   let a = h0[k]*1e3
   let b = h1[k]*1e3
-  echo "device $&k: $&a mV at 0 mA, $&b mV at 1 mA"
+  echo "$name: $&a mV at 0 mA, $&b mV at 1 mA"
   let k = k + 1
 end
-let headroom_mv = vecmin(h0)*1e3
-if vecmin(h1)*1e3 < headroom_mv
-  let headroom_mv = vecmin(h1)*1e3
+let headroom_0ma_mv = vecmin(h0)*1e3
+let headroom_1ma_mv = vecmin(h1)*1e3
+let headroom_mv = headroom_0ma_mv
+if headroom_1ma_mv < headroom_mv
+  let headroom_mv = headroom_1ma_mv
 end
+echo "headroom_0ma_mv = $&headroom_0ma_mv"
+echo "headroom_1ma_mv = $&headroom_1ma_mv"
 echo "headroom_mv = $&headroom_mv"
 .endc
 .end

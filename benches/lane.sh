@@ -74,10 +74,10 @@ lane_deck() {
     {
         echo "GIRTA lane, $name"
         echo ".include $HEADER"
-        echo ".include $NETLIST"
+        echo ".include $RUN/netlist_mismatch.sp"
         echo ".include $ROOT/benches/trace.inc"
         echo ".include $ROOT/benches/quadclk.inc"
-        echo ".include $ROOT/circuits/lane.sp"
+        echo ".include $RUN/lane_mismatch.sp"
         echo
         echo "* SUPPLIES"
         echo "* Vlane and Vsampler feed the lane alone, so their currents are the lane's energy."
@@ -176,6 +176,10 @@ if [[ ${LANE_STOP:-} == model ]]; then
 fi
 
 # 2. LANE TRANSIENT
+# The lane runs on the model bench's mismatched netlist, each slicer on its own copy.
+[[ -s $RUN/netlist_mismatch.sp ]] || { echo "lane: no mismatch netlist from the model bench" >&2; exit 1; }
+awk '$1 ~ /^X(d0|d1|e0|e1)$/ && $NF == "slicer" { $NF = "slicer_" substr($1, 2); n++ } { print } END { exit n != 4 }' \
+    "$ROOT/circuits/lane.sp" > "$RUN/lane_mismatch.sp" || { echo "lane: circuits/lane.sp does not hold the four slicers" >&2; exit 1; }
 T0_DECK=$(awk -v t=$T0 -v s=$SHIFT_PS 'BEGIN { printf "%.6e", t + s * 1e-12 }')
 "$BIN/lane_stimulus" prbs --t0 $T0_DECK --ui $UI --ramp 20e-12 --mean 100e-6 --pp 100e-6 --bits $SENT --stop $TSTOP > "$RUN/prbs.inc"
 STREAMS="v(din0) v(din1) v(din2) v(din3) v(din4) v(din5) v(din6) v(din7)"

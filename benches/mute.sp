@@ -11,7 +11,7 @@ GIRTA s2d mute: residue at the slicer inputs with mute on and 100 uApp data
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Iref 0 iref dc 20e-6
-Rref iref 0 100e6
+Rref iref 0 {100e6*rfactor}
 Xbias iref nb_tia nb_cml nb_ota vdd 0 bias
 
 * PHOTODIODE, TRACE, PAD

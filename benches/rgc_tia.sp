@@ -45,18 +45,16 @@ let pole_ghz = pole/1e9
 echo "zt_dbohm = $&zt_dbohm"
 echo "pole_ghz = $&pole_ghz"
 
-noise v(tout) Ipd dec 40 1e6 8.75e9 1
+* A lin grid ending at 8.75 GHz, the band of the equations
+noise v(tout) Ipd lin 876 1e6 8.75e9
 setplot noise1
 let f = frequency
-let n2 = inoise_spectrum^2
-let nlen = length(f)
-let acc = 0
-let k = 1
-while k < nlen
-  let acc = acc + 0.5*(n2[k]+n2[k-1])*(f[k]-f[k-1])
-  let k = k + 1
-end
-let noise_pa = sqrt(acc/(f[nlen-1]-f[0]))*1e12
+let nf = length(f)
+let w = f*0 + (f[nf-1]-f[0])/(nf-1)
+let w[0] = w[0]/2
+let w[nf-1] = w[nf-1]/2
+let acc = mean(inoise_spectrum^2*w)*nf
+let noise_pa = sqrt(acc/(f[nf-1]-f[0]))*1e12
 echo "noise_pa = $&noise_pa"
 echo "rgc_tia done"
 .endc

@@ -75,8 +75,8 @@ Vdn dn 0 pwl(
 + 9810p {vlo} 9870p {vlo} 9890p {vhi} 9950p {vhi} 9970p {vlo} 10030p {vlo} 10050p {vhi} 10110p {vhi}
 + 10130p {vlo} 10160p {vlo}
 + ) r=0 td={tdata}
-Rdp dp inp 50
-Rdn dn inn 50
+Rdp dp inp {50*rfactor}
+Rdn dn inn {50*rfactor}
 Cw1 inp 0 {cwire*cfactor}
 Cw2 inn 0 {cwire*cfactor}
 
@@ -120,19 +120,19 @@ Cl13 edge5 0 {1e-15*cfactor}
 Cl14 edge6 0 {1e-15*cfactor}
 Cl15 edge7 0 {1e-15*cfactor}
 
-.tran 1p 13.6n
-
 .control
-run
+tran 1p 13.8n 0 2p
+let h = mean(v(vddm))/2
 
 * INPUT BITS, read at every ck0 and ck180 edge (bit n at tck0 + n*80 ps)
+* The alignment below reads up to 40 + 128 bits.
 let tck0 = -1
-meas tran tck0 when v(ck0)=0.35 rise=1
+meas tran tck0 when v(ck0)=$&h rise=1
 if tck0 < 0
   echo errors = failed, no ck0 edge
   quit
 end
-let nbit = 160
+let nbit = 170
 let bit = vector(nbit)*0
 let n = 0
 while n < nbit
@@ -148,7 +148,7 @@ end
 * OUTPUT WORDS, read 340 ps after each clk_hs rising edge from 3 ns on
 let tread = 340p
 let ths = -1
-meas tran ths when v(clk_hs)=0.35 rise=1 td=3n
+meas tran ths when v(clk_hs)=$&h rise=1 td=3n
 if ths < 0
   echo errors = failed, no clk_hs edge
   quit
@@ -163,10 +163,10 @@ while w < nword
     meas tran vd find v(data$k) at=$&tr
     meas tran ve find v(edge$k) at=$&tr
     let i = w*8 + $k
-    if vd > 0.35
+    if vd > h
       let dat[i] = 1
     end
-    if ve > 0.35
+    if ve > h
       let edg[i] = 1
     end
   end
@@ -212,6 +212,73 @@ while i < nword*8
     end
   end
   let i = i + 1
+end
+
+* DEMUX12 CAPTURE EDGES, c2 both ways from 3 ns
+* Crossings are counted first, so that no measure runs past the last one.
+let last = length(time) - 1
+let before_last = last - 1
+let above = v(c2) gt h
+let flips = abs(above[1,$&last] - above[0,$&before_last])
+let count = floor(mean(flips)*length(flips) + 0.5)
+let ncap = 0
+let cap = vector(count)*0 + 1
+let n = 1
+while n <= count
+  let tx = -1
+  meas tran tx when v(c2)=$&h cross=$&n
+  if tx >= 3n
+    let cap[ncap] = tx
+    let ncap = ncap + 1
+  end
+  let n = n + 1
+end
+if ncap < 40
+  echo errors = failed, $&ncap demux12 clock edges
+  quit
+end
+
+* SETUP AND HOLD INTO DEMUX12
+* Each slicer output change from 3 ns is timed at 50% against the c2 edges after and before it.
+* A change with no c2 edge on one side (the ends of the run) is left out.
+foreach path sd0 se0 sd1 se1
+  let above = v($path) gt h
+  let flips = abs(above[1,$&last] - above[0,$&before_last])
+  let count = floor(mean(flips)*length(flips) + 0.5)
+  let worst_setup = 1
+  let worst_hold = 1
+  let changes = 0
+  let n = 1
+  while n <= count
+    let tx = -1
+    meas tran tx when v($path)=$&h cross=$&n
+    if tx >= 3n
+      let after = cap - tx
+      let before = tx - cap
+      let su = vecmin(after + (after le 0))
+      let ho = vecmin(before + (before lt 0))
+      if su < 1
+        if ho < 1
+          let changes = changes + 1
+          if su < worst_setup
+            let worst_setup = su
+          end
+          if ho < worst_hold
+            let worst_hold = ho
+          end
+        end
+      end
+    end
+    let n = n + 1
+  end
+  if changes < 10
+    echo errors = failed, $&changes timed changes on $path
+    quit
+  end
+  let setup_ps = worst_setup*1e12
+  let hold_ps = worst_hold*1e12
+  echo setup_$path = $&setup_ps
+  echo hold_$path = $&hold_ps
 end
 
 let bits = nword*8

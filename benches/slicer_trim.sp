@@ -18,8 +18,8 @@ Cw2 clk 0 {cwire*cfactor}
 * INPUT, DC behind the postamp's 50 ohm
 Vip inps 0 0.5
 Vin inns 0 0.5
-Rip inps inp 50
-Rin inns inn 50
+Rip inps inp {50*rfactor}
+Rin inns inn {50*rfactor}
 Cw3 inp 0 {cwire*cfactor}
 Cw4 inn 0 {cwire*cfactor}
 
@@ -40,6 +40,7 @@ Cl2 outn 0 {0.3e-15*cfactor}
 * Code c runs from -31 to 31: t5 is its sign, t4..t0 its magnitude. The decision after the
 * second clock edge sets the bisection; 10 halvings of +-80 mV leave 0.16 mV.
 let ncode = 63
+let top = @vdd[dc]
 let offset = vector(ncode)*0
 let idx = 0
 while idx < ncode
@@ -47,13 +48,13 @@ while idx < ncode
   let m = abs(c)
   let sg = 0
   if c > 0
-    let sg = 0.7
+    let sg = top
   end
-  let b0 = (m - 2*floor(m/2))*0.7
-  let b1 = (floor(m/2) - 2*floor(m/4))*0.7
-  let b2 = (floor(m/4) - 2*floor(m/8))*0.7
-  let b3 = (floor(m/8) - 2*floor(m/16))*0.7
-  let b4 = (floor(m/16) - 2*floor(m/32))*0.7
+  let b0 = (m - 2*floor(m/2))*top
+  let b1 = (floor(m/2) - 2*floor(m/4))*top
+  let b2 = (floor(m/4) - 2*floor(m/8))*top
+  let b3 = (floor(m/8) - 2*floor(m/16))*top
+  let b4 = (floor(m/16) - 2*floor(m/32))*top
   alter vt0 dc = $&b0
   alter vt1 dc = $&b1
   alter vt2 dc = $&b2

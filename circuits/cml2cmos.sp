@@ -1,7 +1,7 @@
 .subckt cml2cmos inp inn out outb nb vdd vss
 
 * INPUT STAGE
-* The pi output sits near 0.46 V, so the tail is made wide and drops about 60 mV. It runs in triode
+* The pi output sits near 0.44 V, so the tail is made wide and drops about 45 mV. It runs in triode
 * and the current (0.6 mA at tt) follows the input common mode rather than nb.
 Nt tail nb vss vss nmos_lvt nfin=120 adej={120*7.29e-16} asej={120*7.29e-16} pdej={120*5.4e-8} psej={120*5.4e-8}
 Nin1 a inp tail vss nmos_lvt nfin=30 adej={30*7.29e-16} asej={30*7.29e-16} pdej={30*5.4e-8} psej={30*5.4e-8} $ 10 uA a fin

@@ -1,10 +1,12 @@
 .subckt demux12 d ck ckb q0 q1 vdd vss
 * BRANCH 0, captured on ck rising, moved to ck falling
-* Static pass-gate latches; every flip-flop below has the sizes of this one.
-Nntam xam ckb d vss nmos_lvt nfin=1 adej={1*7.29e-16} asej={1*7.29e-16} pdej={1*5.4e-8} psej={1*5.4e-8} $ pass gate, one fin is enough at 3.1 GHz
-Nptam xam ck d vdd pmos_lvt nfin=1 adej={1*7.29e-16} asej={1*7.29e-16} pdej={1*5.4e-8} psej={1*5.4e-8}
-Nniam yam xam vss vss nmos_lvt nfin=1 adej={1*7.29e-16} asej={1*7.29e-16} pdej={1*5.4e-8} psej={1*5.4e-8} $ drives the next pass gate only
-Npiam yam xam vdd vdd pmos_lvt nfin=1 adej={1*7.29e-16} asej={1*7.29e-16} pdej={1*5.4e-8} psej={1*5.4e-8}
+* Static pass-gate latches. The input latches of both branches have three-fin pass gates and
+* inverters, since with one fin the data had to arrive 25 ps before the clock crossed half supply
+* at ss with doubled wire loads, nearly all of the 40 ps between the e1 and d0 slicer outputs.
+Nntam xam ckb d vss nmos_lvt nfin=3 adej={3*7.29e-16} asej={3*7.29e-16} pdej={3*5.4e-8} psej={3*5.4e-8}
+Nptam xam ck d vdd pmos_lvt nfin=3 adej={3*7.29e-16} asej={3*7.29e-16} pdej={3*5.4e-8} psej={3*5.4e-8}
+Nniam yam xam vss vss nmos_lvt nfin=3 adej={3*7.29e-16} asej={3*7.29e-16} pdej={3*5.4e-8} psej={3*5.4e-8}
+Npiam yam xam vdd vdd pmos_lvt nfin=3 adej={3*7.29e-16} asej={3*7.29e-16} pdej={3*5.4e-8} psej={3*5.4e-8}
 Npfama fpam yam vdd vdd pmos_lvt nfin=1 adej={1*7.29e-16} asej={1*7.29e-16} pdej={1*5.4e-8} psej={1*5.4e-8} $ keeper, two in series so it is weak
 Npfamb xam ckb fpam vdd pmos_lvt nfin=1 adej={1*7.29e-16} asej={1*7.29e-16} pdej={1*5.4e-8} psej={1*5.4e-8}
 Nnfamb xam ck fnam vss nmos_lvt nfin=1 adej={1*7.29e-16} asej={1*7.29e-16} pdej={1*5.4e-8} psej={1*5.4e-8}
@@ -34,10 +36,10 @@ Npfcsb xcs ckb fpcs vdd pmos_lvt nfin=1 adej={1*7.29e-16} asej={1*7.29e-16} pdej
 Nnfcsb xcs ck fncs vss nmos_lvt nfin=1 adej={1*7.29e-16} asej={1*7.29e-16} pdej={1*5.4e-8} psej={1*5.4e-8}
 Nnfcsa fncs q0 vss vss nmos_lvt nfin=1 adej={1*7.29e-16} asej={1*7.29e-16} pdej={1*5.4e-8} psej={1*5.4e-8}
 * BRANCH 1, captured on ck falling
-Nntbm xbm ck d vss nmos_lvt nfin=1 adej={1*7.29e-16} asej={1*7.29e-16} pdej={1*5.4e-8} psej={1*5.4e-8}
-Nptbm xbm ckb d vdd pmos_lvt nfin=1 adej={1*7.29e-16} asej={1*7.29e-16} pdej={1*5.4e-8} psej={1*5.4e-8}
-Nnibm ybm xbm vss vss nmos_lvt nfin=1 adej={1*7.29e-16} asej={1*7.29e-16} pdej={1*5.4e-8} psej={1*5.4e-8}
-Npibm ybm xbm vdd vdd pmos_lvt nfin=1 adej={1*7.29e-16} asej={1*7.29e-16} pdej={1*5.4e-8} psej={1*5.4e-8}
+Nntbm xbm ck d vss nmos_lvt nfin=3 adej={3*7.29e-16} asej={3*7.29e-16} pdej={3*5.4e-8} psej={3*5.4e-8}
+Nptbm xbm ckb d vdd pmos_lvt nfin=3 adej={3*7.29e-16} asej={3*7.29e-16} pdej={3*5.4e-8} psej={3*5.4e-8}
+Nnibm ybm xbm vss vss nmos_lvt nfin=3 adej={3*7.29e-16} asej={3*7.29e-16} pdej={3*5.4e-8} psej={3*5.4e-8}
+Npibm ybm xbm vdd vdd pmos_lvt nfin=3 adej={3*7.29e-16} asej={3*7.29e-16} pdej={3*5.4e-8} psej={3*5.4e-8}
 Npfbma fpbm ybm vdd vdd pmos_lvt nfin=1 adej={1*7.29e-16} asej={1*7.29e-16} pdej={1*5.4e-8} psej={1*5.4e-8}
 Npfbmb xbm ck fpbm vdd pmos_lvt nfin=1 adej={1*7.29e-16} asej={1*7.29e-16} pdej={1*5.4e-8} psej={1*5.4e-8}
 Nnfbmb xbm ckb fnbm vss nmos_lvt nfin=1 adej={1*7.29e-16} asej={1*7.29e-16} pdej={1*5.4e-8} psej={1*5.4e-8}

@@ -4,15 +4,15 @@
 Rs in vss {3000*rfactor}
 
 * BOOSTER
-Nmb nbst in vss vss nmos_lvt nfin=75 adej=5.467e-14 asej=5.467e-14 pdej=4.05e-06 psej=4.05e-06
-Rb vdd nbst {360*rfactor}
+Nmb nbst in vss vss nmos_lvt nfin=450 adej=3.281e-13 asej=3.281e-13 pdej=2.43e-05 psej=2.43e-05
+Rb vdd nbst {120*rfactor}
 
 * COMMON GATE
 Nm1 n2 nbst in vss nmos_lvt nfin=150 adej=1.093e-13 asej=1.093e-13 pdej=8.1e-06 psej=8.1e-06
 R1 vdd n2 {2200*rfactor}
 
 * GAIN STAGE
-Nm3 raw n2 vss vss nmos_lvt nfin=25 adej=1.822e-14 asej=1.822e-14 pdej=1.35e-06 psej=1.35e-06
+Nm3 raw n2 vss vss nmos_lvt nfin=22 adej=1.604e-14 asej=1.604e-14 pdej=1.188e-06 psej=1.188e-06
 R3 vdd raw {545*rfactor}          $ 3% low: ref sits about 10 mV above the TIA, so the sink never quite turns off
 Rf raw n2 {24000*rfactor}
 

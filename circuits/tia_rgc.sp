@@ -6,15 +6,17 @@
 Rs in vss {750*rfactor}
 
 * BOOSTER
-Nmb nbst in vss vss nmos_lvt nfin=300 adej=2.187e-13 asej=2.187e-13 pdej=1.62e-05 psej=1.62e-05   $ 1.35 mA at VGS 0.33 V, gm about 20 mS
-Rb vdd nbst {90*rfactor}
+* Wide and at low current density, so that the input sits low enough to give M1 50 mV of
+* headroom at ss. Its current is high because its noise leads the input noise.
+Nmb nbst in vss vss nmos_lvt nfin=1800 adej=1.312e-12 asej=1.312e-12 pdej=9.72e-05 psej=9.72e-05   $ 5 mA at VGS 0.30 V, gm about 96 mS
+Rb vdd nbst {30*rfactor}
 
 * COMMON GATE
 Nm1 n2 nbst in vss nmos_lvt nfin=600 adej=4.374e-13 asej=4.374e-13 pdej=3.24e-05 psej=3.24e-05    $ subthreshold for least VDSAT
 R1 vdd n2 {550*rfactor}
 
 * GAIN STAGE
-Nm3 out n2 vss vss nmos_lvt nfin=100 adej=7.29e-14 asej=7.29e-14 pdej=5.4e-06 psej=5.4e-06
+Nm3 out n2 vss vss nmos_lvt nfin=88 adej=6.415e-14 asej=6.415e-14 pdej=4.752e-06 psej=4.752e-06
 R3 vdd out {140*rfactor}
 Rf out n2 {6000*rfactor}
 

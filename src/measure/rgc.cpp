@@ -438,6 +438,10 @@ RgcFigures rgc_equations(const RgcCircuit& c, double f_low, double f_high)
     f.noise_mb = four_kt * std::pow(f.rbb / ((1 + f.booster_gain) * c.rs), 2) * (1 + w2 * std::pow(f.c_t * c.rs, 2)) *
                  (c.gamma * c.gm_b + 1 / c.rb);
     f.noise_a = std::sqrt(f.noise_resistors + f.noise_m3 + f.noise_m1 + f.noise_mb);
+
+    // M1's drain noise splits between its source and C_T, and the part in C_T grows as
+    // w C_T / ((1 + A) gm1) below the input pole.
+    f.noise_m1_input = four_kt * c.gamma * c.gm_1 * w2 * std::pow(f.c_t / ((1 + f.booster_gain) * c.gm_1), 2);
     return f;
 }
 

@@ -99,6 +99,9 @@ struct RgcFigures {
     double noise_m1 = 0;
     double noise_mb = 0;
     double noise_a = 0;                        // rms of the sum, A/sqrt(Hz)
+
+    // Left out of Eq. (6): M1's channel noise reaching the input through C_T, A^2/Hz
+    double noise_m1_input = 0;
 };
 
 // Response of Eq. (3) against its value at DC

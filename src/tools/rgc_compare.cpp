@@ -144,6 +144,7 @@ int main(int argc, char** argv)
         print("noise_mb_eq_pa", std::sqrt(eq.noise_mb) * 1e12);
         print("noise_m1_eq_pa", std::sqrt(eq.noise_m1) * 1e12);
         print("noise_m3_eq_pa", std::sqrt(eq.noise_m3) * 1e12);
+        print("noise_m1_input_pa", std::sqrt(eq.noise_m1_input) * 1e12);
 
         std::vector<std::string> notes;
         const char* device_names[] = {"MB", "M1", "M3"};
@@ -249,6 +250,13 @@ int main(int argc, char** argv)
                                            " GHz), but the input pole of Eq. (1) lies at " + fixed(eq.input_pole_hz * 1e-9, 2) +
                                            " GHz with C_T of " + fixed(eq.c_t * 1e15, 0) + " fF, and Eq. (3) with both falls 3 dB at " +
                                            fixed(eq.bw_hz * 1e-9, 2) + " GHz"});
+
+            const double noise_with_m1 = std::sqrt(eq.noise_a * eq.noise_a + eq.noise_m1_input);
+            gaps[3].effects.push_back({percent(noise_with_m1, eq.noise_a),
+                                       "Eq. (6) leaves out M1's channel noise reaching the input through C_T of " +
+                                           fixed(eq.c_t * 1e15, 0) + " fF (" + fixed(std::sqrt(eq.noise_m1_input) * 1e12, 2) +
+                                           " pA/rtHz), and with it the equations give " + fixed(noise_with_m1 * 1e12, 2) +
+                                           " pA/rtHz"});
 
             for (auto& gap : gaps) {
                 print(gap.name, gap.value);

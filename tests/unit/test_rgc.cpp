@@ -130,6 +130,9 @@ int main()
         check("rgc_noise_m1", near_relative(f.noise_m1, 3.74311e-25, 1e-4));
         check("rgc_noise_mb", near_relative(f.noise_mb, 1.477327e-22, 1e-4));
         check("rgc_noise_total", near_relative(f.noise_a, 14.3191e-12, 1e-4));
+
+        // M1 through C_T: 450 fF over (1 + 2) 15 mS is 10 ps, so 4kT gm1 w^2 (10 ps)^2.
+        check("rgc_noise_m1_input", near_relative(f.noise_m1_input, 3.27068e-23, 1e-4));
         auto hot = hand_circuit();
         hot.temp_k = 600.0;
         check("rgc_noise_temperature", near_relative(measure::rgc_equations(hot, 1e6, 10e9).noise_a, 14.3191e-12 * std::sqrt(2.0), 1e-4));
