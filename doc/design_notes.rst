@@ -41,11 +41,97 @@ Front end
   (200 ohm, 400 fF) gives 8.2 GHz at ss.
 - **Long loop transients.** A 200 ns loop transient through the 40-section trace took 14 minutes.
   The dcloop bench leaves the trace out, since it is transparent below 100 MHz.
-- **Not fixed: headroom at ss.** The headroom run finds -16 mV on the OTA's stage-1 stacks, 22 to
-  27 mV on M1 of the TIA and its replica, and -6 mV on the bias PMOS mirrors. It stays pending.
-- **Not fixed: preset does not hold the loop.** Its 2-fin switch loses to the fast transconductor,
-  so the loop keeps running during preset. The release still settles within 17 ns, because the
-  loop integrates after the OTA. It stays pending.
+- **Headroom at ss.** The headroom run found -16 mV on the OTA's stage-1 stacks, 22 to 27 mV on M1
+  of the TIA and its replica, and -6 mV on the bias PMOS mirrors. M1 and the bias are mended (see
+  below). The OTA's first stage is not, and stays pending.
+- **Preset did not hold the loop.** With fast and preset both high the fast transconductor
+  overpowered the 2-fin preset switches and the sink carried 76.7 uA at 100 uA. The fast
+  transconductor now runs from a fast-enable that preset forces low, so preset holds the loop
+  whatever fast is.
+- **Noise sweep stopped at 8.41 GHz.** A dec 40 grid from 1 MHz has no point at 8.75 GHz, so the
+  frontend bench read 27.47 pA/rtHz where the row's band gives 27.68. The noise sweep is now a lin
+  grid of 876 points (10 MHz apart) that ends at 8.75 GHz. The bench also prints each source's
+  share of the integrated input noise and the peaking over the 100 MHz transimpedance. The share
+  loops run in a plot of their own, since every let in the noise plot scans all its vectors
+  (30 s, now 20 s for the whole bench).
+- **Input noise of 27.68 pA/rtHz at ss.** The booster led the shares (Rb 14.5%, Nmb 13.7%), ahead
+  of M1 (10.8%), R1 (7.2%) and the DC loop's stage-2 replica load (Nld 7.1%, Nrp 7.1%).
+  Attempt 1, twice the booster current (Nmb 600 fins, Rb 45 ohm): 25.57 pA/rtHz. Attempt 2,
+  three times (900 fins, 30 ohm): 24.84. Attempt 3, 1800 fins on the same 30 ohm, which halves the
+  current density and lowers the input node by 27 mV, so the booster's gain and M1's headroom rise
+  together: 22.28 pA/rtHz, 58.99 dBOhm, 9.39 GHz at ss. The booster now draws about 5 mA at tt.
+- **Replica load noise multiplied by 80.** Nrp and Nld of the DC loop carry 0.4 uA, and Nl mirrors
+  their noise into the sink gate 80 times larger, so each was about 9% of the output noise power
+  at ss. Nl's gate is filtered at 1.6 MHz (100 kOhm, 1 pF). With the booster above, the frontend
+  bench gives 20.47 pA/rtHz at ss, and the loop is 2.7% of the output noise, nearly all the sink.
+- **Replica left behind.** With the TIA changed alone, the DC loop pulled the TIA output back to
+  the old replica's level and moved M1's current. The replica is scaled with every TIA change
+  (a quarter of the fins, four times the resistors).
+- **M1 headroom of 23 mV at ss.** Fewer gain-stage fins do not raise node 2, which R1 and M1's
+  current set, and a larger Rs raised it but cost 2.1 dB of transimpedance. The lower input node
+  of the wide booster gives M1 68 mV at ss (replica 73 mV).
+- **Bias PMOS headroom of -6 mV at ss.** The 2-fin mirrors ran at 10 uA/fin with a VDSAT near
+  0.27 V, so at ss they sat in triode and delivered 15.6 uA instead of 17.7. They are 8 fins, with
+  9 on the diode to keep the typical current (17.8 uA at tt), and have 82 mV or more at ss.
+- **Postamp tail headroom of 29 mV at ss.** The larger nb_cml current at ss raised the tails'
+  VDSAT. The tails take their gate from a local chain at a quarter of the nb density, as s2d's do,
+  and have 86 mV at ss.
+- **TIA output common mode at ff.** The lower input node raised node 2 and the gain stage's
+  current, which took the TIA output down 24 mV and left s2d's tail 50 mV at ff. The gain stage
+  has 88 fins instead of 100 (replica 22), which restores it.
+- **Gain over the resistor spread (LR3), three attempts.** Attempt 1, kept: nb_cml comes from its
+  own reference, a 32-fin device on Nref's gate with 9 kOhm times rfactor in its source, so its
+  current goes about as R^-0.8 (17.8 uA at tt, 18.0 at ss, 22.1 at ss with resistors 15% low,
+  15.0 at ff with them 15% high). The frontend bench gives 50.90 dBOhm, 9.89 GHz and
+  25.48 pA/rtHz at ss with rfactor 0.85 (49.63 dBOhm before) and 66.40 dBOhm at ff with rfactor
+  1.15 (68.33 before). Attempt 2, stronger source degeneration (128 and 256 fins, 13 and 15 kOhm):
+  the current ratio between rfactor 0.85 and 1.15 rose only from 1.23 to 1.26, because Nref sits in
+  moderate inversion, and the reference lost headroom. Attempt 3, a self-biased beta multiplier:
+  a ratio of 1.06 to 1.20 at ss and the typical current moved by 50% or more. Not fixed: the TIA
+  alone loses 5.1 dB from rfactor 1.15 to 0.85, since its gain goes as R1 times gm3 R3 and gm3 is
+  fixed by node 2's drop. A replica that sets the TIA output at a drop tracking 1/R was not tried.
+- **Loop peaking of 1.59 dB at ff.** The averaging filter's 1.6 MHz pole sat only three to five
+  times above the normal-mode crossover, so the high-pass response peaked near 1.5 MHz. Rsb went
+  from 990 to 290 kOhm, which puts the pole at 5.3 MHz (490 kOhm gave 0.94 dB at ff, 190 kOhm
+  0.45 dB). The dcloop bench gives 0.47, 0.31 and 0.56 dB at tt, ss and ff.
+- **Fast mode ended 20 to 60 uA from the normal-mode balance.** The fast mirror's diode sat on d1
+  through a switch, so d1 fell 0.11 V (tt) to 0.15 V (ss) in fast mode, while the replica's gate,
+  behind its 8 kHz RC, held stage 2 at d1's normal-mode level. The sink left fast mode 22.8 uA from
+  its final value at tt, 57 uA at ss, and the normal loop took about 1 us to close the gap.
+  Attempts: a resistor between the fast diode's drain and gate (4 kOhm cut the error to 1.2 uA at
+  tt but broke fast settle at ss, 107.5 ns), the fast diode on its own node (15 uA at ss), and a
+  wider mirror through the switch (4.5 and 8.4 uA at ss). Taken: the 512-fin mirror's gate comes
+  from d1 beyond the current switch through a 4-fin switch that carries no current, so d1 stays
+  within 0.1, 6 and 3 mV of its normal level at tt, ss and ff.
+- **Fast mode from reset spent 100 ns reaching threshold.** Preset held the sink gate at 0, and
+  the fast pair raised it at 2.3 mV/ns through 0.14 V before the sink conducted. Preset now ties
+  the sink gate to Nl's gate, so stage 2 holds at its own balance with the sink at 27 to 45 uA.
+  From reset the sink settles within 5 uA 46, 71 and 34 ns after preset at 100 uA (tt, ss, ff),
+  and the 0 to 500 uA fast settle at ss went from 80.7 to 62.6 ns.
+- **dcloop's reset transients aborted.** With clk low the four slicers' output latches solve to
+  their balanced point, and a 50 ps step fails on that unstable start with a time step too small.
+  The bench sets the latches by .ic before every transient, and prints no figure from a transient
+  that stops short of its end.
+- **Not fixed: stage-1 headroom of the OTA at ss (LR2).** Its input common mode is the TIA output
+  (0.49 V at ss), so the NMOS pair and its PMOS loads share 0.21 V, all in weak inversion, and the
+  headroom run reads -13.5 mV (Npb6) and 4.5 mV (Na). A PMOS input pair over NMOS load stacks is
+  the route, and it changes the polarities that the headroom bench assumes.
+- **Not fixed: the OTA's offset.** By hand at 15 mV over the root of the fins, with gm at the ss
+  operating point: the 56-fin pair 2.83 mV, the load stacks 2.52 mV, stage 2 2.2 mV referred back,
+  4.4 mV sigma in all against 2 mV. Reaching 2 mV needs about 225 fins a side, which fits only the
+  PMOS-input stage above.
+- **Not fixed: the fast path's own offset.** On a mismatched die the fast transconductor balances
+  at its own offset, so the loop leaves fast mode off its normal-mode balance and drifts back with
+  about 1.7 us. On the slicer bench's seed 26 at ss the TIA output sits 9.1 mV above ref at fast
+  release and -8.8 mV when settled (wake-up timing transient, DC loop as committed). The model's
+  loop has one offset and does not show this.
+- **Calibration trimmed the mute pair, not the data pair (LR1).** Mute steered the s2d tail to a
+  second pair with both gates on ref, so the 2.4 mV sigma between the two pairs stayed outside
+  calibration. The mute pair and the tail steering are gone. The data pair's gate takes the TIA
+  output through a 160-fin PMOS switch and ref through a 16-fin PMOS switch in mute, so the same
+  pair works in both modes (an NMOS half would have under 0.2 V of drive at the 0.49 V input).
+  At ss the frontend deck gave 58.741 dBOhm and 8.07 GHz (8.17 before), and the mute deck
+  1.5e-5 mVpp at the slicer inputs (0.18 before).
 
 Sampler
 -------
@@ -65,8 +151,43 @@ Sampler
   cml2cmos outputs are.
 - **Divider output skew.** outb came one inverter after out (7 ps). A second slave pass gate drives
   outb from the master's complement.
-- **Capture instant.** The demux12 flip-flop decides 7 to 13 ps before its clock crosses 50%, so
-  extra slicer delay stages left e1 only 3 to 5 ps of setup. They were removed.
+- **Capture instant.** The demux12 flip-flop decides 7 to 13 ps before its clock crosses 50% at tt
+  (25 ps at ss with doubled wire loads, with its first one-fin latch), so extra slicer delay
+  stages left e1 only 3 to 5 ps of setup. They were removed.
+- **Sampler bench read past its vectors.** The alignment compared up to bit 167 of a 160-bit
+  vector. It now reads 170 bits, thresholds at half its own supply, and ends at 13.8 ns.
+- **e1 setup into demux12 (20 edge errors at ss with doubled wire loads).** Slicer e1 changes 40 ps
+  before d0, and the capture edge came one inverter after the divider, leaving e1 7.9 ps at ss.
+  Attempt 1: the divider's outputs go through three inverters, which moves the capture edge two
+  gate delays later (26.8 ps of setup at half supply at ss with doubled wire loads, but about
+  2 ps at the latch's real capture point, 25 ps before its clock's midpoint). Attempt 2: the
+  input latches of demux12 are three fins, which brings the capture point to 11 to 16 ps before
+  the clock's midpoint. e1 then has 24.8 ps of setup and d0 2.4 ps of hold at half supply at ss
+  with doubled wire loads (about 12 and 15 ps at the capture point), and the lane there ran 264
+  bits with no error.
+- **Slicer bench read the held state as the decision.** Read 65 ps after the clock edge, the
+  threshold without mismatch at ss was +12.5 mV held low and -60.5 mV held high, because a small
+  input takes over 60 ps to overturn the held state at ss. The bench reads 140 ps after the edge.
+- **Slicer memory of about 1.2 mV at ss.** Without mismatch at ss the residual after trim is
+  -0.125 mV with the held decision low and -1.375 mV held high. The bench holds it low.
+- **Slicer bench too slow.** Each decision solved the operating point again, about 750 Newton
+  iterations at a code other than 0 against 145. The bench runs one deck per trim code, with the
+  decoder nodes set from a table, reduces the three idle slicers to their input side (the same
+  threshold on seed 26 to 0.01 mV), and steps at up to 2 ps (3 ps moved seed 26 by 0.98 mV). A
+  corner takes 443 to 519 CPU s, from 1052 at first.
+- **Operating point off by 0.3 mV at the slicer.** At the default reltol the OTA, at 0.08 uA a side,
+  converged to different points from deck to deck. The slicer decks run at reltol 3e-4, which
+  leaves seed 26 where 1e-4 put it (1e-4 failed to converge on seed 3 at ff).
+- **slicer_offset, three attempts.** Attempt 1, mute on the data pair's gate, read 75 ps after the
+  clock pulse: 17.4 mV at ss, not valid (read too early). Attempt 2, the same read at 140 ps:
+  19.75 mV at ss, following the difference of delvtrand between the OTA inputs Na and Nb at
+  -1.95 mV a mV. Attempt 3, mute to a 20 kOhm, 1 pF average of the s2d input, which the DC loop
+  holds at ref plus its OTA offset: 2.1 mV at ss in steady state, but at the first search step the
+  TIA output had not settled (27.8 mV off with the DC loop of that time, and with the mended loop
+  still 18 mV off on seed 26, from the fast path's own offset above), data put 0.41 mV rms on
+  each search step, and the mute bench read 2.36 mVpp. The mute stays on ref. With it the bench
+  gives 19.6, 17.6 and 22.4 mV at tt, ss and ff with no trim saturated (largest code 22), and the
+  row stays pending.
 
 Clock path
 ----------
@@ -85,9 +206,25 @@ Clock path
   amplitude is lowest. Doubling its first-stage gm leaves about 4 ps, which is part of the INL.
 - **Table bench settling.** The first table bench measured the edge 60 ps after each code step and
   read the previous code. Steps are now applied 135 ps before the edge they are measured on.
-- **Not fixed: swing.** The interpolator's single-ended swing is 0.28 V at mid-quadrant codes at tt
-  and 0.23 V at ss, under the 0.3 V aimed for. The low level clamps near 0.31 V, where the unit
-  pairs leave saturation. cml2cmos still resolves it at every corner run.
+- **Bench clocks above the supply.** The quadrature clocks sat at 0.62 V with 0.18 V of amplitude,
+  so the interpolator's gates saw 0.80 V. benches/quadclk.inc now models an on-die CML buffer, a
+  300 ohm load from vdd on each pin with a tail current steered as a sine. Every pin swings from
+  vdd down to vdd - 0.4 V at each corner.
+- **Swing of 0.23 V at ss.** With the clock common mode at vdd - 0.2 V the pair sources sit near
+  0.1 V at ss. The tails, mirrored from nb at 10 uA a fin, ran in triode, and the interpolator drew
+  about 0.7 mA of its 1.28 mA. A local diode at 2.5 uA a fin still gave 0.26 V at ss, because the
+  tails and the diode saw different drain voltages. A half-size replica of a balanced cell, its
+  pair gate at the clock common mode, now sets the tail gate, and the loads went from 390 to
+  470 ohm. Attempts at ss, code 8: 0.26 V (new clocks, 390 ohm), 0.29 V (replica bias, 430 ohm),
+  0.34 V (replica bias, 470 ohm, 0.4 V clocks). The worst of codes 0 to 8 is 0.385, 0.338 (ss,
+  doubled wire loads) and 0.398 V (tt, ss, ff).
+- **DNL of 1.7 LSB at ss with doubled wire loads.** The one-fin decoder took 150 ps at ss to move a
+  unit (code 6 to 7), so the table bench, which reads each code 135 ps after its step, read code 7
+  half settled. The pin inverters and the last stage are three fins and the other gates two
+  (DNL 0.55 LSB there).
+- **Interpolator steps at ff.** With the 0.4 V clocks the pairs switch harder at ff, and the steps
+  run from 1.2 ps near the axes to 4.8 ps (DNL 0.92 LSB, INL 9.5 deg). It meets the row with little
+  to spare; a 0.35 V clock swing would ease it at the cost of the swing at ss.
 
 Package trace
 -------------
@@ -147,3 +284,9 @@ Link model
   broken interpolator decoder the wake-up moved only at some data phases (436 ns at phase 0, up
   to 695 ns elsewhere), so the bench now starts each offset at eight phases across the clock
   period and takes the worst.
+- **RGC noise gap of -23.9% at tt.** With the wide booster its share fell, and M1's channel noise
+  reaching the input through the 512 fF of C_T, which Eq. (6) of the RGC paper leaves out, became
+  about a fifth of the TIA's noise. ngspice read 11.93 pA/rtHz against 9.09 from the equations,
+  over the 20% bar with no known cause, so the rgc bench failed. The comparison now computes that
+  term (4kT gamma gm1 times (w C_T over (1 + A) gm1) squared) and names it as the reason:
+  4.65 pA/rtHz, and 10.21 pA/rtHz with it.

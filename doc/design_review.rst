@@ -36,15 +36,17 @@ First review
        loop needs its gate above vdd
      - blocks gain and bandwidth
      - Stack designed at ss, Rf from the gain stage's drain, no follower in the loop
-     - Headroom run (``make checks``, bench headroom) at ss: worst -16 mV, in the OTA's stage-1
-       stacks, and 22 to 27 mV on M1. Open (pending)
+     - Headroom run (``make checks``, bench headroom) at ss: every front-end FinFET outside the DC
+       loop at 68 mV or more (M1 68 mV), the OTA's stage-1 stacks at -14.6 mV. Open for the OTA
+       (pending, LR2)
    * - DR4
      - Eq. (6) of the RGC paper at ss gives 27 to 35 pA/rtHz with the first current split
      - likely miss
-     - MB at about 1.35 mA (300 fins), every source of noise taken through the trace, integration
-       from 1 MHz
-     - Row input_noise on the frontend bench at ss: 27.5 pA/rtHz against 25, missed. The bench
-       does not yet print each device's share. Open (pending)
+     - MB at about 1.35 mA (300 fins) at first, every source of noise taken through the trace,
+       integration from 1 MHz. MB is now 1800 fins at about 5 mA, and the DC loop's mirror gate is
+       filtered
+     - Row input_noise on the frontend bench at ss, integrated exactly to 8.75 GHz with each
+       device's share printed: 20.46 pA/rtHz, met (whole run on f12afc7)
    * - DR5
      - A code taken from a +200 or -200 ppm model run has drifted by half a bit by the time of
        PRBS pass, so a 0 ppm deck samples on the crossings
@@ -81,8 +83,9 @@ First review
      - Muting after the s2d leaves the OTA and s2d offsets untrimmed
      - likely miss
      - Mute at the s2d input, OTA pair sized for 2 mV sigma (56 fins)
-     - Mute bench at tt. The fixed-seed residual run of dc_loop, s2d and slicer is not built
-       (pending)
+     - Slicer bench (32 fixed seeds on slicer, s2d, postamp and dc_loop together, trim by the
+       calibration's own search): the mute is now on the data pair's own gate, and the OTA's offset
+       ahead of it leaves the row slicer_offset missed (LR1, pending)
    * - DR10
      - A model without the DC loop never times the loop's steps at wake-up
      - risk
@@ -94,8 +97,9 @@ First review
      - With the filter at 0 V at power-up the loop needs about 2 us to start
      - blocks wakeup
      - The loop integrates after the OTA (Miller integrator on the sink gate), with a preset
-     - dcloop bench, start from preset at 100 uA and 1 mA: within 5 uA 7 ns and 17 ns after
-       release at tt. Preset itself does not hold the loop while asserted (pending)
+     - dcloop bench, start from reset (preset, fast, normal) at 100 uA and 1 mA at every corner:
+       within 5 uA 46 and 39 ns after preset at tt, 71 and 67 ns at ss. Preset holds the loop with
+       fast high or low
    * - DR12
      - A balance check on uncalibrated slicers makes calibration's failure path unreachable
      - likely miss
@@ -129,25 +133,88 @@ These cases were found by reading the plan. Each was checked against the design 
      - Fix, and the run that shows it
    * - R1
      - A binary code steps all six lines at 31 to 32, and 20 ps of skew inverts the clock
-     - handled in the interpolator, logic not built
+     - handled
      - The interpolator takes a cyclic Gray code, and its decoder moves one unit cell for one line
        with no reconvergent paths. The pi_step bench applies 15 to 16, 31 to 32 and 63 to 0 both
-       ways with the lines skewed and counts no lost or extra edge. The logic must register the
-       Gray code (pending)
+       ways with the lines skewed and counts no lost or extra edge. girta_logic sends the codes
+       from registers in Gray form (logic bench, two full turns)
    * - R2
      - A transmission-gate mute leaves half the signal on the slicers, so calibration has a dead
        zone
      - handled
-     - The s2d mutes by steering its tail to a second pair with both gates on ref. The mute bench
-       gives 0.18 mVpp at the slicer inputs at tt with 100 uApp data
+     - The s2d mutes by switching its data pair's own gate from the TIA output to ref (PMOS
+       switches), so the trim sees that pair's offset. The mute bench gives under 1e-4 mVpp at the
+       slicer inputs at tt with 100 uApp data
    * - R3
      - Calibration must trim the s2d and postamp offsets too, about 17 mV sigma, against a trim
        of 46 mV
-     - not built
-     - The trim reaches 54 mV at a 0.5 V input common mode but only 32 mV at 0.6 V. The combined
-       fixed-seed bench and the model's offsets are not built (pending)
+     - open
+     - The slicer bench trims every seed without reaching the end of the trim (largest code 22 of
+       31). The s2d and postamp offsets are trimmed; the OTA's is not (LR1)
    * - R4
      - word and the register port have no clock that a user can capture them with
-     - not built
-     - girta_logic will put out clk_word and time word and the register port against it. The
-       logic is not built (pending)
+     - handled in the logic, timing open
+     - girta_logic puts out clk_word, and word and the register port change on it. Their timing
+       waits for the OpenROAD flow (pending)
+
+Review of the landed lane
+-------------------------
+
+These findings came from a review of the lane as first landed. Each was fixed at its cause or is
+kept on the pending list with its best figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 46
+
+   * - Id
+     - Failing case
+     - Status
+     - Fix, and the test or run that covers it
+   * - LR1
+     - Mute steers the s2d tail to a second pair, so calibration trims the mute pair's offset,
+       and the OTA's offset lies ahead of the mute
+     - open
+     - The mute pair is gone and the data pair's own gate is switched to ref. The slicer bench
+       (32 seeds) leaves the worst residual of 17.6 to 22.4 mV against 12, nearly all the OTA's
+       input pair, which the calibration still cannot see (4.4 mV sigma by hand against a 2 mV
+       budget). The lane runs with mismatch at every corner on the model's seed. Pending
+       (slicer_offset, ota_offset_budget)
+   * - LR2
+     - The OTA's first stage, the bias Nsrc, M1 and the bias PMOS outputs sit near VDSAT at ss
+     - partly fixed
+     - Headroom run at ss and ff: M1 of the TIA 68 mV and of the replica 73 mV, bias PMOS 82 mV,
+       Nsrc 184 mV, postamp tails 86 mV. The OTA's first stage still reads -14.6 mV at ss
+       (pending, headroom_ss)
+   * - LR3
+     - Every gain is resistor-set while the tails mirror a fixed current, a 19 dB spread over the
+       passives
+     - partly fixed
+     - nb_cml tracks 1/R. The frontend bench gives 50.90 dBOhm at ss with resistors 15% low and
+       66.40 at ff with them 15% high (15.5 dB of spread). The TIA's own gain still follows R
+       (pending, transimpedance_passives)
+   * - LR4
+     - The DC loop peaks at low frequency
+     - fixed
+     - dcloop prints peaking_db: 0.47, 0.31 and 0.56 dB at tt, ss and ff, the same with doubled
+       wire loads
+   * - LR5
+     - The noise sweep ended at 8.41 GHz
+     - fixed
+     - frontend integrates on a linear grid whose last point is 8.75 GHz and prints each device's
+       share. input_noise is met at ss after the booster and the DC loop's mirror were mended
+   * - LR6
+     - The bench quadrature clocks put 0.80 V on the interpolator's gates
+     - fixed
+     - benches/quadclk.inc is an on-die CML buffer with 300 ohm loads from vdd: every pin between
+       vdd - 0.4 V and vdd at every corner, in the pi, pi_step and lane benches
+   * - LR7
+     - The chain's bandwidth rests on about 8 dB of postamp peaking
+     - kept printed
+     - frontend prints peaking_db, and the model takes the measured transimpedance at every
+       corner. The crossed corners are in doc/corners.rst
+   * - LR8
+     - The lane costs 5.5 to 7.1 CPU seconds a bit
+     - fixed
+     - A 2 ps step limit with KLU, measured against the 1 ps run (doc/lane_speed.rst). The README
+       gives the CPU seconds a bit and the CI time of the last whole run

@@ -42,6 +42,14 @@ While ``mute`` is asserted the slicers see ``offset_mute_v`` alone. Each slicer 
 for every sample. The noise generator (splitmix64 and Box-Muller) is part of the model, so a seed
 gives the same numbers on every machine.
 
+The tables come from one mismatched die. The model bench writes the corner's netlist through
+``build/bin/mismatch`` with seed 1: every FinFET of the four slicers, the s2d, the postamp and the
+DC loop gets a delvtrand of 15 mV over the root of its fin count, drawn from the seed, the cell and
+the device's name, and each lane slicer is its own copy. ``char.sh`` measures each copy's
+threshold, and ``offset_data_v`` and ``offset_mute_v`` on the mismatched front end, so the part
+of the offset that calibration cannot see (the DC loop's OTA, ahead of the mute) is the difference
+between the two. The trim table comes from the plain slicer. The lane bench runs the same netlist.
+
 Clock and sampling instants
 ---------------------------
 
@@ -192,25 +200,29 @@ both with 2 mV of noise and 0.5 ps of RJ.
 Runs at the corners
 -------------------
 
-From the whole sign-off runs on commits 9ad2bb8 and ffa622a (the same figures), model on the tables that each bench characterised
-at its corner, beside the transistor lane on the same code and trims:
+From the whole sign-off run on commit f12afc7, model on the tables that each bench characterised
+at its corner from the mismatched die (seed 1), beside the transistor lane on the same die, code
+and trims:
 
 ==============================  ==========  ==========  ==========
 Figure                          tt          ss          ff
 ==============================  ==========  ==========  ==========
-noise_vrms at the postamp       4.36 mV     3.21 mV     4.82 mV
-tau_fast, tau_normal            13.1 ns,    23.6 ns,    9.7 ns,
-                                1.09 us     2.11 us     0.73 us
-aperture                        4.99 ps     7.12 ps     3.60 ps
-wakeup_ns, worst of 16 starts   477         477         518
-code found at 0 ppm             60          60          60
-eye_mv, model                   113.2       81.5        107.7
-eye_mv, transistors             109.1       79.8        103.7
-margin_ps, model                33.6        37.3        31.6
-margin_ps, transistors          33.3        37.4        31.2
-jtol_uipp at 5 MHz (estimate)   1.12        1.13        1.08
-ber_log10 at 50 uApp (estimate) -11.1       -10.6       -8.9
+noise_vrms at the postamp       3.99 mV     3.36 mV     4.28 mV
+tau_fast, tau_normal            19.5 ns,    34.7 ns,    13.7 ns,
+                                0.74 us     1.46 us     0.48 us
+aperture                        5.87 ps     8.31 ps     4.20 ps
+offset_data, offset_mute        6.29,       5.75,       6.53,
+                                2.30 mV     2.33 mV     2.27 mV
+wakeup_ns, worst of 16 starts   477         477         477
+code found at 0 ppm             59          59          60
+trims d0, d1, e0, e1            0 -7 -1 12  0 -7 -1 12  0 -7 -2 12
+eye_mv, model                   107.4       91.7        100.0
+eye_mv, transistors             104.6       89.8        97.2
+margin_ps, model                29.8        32.1        29.9
+margin_ps, transistors          30.0        32.9        30.0
+jtol_uipp at 5 MHz (estimate)   1.09        1.14        1.05
+ber_log10 at 50 uApp (estimate) -10.2       -10.8       -8.0
 ==============================  ==========  ==========  ==========
 
-The trims came out 0 at every corner, because the lane has no mismatch yet and the systematic
-slicer offsets are under a trim step.
+The trims follow the die's slicer offsets. The 4 mV between offset_data and offset_mute is the
+DC loop's OTA offset, which calibration cannot see and which the BER estimate carries.
