@@ -4,6 +4,7 @@ set -euo pipefail
 # The model's eye over the input node sweep: the lane bench stopped after its 0 ppm model run,
 # with the characterisation's pad and wire scaled and the photodiode changed.
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+source "$root/benches/corner.sh"
 corner=${1:-ss}
 out=$(realpath -m "${2:-$root/build/input_eye/$corner}")
 points=("1 0.2" "1 0.3" "1 0.4" "2 0.3" "3 0.3")   # pad and wire scale, photodiode pF
@@ -17,13 +18,7 @@ figure() {
 }
 
 cd "$root"
-cwire=$(awk -v c="$corner" '
-    /^\[\[/ { inside = ($0 == "[[corner]]"); name = "" }
-    inside && $1 == "name" { name = $3; gsub(/"/, "", name) }
-    inside && name == c && $1 == "params" && match($0, /cwire *= *[0-9.eE+-]+/) {
-        v = substr($0, RSTART, RLENGTH); sub(/cwire *= */, "", v); print v
-    }' signoff/girta.limits.toml)
-[ -n "$cwire" ] || { echo "input_eye: no corner $corner with cwire in signoff/girta.limits.toml" >&2; exit 1; }
+cwire=$(corner_param "$corner" cwire) || exit 1
 rm -rf "$out"
 mkdir -p "$out"
 

@@ -2,6 +2,7 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+source "$root/benches/corner.sh"
 corner=${1:-ss}
 out=$(realpath -m "${2:-$root/build/input_sweep/$corner}")
 scales=(1 2 3)  # pad and wire capacitance at the TIA input, times nominal
@@ -23,13 +24,7 @@ figure() {
 rm -rf "$out"
 mkdir -p "$out"
 cd "$root"
-cwire=$(awk -v c="$corner" '
-    /^\[\[/ { inside = ($0 == "[[corner]]"); name = "" }
-    inside && $1 == "name" { name = $3; gsub(/"/, "", name) }
-    inside && name == c && $1 == "params" && match($0, /cwire *= *[0-9.eE+-]+/) {
-        v = substr($0, RSTART, RLENGTH); sub(/cwire *= */, "", v); print v
-    }' signoff/girta.limits.toml)
-[ -n "$cwire" ] || { echo "input_sweep: no corner $corner with cwire in signoff/girta.limits.toml" >&2; exit 1; }
+cwire=$(corner_param "$corner" cwire) || exit 1
 signoff sim signoff/girta.toml frontend --corner "$corner" --at "cwire=$cwire" --out "$out/signoff" > "$out/signoff.txt" 2>&1 || true
 folders=("$out"/signoff/spec/frontend/*/)
 [ ${#folders[@]} -eq 1 ] && [ -d "${folders[0]}" ] || { echo "input_sweep: expected one frontend run, see $out/signoff.txt" >&2; exit 1; }
