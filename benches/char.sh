@@ -10,7 +10,6 @@ fail() { echo "char: $*" >&2; exit 1; }
 # MEASUREMENTS
 # Each reads whitespace columns, skips the header that wr_vecnames writes, and fails on a
 # garbled number, a short file or a figure that cannot be found.
-NUMBER='^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$'
 
 # Rows of numbers only, with the column count checked
 rows() {
@@ -135,14 +134,6 @@ pi_rows() {
         END { if (!bad && n != 64) { print "char: " file " has " n " codes, not 64" > "/dev/stderr"; bad = 1 } exit bad }'
 }
 
-# "name = number" from a log or table, the last one if repeated
-value() {
-    local name=$1 file=$2 found
-    found=$(awk -v name="$name" '$1 == name && $2 == "=" { v = $3 } END { print v }' "$file")
-    [[ $found =~ $NUMBER ]] || fail "no number for $name in $file"
-    echo "$found"
-}
-
 calc() { awk "BEGIN { printf \"%.6e\", $1 }"; }
 
 # SELF-TEST
@@ -197,10 +188,6 @@ self_test() {
     printf 'time v(a)\n0 0.1\n1e-12 0.x\n' > "$dir/garbled.txt"
     check rows_garbled "$( (rows "$dir/garbled.txt" 2 > /dev/null) 2> /dev/null && echo fail || echo pass)"
     check rows_missing "$( (rows "$dir/none.txt" 2 > /dev/null) 2> /dev/null && echo fail || echo pass)"
-    printf 'tau_fast_s = 2.0e-08\ntau_normal_s = 5.x\n' > "$dir/scalars.txt"
-    check value_number "$( (value tau_fast_s "$dir/scalars.txt") 2> /dev/null | grep -qx 2.0e-08 && echo pass || echo fail)"
-    check value_garbled "$( (value tau_normal_s "$dir/scalars.txt" > /dev/null) 2> /dev/null && echo fail || echo pass)"
-    check value_missing "$( (value preset_sink_a "$dir/scalars.txt" > /dev/null) 2> /dev/null && echo fail || echo pass)"
     return $status
 }
 
@@ -210,20 +197,14 @@ if [[ ${1:-} == --self-test ]]; then
 fi
 
 OUT=${1:?usage: benches/char.sh OUTDIR}
-HEADER=$(realpath "${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}")
-NETLIST=$(realpath "${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}")
-VDD=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
+bench_inputs
 [[ -f $ROOT/benches/trace.inc && -f $ROOT/benches/pi.sh ]] || fail "run from the project root"
 mkdir -p "$OUT"
 OUT=$(cd "$OUT" && pwd)
 RUN=$OUT/run
 rm -rf "$RUN" "$OUT/pi"
 mkdir -p "$RUN"
-cat > "$RUN/.spiceinit" <<INIT
-set num_threads=1
-set ng_nomodcheck
-osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
-INIT
+spice_init "$RUN"
 HALF=$(calc "$VDD / 2")
 
 # INPUT NODE SWEEP

@@ -3,11 +3,9 @@ set -euo pipefail
 
 ROOT=$PWD
 RUN=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
-HEADER=${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}
-NETLIST=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
-VDD=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
 BIN=$ROOT/build/bin
 source "$ROOT/benches/ngspice.sh"
+bench_inputs
 PI_SH=${LANE_PI_SH:-$ROOT/benches/pi.sh}
 
 # TIMING
@@ -34,11 +32,7 @@ for tool in lane_stimulus lane_eval girta_model; do
 done
 mkdir -p "$RUN"
 RUN=$(cd "$RUN" && pwd)
-cat > "$RUN/.spiceinit" <<INIT
-set num_threads=1
-set ng_nomodcheck
-osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
-INIT
+spice_init "$RUN"
 
 # Gray code of the interpolator, c0 first, 1 or 0 a pin
 gray() {
@@ -152,21 +146,14 @@ cat "$RUN/model.txt"
 "$BIN/girta_model" lane --char "$RUN/char" --t0 $T0 --shift ${SHIFT_PS}e-12 --ui $UI --pp 100e-6 --mean 100e-6 \
     --from $FIRST --to $TSTOP > "$RUN/model_lane.txt" 2> "$RUN/model_lane.log" \
     || { cat "$RUN/model_lane.log" >&2; echo "lane: the 0 ppm model run failed" >&2; exit 1; }
-figure() {
-    local value
-    value=$(awk -v name="$1" '$1 == name && $2 == "=" { print $3 }' "$2")
-    [[ $value =~ ^-?[0-9.]+([eE][-+]?[0-9]+)?$ ]] || { echo "lane: no $1 in $2" >&2; exit 1; }
-    echo "$value"
-}
-CODE=$(figure code "$RUN/model_lane.txt")
+CODE=$(value code "$RUN/model_lane.txt")
 TRIMS=""
 for slicer in d0 d1 e0 e1; do
-    value=$(figure trim_$slicer "$RUN/model_lane.txt")
-    TRIMS="$TRIMS $value"
+    TRIMS="$TRIMS $(value trim_$slicer "$RUN/model_lane.txt")"
 done
-MODEL_EYE=$(figure eye_mv "$RUN/model_lane.txt")
-MODEL_MARGIN=$(figure margin_ps "$RUN/model_lane.txt")
-APERTURE=$(figure aperture_s "$RUN/char/slicer.txt")
+MODEL_EYE=$(value eye_mv "$RUN/model_lane.txt")
+MODEL_MARGIN=$(value margin_ps "$RUN/model_lane.txt")
+APERTURE=$(value aperture_s "$RUN/char/slicer.txt")
 echo "pi_code = $CODE"
 echo "# trims d0 d1 e0 e1:$TRIMS"
 echo "model_eye_mv = $MODEL_EYE"

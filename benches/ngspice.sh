@@ -1,6 +1,35 @@
 # Shared by the command benches: one ngspice run in batch mode, checked.
 # An aborted run can exit 0, so the log is searched for errors as well.
 SPICE_ERRORS="^(Error|ERROR)|[Aa]borted|Timestep too small|Unable to open|no such vector"
+NUMBER='^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$'
+
+# value NAME FILE: the number of the last "NAME = number" line in FILE; a missing file or a
+# missing or garbled number prints why and returns 1
+value() {
+    local name=$1 file=$2 found
+    [[ -s $file ]] || { echo "$file is missing or empty" >&2; return 1; }
+    found=$(awk -v name="$name" '$1 == name && $2 == "=" { v = $3 } END { print v }' "$file")
+    [[ $found =~ $NUMBER ]] || { echo "no number for $name in $file" >&2; return 1; }
+    echo "$found"
+}
+
+# bench_inputs: HEADER and NETLIST as absolute paths and VDD, from what signoff gives a command
+# bench; a missing one stops the bench
+bench_inputs() {
+    HEADER=$(realpath "${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}")
+    NETLIST=$(realpath "${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}")
+    VDD=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
+}
+
+# spice_init FOLDER: ngspice settings for the runs in FOLDER, one thread and the kit's models
+spice_init() {
+    [[ -d $1 ]] || { echo "spice_init: no folder $1" >&2; return 1; }
+    cat > "$1/.spiceinit" <<INIT
+set num_threads=1
+set ng_nomodcheck
+osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
+INIT
+}
 
 # spice_run FOLDER NAME: runs FOLDER/NAME.sp into NAME.log with its CPU time in NAME.cpu, and
 # prints the first error and returns 1 on a failed run

@@ -15,11 +15,7 @@ netlist=$(realpath "$SIGNOFF_NETLIST")
 mkdir -p "$SIGNOFF_DIR"
 cd "$SIGNOFF_DIR"
 
-cat > .spiceinit <<INIT
-set num_threads=1
-set ng_nomodcheck
-osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
-INIT
+spice_init .
 export SPICE_USERINIT_DIR=$PWD
 
 has() { grep -qi "^\.subckt $1 " "$netlist"; }

@@ -66,11 +66,7 @@ fi
     tail -n +2 "$deck" | grep -v -i '^\.include circuits/'
 } > rgc_tia.sp
 
-cat > .spiceinit <<INIT
-set num_threads=1
-set ng_nomodcheck
-osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
-INIT
+spice_init .
 export SPICE_USERINIT_DIR=$PWD
 
 # SIMULATION

@@ -7,18 +7,6 @@ source "$ROOT/benches/ngspice.sh"
 
 fail() { echo "slicer: $*" >&2; exit 1; }
 
-NUMBER='^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$'
-
-# MEASUREMENTS
-# "name = number" from a log, the last one if repeated
-value() {
-    local name=$1 file=$2 found
-    [[ -s $file ]] || fail "$file is missing or empty"
-    found=$(awk -v name="$name" '$1 == name && $2 == "=" { v = $3 } END { print v }' "$file")
-    [[ $found =~ $NUMBER ]] || fail "no number for $name in $file"
-    echo "$found"
-}
-
 # Threshold of a bisection in volts: name log limit halvings. The deck prints the bracket that was
 # left, and a bracket against either end of the search means the threshold lies outside it.
 bisection() {
@@ -171,7 +159,6 @@ self_test() {
     check spread_known "$(near "$(printf '2\n4\n4\n4\n5\n5\n7\n9\n' | spread)" "$(calc "sqrt(32 / 7)")" 1e-5)"
     check spread_one "$(fails spread <<< 3)"
     check spread_garbled "$(fails spread <<< $'3\nx')"
-    check value_missing "$(fails value seeds "$dir/good.log")"
 
     slicer_load "$ROOT/circuits/slicer.sp" > "$dir/load.inc"
     check load_devices "$(same "$(grep -c '^N' "$dir/load.inc")" 7)"
@@ -190,9 +177,7 @@ fi
 
 # SETUP
 OUT=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
-HEADER=$(realpath "${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}")
-NETLIST=$(realpath "${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}")
-VDD=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
+bench_inputs
 MISMATCH=$ROOT/build/bin/mismatch
 [[ -x $MISMATCH ]] || fail "$MISMATCH is missing, run make first"
 [[ -f $ROOT/benches/ngspice.sh && -f $ROOT/circuits/slicer.sp ]] || fail "run from the project root"
@@ -201,11 +186,7 @@ OUT=$(cd "$OUT" && pwd)
 RUN=$OUT/run
 rm -rf "$RUN"
 mkdir -p "$RUN"
-cat > "$RUN/.spiceinit" <<INIT
-set num_threads=1
-set ng_nomodcheck
-osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
-INIT
+spice_init "$RUN"
 export SPICE_USERINIT_DIR=$RUN
 HALF=$(calc "$VDD / 2")
 START=$(date +%s)

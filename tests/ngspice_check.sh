@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
-# Tests of spice_run in benches/ngspice.sh: a clean deck passes, a missing include and a control
-# script on a missing vector fail even where ngspice exits 0.
+# Tests of benches/ngspice.sh: spice_run passes a clean deck and fails a missing include and a
+# control script on a missing vector even where ngspice exits 0; value reads a figure or fails.
 set -u
 cd "$(dirname "$0")/.."
 source benches/ngspice.sh
@@ -20,3 +20,19 @@ check spice_run_cpu_written "$( [ -s "$dir/good.cpu" ] && echo yes || echo no)" 
 check spice_run_missing_include_fails "$(outcome include)" fail
 check spice_run_missing_vector_fails "$(outcome vector)" fail
 check spice_run_missing_deck_fails "$(outcome absent)" fail
+
+# value: the last of repeated figures, and a missing file or a garbled number fails
+printf 'eye_mv = 12.5\nmargin_ps = 3e1\neye_mv = -4.25e-1\nbad = 1.2.3\nword = abc\n' > "$dir/figures.txt"
+check value_last_of_repeated "$(value eye_mv "$dir/figures.txt" 2> /dev/null)" -4.25e-1
+check value_exponent "$(value margin_ps "$dir/figures.txt" 2> /dev/null)" 3e1
+check value_garbled_fails "$(value bad "$dir/figures.txt" 2> /dev/null && echo pass || echo fail)" fail
+check value_word_fails "$(value word "$dir/figures.txt" 2> /dev/null && echo pass || echo fail)" fail
+check value_absent_name_fails "$(value nothere "$dir/figures.txt" 2> /dev/null && echo pass || echo fail)" fail
+check value_missing_file_fails "$(value eye_mv "$dir/absent.txt" 2> /dev/null && echo pass || echo fail)" fail
+
+# spice_init: one thread and the kit's models, and a missing folder fails
+mkdir "$dir/init"
+spice_init "$dir/init"
+check spice_init_one_thread "$(grep -c '^set num_threads=1$' "$dir/init/.spiceinit")" 1
+check spice_init_models "$(grep -c '^osdi .*bsimcmg.osdi$' "$dir/init/.spiceinit")" 1
+check spice_init_missing_folder_fails "$(spice_init "$dir/absent" 2> /dev/null && echo pass || echo fail)" fail
