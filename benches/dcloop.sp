@@ -104,11 +104,15 @@ let iend = isk[length(isk)-1]
 let out = abs(isk - iend) gt 5e-6
 let idx = vector(length(isk))
 let m = vecmax(out*idx)
-let settle_ns = (time[m+1] - 5e-9)*1e9
 if $tend < 204.9e-9
   echo "error: fast settle transient stopped at $tend s"
 else
-  echo "settle_ns = $&settle_ns"
+  if out[length(out)-1] > 0
+    echo "step to 500 uA: not settled within 5 uA by 205 ns"
+  else
+    let settle_ns = (time[m+1] - 5e-9)*1e9
+    echo "settle_ns = $&settle_ns"
+  end
 end
 
 * FAST SETTLE, 0 TO 100 UA AT 5 NS
@@ -123,11 +127,15 @@ let iend = isk[length(isk)-1]
 let out = abs(isk - iend) gt 5e-6
 let idx = vector(length(isk))
 let m = vecmax(out*idx)
-let settle_100ua_ns = (time[m+1] - 5e-9)*1e9
 if $tend < 204.9e-9
   echo "error: 100 uA settle transient stopped at $tend s"
 else
-  echo "settle_100ua_ns = $&settle_100ua_ns"
+  if out[length(out)-1] > 0
+    echo "step to 100 uA: not settled within 5 uA by 205 ns"
+  else
+    let settle_100ua_ns = (time[m+1] - 5e-9)*1e9
+    echo "settle_100ua_ns = $&settle_100ua_ns"
+  end
 end
 
 * START FROM RESET
@@ -165,15 +173,19 @@ foreach iavg 100e-6 1e-3
   let release_ua = abs(irel - $ifin)*1e6
   let out = abs(isk - $ifin) gt 5e-6
   let m = vecmax(out*idx)
-  let ts = (time[m+1] - 41e-9)*1e9
   if $tend < 299.9e-9
     echo "error: start from reset at $iavg A stopped at $tend s"
   else
     echo "$held = $&i0"
     echo "$rel = $&release_ua"
     if out[length(out)-1] > 0
-      echo "$st = not within 5 uA of the final $ifin A by 300 ns"
+      if $iavg > 5e-4
+        echo "reset from 1 mA: not settled within 5 uA by 300 ns"
+      else
+        echo "reset from 100 uA: not settled within 5 uA by 300 ns"
+      end
     else
+      let ts = (time[m+1] - 41e-9)*1e9
       echo "$st = $&ts"
     end
   end

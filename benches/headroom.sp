@@ -39,13 +39,12 @@ Xe1 outp outn clk 0 0 0 0 0 0 e1p e1n vdd 0 slicer
 
 * DEVICES CHECKED
 * Every FinFET that carries bias current in normal mode. Left out: switches and control
-* inverters, the fast transconductor of dc_loop (off in normal mode), and the upper five
-* devices of each six-high load stack in dc_loop, which act as one long device whose drain
-* end is checked.
+* inverters, the fast-mode tail and mirror of dc_loop (off in normal mode), and all but the
+* drain-end device of each load stack in dc_loop, since a stack acts as one long device.
 
 .control
 set devices = ( xtia.nmb xtia.nm1 xtia.nm3 xrep.nmb xrep.nm1 xrep.nm3 xdc.na xdc.nb )
-set devices = ( $devices xdc.nt1 xdc.npa6 xdc.npb6 xdc.ndv1 xdc.ndv2 xdc.ndv3 xdc.ndv4 xdc.nrp )
+set devices = ( $devices xdc.nt1 xdc.nla32 xdc.nlb32 xdc.ndv1 xdc.ndv2 xdc.nrp )
 set devices = ( $devices xdc.nld xdc.npc xdc.nl xdc.nsk xs2d.nd1 xs2d.nd2 xs2d.ntd xpa.np1 )
 set devices = ( $devices xpa.np2 xpa.ntp xpa.ntn xpa.nbq1 xpa.nbq3 xpa.nbq4 xbias.nref xbias.nsrc xbias.npb xbias.ncs xbias.npcd )
 set devices = ( $devices xbias.npt xbias.nnt xbias.npc xbias.nnc xbias.npo xbias.nno )
@@ -60,41 +59,39 @@ foreach iavg 0 1e-3
   let hr[3] = v(xrep.nbst) - @n.xrep.nmb[vdssat]
   let hr[4] = v(xrep.n2) - v(xrep.in) - @n.xrep.nm1[vdssat]
   let hr[5] = v(xrep.raw) - @n.xrep.nm3[vdssat]
-  let hr[6] = v(xdc.d1) - v(xdc.s1) - @n.xdc.na[vdssat]
-  let hr[7] = v(xdc.o1) - v(xdc.s1) - @n.xdc.nb[vdssat]
-  let hr[8] = v(xdc.s1) - @n.xdc.nt1[vdssat]
-  let hr[9] = v(xdc.xa5) - v(xdc.d1) - @n.xdc.npa6[vdssat]
-  let hr[10] = v(xdc.xb5) - v(xdc.o1) - @n.xdc.npb6[vdssat]
+  let hr[6] = v(xdc.s1) - v(xdc.d1) - @n.xdc.na[vdssat]
+  let hr[7] = v(xdc.s1) - v(xdc.o1) - @n.xdc.nb[vdssat]
+  let hr[8] = v(vdd) - v(xdc.s1) - @n.xdc.nt1[vdssat]
+  let hr[9] = v(xdc.d1) - v(xdc.xa31) - @n.xdc.nla32[vdssat]
+  let hr[10] = v(xdc.o1) - v(xdc.xb31) - @n.xdc.nlb32[vdssat]
   let hr[11] = v(xdc.pdiv) - @n.xdc.ndv1[vdssat]
   let hr[12] = v(vdd) - v(xdc.pdiv) - @n.xdc.ndv2[vdssat]
-  let hr[13] = v(vdd) - v(xdc.nslow) - @n.xdc.ndv3[vdssat]
-  let hr[14] = v(xdc.nslow) - @n.xdc.ndv4[vdssat]
-  let hr[15] = v(vdd) - v(xdc.nld) - @n.xdc.nrp[vdssat]
-  let hr[16] = v(xdc.nld) - @n.xdc.nld[vdssat]
-  let hr[17] = v(vdd) - v(xdc.sg) - @n.xdc.npc[vdssat]
-  let hr[18] = v(xdc.sg) - @n.xdc.nl[vdssat]
-  let hr[19] = v(in) - @n.xdc.nsk[vdssat]
-  let hr[20] = v(s2p) - v(xs2d.sd) - @n.xs2d.nd1[vdssat]
-  let hr[21] = v(s2n) - v(xs2d.sd) - @n.xs2d.nd2[vdssat]
-  let hr[22] = v(xs2d.sd) - @n.xs2d.ntd[vdssat]
-  let hr[23] = v(outn) - v(xpa.sp) - @n.xpa.np1[vdssat]
-  let hr[24] = v(outp) - v(xpa.sn) - @n.xpa.np2[vdssat]
-  let hr[25] = v(xpa.sp) - @n.xpa.ntp[vdssat]
-  let hr[26] = v(xpa.sn) - @n.xpa.ntn[vdssat]
-  let hr[27] = v(xpa.pq) - @n.xpa.nbq1[vdssat]
-  let hr[28] = v(vdd) - v(xpa.nq) - @n.xpa.nbq3[vdssat]
-  let hr[29] = v(xpa.nq) - @n.xpa.nbq4[vdssat]
-  let hr[30] = v(iref) - @n.xbias.nref[vdssat]
-  let hr[31] = v(xbias.pb) - @n.xbias.nsrc[vdssat]
-  let hr[32] = v(vdd) - v(xbias.pb) - @n.xbias.npb[vdssat]
-  let hr[33] = v(xbias.pc) - v(xbias.ncs) - @n.xbias.ncs[vdssat]
-  let hr[34] = v(vdd) - v(xbias.pc) - @n.xbias.npcd[vdssat]
-  let hr[35] = v(vdd) - v(nb_tia) - @n.xbias.npt[vdssat]
-  let hr[36] = v(nb_tia) - @n.xbias.nnt[vdssat]
-  let hr[37] = v(vdd) - v(nb_cml) - @n.xbias.npc[vdssat]
-  let hr[38] = v(nb_cml) - @n.xbias.nnc[vdssat]
-  let hr[39] = v(vdd) - v(nb_ota) - @n.xbias.npo[vdssat]
-  let hr[40] = v(nb_ota) - @n.xbias.nno[vdssat]
+  let hr[13] = v(xdc.nrd) - @n.xdc.nrp[vdssat]
+  let hr[14] = v(vdd) - v(xdc.nld) - @n.xdc.nld[vdssat]
+  let hr[15] = v(xdc.sg) - @n.xdc.npc[vdssat]
+  let hr[16] = v(vdd) - v(xdc.sg) - @n.xdc.nl[vdssat]
+  let hr[17] = v(in) - @n.xdc.nsk[vdssat]
+  let hr[18] = v(s2p) - v(xs2d.sd) - @n.xs2d.nd1[vdssat]
+  let hr[19] = v(s2n) - v(xs2d.sd) - @n.xs2d.nd2[vdssat]
+  let hr[20] = v(xs2d.sd) - @n.xs2d.ntd[vdssat]
+  let hr[21] = v(outn) - v(xpa.sp) - @n.xpa.np1[vdssat]
+  let hr[22] = v(outp) - v(xpa.sn) - @n.xpa.np2[vdssat]
+  let hr[23] = v(xpa.sp) - @n.xpa.ntp[vdssat]
+  let hr[24] = v(xpa.sn) - @n.xpa.ntn[vdssat]
+  let hr[25] = v(xpa.pq) - @n.xpa.nbq1[vdssat]
+  let hr[26] = v(vdd) - v(xpa.nq) - @n.xpa.nbq3[vdssat]
+  let hr[27] = v(xpa.nq) - @n.xpa.nbq4[vdssat]
+  let hr[28] = v(iref) - @n.xbias.nref[vdssat]
+  let hr[29] = v(xbias.pb) - @n.xbias.nsrc[vdssat]
+  let hr[30] = v(vdd) - v(xbias.pb) - @n.xbias.npb[vdssat]
+  let hr[31] = v(xbias.pc) - v(xbias.ncs) - @n.xbias.ncs[vdssat]
+  let hr[32] = v(vdd) - v(xbias.pc) - @n.xbias.npcd[vdssat]
+  let hr[33] = v(vdd) - v(nb_tia) - @n.xbias.npt[vdssat]
+  let hr[34] = v(nb_tia) - @n.xbias.nnt[vdssat]
+  let hr[35] = v(vdd) - v(nb_cml) - @n.xbias.npc[vdssat]
+  let hr[36] = v(nb_cml) - @n.xbias.nnc[vdssat]
+  let hr[37] = v(vdd) - v(nb_ota) - @n.xbias.npo[vdssat]
+  let hr[38] = v(nb_ota) - @n.xbias.nno[vdssat]
   let worst = 0
   let k = 1
   while k < ndevices

@@ -314,20 +314,20 @@ the model's eye from a characterisation of five of those points (benches/input_e
 bench stopped after its 0 ppm model run, the mismatched die of seed 1). Commit f12afc7, schematic
 and model, outside CI:
 
-=====  =======  ========  ======  ========  =======
-Pad    Diode    zt        bw      noise     peaking
-(x)    (pF)     (dBOhm)   (GHz)   (pA/rtHz) (dB)
-=====  =======  ========  ======  ========  =======
-1      0.2      58.86     10.68   19.07     2.23
-1      0.3      58.86     9.50    20.46     2.07
-1      0.4      58.87     8.53    22.23     1.88
-2      0.2      58.86     10.32   19.52     1.75
-2      0.3      58.86     9.27    20.77     1.64
-2      0.4      58.86     8.41    22.49     1.48
-3      0.2      58.86     9.93    20.11     1.30
-3      0.3      58.86     8.97    21.31     1.22
-3      0.4      58.86     8.18    23.09     1.10
-=====  =======  ========  ======  ========  =======
+=====  =======  ========  ======  =========  =======
+Pad    Diode    zt        bw      noise      peaking
+(x)    (pF)     (dBOhm)   (GHz)   (pA/rtHz)  (dB)
+=====  =======  ========  ======  =========  =======
+1      0.2      58.86     10.68   19.07      2.23
+1      0.3      58.86     9.50    20.46      2.07
+1      0.4      58.87     8.53    22.23      1.88
+2      0.2      58.86     10.32   19.52      1.75
+2      0.3      58.86     9.27    20.77      1.64
+2      0.4      58.86     8.41    22.49      1.48
+3      0.2      58.86     9.93    20.11      1.30
+3      0.3      58.86     8.97    21.31      1.22
+3      0.4      58.86     8.18    23.09      1.10
+=====  =======  ========  ======  =========  =======
 
 Every point meets the transimpedance, bandwidth and noise rows. The worst, three times the pad
 with a 0.4 pF photodiode, keeps 0.68 GHz of bandwidth and 1.9 pA/rtHz of noise to its rows. The

@@ -112,19 +112,91 @@ Front end
   their balanced point, and a 50 ps step fails on that unstable start with a time step too small.
   The bench sets the latches by .ic before every transient, and prints no figure from a transient
   that stops short of its end.
-- **Not fixed: stage-1 headroom of the OTA at ss (LR2).** Its input common mode is the TIA output
-  (0.49 V at ss), so the NMOS pair and its PMOS loads share 0.21 V, all in weak inversion, and the
-  headroom run reads -13.5 mV (Npb6) and 4.5 mV (Na). A PMOS input pair over NMOS load stacks is
-  the route, and it changes the polarities that the headroom bench assumes.
-- **Not fixed: the OTA's offset.** By hand at 15 mV over the root of the fins, with gm at the ss
-  operating point: the 56-fin pair 2.83 mV, the load stacks 2.52 mV, stage 2 2.2 mV referred back,
-  4.4 mV sigma in all against 2 mV. Reaching 2 mV needs about 225 fins a side, which fits only the
-  PMOS-input stage above.
-- **Not fixed: the fast path's own offset.** On a mismatched die the fast transconductor balances
-  at its own offset, so the loop leaves fast mode off its normal-mode balance and drifts back with
-  about 1.7 us. On the slicer bench's seed 26 at ss the TIA output sits 9.1 mV above ref at fast
-  release and -8.8 mV when settled (wake-up timing transient, DC loop as committed). The model's
-  loop has one offset and does not show this.
+- **Stage-1 headroom of the OTA at ss (LR2).** The NMOS pair and its PMOS loads shared
+  vdd - s1 = 0.215 V at ss, where every weak-inversion FinFET reads a VDSAT of 79 to 91 mV and
+  needs 130 to 140 mV. The first stage is now a 450-fin PMOS pair with a 1-fin PMOS tail on a
+  64-fin divider (0.14 uA) over NMOS load stacks, and stage 2 is an NMOS common source with a
+  PMOS load mirrored from a replica biased at d1. A diode-connected device has VDS equal to VGS,
+  so the drain-end device of each stack must run at 30 nA a fin or more at ss, which fixes the
+  stacks at two fins a device. Attempts, headroom deck at ss with the bench's device list:
+
+  - Attempt 1: 225-fin pair, stacks of 24, stage 2 with Npc 80 fins, Nl 240 fins (94 uA at
+    0 mA): 40.1 mV on Nl at 1 mA. Stage 1 had 55 mV or more.
+  - Attempt 2: stage 2 at half the current (Npc 40, Nrp 4, Nl 480, Nld 48): 52.2 mV on Nld.
+  - Attempt 3: 450-fin pair and stacks of 32 for the offset budget, Nl 360 and Nld 36 fins:
+    49.98 mV on Nl at 1 mA, with sg at 0.518 V. The PMOS load's VDSAT does not fall below about
+    97 mV in weak inversion, so only a lower sg helps.
+  - Attempt 4, taken: an 80-fin sink (64 before), so sg sits lower at 1 mA. 57.4 mV at ss on the
+    final circuit (Nlb32 at 1 mA, Nla32 58.5 mV), Nl 97 mV. At ff the worst device is the s2d
+    tail at 78.6 mV and dc_loop has 104 mV or more.
+
+- **Preset left d1 undefined.** The first NMOS stage 2 preset tied sg to o1, so Npc ran as a
+  diode. At DC the replica follows d1, so Npc's diode and the replica agree at any level, and the
+  operating point with preset high put d1 at 0.39 V and the sink at 450 uA (ss) and 900 uA (ff).
+  Preset now turns Npc off through a source switch (Npcs, matched by Nrps in the replica) and
+  hangs a 128-fin diode (Npd) on sg, which carries the stage-2 load current. The sink starts at
+  46 to 84 uA.
+- **No room for a PMOS fast pair.** A separate PMOS fast pair at 32 uA a side would need its
+  sources near 0.8 V at ss. Fast mode now runs the stage-1 pair itself through a second PMOS tail
+  (Nft), with an NMOS mirror taking the extra current off d1 and o1 through switches, its gate
+  from d1 beyond the current switch. Quick deck without slicers, fast settle at ss:
+
+  - Nft as an 8-fin switch to vdd: 19 uA a side at ss, 55 uA at ff, gm 0.56 to 2.0 mS against
+    the old 0.25 mS. Not run in a transient.
+  - Nft as a 4-fin copy of a 9 uA diode (6.7 and 11 uA a side at ss and ff): 88.0 ns at ss on
+    the bench with slicers.
+  - 8-fin copy, taken (11 and 20 uA a side): 80.3 ns at ss.
+  - 16-fin copy (18 and 37 uA a side): 138 ns at ss, and at ff the loop rang from reset at
+    1 mA (428 uA off at the end of fast mode).
+
+  The mirror size sets d1 in fast mode: 16 fins put d1 43 mV low at ss, and 10 fins at the
+  taken tail leave it within -3.4 (ss), +3.3 (tt) and +13.5 mV (ff) of its normal-mode level.
+
+- **Start from reset 6 to 10 uA off at ss.** At the start of fast mode s1 steps up by 0.17 V,
+  which kicked rflt by 6.6 mV through Nb's gate. rflt's 1 MOhm, 100 fF filter held most of that
+  error through the 160 ns of fast mode, so the sink left fast mode 6.0 uA (100 uA) and 10.0 uA
+  (1 mA) from its final value at ss and had not settled by 300 ns. ref is now filtered as avg is,
+  10 kOhm and 990 kOhm with a switch across the 990 kOhm in fast mode. Release error 0.60 and
+  0.90 uA at ss, settle 26.4 and 92.5 ns after preset release.
+- **Stage-2 systematic offset.** Nrp's drain sat at nld (0.5 V) while Npc's sits at sg (0.17 to
+  0.47 V), so stage 2 balanced with o1 14.4 mV above d1 at ss. The high normal-mode gain hides
+  that, but fast mode's first-stage gain does not. Rrd (40 kOhm) between nld and Nrp's drain
+  brings it to 11.1 mV.
+- **OTA offset (ota_offset_budget).** Input-referred sensitivity of each FinFET to a 1 mV
+  delvtrand, closed loop at 100 uA and ss, times 15 mV over the root of its fins: pair 1.00 mV,
+  the 64 load-stack devices 1.63 mV together (0.15 mV at the source end to 0.28 mV at the drain
+  end each), stage 2, tail and sink 0.31 mV, 1.94 mV sigma in all against the 2 mV budget
+  (4.4 mV before). Note that 225 fins a side give 1.41 mV for the pair alone, since the
+  difference of two devices carries a factor of the root of 2.
+- **dcloop bench indexed past the end.** When a reset transient had not settled, the bench read
+  time[m+1] with m at the last point, which made ngspice warn and voided the run, and it printed
+  words under the figure's name. Each settle figure is now computed only when the sink ends within
+  5 uA, and otherwise the bench prints a plain statement such as "reset from 100 uA: not settled
+  within 5 uA by 300 ns".
+- **Not fixed: the fast path's own offset (dc_fast_offset_drift).** Fast mode now runs on the stage-1 pair, so
+  the pair's offset (1.00 mV sigma) is the same in both modes and no longer separates them. What
+  stays is the fast mirror: with fast high, delvtrand sensitivity 0.69 mV a mV on each of Nmfa and
+  Nmfb (10 fins), 4.6 mV sigma between the modes at ss, while the load stacks drop out (0.003 mV).
+  At about 10 uA of sink a mV, a 1-sigma die still leaves fast mode tens of uA off. Not fixed. A
+  stack of four 40-fin devices per mirror side would hold d1's fast-mode level and cut that term
+  to about 1.2 mV, at the cost of six FinFETs a side and a rerun of every dcloop corner.
+- **dcloop run time up by 28%.** The new dc_loop has 108 FinFETs against 55, mostly the two
+  32-high load stacks, and each dcloop run takes 658 to 733 s. The old circuit's whole bench at ss
+  took 564 s beside these runs, where the new one took 724 s, about 28% slower. The transients
+  still step at their 10 ps limit with about two Newton iterations a point, so the cost is the
+  larger matrix, not a smaller step.
+- **Not fixed: fast settle of 198 ns at ss cold (a crossing).** At ss, 0 C the pair needs
+  about 0.19 V of VSG to carry the fast tail's current from ref's 0.5 V, so s1 reaches 0.653 V
+  under the 0.665 V supply and the tail is starved. The loop winds up while the TIA output sits
+  188 mV low, overshoots to 1.19 mA on the 500 uA step and slews back at 0.9 mV/ns (4.5 uA into
+  Cc), still at 1.06 mA at 205 ns, so the 198 ns is read against a moving end value (44.5 ns with
+  the NMOS-input stage). A 4-fin switch to vdd for the fast tail gave the same 198 ns, and an
+  8-fin switch left the fast-mode operating point unsolved (scratch decks in build/me/fs). The
+  route is an NMOS fast transconductor beside the PMOS pair, which the 0.5 V input leaves room for.
+- **Start from reset at ss with passives low.** The crossing that did not settle before (OTA
+  gain 54) now settles: dcloop at ss with rfactor 0.85 gives release errors of 3.2 uA (100 uA)
+  and 4.5 uA (1 mA), within 5 uA for good 76.6 and 161.9 ns after preset release, OTA gain 504,
+  offset 0.73 mV. The fast settle there is 96.9 ns against the 100 ns of the row at ss.
 - **Calibration trimmed the mute pair, not the data pair (LR1).** Mute steered the s2d tail to a
   second pair with both gates on ref, so the 2.4 mV sigma between the two pairs stayed outside
   calibration. The mute pair and the tail steering are gone. The data pair's gate takes the TIA
@@ -186,8 +258,10 @@ Sampler
   TIA output had not settled (27.8 mV off with the DC loop of that time, and with the mended loop
   still 18 mV off on seed 26, from the fast path's own offset above), data put 0.41 mV rms on
   each search step, and the mute bench read 2.36 mVpp. The mute stays on ref. With it the bench
-  gives 19.6, 17.6 and 22.4 mV at tt, ss and ff with no trim saturated (largest code 22), and the
-  row stays pending.
+  gives 19.6, 17.6 and 22.4 mV at tt, ss and ff with no trim saturated (largest code 22).
+  Attempt 4 mends the cause in the DC loop instead: the PMOS-input OTA above, at 1.94 mV sigma
+  against 4.4 mV, brings the slicer bench to 10.9, 9.1 and 11.1 mV at tt, ss and ff (commit
+  after ab3b793, slicer bench run by hand at each corner), within the 12 mV row.
 
 Clock path
 ----------
