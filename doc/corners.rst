@@ -14,11 +14,14 @@ ss, passives low      ss       0.665       85 C    0.85     0.90
 ff, passives high     ff       0.735       0 C     1.15     1.10
 ====================  =======  ==========  ======  =======  =======
 
-The figures below are from commit f12afc7 on the schematic netlists of the blocks, with nominal
-wire loads (cwire 0.15 fF) and no mismatch, run by hand outside CI (``signoff sim`` in
-build/me/x, eight at a time). The ss and ff columns are the corners themselves, from the whole
-sign-off run on the same commit. A first pass on commit 650cb3d, before the repairs of the
-landed lane, is summarised at the end.
+The figures below are on the schematic netlists of the blocks, with nominal wire loads (cwire
+0.15 fF) and no mismatch, run by hand outside CI (``signoff sim``). The frontend, headroom,
+dcloop and mute rows, the benches that hold the DC loop, are from commit 78177ad (run folders
+build/me/x2 and build/me/x3, six at a time), after the loop's OTA became a PMOS-input stage. The
+other rows are from commit f12afc7 (build/me/x, eight at a time), whose blocks they share with
+78177ad. The ss and ff columns are the corners themselves, from the whole sign-off run on the
+same commit, and the headroom and mute at ss and ff from ``signoff sim`` on that commit. A first pass on commit 650cb3d, before the repairs of the landed lane,
+is summarised at the end.
 
 Running a crossing
 ------------------
@@ -61,96 +64,96 @@ that miss are in bold.
      - 60.29
      - 61.08
      - **57.28**
-     - **50.90**
-     - 66.41
+     - **50.88**
+     - 66.42
    * - frontend bw_ghz
      - >= 7.5
      - 9.50
      - 11.77
      - 10.13
-     - 10.74
-     - 9.84
+     - 10.75
+     - 9.85
      - 11.14
    * - frontend noise_pa
      - <= 25
-     - 20.46
-     - 14.99
-     - 16.32
-     - 19.07
-     - **25.59**
-     - 14.08
+     - 20.65
+     - 15.38
+     - 16.57
+     - 19.30
+     - **25.76**
+     - 14.49
    * - frontend peaking_db
      - <= 1 (aim)
-     - **2.07**
-     - **6.13**
+     - **2.08**
+     - **6.14**
      - **3.41**
-     - **3.56**
-     - **1.38**
-     - **6.70**
+     - **3.58**
+     - **1.39**
+     - **6.71**
    * - headroom_mv
      - >= 50 (aim)
-     - **-14.6**
-     - 78.4
-     - **11.7**
-     - **-19.6**
-     - **-40.1**
-     - **11.5**
+     - 57.4
+     - 78.6
+     - **42.7**
+     - **34.5**
+     - **41.2**
+     - **11.6**
    * - dcloop offset_mv
      - <= 10
-     - 3.27
-     - 0.54
-     - 1.44
-     - 1.95
-     - 6.65 (run voided)
-     - 0.61
+     - 1.11
+     - 1.47
+     - 0.58
+     - 2.01
+     - 0.73
+     - 1.87
    * - dcloop cutoff_mhz
      - <= 1
      - 0.16
+     - 0.41
+     - 0.21
+     - 0.27
+     - 0.11
      - 0.54
-     - 0.25
-     - 0.33
-     - 0.11 (run voided)
-     - 0.62
    * - dcloop settle_ns
      - <= 100
-     - 62.6
-     - 26.2
-     - 44.5
-     - 37.0
-     - 73.5 (run voided)
-     - 33.4
+     - 80.3
+     - 30.0
+     - **198.4**
+     - 36.1
+     - 80.2
+     - 24.2
    * - dcloop settle_100ua_ns
      - none
-     - 102.5
-     - 41.6
-     - 68.7
-     - 67.8
-     - 122.7
-     - 38.8
+     - 55.9
+     - 14.9
+     - 54.1
+     - 31.0
+     - 125.5
+     - 11.8
    * - dcloop reset settle, 100 uA and 1 mA (ns)
      - none
-     - 70.9, 66.7
-     - 34.3, 29.0
-     - 51.1, 48.0
-     - 52.3, 37.1
-     - **not within 5 uA by 300 ns**
-     - 29.1, 38.9
+     - 26.4, 92.5
+     - 8.6, 50.9
+     - 45.3, 122.4
+     - 7.0, 65.7
+     - 62.3, 161.6
+     - 7.5, 36.0
    * - dcloop peaking_db
      - <= 1 (aim)
-     - 0.31
-     - 0.56
-     - 0.43
-     - 0.39
-     - 0.16
-     - 0.95
+     - 0.40
+     - 0.64
+     - 0.51
+     - 0.47
+     - 0.22
+     - **1.13**
    * - dcloop ota_gain
      - >= 50 (aim)
-     - 156
-     - 726
-     - 349
-     - 201
-     - 54
-     - 809
+     - 464
+     - 401
+     - 667
+     - 282
+     - 504
+     - 377
    * - pi inl_deg
      - <= 15
      - 6.06
@@ -169,12 +172,12 @@ that miss are in bold.
      - 0.98
    * - mute residue_mv
      - none
-     -
-     -
-     - 6e-5
-     - 8e-4
      - 3e-3
-     - 1e-6
+     - 3e-6
+     - 5e-5
+     - 9e-4
+     - 4e-3
+     - 7e-6
    * - pi_step lost_or_gained
      - 0
      -
@@ -213,16 +216,17 @@ monotonic, and each run finished inside the bench's limit, now 30 minutes (16.8 
 with eight runs at once). The sampler's setup and hold are read at half the supply.
 
 The headroom row gives the worst FinFET of the front end at 0 and 1 mA. It has no row in CI, so
-its ss and ff figures are from ``signoff sim headroom`` on the same commit. At ff and at the
-crossings it is the DC loop's OTA (Na, Nb, Npa6, Npb6), except at ff with passives high, where it
-is the s2d tail Ntd.
+its ss and ff figures are from ``signoff sim headroom`` on the same commit. It is the drain end of
+the OTA's load stack (Nlb32) at ss, the s2d tail Ntd at ff and at ff with passives high, the OTA
+tail Nt1 at ss cold, the OTA load Nla32 at ff hot and the bias mirror Npc at ss with passives
+low.
 
 Failures
 --------
 
-- **Transimpedance at ss with passives low: 50.90 dBOhm**, 7.1 dB under the row, and noise
-  25.59 pA/rtHz. nb_cml now tracks 1/R, but the TIA's own gain follows its resistors (design
-  review LR3, pending as transimpedance_passives). With passives high at ff it is 66.41 dBOhm, a
+- **Transimpedance at ss with passives low: 50.88 dBOhm**, 7.1 dB under the row, and noise
+  25.76 pA/rtHz. nb_cml now tracks 1/R, but the TIA's own gain follows its resistors (design
+  review LR3, pending as transimpedance_passives). With passives high at ff it is 66.42 dBOhm, a
   spread of 15.5 dB (18.7 dB before).
 - **Transimpedance at ff, 85 C and 0.665 V: 57.28 dBOhm.** The ff corner gives 60.29 dBOhm with
   the same resistors, so the heat and the low supply cost 3.0 dB. Kept on the pending list.
@@ -230,19 +234,26 @@ Failures
   booster lowered the input node and raised the RGC's bandwidth, so the postamp's degeneration
   zero now peaks the response. The bandwidth rows hold everywhere, and the model takes the
   measured transimpedance with its peaking at every corner. Kept printed (LR7).
-- **OTA headroom under 50 mV** at ss and at three crossings (-14.6 mV at ss, -40.1 mV at ss with passives low),
-  and the s2d tail at 11.5 mV at ff with passives high. Pending as headroom_ss.
-- **The DC loop from reset does not settle within 300 ns at ss with passives low.** With an OTA
-  gain of 54 the sink is still more than 5 uA from its final value at 300 ns at 100 uA and 1 mA.
-  The bench then prints the figure as words, and the same path makes ngspice warn ("upper limit
-  300001 should be 300000"), which voids the run under signoff, so the row figures of that run
-  (read from its log above) are not judged. Both are pending under crossed_corners.
+- **Headroom under 50 mV at every crossing**, 11.6 to 42.7 mV. The s2d tail keeps 11.6 mV at ff
+  with passives high, as before. The PMOS-input OTA, which meets the aim at ss and ff, keeps 42.7
+  mV on its tail at ss cold (the pair's VSG rises in the cold) and 34.5 mV on a load stack at ff
+  hot. Pending under crossed_corners.
+- **Fast settle of 198 ns at ss cold**, against 100 ns (44.5 ns with the NMOS-input OTA on
+  f12afc7). At 0 C the PMOS pair needs about 0.19 V of VSG to pass the fast tail's current, so
+  its source reaches 0.653 V under the 0.665 V supply and the tail is starved. The loop winds up
+  while the TIA output is low, overshoots to 1.19 mA on the 500 uA step and slews back at
+  0.9 mV/ns, still at 1.06 mA at 205 ns, so the figure is read against a moving end value and
+  the loop is not settled. Pending under crossed_corners (doc/design_notes.rst).
+- **DC-loop peaking of 1.13 dB at ff with passives high**, against the 1 dB aim (0.95 dB before).
+- The DC loop from reset now settles at ss with passives low (62.3 and 161.6 ns at 100 uA and
+  1 mA, OTA gain 504, from 54), and the bench prints a plain statement, not a figure, for a
+  transient that has not settled, so that run is no longer voided.
 
 Doubled wire loads
 ------------------
 
 Doubled wire loads (cwire 0.3 fF) stand in for a layout, since no analog block is drawn. From the
-whole sign-off run on f12afc7, transistors with the lane's mismatched die, nominal beside doubled:
+whole sign-off run on 78177ad, transistors with the lane's mismatched die, nominal beside doubled:
 
 .. list-table::
    :header-rows: 1
@@ -253,53 +264,53 @@ whole sign-off run on f12afc7, transistors with the lane's mismatched die, nomin
      - ss
      - ff
    * - eye height (mV)
-     - 104.6, 104.9
+     - 105.0, 105.2
      - 89.8, 89.9
-     - 97.2, 97.2
+     - 96.7, 98.3
    * - sampling margin (ps)
-     - 30.0, 29.0
-     - 32.9, 32.8
-     - 30.0, 29.0
+     - 34.0, 33.2
+     - 32.4, 35.2
+     - 29.3, 32.6
    * - errors in bits
      - 0 in 264, 0 in 264
      - 0 in 264, 0 in 264
      - 0 in 264, 0 in 264
    * - energy (pJ/bit)
      - 0.868, 0.871
-     - 0.657, 0.660
-     - 1.194, 1.197
+     - 0.657, 0.659
+     - 1.193, 1.196
    * - interpolator code found
-     - 59, 58
-     - 59, 58
      - 60, 59
+     - 58, 58
+     - 59, 60
    * - transimpedance (dBOhm)
      - 60.38, not run
      - 58.86, 58.86
      - 60.29, not run
    * - bandwidth (GHz)
      - 10.82, not run
-     - 9.50, 9.47
+     - 9.50, 9.48
      - 11.77, not run
    * - input noise (pA/rtHz)
-     - 16.25, not run
-     - 20.46, 20.47
-     - 14.99, not run
+     - 16.54, not run
+     - 20.65, 20.66
+     - 15.38, not run
    * - fast settle (ns)
-     - 36.5, 36.4
-     - 62.6, 62.6
-     - 26.2, 26.2
+     - 54.8, 54.8
+     - 80.3, 80.4
+     - 30.0, 30.0
    * - INL (deg), DNL (LSB)
      - 7.00 and 0.58, 6.81 and 0.57
      - 6.06 and 0.48, 5.82 and 0.55
      - 9.46 and 0.92, 9.24 and 0.89
    * - slicer residual (mV)
-     - 19.6, not run
-     - 17.6, not run
-     - 22.4, not run
+     - 10.9, not run
+     - 9.1, not run
+     - 11.1, not run
    * - wake-up (ns, model)
      - 477, 477
      - 477, 477
-     - 477, 518
+     - 477, 477
 
 The frontend bench holds its doubled-wire rows at ss only, and the slicer bench runs at nominal
 wire loads only, so those cells were not run. The wake-up with doubled loads is the lane bench's
@@ -312,7 +323,8 @@ Input node sweep
 1, 2 and 3 times nominal and the photodiode at 0.2, 0.3 and 0.4 pF (benches/input_sweep.sh), then
 the model's eye from a characterisation of five of those points (benches/input_eye.sh, the lane
 bench stopped after its 0 ppm model run, the mismatched die of seed 1). Commit f12afc7, schematic
-and model, outside CI:
+and model, outside CI. The sweep was not rerun on 78177ad, whose PMOS-input DC loop moves the
+noise at the nominal point from 20.46 to 20.65 pA/rtHz:
 
 =====  =======  ========  ======  =========  =======
 Pad    Diode    zt        bw      noise      peaking

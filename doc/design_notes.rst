@@ -162,7 +162,7 @@ Front end
   0.47 V), so stage 2 balanced with o1 14.4 mV above d1 at ss. The high normal-mode gain hides
   that, but fast mode's first-stage gain does not. Rrd (40 kOhm) between nld and Nrp's drain
   brings it to 11.1 mV.
-- **OTA offset (ota_offset_budget).** Input-referred sensitivity of each FinFET to a 1 mV
+- **OTA offset against its 2 mV budget.** Input-referred sensitivity of each FinFET to a 1 mV
   delvtrand, closed loop at 100 uA and ss, times 15 mV over the root of its fins: pair 1.00 mV,
   the 64 load-stack devices 1.63 mV together (0.15 mV at the source end to 0.28 mV at the drain
   end each), stage 2, tail and sink 0.31 mV, 1.94 mV sigma in all against the 2 mV budget
@@ -261,7 +261,7 @@ Sampler
   gives 19.6, 17.6 and 22.4 mV at tt, ss and ff with no trim saturated (largest code 22).
   Attempt 4 mends the cause in the DC loop instead: the PMOS-input OTA above, at 1.94 mV sigma
   against 4.4 mV, brings the slicer bench to 10.9, 9.1 and 11.1 mV at tt, ss and ff (commit
-  after ab3b793, slicer bench run by hand at each corner), within the 12 mV row.
+  78177ad, slicer bench run by hand at each corner), within the 12 mV row.
 
 Clock path
 ----------

@@ -36,9 +36,9 @@ First review
        loop needs its gate above vdd
      - blocks gain and bandwidth
      - Stack designed at ss, Rf from the gain stage's drain, no follower in the loop
-     - Headroom run (``make checks``, bench headroom) at ss: every front-end FinFET outside the DC
-       loop at 68 mV or more (M1 68 mV), the OTA's stage-1 stacks at -14.6 mV. Open for the OTA
-       (pending, LR2)
+     - Headroom run (``make checks``, bench headroom) at ss and ff: every front-end FinFET at
+       57 mV or more (the OTA's load stack 57.4 mV at ss, M1 68 mV), after the OTA's first stage
+       became a PMOS pair over NMOS stacks (LR2)
    * - DR4
      - Eq. (6) of the RGC paper at ss gives 27 to 35 pA/rtHz with the first current split
      - likely miss
@@ -46,7 +46,7 @@ First review
        integration from 1 MHz. MB is now 1800 fins at about 5 mA, and the DC loop's mirror gate is
        filtered
      - Row input_noise on the frontend bench at ss, integrated exactly to 8.75 GHz with each
-       device's share printed: 20.46 pA/rtHz, met (whole run on f12afc7)
+       device's share printed: 20.65 pA/rtHz, met (whole run on 78177ad)
    * - DR5
      - A code taken from a +200 or -200 ppm model run has drifted by half a bit by the time of
        PRBS pass, so a 0 ppm deck samples on the crossings
@@ -84,8 +84,8 @@ First review
      - likely miss
      - Mute at the s2d input, OTA pair sized for 2 mV sigma (56 fins)
      - Slicer bench (32 fixed seeds on slicer, s2d, postamp and dc_loop together, trim by the
-       calibration's own search): the mute is now on the data pair's own gate, and the OTA's offset
-       ahead of it leaves the row slicer_offset missed (LR1, pending)
+       calibration's own search): the mute is on the data pair's own gate, and the OTA ahead of
+       it is sized to 1.94 mV sigma. slicer_offset is met at 10.9, 9.1 and 11.1 mV (LR1)
    * - DR10
      - A model without the DC loop never times the loop's steps at wake-up
      - risk
@@ -149,8 +149,9 @@ These cases were found by reading the plan. Each was checked against the design 
      - Calibration must trim the s2d and postamp offsets too, about 17 mV sigma, against a trim
        of 46 mV
      - open
-     - The slicer bench trims every seed without reaching the end of the trim (largest code 22 of
-       31). The s2d and postamp offsets are trimmed; the OTA's is not (LR1)
+     - The slicer bench trims every seed without reaching the end of the trim. The s2d and
+       postamp offsets are trimmed, and the OTA's, which calibration cannot see, is sized into a
+       2 mV sigma budget (LR1)
    * - R4
      - word and the register port have no clock that a user can capture them with
      - handled in the logic, timing open
@@ -174,30 +175,33 @@ kept on the pending list with its best figure.
    * - LR1
      - Mute steers the s2d tail to a second pair, so calibration trims the mute pair's offset,
        and the OTA's offset lies ahead of the mute
-     - open
-     - The mute pair is gone and the data pair's own gate is switched to ref. The slicer bench
-       (32 seeds) leaves the worst residual of 17.6 to 22.4 mV against 12, nearly all the OTA's
-       input pair, which the calibration still cannot see (4.4 mV sigma by hand against a 2 mV
-       budget). The lane runs with mismatch at every corner on the model's seed. Pending
-       (slicer_offset, ota_offset_budget)
+     - fixed
+     - The mute pair is gone and the data pair's own gate is switched to ref. What calibration
+       cannot see, the DC loop's OTA, is sized into a 2 mV sigma budget: a 450-fin PMOS pair and
+       32-high NMOS load stacks give 1.94 mV (each FinFET's delvtrand sensitivity at ss, against
+       4.4 mV before). The slicer bench (32 seeds) leaves a worst residual of 10.9, 9.1 and 11.1
+       mV at tt, ss and ff against 12, and the lane runs with mismatch at every corner on the
+       model's seed
    * - LR2
      - The OTA's first stage, the bias Nsrc, M1 and the bias PMOS outputs sit near VDSAT at ss
-     - partly fixed
-     - Headroom run at ss and ff: M1 of the TIA 68 mV and of the replica 73 mV, bias PMOS 82 mV,
-       Nsrc 184 mV, postamp tails 86 mV. The OTA's first stage still reads -14.6 mV at ss
-       (pending, headroom_ss)
+     - fixed
+     - Headroom run at ss and ff: the OTA's first stage is a PMOS pair over NMOS load stacks and
+       its worst FinFET reads 57.4 mV at ss (the drain end of a load stack, from -14.6 mV), M1 of
+       the TIA 68 mV and of the replica 73 mV, bias PMOS 82 mV, Nsrc 184 mV, postamp tails
+       86 mV. At ff every FinFET has 78.6 mV or more. At the crossings the front end keeps 11.6
+       to 42.7 mV (doc/corners.rst, pending under crossed_corners)
    * - LR3
      - Every gain is resistor-set while the tails mirror a fixed current, a 19 dB spread over the
        passives
      - partly fixed
-     - nb_cml tracks 1/R. The frontend bench gives 50.90 dBOhm at ss with resistors 15% low and
-       66.40 at ff with them 15% high (15.5 dB of spread). The TIA's own gain still follows R
+     - nb_cml tracks 1/R. The frontend bench gives 50.88 dBOhm at ss with resistors 15% low and
+       66.42 at ff with them 15% high (15.5 dB of spread). The TIA's own gain still follows R
        (pending, transimpedance_passives)
    * - LR4
      - The DC loop peaks at low frequency
      - fixed
-     - dcloop prints peaking_db: 0.47, 0.31 and 0.56 dB at tt, ss and ff, the same with doubled
-       wire loads
+     - dcloop prints peaking_db: 0.55, 0.40 and 0.64 dB at tt, ss and ff (whole run on 78177ad),
+       the same with doubled wire loads, and 1.13 dB at the crossing ff with passives high
    * - LR5
      - The noise sweep ended at 8.41 GHz
      - fixed

@@ -200,29 +200,31 @@ both with 2 mV of noise and 0.5 ps of RJ.
 Runs at the corners
 -------------------
 
-From the whole sign-off run on commit f12afc7, model on the tables that each bench characterised
+From the whole sign-off run on commit 78177ad, model on the tables that each bench characterised
 at its corner from the mismatched die (seed 1), beside the transistor lane on the same die, code
 and trims:
 
-==============================  ==========  ==========  ==========
-Figure                          tt          ss          ff
-==============================  ==========  ==========  ==========
-noise_vrms at the postamp       3.99 mV     3.36 mV     4.28 mV
-tau_fast, tau_normal            19.5 ns,    34.7 ns,    13.7 ns,
-                                0.74 us     1.46 us     0.48 us
-aperture                        5.87 ps     8.31 ps     4.20 ps
-offset_data, offset_mute        6.29,       5.75,       6.53,
-                                2.30 mV     2.33 mV     2.27 mV
-wakeup_ns, worst of 16 starts   477         477         477
-code found at 0 ppm             59          59          60
-trims d0, d1, e0, e1            0 -7 -1 12  0 -7 -1 12  0 -7 -2 12
-eye_mv, model                   107.4       91.7        100.0
-eye_mv, transistors             104.6       89.8        97.2
-margin_ps, model                29.8        32.1        29.9
-margin_ps, transistors          30.0        32.9        30.0
-jtol_uipp at 5 MHz (estimate)   1.09        1.14        1.05
-ber_log10 at 50 uApp (estimate) -10.2       -10.8       -8.0
-==============================  ==========  ==========  ==========
+================================  ==========  ==========  ==========
+Figure                            tt          ss          ff
+================================  ==========  ==========  ==========
+noise_vrms at the postamp         4.03 mV     3.37 mV     4.34 mV
+tau_fast, tau_normal              9.9 ns,     21.8 ns,    4.6 ns,
+                                  1.05 us     1.82 us     0.72 us
+aperture                          5.87 ps     8.31 ps     4.20 ps
+offset_data, offset_mute          0.15,       0.18,       -0.37,
+                                  2.30 mV     2.33 mV     2.27 mV
+wakeup_ns, worst of 16 starts     477         477         477
+code found at 0 ppm               60          58          59
+trims d0, d1, e0, e1              0 -7 -1 12  0 -7 -1 12  0 -7 -2 12
+eye_mv, model                     107.7       91.7        99.5
+eye_mv, transistors               105.0       89.8        96.7
+margin_ps, model                  33.4        31.4        29.1
+margin_ps, transistors            34.0        32.4        29.3
+jtol_uipp at 5 MHz (estimate)     1.09        1.16        1.05
+ber_log10 at 50 uApp (estimate)   -9.6        -9.8        -7.3
+================================  ==========  ==========  ==========
 
-The trims follow the die's slicer offsets. The 4 mV between offset_data and offset_mute is the
-DC loop's OTA offset, which calibration cannot see and which the BER estimate carries.
+The trims follow the die's slicer offsets. The 2.2 mV between offset_data and offset_mute is
+mostly the DC loop's OTA offset on this die, which calibration cannot see and which the BER
+estimate carries. With the NMOS-input OTA on f12afc7 it was 4 mV and the BER estimate read
+-10.2, -10.8 and -8.0. Why the estimate fell with the smaller offset was not looked into.

@@ -39,62 +39,65 @@ found on the model, and the lane bench compares its eye and margin with the mode
 ## Results
 
 All figures below come from one whole sign-off run, `bash .ci/run` on a clean clone of commit
-f12afc7 with an empty HOME (2026-12-21, 8 cores, `make check` 3526 s). Its run folder was
+78177ad with an empty HOME (2026-12-21, 8 cores, `make check` 4747 s). Its run folder was
 build/signoff/girta in that clone, not kept. "Transistors" means the schematic netlists of every
 block on the kit's models, with estimated wire loads and junction areas. There is no layout, and
 no figure comes from an extracted layout. "Model" means the link model on tables that the same
 bench characterised at that corner. The transistor lane at every corner, with nominal and with
 doubled wire loads, ran with mismatch (one fixed die, seed 1, delvtrand on every FinFET of the
 slicers, s2d, postamp and DC loop) on the interpolator code and the four trims that girta_logic
-found on the model of that same die: code 59, 59 and 60 at tt, ss and ff with trims 0, -7, -1
-and 12 (d0, d1, e0, e1; e0 -2 at ff), and with doubled loads codes 58, 58 and 59.
+found on the model of that same die: code 60, 58 and 59 at tt, ss and ff with trims 0, -7, -1
+and 12 (d0, d1, e0, e1; e0 -2 at ff), and with doubled loads codes 59, 58 and 60.
 
 | Row | Limit | Figure (tt, ss, ff) | Source | Status |
 |---|---|---|---|---|
 | prbs7_typical, prbs7_typical_bits | 0 errors, at least 254 bits | 0 errors in 264 bits at tt | transistors with mismatch, lane bench | met |
 | prbs7_corners, prbs7_bits | 0 errors, at least 254 bits | 0, 0, 0 errors in 264 bits each | transistors with mismatch, lane bench | met |
 | energy | at most 1.6 pJ/bit | 0.868 at tt | transistors, lane bench | met |
-| eye_agreement | at most 20% | 2.68, 2.14, 2.85% | model against transistors | met |
-| margin_agreement | at most 20% | 0.63, 2.54, 0.45% | model against transistors | met |
-| eye_height (stretch) | reported | 104.6, 89.8, 97.2 mV (model 107.4, 91.7, 100.0) | transistors, lane bench | reported |
-| sampling_margin (stretch) | reported | 30.0, 32.9, 30.0 ps (model 29.8, 32.1, 29.9) | transistors, lane bench | reported |
+| eye_agreement | at most 20% | 2.60, 2.06, 2.98% | model against transistors | met |
+| margin_agreement | at most 20% | 1.67, 3.12, 0.75% | model against transistors | met |
+| eye_height (stretch) | reported | 105.0, 89.8, 96.7 mV (model 107.7, 91.7, 99.5) | transistors, lane bench | reported |
+| sampling_margin (stretch) | reported | 34.0, 32.4, 29.3 ps (model 33.4, 31.4, 29.1) | transistors, lane bench | reported |
 | wakeup | at most 2000 ns | 477, 477, 477 ns | model, worst of +200 and -200 ppm at eight data phases each | met |
-| jitter_tolerance (stretch) | at least 0.2 UIpp | 1.09, 1.14, 1.05 UIpp at 5 MHz, 10^6 bits | model estimate, 4.0, 3.4, 4.3 mV rms noise and 0.5 ps rms RJ | met |
-| ber_50uapp (stretch) | at most -12 | -10.2, -10.8, -8.0 | model estimate, same noise and RJ, the die's offsets | missed |
+| jitter_tolerance (stretch) | at least 0.2 UIpp | 1.09, 1.16, 1.05 UIpp at 5 MHz, 10^6 bits | model estimate, 4.0, 3.4, 4.3 mV rms noise and 0.5 ps rms RJ | met |
+| ber_50uapp (stretch) | at most -12 | -9.6, -9.8, -7.3 | model estimate, same noise and RJ, the die's offsets | missed |
 | logic_bench, logic_cases | 0 failures, at least 5 cases | 0 failures in 12 cases | Verilator logic around the model, synthetic tables | met |
 | logic_reset | 0 bits | 0 unknown output bits | Icarus | met |
 | transimpedance | at least 58 dBOhm | 58.86 at ss | schematic, frontend bench | met |
 | bandwidth | at least 7.5 GHz | 9.50 at ss | schematic, frontend bench | met |
-| input_noise | at most 25 pA/rtHz | 20.46 at ss, 1 MHz to exactly 8.75 GHz | schematic, frontend bench (.noise) | met |
+| input_noise | at most 25 pA/rtHz | 20.65 at ss, 1 MHz to exactly 8.75 GHz | schematic, frontend bench (.noise) | met |
 | transimpedance_all (stretch) | at least 58 dBOhm | 60.38, 58.86, 60.29 | schematic, frontend bench | met |
 | bandwidth_all (stretch) | at least 7.5 GHz | 10.82, 9.50, 11.77 | schematic, frontend bench | met |
-| input_noise_all (stretch) | at most 25 pA/rtHz | 16.25, 20.46, 14.99 | schematic, frontend bench | met |
+| input_noise_all (stretch) | at most 25 pA/rtHz | 16.54, 20.65, 15.38 | schematic, frontend bench | met |
 | channel_loss | 1.9 to 2.1 dB | 2.000 at tt | trace model, channel bench | met |
-| dc_offset | at most 10 mV | 0.84, 3.27, 0.54 | transistors, dcloop bench | met |
-| dc_cutoff | at most 1 MHz | 0.33, 0.16, 0.54 | transistors, dcloop bench | met |
-| dc_fast_settle | at most 100 ns | 36.5, 62.6, 26.2 (0 to 100 uA: 59.0, 102.5, 41.6) | transistors, dcloop bench | met |
-| slicer_offset | at most 12 mV | 19.6, 17.6, 22.4 | transistors, slicer bench, 32 fixed seeds | missed, pending |
+| dc_offset | at most 10 mV | 1.09, 1.11, 1.47 | transistors, dcloop bench | met |
+| dc_cutoff | at most 1 MHz | 0.27, 0.16, 0.41 | transistors, dcloop bench | met |
+| dc_fast_settle | at most 100 ns | 54.8, 80.3, 30.0 (0 to 100 uA: 26.2, 55.9, 14.9) | transistors, dcloop bench | met |
+| slicer_offset | at most 12 mV | 10.9, 9.1, 11.1 | transistors, slicer bench, 32 fixed seeds | met |
 | slicer_seeds | at least 32 seeds | 32 at each corner | slicer bench | met |
 | pi_inl | at most 15 deg | 7.00, 6.06, 9.46 | transistors, pi bench | met |
 | pi_dnl | at most 1 LSB | 0.58, 0.48, 0.92 | transistors, pi bench | met |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | none | flow not built | pending |
-| wire2x_transimpedance, wire2x_bandwidth, wire2x_noise (stretch) | as their rows | 58.86 dBOhm, 9.47 GHz, 20.47 pA/rtHz at ss | schematic, frontend bench, cwire 0.3 fF | met |
-| wire2x_dc_fast_settle (stretch) | at most 100 ns | 36.4, 62.6, 26.2 | transistors, dcloop bench, cwire 0.3 fF | met |
+| wire2x_transimpedance, wire2x_bandwidth, wire2x_noise (stretch) | as their rows | 58.86 dBOhm, 9.48 GHz, 20.66 pA/rtHz at ss | schematic, frontend bench, cwire 0.3 fF | met |
+| wire2x_dc_fast_settle (stretch) | at most 100 ns | 54.8, 80.4, 30.0 | transistors, dcloop bench, cwire 0.3 fF | met |
 | wire2x_pi_inl (stretch) | at most 15 deg | 6.81, 5.82, 9.24 | transistors, pi bench, cwire 0.3 fF | met |
 | wire2x_errors (stretch) | 0 errors | 0, 0, 0 | transistors with mismatch, lane bench, cwire 0.3 fF | met |
-| wire2x_eye_height, wire2x_sampling_margin (stretch) | reported | 104.9, 89.9, 97.2 mV; 29.0, 32.8, 29.0 ps | transistors, lane bench, cwire 0.3 fF | reported |
+| wire2x_eye_height, wire2x_sampling_margin (stretch) | reported | 105.2, 89.9, 98.3 mV; 33.2, 35.2, 32.6 ps | transistors, lane bench, cwire 0.3 fF | reported |
 | wire2x_energy (stretch) | at most 1.6 pJ/bit | 0.871 at tt | transistors, lane bench, cwire 0.3 fF | met |
 
-The energy rose from 0.580 to 0.868 pJ/bit because the TIA's booster now draws about 5 mA at tt,
-the price of the input noise row. The front end's peaking is 4.5, 2.1 and 6.1 dB at tt, ss and
-ff (frontend peaking_db), and the DC loop's 0.47, 0.31 and 0.56 dB (dcloop peaking_db).
+The DC loop's OTA is a PMOS-input stage since this run's commit: a 450-fin pair over 32-high
+NMOS load stacks, which keeps every front-end FinFET 57 mV or more above VDSAT at ss (headroom
+bench, run by hand) and holds the offset that calibration cannot see to 1.94 mV sigma. With it
+the slicer bench meets slicer_offset at every corner (19.6, 17.6 and 22.4 mV before). The front
+end's peaking is 4.5, 2.1 and 6.1 dB at tt, ss and ff (frontend peaking_db), and the DC loop's
+0.55, 0.40 and 0.64 dB (dcloop peaking_db).
 
 Three planted faults are caught: the CDR's swapped early and late votes fails the logic bench,
-a TIA booster resistor written as 30k for 30 ohm fails bandwidth at ss (1.02 GHz), and the
-swapped interpolator decoder lines (c1b and c3b) fail pi_inl at their block (75.3, 74.4 and
-77.5 deg at tt, ss and ff). The same decoder swap judged on wakeup is not caught, because the
-bang-bang CDR still locks on the broken table: the model's worst wake-up moves from 477 to 765,
-736 and 776 ns, under the 2000 ns row. It stands in `signoff/pending`.
+a TIA booster resistor written as 30k for 30 ohm fails bandwidth at ss, and the swapped
+interpolator decoder lines (c1b and c3b) fail pi_inl at their block. The same decoder swap
+judged on wakeup is not caught, because the bang-bang CDR still locks on the broken table (the
+model's worst wake-up moved from 477 to 765, 736 and 776 ns in the faults run on f12afc7, under
+the 2000 ns row). It stands in `signoff/pending`.
 
 The model bench also prints the RGC TIA's gain, poles and input noise by the equations of "A
 3.125-Gb/s inductorless transimpedance amplifier for optical communication in 0.35 um CMOS"
@@ -103,32 +106,37 @@ alone. Each gap over 20% is printed with its reason: the tables taken at tt and 
 dominant-pole form leaving out the input pole, and Eq. (6) leaving out M1's channel noise through
 the input capacitance (4.65 pA/rtHz at tt, which the comparison computes and prints).
 
-The verdict of that run is SIGNOFF OPEN. Every item that failed stands in `signoff/pending`, with
+The verdict of that run is SIGNOFF OPEN: spec 22 of 25 items (the three flow rows fail, as the
+flow is not built) and faults 3 of 4. Every item that failed stands in `signoff/pending`, with
 the parts of the specification that are not built yet (flow, wake-up firmware, datasheet) and
 the design items found on the way.
 
 ## Run time
 
-The whole CI run took 59 minutes on 8 cores (`make check` 3526 s, of which the spec check 2818 s
-and the faults 579 s). The spec check runs up to eight jobs at once. Each bench's wall time, from
-that run, added over its runs:
+The whole CI run took 79 minutes on 8 cores (`make check` 4747 s, of which the spec check 3602 s
+and the faults 974 s), over the 75 minutes that CI aims at and under its 120-minute limit. The
+run on f12afc7, before the PMOS-input DC loop, took 59 minutes. The new loop's 108 FinFETs, most
+of them in two 32-high load stacks, slow each dcloop run by about 28%, the characterisation by
+about 100 s and the doubled-wire lanes, which signoff starts last, so those lanes now end the
+spec check. This stands in `signoff/pending` as ci_run_time. The spec check runs up to eight jobs
+at once. Each bench's wall time, from the run on 78177ad, added over its runs:
 
 | Bench | Runs | Wall time, each | Share of the added time |
 |---|---|---|---|
-| lane (mismatched netlist, characterisation, model and transistor lane) | 6 | 1371 to 1583 s | 55% |
-| dcloop | 6 | 607 to 708 s | 25% |
-| pi | 6 | 196 to 307 s | 9% |
-| model | 3 | 334 to 356 s | 7% |
-| slicer (32 seeds) | 3 | 196 to 270 s | 5% |
-| frontend, channel, logic | 6 | 0 to 30 s | under 1% |
-| faults (model and pi at three corners, frontend at ss, logic) | 4 | 579 s in all | apart |
+| lane (mismatched netlist, characterisation, model and transistor lane) | 6 | 1554 to 1978 s | 55% |
+| dcloop | 6 | 744 to 862 s | 25% |
+| pi | 6 | 175 to 241 s | 7% |
+| model | 3 | 437 to 462 s | 7% |
+| slicer (32 seeds) | 3 | 234 to 400 s | 5% |
+| frontend, channel, logic | 6 | 0 to 31 s | under 1% |
+| faults (model and pi at three corners, frontend at ss, logic) | 4 | 974 s in all | apart |
 
-The lane transient runs with a 2 ps step limit and KLU. It cost 3.6, 3.2 and 3.7 CPU seconds a
-simulated bit at tt, ss and ff over 301.5 bits, against 6.6 at the first lane's 1 ps step with
-Sparse. On the circuits of that study the eye moved by 0.44 mV and the margin by 0.08 ps between
-the two settings at tt. What
-was tried is in doc/lane_speed.rst. The characterisation behind the model takes 351 to 420 CPU
-seconds a corner, about two thirds of it the 64-code interpolator table.
+The lane transient runs with a 2 ps step limit and KLU. It cost 3.6, 3.3 and 3.8 CPU seconds a
+simulated bit at tt, ss and ff over 301.5 bits (4.6, 3.9 and 4.8 with doubled wire loads),
+against 6.6 at the first lane's 1 ps step with Sparse. On the
+circuits of that study the eye moved by 0.44 mV and the margin by 0.08 ps between the two
+settings at tt. What was tried is in doc/lane_speed.rst. The characterisation behind the model
+takes 398 to 462 CPU seconds a corner, about two thirds of it the 64-code interpolator table.
 
 ## Set-up and commands
 
