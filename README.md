@@ -118,7 +118,9 @@ and the faults 974 s), over the 75 minutes that CI aims at and under its 120-min
 run on f12afc7, before the PMOS-input DC loop, took 59 minutes. The new loop's 108 FinFETs, most
 of them in two 32-high load stacks, slow each dcloop run by about 28%, the characterisation by
 about 100 s and the doubled-wire lanes, which signoff starts last, so those lanes now end the
-spec check. This stands in `signoff/pending` as ci_run_time. The spec check runs up to eight jobs
+spec check. A 4 ns lane transient at tt run alone costs 235 and 291 CPU seconds at nominal and
+doubled wire loads on 78177ad, against 236 and 228 on f12afc7, so the new loop slows the lane
+only with doubled wire loads. This stands in `signoff/pending` as ci_run_time. The spec check runs up to eight jobs
 at once. Each bench's wall time, from the run on 78177ad, added over its runs:
 
 | Bench | Runs | Wall time, each | Share of the added time |
