@@ -66,9 +66,9 @@ foreach iavg 0 1e-3
   let hr[10] = v(xdc.o1) - v(xdc.xb31) - @n.xdc.nlb32[vdssat]
   let hr[11] = v(xdc.pdiv) - @n.xdc.ndv1[vdssat]
   let hr[12] = v(vdd) - v(xdc.pdiv) - @n.xdc.ndv2[vdssat]
-  let hr[13] = v(xdc.nrd) - @n.xdc.nrp[vdssat]
+  let hr[13] = v(xdc.nrd) - v(xdc.xrp) - @n.xdc.nrp[vdssat]
   let hr[14] = v(vdd) - v(xdc.nld) - @n.xdc.nld[vdssat]
-  let hr[15] = v(xdc.sg) - @n.xdc.npc[vdssat]
+  let hr[15] = v(xdc.sg) - v(xdc.xpc) - @n.xdc.npc[vdssat]
   let hr[16] = v(vdd) - v(xdc.sg) - @n.xdc.nl[vdssat]
   let hr[17] = v(in) - @n.xdc.nsk[vdssat]
   let hr[18] = v(s2p) - v(xs2d.sd) - @n.xs2d.nd1[vdssat]
