@@ -14,14 +14,14 @@ ss, passives low      ss       0.665       85 C    0.85     0.90
 ff, passives high     ff       0.735       0 C     1.15     1.10
 ====================  =======  ==========  ======  =======  =======
 
-The figures below are on the schematic netlists of the blocks, with nominal wire loads (cwire
-0.15 fF) and no mismatch, run by hand outside CI (``signoff sim``). The frontend, headroom,
-dcloop and mute rows, the benches that hold the DC loop, are from commit 78177ad (run folders
-build/me/x2 and build/me/x3, six at a time), after the loop's OTA became a PMOS-input stage. The
-other rows are from commit f12afc7 (build/me/x, eight at a time), whose blocks they share with
-78177ad. The ss and ff columns are the corners themselves, from the whole sign-off run on the
-same commit, and the headroom and mute at ss and ff from ``signoff sim`` on that commit. A first pass on commit 650cb3d, before the repairs of the landed lane,
-is summarised at the end.
+The figures below are on the schematic netlists of the blocks, with nominal wire loads (cwire 0.15
+fF) and no mismatch, run by hand outside CI (``signoff sim``). The frontend, headroom, dcloop and
+mute rows, the benches that hold the DC loop, are from commit 78177ad (run folders build/me/x2 and
+build/me/x3, six at a time), after the loop's OTA became a PMOS-input stage. The other rows are
+from commit f12afc7 (build/me/x, eight at a time), whose blocks they share with 78177ad. The ss and
+ff columns are the corners themselves, from the whole sign-off run on the same commit, and the
+headroom and mute at ss and ff from ``signoff sim`` on that commit. A first pass on commit 650cb3d,
+before the repairs of the landed lane, is summarised at the end.
 
 Running a crossing
 ------------------

@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # Tests of benches/ngspice.sh: spice_run passes a clean deck and fails a missing include and a
-# control script on a missing vector even where ngspice exits 0; value reads a figure or fails.
+# control script on a missing vector even where ngspice exits 0. value reads a figure or fails,
+# and spice_init writes the settings or fails on a missing folder.
 set -u
 cd "$(dirname "$0")/.."
 source benches/ngspice.sh
