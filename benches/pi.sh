@@ -2,7 +2,7 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
-: "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_VDD:?}"
+: "${SIGNOFF_DIR:?}"
 codes=${PI_CODES:-$(seq -s ' ' 0 63)}
 tool=$root/build/bin/pi_inl
 source "$root/benches/ngspice.sh"
@@ -10,17 +10,15 @@ source "$root/benches/ngspice.sh"
 for code in $codes; do
     [[ $code =~ ^[0-9]+$ ]] && [ "$code" -le 63 ] || { echo "pi.sh: bad code '$code' in PI_CODES" >&2; exit 1; }
 done
-header=$(realpath "$SIGNOFF_HEADER")
-netlist=$(realpath "$SIGNOFF_NETLIST")
+bench_inputs
 mkdir -p "$SIGNOFF_DIR"
 cd "$SIGNOFF_DIR"
 
 spice_init .
 export SPICE_USERINIT_DIR=$PWD
 
-has() { grep -qi "^\.subckt $1 " "$netlist"; }
-vdd=$SIGNOFF_VDD
-half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
+has() { grep -qi "^\.subckt $1 " "$NETLIST"; }
+half=$(awk -v v="$VDD" 'BEGIN { print v / 2 }')
 
 # BIAS
 if has bias; then
@@ -80,7 +78,7 @@ for bit in 0 1 2 3 4 5; do
     for code in $codes; do
         level=$(( (code ^ (code >> 1)) >> bit & 1 ))
         volts=0
-        [ "$level" -eq 1 ] && volts=$vdd
+        [ "$level" -eq 1 ] && volts=$VDD
         if [ "$n" -eq 0 ]; then
             pwl="0 $volts"
         elif [ "$level" -ne "$last" ]; then
@@ -108,8 +106,8 @@ done
 
 cat > pi.sp <<DECK
 * pi edge table
-.include $header
-.include $netlist
+.include $HEADER
+.include $NETLIST
 .include $root/benches/quadclk.inc
 .param tb=1n
 

@@ -2,12 +2,11 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
-: "${SIGNOFF_DIR:?}" "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}"
+: "${SIGNOFF_DIR:?}"
 tool=$root/build/bin/rgc_compare
 source "$root/benches/ngspice.sh"
 [ -x "$tool" ] || { echo "rgc.sh: $tool is missing; run make first" >&2; exit 1; }
-header=$(realpath "$SIGNOFF_HEADER")
-netlist=$(realpath "$SIGNOFF_NETLIST")
+bench_inputs
 mkdir -p "$SIGNOFF_DIR"
 cd "$SIGNOFF_DIR"
 
@@ -20,18 +19,18 @@ fail() {
 # Read from the header, so that the deck and the equations see the same values.
 param() {
     local value
-    value=$(sed -n "s/^\.param $1 *= *\([^ ]*\).*/\1/p" "$header" | tail -n 1)
-    [ -n "$value" ] || fail "no .param $1 in $header"
+    value=$(sed -n "s/^\.param $1 *= *\([^ ]*\).*/\1/p" "$HEADER" | tail -n 1)
+    [ -n "$value" ] || fail "no .param $1 in $HEADER"
     echo "$value"
 }
 vdd=$(param vdd)
 rfactor=$(param rfactor)
 cfactor=$(param cfactor)
 cwire=$(param cwire)
-temp=$(sed -n 's/^\.temp *\([^ ]*\).*/\1/p' "$header" | tail -n 1)
-[ -n "$temp" ] || fail "no .temp in $header"
-process=${SIGNOFF_PROCESS:-$(sed -n 's/.*7nm_\([A-Z][A-Z]\)\.pm.*/\1/p' "$header" | head -n 1 | tr 'A-Z' 'a-z')}
-[ -n "$process" ] || fail "no process in $header"
+temp=$(sed -n 's/^\.temp *\([^ ]*\).*/\1/p' "$HEADER" | tail -n 1)
+[ -n "$temp" ] || fail "no .temp in $HEADER"
+process=${SIGNOFF_PROCESS:-$(sed -n 's/.*7nm_\([A-Z][A-Z]\)\.pm.*/\1/p' "$HEADER" | head -n 1 | tr 'A-Z' 'a-z')}
+[ -n "$process" ] || fail "no process in $HEADER"
 
 # TIA SIZES
 # Values are taken from the tia_rgc subcircuit itself, without its rfactor.
@@ -48,9 +47,9 @@ sizes=$(awk '
     $1 ~ /^[Nn]m(b|1|3)$/ {
         for (i = 6; i <= NF; i++)
             if ($i ~ /^nfin=/) { sub(/^nfin=/, "", $i); print "--fins-" tolower(substr($1, 2)), $i }
-    }' "$netlist")
+    }' "$NETLIST")
 for option in --rs --rb --r1 --r3 --rf --fins-mb --fins-m1 --fins-m3; do
-    [ "$(grep -c -- "^$option " <<< "$sizes")" -eq 1 ] || fail "$option not found once in tia_rgc of $netlist"
+    [ "$(grep -c -- "^$option " <<< "$sizes")" -eq 1 ] || fail "$option not found once in tia_rgc of $NETLIST"
 done
 
 # DECK
@@ -61,8 +60,8 @@ if grep -i '^\.include' "$deck" | grep -v -q '^\.include circuits/'; then
 fi
 {
     head -n 1 "$deck"
-    echo ".include $header"
-    echo ".include $netlist"
+    echo ".include $HEADER"
+    echo ".include $NETLIST"
     tail -n +2 "$deck" | grep -v -i '^\.include circuits/'
 } > rgc_tia.sp
 
@@ -74,10 +73,7 @@ export SPICE_USERINIT_DIR=$PWD
 spice_run "$PWD" rgc_tia || fail "the TIA run failed"
 grep -q '^rgc_tia done' rgc_tia.log || fail "the deck did not finish, see $PWD/rgc_tia.log"
 figure() {
-    local value
-    value=$(awk -v name="$1" '$1 == name && $2 == "=" { value = $3 } END { print value }' rgc_tia.log)
-    [[ $value =~ ^[-+0-9.eE]+$ ]] || fail "no number for $1 in $PWD/rgc_tia.log"
-    echo "$value"
+    value "$1" rgc_tia.log || fail "no number for $1 in $PWD/rgc_tia.log"
 }
 
 zt=$(figure zt_dbohm)
