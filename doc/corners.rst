@@ -322,42 +322,47 @@ Input node sweep
 ``make input-sweep`` runs the frontend deck at ss with the TIA input's pad and wire capacitance at
 1, 2 and 3 times nominal and the photodiode at 0.2, 0.3 and 0.4 pF (benches/input_sweep.sh), then
 the model's eye from a characterisation of five of those points (benches/input_eye.sh, the lane
-bench stopped after its 0 ppm model run, the mismatched die of seed 1). Commit f12afc7, schematic
-and model, outside CI. The sweep was not rerun on 78177ad, whose PMOS-input DC loop moves the
-noise at the nominal point from 20.46 to 20.65 pA/rtHz:
+bench stopped after its 0 ppm model run, the mismatched die of seed 1). The figures come from the
+tree of b794f7d, outside CI, and so include the PMOS-input DC loop of 78177ad. The first table is
+from the schematic (frontend deck), and the eye and margin are from the model.
 
 =====  =======  ========  ======  =========  =======
 Pad    Diode    zt        bw      noise      peaking
 (x)    (pF)     (dBOhm)   (GHz)   (pA/rtHz)  (dB)
 =====  =======  ========  ======  =========  =======
-1      0.2      58.86     10.68   19.07      2.23
-1      0.3      58.86     9.50    20.46      2.07
-1      0.4      58.87     8.53    22.23      1.88
-2      0.2      58.86     10.32   19.52      1.75
-2      0.3      58.86     9.27    20.77      1.64
-2      0.4      58.86     8.41    22.49      1.48
-3      0.2      58.86     9.93    20.11      1.30
-3      0.3      58.86     8.97    21.31      1.22
-3      0.4      58.86     8.18    23.09      1.10
+1      0.2      58.86     10.68   19.27      2.24
+1      0.3      58.86     9.50    20.65      2.08
+1      0.4      58.86     8.53    22.40      1.89
+2      0.2      58.86     10.33   19.71      1.76
+2      0.3      58.86     9.27    20.95      1.64
+2      0.4      58.86     8.42    22.66      1.49
+3      0.2      58.86     9.93    20.30      1.31
+3      0.3      58.86     8.97    21.48      1.22
+3      0.4      58.86     8.19    23.25      1.11
 =====  =======  ========  ======  =========  =======
 
-Every point meets the transimpedance, bandwidth and noise rows. The worst, three times the pad
-with a 0.4 pF photodiode, keeps 0.68 GHz of bandwidth and 1.9 pA/rtHz of noise to its rows. The
-first pass on 650cb3d missed bandwidth at 0.4 pF and noise everywhere.
+Every point meets the transimpedance, bandwidth and noise rows. Transimpedance stays at 58.86
+dBOhm, 0.86 dB above its 58 dBOhm row. Bandwidth falls and noise rises as either capacitance
+grows, and peaking falls from 2.24 to 1.11 dB. The worst point, three times the pad with a 0.4 pF
+photodiode, keeps 0.69 GHz of bandwidth to the 7.5 GHz row and 1.75 pA/rtHz of noise to the 25
+pA/rtHz row. Against f12afc7 the noise is 0.16 to 0.20 pA/rtHz higher at every point, and the
+bandwidth moves by 0.01 GHz at most. The first pass on 650cb3d missed bandwidth at 0.4 pF and noise
+everywhere.
 
 =====  =======  ==============  ==================  ====
 Pad    Diode    Model eye (mV)  Model margin (ps)   Code
 =====  =======  ==============  ==================  ====
-1      0.2      91.7            34.0                58
-1      0.3      91.7            32.1                59
-1      0.4      91.7            29.9                60
-2      0.3      91.4            34.5                61
-3      0.3      91.5            32.5                61
+1      0.2      91.5            34.8                59
+1      0.3      91.7            31.4                58
+1      0.4      91.4            34.8                61
+2      0.3      91.4            36.8                61
+3      0.3      90.9            36.5                63
 =====  =======  ==============  ==================  ====
 
-The eye at ss barely moves, because the postamp's peaking makes up for the slower input. The
-margin moves with the code that the logic found, since the code is the sampling phase that the
-CDR settled on, within its dither.
+The eye at ss stays between 90.9 and 91.7 mV, lowest at three times the pad. The margin, 31.4 to
+36.8 ps, moves with the code that the logic found, because the code is the sampling phase that the
+CDR settled on, within its dither. The nominal point settled on code 58 and has the smallest
+margin.
 
 First pass on 650cb3d
 ---------------------
