@@ -253,7 +253,8 @@ Doubled wire loads
 ------------------
 
 Doubled wire loads (cwire 0.3 fF) stand in for a layout, since no analog block is drawn. From the
-whole sign-off run on 78177ad, transistors with the lane's mismatched die, nominal beside doubled:
+whole sign-off run on 78177ad, repeated to the last digit by the whole run on 7a1378c, transistors
+with the lane's mismatched die, nominal beside doubled:
 
 .. list-table::
    :header-rows: 1

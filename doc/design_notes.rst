@@ -324,6 +324,13 @@ Lane
   with their own copy of the error pattern, and pi.sh searched none, so char.sh checked pi.sh's log
   from outside. Every command bench now runs ngspice through spice_run in benches/ngspice.sh,
   which also fails on a control script that reads a missing vector.
+- **CI over its time with the doubled-wire lanes last.** The whole run on 78177ad took 79 minutes,
+  because signoff starts runs in the order of the locked rows, and the doubled-wire rows came
+  last, so their three lanes started after every other bench and ended the spec check at 3602 s.
+  The locked limits now list the longest runs first. On 7a1378c the six lanes start together and
+  the spec check ends at 1331 s, against 1260 s of added job time over eight cores, and the whole
+  run takes 35 minutes. Every bench also ran in about half its earlier wall time on that host with
+  the same figures, so part of the drop is the host (README, run time).
 - **Editing a running bench.** bash reads a script as it runs, so editing benches/lane.sh during a
   run could corrupt it. Own runs execute a copy in their run folder.
 

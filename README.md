@@ -39,15 +39,18 @@ found on the model, and the lane bench compares its eye and margin with the mode
 ## Results
 
 All figures below come from one whole sign-off run, `bash .ci/run` on a clean clone of commit
-78177ad with an empty HOME (2026-12-21, 8 cores, `make check` 4747 s). Its run folder was
-build/signoff/girta in that clone, not kept. "Transistors" means the schematic netlists of every
+7a1378c with ../shared beside it, CI=true and an empty HOME (2026-12-21, 8 cores, `make check`
+2108 s). Its run folder was build/signoff/girta in that clone, not kept. Every figure repeats the
+earlier whole run on 78177ad to its last digit, since no circuit, bench setting or seed changed
+between the two. "Transistors" means the schematic netlists of every
 block on the kit's models, with estimated wire loads and junction areas. There is no layout, and
 no figure comes from an extracted layout. "Model" means the link model on tables that the same
 bench characterised at that corner. The transistor lane at every corner, with nominal and with
 doubled wire loads, ran with mismatch (one fixed die, seed 1, delvtrand on every FinFET of the
 slicers, s2d, postamp and DC loop) on the interpolator code and the four trims that girta_logic
 found on the model of that same die: code 60, 58 and 59 at tt, ss and ff with trims 0, -7, -1
-and 12 (d0, d1, e0, e1; e0 -2 at ff), and with doubled loads codes 59, 58 and 60.
+and 12 (d0, d1, e0, e1; e0 -2 at ff), and with doubled loads codes 59, 58 and 60 with the same
+trims except e1 11 at tt and 0, -6, 0 and 13 at ss.
 
 | Row | Limit | Figure (tt, ss, ff) | Source | Status |
 |---|---|---|---|---|
@@ -85,7 +88,7 @@ and 12 (d0, d1, e0, e1; e0 -2 at ff), and with doubled loads codes 59, 58 and 60
 | wire2x_eye_height, wire2x_sampling_margin (stretch) | reported | 105.2, 89.9, 98.3 mV; 33.2, 35.2, 32.6 ps | transistors, lane bench, cwire 0.3 fF | reported |
 | wire2x_energy (stretch) | at most 1.6 pJ/bit | 0.871 at tt | transistors, lane bench, cwire 0.3 fF | met |
 
-The DC loop's OTA is a PMOS-input stage since this run's commit: a 450-fin pair over 32-high
+The DC loop's OTA is a PMOS-input stage since commit 78177ad: a 450-fin pair over 32-high
 NMOS load stacks, which keeps every front-end FinFET 57 mV or more above VDSAT at ss (headroom
 bench, run by hand) and holds the offset that calibration cannot see to 1.94 mV sigma. With it
 the slicer bench meets slicer_offset at every corner (19.6, 17.6 and 22.4 mV before). The front
@@ -96,8 +99,8 @@ Three planted faults are caught: the CDR's swapped early and late votes fails th
 a TIA booster resistor written as 30k for 30 ohm fails bandwidth at ss, and the swapped
 interpolator decoder lines (c1b and c3b) fail pi_inl at their block. The same decoder swap
 judged on wakeup is not caught, because the bang-bang CDR still locks on the broken table (the
-model's worst wake-up moved from 477 to 765, 736 and 776 ns in the faults run on f12afc7, under
-the 2000 ns row). It stands in `signoff/pending`.
+model's worst wake-up moved from 477 to 708, 550 and 703 ns at tt, ss and ff in this run's faults
+stage, under the 2000 ns row). It stands in `signoff/pending`.
 
 The model bench also prints the RGC TIA's gain, poles and input noise by the equations of "A
 3.125-Gb/s inductorless transimpedance amplifier for optical communication in 0.35 um CMOS"
@@ -113,32 +116,44 @@ the design items found on the way.
 
 ## Run time
 
-The whole CI run took 79 minutes on 8 cores (`make check` 4747 s, of which the spec check 3602 s
-and the faults 974 s), over the 75 minutes that CI aims at and under its 120-minute limit. The
-run on f12afc7, before the PMOS-input DC loop, took 59 minutes. The new loop's 108 FinFETs, most
-of them in two 32-high load stacks, slow each dcloop run by about 28%, the characterisation by
-about 100 s and the doubled-wire lanes, which signoff starts last, so those lanes now end the
-spec check. A 4 ns lane transient at tt run alone costs 235 and 291 CPU seconds at nominal and
-doubled wire loads on 78177ad, against 236 and 228 on f12afc7, so the new loop slows the lane
-only with doubled wire loads. This stands in `signoff/pending` as ci_run_time. The spec check runs up to eight jobs
-at once. Each bench's wall time, from the run on 78177ad, added over its runs:
+The whole CI run on 7a1378c took 35 minutes on 8 cores (`make check` 2108 s: build and unit
+tests 61 s, spec check 1331 s, faults 716 s). That is under the 120-minute limit and over the 30
+minutes that the specification aims at, so it stands in `signoff/pending` as ci_run_time. The run
+on 78177ad took 79 minutes (spec check 3602 s, faults 974 s). Two things changed between them:
+
+- The locked limits now list the longest runs first, and signoff starts runs in the order of the
+  rows. The six lanes start at once beside the first two dcloop runs and end 765 to 882 s in,
+  while the remaining benches fill the other two cores and then all eight. The spec check ended
+  1331 s in, against 1260 s for its added job time spread over eight cores.
+- Every bench ran about half as long as on 78177ad (lane 765 to 882 s against 1554 to 1978 s,
+  dcloop 366 to 523 s against 744 to 862 s, model 236 to 275 s against 437 to 462 s), although no
+  circuit, bench setting or seed changed and every figure repeated. The difference lies in the
+  host and its load, not in the design.
+
+The floor is one lane run plus the faults stage, about 1600 s. The faults stage is set by the
+decoder-swap fault on wakeup, whose three model runs signoff takes two at a time (tt and ss in
+about 350 s, then ff in 365 s). The spec check runs up to eight jobs at once. Each bench's wall
+time in the run on 7a1378c, from its run folder's creation to its last file, added over its runs:
 
 | Bench | Runs | Wall time, each | Share of the added time |
 |---|---|---|---|
-| lane (mismatched netlist, characterisation, model and transistor lane) | 6 | 1554 to 1978 s | 55% |
-| dcloop | 6 | 744 to 862 s | 25% |
-| pi | 6 | 175 to 241 s | 7% |
-| model | 3 | 437 to 462 s | 7% |
-| slicer (32 seeds) | 3 | 234 to 400 s | 5% |
-| frontend, channel, logic | 6 | 0 to 31 s | under 1% |
-| faults (model and pi at three corners, frontend at ss, logic) | 4 | 974 s in all | apart |
+| lane (mismatched netlist, characterisation, model and transistor lane) | 6 | 765 to 882 s | 50% |
+| dcloop | 6 | 366 to 523 s | 25% |
+| pi | 6 | 183 to 218 s | 12% |
+| model | 3 | 236 to 275 s | 7% |
+| slicer (32 seeds) | 3 | 156 to 166 s | 5% |
+| frontend, channel, logic | 6 | 0 to 22 s | under 1% |
+| faults (model and pi at three corners, frontend at ss, logic) | 4 | 716 s in all | apart |
 
-The lane transient runs with a 2 ps step limit and KLU. It cost 3.6, 3.3 and 3.8 CPU seconds a
-simulated bit at tt, ss and ff over 301.5 bits (4.6, 3.9 and 4.8 with doubled wire loads),
-against 6.6 at the first lane's 1 ps step with Sparse. On the
-circuits of that study the eye moved by 0.44 mV and the margin by 0.08 ps between the two
-settings at tt. What was tried is in doc/lane_speed.rst. The characterisation behind the model
-takes 398 to 462 CPU seconds a corner, about two thirds of it the 64-code interpolator table.
+The lane transient runs with a 2 ps step limit and KLU. It cost 2.2, 2.0 and 2.2 CPU seconds a
+simulated bit at tt, ss and ff over 301.5 bits (2.2, 1.9 and 2.2 with doubled wire loads), against
+6.6 at the first lane's 1 ps step with Sparse on an earlier host. On the circuits of that study
+the eye moved by 0.44 mV and the margin by 0.08 ps between the two settings at tt. What was tried
+is in doc/lane_speed.rst. On 78177ad the doubled-wire lanes had cost about 28% more than the
+nominal ones, also in 4 ns transients run by hand. In this run they cost the same within 6%, and
+the cause of the earlier gap was not found. The
+characterisation behind the model takes 180 to 206 CPU seconds a corner, about 60% of it the
+64-code interpolator table.
 
 ## Set-up and commands
 
@@ -148,7 +163,8 @@ make, FFTW 3 (Debian's libfftw3-dev), Verilator 5, Icarus Verilog and the sign-o
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed stands in `signoff/pending`.
 
-On a fresh machine of this kind two commands do all the set-up and the work:
+Two commands do the work. Neither installs FFTW 3, so on a fresh machine of this kind
+libfftw3-dev must be installed first (`apt-get install libfftw3-dev`), as `bash .ci/run` does.
 
 | Command | What it does |
 |---|---|
