@@ -42,15 +42,15 @@ All figures below come from one whole sign-off run, `bash .ci/run` on a clean cl
 7a1378c with ../shared beside it, CI=true and an empty HOME (2026-12-21, 8 cores, `make check`
 2108 s). Its run folder was build/signoff/girta in that clone, not kept. Every figure repeats the
 earlier whole run on 78177ad to its last digit, since no circuit, bench setting or seed changed
-between the two. "Transistors" means the schematic netlists of every
-block on the kit's models, with estimated wire loads and junction areas. There is no layout, and
-no figure comes from an extracted layout. "Model" means the link model on tables that the same
-bench characterised at that corner. The transistor lane at every corner, with nominal and with
-doubled wire loads, ran with mismatch (one fixed die, seed 1, delvtrand on every FinFET of the
-slicers, s2d, postamp and DC loop) on the interpolator code and the four trims that girta_logic
-found on the model of that same die: code 60, 58 and 59 at tt, ss and ff with trims 0, -7, -1
-and 12 (d0, d1, e0, e1; e0 -2 at ff), and with doubled loads codes 59, 58 and 60 with the same
-trims except e1 11 at tt and 0, -6, 0 and 13 at ss.
+between the two. "Transistors" means the schematic netlists of every block on the kit's models,
+with estimated wire loads and junction areas. There is no layout, and no figure comes from an
+extracted layout. "Model" means the link model on tables that the same bench characterised at that
+corner. The transistor lane at every corner, with nominal and with doubled wire loads, ran with
+mismatch (one fixed die, seed 1, delvtrand on every FinFET of the slicers, s2d, postamp and DC
+loop) on the interpolator code and the four trims that girta_logic found on the model of that same
+die: code 60, 58 and 59 at tt, ss and ff with trims 0, -7, -1 and 12 (d0, d1, e0, e1; e0 -2 at
+ff), and with doubled loads codes 59, 58 and 60 with the same trims except e1 11 at tt and 0, -6,
+0 and 13 at ss.
 
 | Row | Limit | Figure (tt, ss, ff) | Source | Status |
 |---|---|---|---|---|
@@ -151,9 +151,8 @@ simulated bit at tt, ss and ff over 301.5 bits (2.2, 1.9 and 2.2 with doubled wi
 the eye moved by 0.44 mV and the margin by 0.08 ps between the two settings at tt. What was tried
 is in doc/lane_speed.rst. On 78177ad the doubled-wire lanes had cost about 28% more than the
 nominal ones, also in 4 ns transients run by hand. In this run they cost the same within 6%, and
-the cause of the earlier gap was not found. The
-characterisation behind the model takes 180 to 206 CPU seconds a corner, about 60% of it the
-64-code interpolator table.
+the cause of the earlier gap was not found. The characterisation behind the model takes 180 to 206
+CPU seconds a corner, about 60% of it the 64-code interpolator table.
 
 ## Set-up and commands
 
