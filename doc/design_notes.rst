@@ -329,8 +329,9 @@ Lane
   last, so their three lanes started after every other bench and ended the spec check at 3602 s.
   The locked limits now list the longest runs first. On 7a1378c the six lanes start together and
   the spec check ends at 1331 s, against 1260 s of added job time over eight cores, and the whole
-  run takes 35 minutes. Every bench also ran in about half its earlier wall time on that host with
-  the same figures, so part of the drop is the host (README, run time).
+  run takes 35 minutes (38 in a second run on 0b48f48). Every bench also ran in about half its
+  earlier wall time on that host with the same figures, so part of the drop is the host (README,
+  run time).
 - **Editing a running bench.** bash reads a script as it runs, so editing benches/lane.sh during a
   run could corrupt it. Own runs execute a copy in their run folder.
 

@@ -119,21 +119,27 @@ the design items found on the way.
 The whole CI run on 7a1378c took 35 minutes on 8 cores (`make check` 2108 s: build and unit
 tests 61 s, spec check 1331 s, faults 716 s). That is under the 120-minute limit and over the 30
 minutes that the specification aims at, so it stands in `signoff/pending` as ci_run_time. The run
-on 78177ad took 79 minutes (spec check 3602 s, faults 974 s). Two things changed between them:
+on 78177ad took 79 minutes (spec check 3602 s, faults 974 s). A second whole run, on 0b48f48,
+whose tree differs from 7a1378c in README.md, doc/ and the text of `signoff/pending` alone, gave
+every figure again and took 38 minutes (`make check` 2292 s: spec check 1851 s, faults 351 s).
+Two things changed from 78177ad:
 
 - The locked limits now list the longest runs first, and signoff starts runs in the order of the
   rows. The six lanes start at once beside the first two dcloop runs and end 765 to 882 s in,
   while the remaining benches fill the other two cores and then all eight. The spec check ended
   1331 s in, against 1260 s for its added job time spread over eight cores.
-- Every bench ran about half as long as on 78177ad (lane 765 to 882 s against 1554 to 1978 s,
-  dcloop 366 to 523 s against 744 to 862 s, model 236 to 275 s against 437 to 462 s), although no
-  circuit, bench setting or seed changed and every figure repeated. The difference lies in the
-  host and its load, not in the design.
+- In the run on 7a1378c every bench ran about half as long as on 78177ad (lane 765 to 882 s
+  against 1554 to 1978 s, dcloop 366 to 523 s against 744 to 862 s, model 236 to 275 s against
+  437 to 462 s), although no circuit, bench setting or seed changed and every figure repeated. In
+  the run on 0b48f48, on the same host, the lanes took 1227 to 1434 s, while the decoder-swap
+  fault's model runs, two at a time, took 175 to 181 s against 350 to 365 s. A run's time moves
+  by nearly a factor of two with the host's load, not with the design.
 
-The floor is one lane run plus the faults stage, about 1600 s. The faults stage is set by the
-decoder-swap fault on wakeup, whose three model runs signoff takes two at a time (tt and ss in
-about 350 s, then ff in 365 s). The spec check runs up to eight jobs at once. Each bench's wall
-time in the run on 7a1378c, from its run folder's creation to its last file, added over its runs:
+The floor is one lane run plus the faults stage, 1600 s and 1790 s in the two runs. The faults
+stage is set by the decoder-swap fault on wakeup, whose three model runs signoff takes two at a
+time (in the run on 7a1378c tt and ss in about 350 s, then ff in 365 s). The spec check runs up to
+eight jobs at once. Each bench's wall time in the run on 7a1378c, from its run folder's creation
+to its last file, added over its runs:
 
 | Bench | Runs | Wall time, each | Share of the added time |
 |---|---|---|---|
