@@ -251,6 +251,7 @@ front_end() {
 Vlane vdd 0 {vdd}
 Iref 0 iref dc 20e-6
 Vfast fast 0 $1
+Vmid mid 0 0
 Vpreset preset 0 0
 Vmute mute 0 0
 Rlo lo 0 1k
@@ -260,7 +261,7 @@ Xbias iref nb_tia nb_cml nb_ota vdd 0 bias
 Xtia in tout nb_tia vdd 0 tia_rgc
 Xrep ref nb_tia vdd 0 tia_replica
 Vsink in sinkd 0
-Xdc tout ref fast preset sinkd nb_ota vdd 0 dc_loop
+Xdc tout ref fast mid preset sinkd nb_ota vdd 0 dc_loop
 Xs2d tout ref mute s2p s2n nb_cml vdd 0 s2d
 Xpa s2p s2n pop pon nb_cml vdd 0 postamp
 NET

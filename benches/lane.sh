@@ -97,14 +97,14 @@ lane_deck() {
             pins $slicer $(trim $(echo $trims | cut -d' ' -f$index))
             index=$(( index + 1 ))
         done
-        pins dc_ 0 0
+        pins dc_ 0 0 0
         echo "Rmute mute 0 1k"
         echo
         echo "Xlane in iref i q ib qb"
         echo "+ cd0 cd1 cd2 cd3 cd4 cd5 ce0 ce1 ce2 ce3 ce4 ce5"
         echo "+ td0_0 td0_1 td0_2 td0_3 td0_4 td0_5 td1_0 td1_1 td1_2 td1_3 td1_4 td1_5"
         echo "+ te0_0 te0_1 te0_2 te0_3 te0_4 te0_5 te1_0 te1_1 te1_2 te1_3 te1_4 te1_5"
-        echo "+ dc_0 dc_1 mute"
+        echo "+ dc_0 dc_1 dc_2 mute"
         echo "+ din0 din1 din2 din3 din4 din5 din6 din7 ein0 ein1 ein2 ein3 ein4 ein5 ein6 ein7 clk_hs vdd vdds 0 lane"
         echo
         echo "* LOGIC INPUT LOADS"

@@ -22,6 +22,7 @@ module logic_reset_tb;
   logic [5:0]  trim_e1;
   logic        dc_preset;
   logic        dc_fast;
+  logic        dc_mid;
   logic        mute;
   logic [15:0] word;
   logic        word_valid;
@@ -49,7 +50,8 @@ module logic_reset_tb;
            + count_unknown(128'(pi_code_edge), 6) + count_unknown(128'(trim_d0), 6)
            + count_unknown(128'(trim_d1), 6) + count_unknown(128'(trim_e0), 6)
            + count_unknown(128'(trim_e1), 6) + count_unknown(128'(dc_preset), 1)
-           + count_unknown(128'(dc_fast), 1) + count_unknown(128'(mute), 1)
+           + count_unknown(128'(dc_fast), 1) + count_unknown(128'(dc_mid), 1)
+           + count_unknown(128'(mute), 1)
            + count_unknown(128'(word), 16) + count_unknown(128'(word_valid), 1)
            + count_unknown(128'(state), 3) + count_unknown(128'(fail), 3)
            + count_unknown(128'(clk_word), 1);

@@ -32,8 +32,9 @@ Cwin in 0 {cwire*cfactor}
 * FRONT END, MUTED
 Xtia in tout nb_tia vdd 0 tia_rgc
 Xrep ref nb_tia vdd 0 tia_replica
-Xdc tout ref fast preset in nb_ota vdd 0 dc_loop
+Xdc tout ref fast mid preset in nb_ota vdd 0 dc_loop
 Vfast fast 0 0
+Vmid mid 0 0
 Vpreset preset 0 0
 Xs2d tout ref mute s2p s2n nb_cml vdd 0 s2d
 Vmute mute 0 {vdd}

@@ -217,6 +217,7 @@ circuit() {
 Vlane vdd 0 {vdd}
 Iref 0 iref dc 20e-6
 Vfast fast 0 0
+Vmid mid 0 0
 Vpreset preset 0 0
 Vmute mute 0 $mute
 Rlo lo 0 1k
@@ -226,7 +227,7 @@ Cw1 in 0 {cwire*cfactor}
 Xbias iref nb_tia nb_cml nb_ota vdd 0 bias
 Xtia in tout nb_tia vdd 0 tia_rgc
 Xrep ref nb_tia vdd 0 tia_replica
-Xdc tout ref fast preset in nb_ota vdd 0 dc_loop
+Xdc tout ref fast mid preset in nb_ota vdd 0 dc_loop
 Xs2d tout ref mute s2p s2n nb_cml vdd 0 s2d
 Xpa s2p s2n pop pon nb_cml vdd 0 postamp
 Xd1 pop pon lo vdd 0 slicer_load

@@ -1,4 +1,4 @@
-.subckt dc_loop sense ref fast preset sink nb vdd vss
+.subckt dc_loop sense ref fast mid preset sink nb vdd vss
 
 * CONTROL INVERTERS
 Nfbp fastb fast vdd vdd pmos_lvt nfin=2 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
@@ -18,11 +18,11 @@ Nfoin faston fastonb vss vss nmos_lvt nfin=1 adej=7.29e-16 asej=7.29e-16 pdej=5.
 * AVERAGING FILTERS
 * 5.3 MHz normal and 160 MHz fast. The normal pole sits ten times above the loop crossover at
 * 1 mA, since a closer pole peaks the loop's high-pass response.
-Rsa sense mid {10e3*rfactor}
-Rsb mid avg {290e3*rfactor}
+Rsa sense smid {10e3*rfactor}
+Rsb smid avg {290e3*rfactor}
 Cs avg vss {100e-15*cfactor}
-Nfsn mid fast avg vss nmos_lvt nfin=2 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nfsp mid fastb avg vdd pmos_lvt nfin=2 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nfsn smid fast avg vss nmos_lvt nfin=2 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nfsp smid fastb avg vdd pmos_lvt nfin=2 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 * ref carries data picked up through the s2d pair, so it is filtered and bypassed alike. Without
 * the bypass, the 0.17 V step of s1 at the start of fast mode kicked rflt by 6.6 mV through Nb's
 * gate, and the 100 ns filter held that error through most of fast mode.
@@ -168,7 +168,7 @@ Nsk sink sg vss vss nmos_lvt nfin=80 adej=5.832e-14 asej=5.832e-14 pdej=4.32e-06
 Cw1 grp 0 {cwire*cfactor}
 Cw2 fastb 0 {cwire*cfactor}
 Cw3 presetb 0 {cwire*cfactor}
-Cw4 mid 0 {cwire*cfactor}
+Cw4 smid 0 {cwire*cfactor}
 Cw5 avg 0 {cwire*cfactor}
 Cw6 rmid 0 {cwire*cfactor}
 Cw7 rflt 0 {cwire*cfactor}

@@ -2,7 +2,7 @@
 + cd0 cd1 cd2 cd3 cd4 cd5 ce0 ce1 ce2 ce3 ce4 ce5
 + td0_0 td0_1 td0_2 td0_3 td0_4 td0_5 td1_0 td1_1 td1_2 td1_3 td1_4 td1_5
 + te0_0 te0_1 te0_2 te0_3 te0_4 te0_5 te1_0 te1_1 te1_2 te1_3 te1_4 te1_5
-+ dc_preset dc_fast mute
++ dc_preset dc_fast dc_mid mute
 + din0 din1 din2 din3 din4 din5 din6 din7 ein0 ein1 ein2 ein3 ein4 ein5 ein6 ein7 clk_hs vdd vdds vss
 
 * PAD
@@ -16,7 +16,7 @@ Xbias iref nb_tia nb_cml nb_ota vdd vss bias
 * FRONT END
 Xtia in tout nb_tia vdd vss tia_rgc
 Xrep ref nb_tia vdd vss tia_replica
-Xdc tout ref dc_fast dc_preset in nb_ota vdd vss dc_loop
+Xdc tout ref dc_fast dc_mid dc_preset in nb_ota vdd vss dc_loop
 Xs2d tout ref mute s2p s2n nb_cml vdd vss s2d
 Xpa s2p s2n pop pon nb_cml vdd vss postamp
 

@@ -71,6 +71,7 @@ struct Controls {
     std::array<int, 4> trim{};  // signed trim codes, d0 d1 e0 e1
     bool preset = false;
     bool fast = false;
+    bool mid = false;
     bool mute = false;
 };
 

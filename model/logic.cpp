@@ -45,6 +45,7 @@ void Logic::collect()
     outputs_.trim = {top.trim_d0, top.trim_d1, top.trim_e0, top.trim_e1};
     outputs_.preset = top.dc_preset;
     outputs_.fast = top.dc_fast;
+    outputs_.mid = top.dc_mid;
     outputs_.mute = top.mute;
     outputs_.word = top.word;
     outputs_.word_valid = top.word_valid;

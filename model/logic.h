@@ -13,6 +13,7 @@ struct LogicOutputs {
     std::array<int, 4> trim{};  // sign and magnitude, d0 d1 e0 e1
     bool preset = false;
     bool fast = false;
+    bool mid = false;
     bool mute = false;
     std::uint16_t word = 0;
     bool word_valid = false;

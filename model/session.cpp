@@ -42,6 +42,7 @@ Controls Session::controls() const
         controls.trim[index] = signed_trim(out.trim[index]);
     controls.preset = out.preset;
     controls.fast = out.fast;
+    controls.mid = out.mid;
     controls.mute = out.mute;
     return controls;
 }

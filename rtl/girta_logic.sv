@@ -17,6 +17,7 @@ module girta_logic (
     output logic [5:0]  trim_e1,
     output logic        dc_preset,
     output logic        dc_fast,
+    output logic        dc_mid,
     output logic        mute,
     output logic [15:0] word,
     output logic        word_valid,
@@ -168,6 +169,7 @@ module girta_logic (
       trim_e1   <= '0;
       dc_preset <= 1'b1;
       dc_fast   <= 1'b0;
+      dc_mid    <= 1'b0;
       mute      <= 1'b0;
     end else begin
       trim_d0   <= trim_override ? trim_manual_d0 : cal_trim_d0;
@@ -176,6 +178,7 @@ module girta_logic (
       trim_e1   <= trim_override ? trim_manual_e1 : cal_trim_e1;
       dc_preset <= analog_override ? analog_manual[0] : sequence_preset;
       dc_fast   <= analog_override ? analog_manual[1] : sequence_fast;
+      dc_mid    <= 1'b0;
       mute      <= analog_override ? analog_manual[2] : sequence_mute;
     end
 
