@@ -4,6 +4,11 @@ module logic_reset_tb;
   localparam int HALF_PERIOD = 320;      // clk_hs at 1.5625 GHz
   localparam int PRESET_WORDS_ADDRESS = 6'h01;
   localparam int PRESET_WORDS_RESET   = 32;
+  localparam int FAST_WORDS_ADDRESS   = 6'h02;
+  localparam int ANALOG_ADDRESS       = 6'h0d;
+  localparam int MID_WORDS_ADDRESS    = 6'h0f;
+  localparam int MID_WORDS_TEST       = 9;
+  localparam int MID_STATE            = 3;
 
   logic        clk_hs;
   logic        rst_n;
@@ -26,7 +31,7 @@ module logic_reset_tb;
   logic        mute;
   logic [15:0] word;
   logic        word_valid;
-  logic [2:0]  state;
+  logic [3:0]  state;
   logic [2:0]  fail;
   logic        clk_word;
 
@@ -34,6 +39,8 @@ module logic_reset_tb;
   integer unknown_bits = 0;
   integer word_edges = 0;
   integer preset_words_read = -1;
+  integer mid_high = 0;
+  integer mid_state_words = 0;
   logic   running = 1'b0;
 
   girta_logic dut (.*);
@@ -53,7 +60,7 @@ module logic_reset_tb;
            + count_unknown(128'(dc_fast), 1) + count_unknown(128'(dc_mid), 1)
            + count_unknown(128'(mute), 1)
            + count_unknown(128'(word), 16) + count_unknown(128'(word_valid), 1)
-           + count_unknown(128'(state), 3) + count_unknown(128'(fail), 3)
+           + count_unknown(128'(state), 4) + count_unknown(128'(fail), 3)
            + count_unknown(128'(clk_word), 1);
   endfunction
 
@@ -69,6 +76,17 @@ module logic_reset_tb;
 
   task automatic word_cycles(input integer count);
     repeat (count) @(negedge clk_word);
+  endtask
+
+  task automatic write_register(input logic [5:0] address, input logic [15:0] value);
+    @(negedge clk_hs);
+    while (clk_word !== 1'b0) @(negedge clk_hs);
+    reg_addr  = address;
+    reg_wdata = value;
+    reg_write = 1'b1;
+    @(posedge clk_word);
+    @(negedge clk_hs);
+    reg_write = 1'b0;
   endtask
 
   task automatic read_register(input logic [5:0] address);
@@ -129,6 +147,34 @@ module logic_reset_tb;
 
     if (preset_words_read !== PRESET_WORDS_RESET)
       $fatal(1, "reset test: PRESET_WORDS read %0d, expected %0d", preset_words_read, PRESET_WORDS_RESET);
+
+    // MID STEP
+    write_register(6'(PRESET_WORDS_ADDRESS), 16'd2);
+    write_register(6'(FAST_WORDS_ADDRESS), 16'd2);
+    write_register(6'(MID_WORDS_ADDRESS), 16'(MID_WORDS_TEST));
+    write_register(6'h00, 16'h0001);
+    repeat (MID_WORDS_TEST + 20) begin
+      @(posedge clk_word);
+      #1;
+      if (state == 4'(MID_STATE)) mid_state_words++;
+      if (dc_mid === 1'b1) mid_high++;
+      if (dc_mid === 1'b1 && (dc_fast !== 1'b0 || dc_preset !== 1'b0 || mute !== 1'b0))
+        $fatal(1, "reset test: dc_mid high with another DC-loop control");
+    end
+    if (mid_state_words != MID_WORDS_TEST || mid_high != MID_WORDS_TEST)
+      $fatal(1, "reset test: MID lasted %0d words with dc_mid high for %0d, expected %0d",
+             mid_state_words, mid_high, MID_WORDS_TEST);
+
+    // MID UNDER ANALOG OVERRIDE
+    write_register(6'h00, 16'h0000);
+    write_register(6'(ANALOG_ADDRESS), 16'h0008);
+    write_register(6'h00, 16'h0008);
+    word_cycles(2);
+    if ({dc_mid, mute, dc_fast, dc_preset} !== 4'b1000)
+      $fatal(1, "reset test: ANALOG_MANUAL 0x8 drives dc_mid %b mute %b dc_fast %b dc_preset %b",
+             dc_mid, mute, dc_fast, dc_preset);
+    unknown_bits += outputs_unknown();
+
     $display("unknown_bits = %0d", unknown_bits);
     $finish;
   end

@@ -25,8 +25,9 @@ echo "mismatch_sigma_mv = $(awk -v s=$SIGMA 'BEGIN { print s * 1e3 }')"
 sed -n 's/^mismatch_devices = /mismatch_devices = /p' "$RUN/mismatch.txt"
 
 # CHARACTERISATION AT THIS CORNER
-SIGNOFF_NETLIST=$RUN/netlist_mismatch.sp bash "$ROOT/benches/char.sh" "$RUN/char" > "$RUN/char.txt" 2> "$RUN/char.log" \
-    || { cat "$RUN/char.log" >&2; echo "model: characterisation failed" >&2; exit 1; }
+# The DC loop's seed runs draw their own mismatch, so they take the netlist without the lane's.
+CHAR_BASE_NETLIST=$SIGNOFF_NETLIST SIGNOFF_NETLIST=$RUN/netlist_mismatch.sp bash "$ROOT/benches/char.sh" "$RUN/char" \
+    > "$RUN/char.txt" 2> "$RUN/char.log" || { cat "$RUN/char.log" >&2; echo "model: characterisation failed" >&2; exit 1; }
 cat "$RUN/char.txt"
 
 # RGC EQUATIONS BESIDE NGSPICE
@@ -34,24 +35,36 @@ cat "$RUN/char.txt"
     || { cat "$RUN/rgc.log" >&2; echo "model: the RGC comparison failed" >&2; exit 1; }
 cat "$RUN/rgc.txt"
 
-# COLD START AT +200 AND -200 PPM, PRBS31
-# The data phase at power-up is arbitrary, so each offset starts at eight data phases across the
-# 160 ps clock period. Every step time is printed for the first phase, the wake-up time for all.
-wakes=()
-for ppm in 200 -200; do
-    for shift in 0 20 40 60 80 100 120 140; do
-        name=wake_${ppm/-/m}_${shift}ps
-        "$MODEL" wake --char "$RUN/char" --ppm $ppm --shift ${shift}e-12 --pattern prbs31 --trace "$RUN/$name.trace" \
-            > "$RUN/$name.txt" 2> "$RUN/$name.log" || { cat "$RUN/$name.log" >&2; echo "model: $name failed" >&2; exit 1; }
-        if [[ $shift == 0 ]]; then
-            sed -E "s/^([a-z0-9_]+) = /${name}_\1 = /" "$RUN/$name.txt"
-        else
-            sed -E -n "s/^(wakeup_ns|fail) = /${name}_\1 = /p" "$RUN/$name.txt"
-        fi
-        wakes+=("$RUN/$name.txt")
-    done
-done
-awk -v name=wakeup_ns -f "$ROOT/benches/worst.awk" "${wakes[@]}"
+# COLD STARTS
+# Every combination of +200 and -200 ppm, 100 uA and 1 mA average (100 uApp), 16 PRBS31 start
+# phases and each fixed seed's DC-loop steps. They run in one process at about 11 ms a wake
+# (22 s for 32 seeds at ss), since a process of its own would spend 0.1 s reading the tables.
+# The phases are spread evenly over the sequence, the first at its seed, and each takes one of
+# eight data phases across the 160 ps clock period. A wake that never reaches READY counts the
+# limit as its wake-up time and the DC error where it stopped.
+"$MODEL" coldstart --char "$RUN/char" --ppm 200,-200 --mean 100e-6,1e-3 --pp 100e-6 --phases 16 --shifts 8 \
+    --dc-seeds all --cases "$RUN/cold_starts.txt" > "$RUN/cold.txt" 2> "$RUN/cold.log" \
+    || { cat "$RUN/cold.log" >&2; echo "model: the cold starts failed" >&2; exit 1; }
+cat "$RUN/cold.txt"
+
+# The worst wake-up again on its own, for its trace, and as a check on the sweep
+figure() {
+    local found
+    found=$(awk -v name="$1" '$1 == name && $2 == "=" { print $3 }' "$2")
+    [[ $found =~ ^-?[0-9.]+([eE][-+]?[0-9]+)?$ ]] || { echo "model: no single $1 in $2" >&2; return 1; }
+    echo "$found"
+}
+worst_ppm=$(figure worst_ppm "$RUN/cold.txt")
+worst_mean=$(figure worst_mean_a "$RUN/cold.txt")
+worst_phase=$(figure worst_prbs_phase "$RUN/cold.txt")
+worst_shift=$(figure worst_shift_s "$RUN/cold.txt")
+worst_seed=$(figure worst_dc_seed "$RUN/cold.txt")
+worst_wakeup=$(figure wakeup_ns "$RUN/cold.txt")
+"$MODEL" wake --char "$RUN/char" --pattern prbs31 --pp 100e-6 --ppm "$worst_ppm" --mean "$worst_mean" --shift "$worst_shift" \
+    --prbs-phase "$worst_phase" --dc-seed "$worst_seed" --trace "$RUN/worst_wake.trace" > "$RUN/worst_wake.txt" \
+    2> "$RUN/worst_wake.log" || { cat "$RUN/worst_wake.log" >&2; echo "model: the worst wake failed" >&2; exit 1; }
+alone=$(figure wakeup_ns "$RUN/worst_wake.txt")
+[[ $alone == "$worst_wakeup" ]] || { echo "model: the worst wake-up gives $alone ns alone, $worst_wakeup ns in the sweep" >&2; exit 1; }
 
 # STRETCH ROWS, MODEL ESTIMATES
 "$MODEL" jtol --char "$RUN/char" --sj-hz 5e6 --bits 1000000 > "$RUN/jtol.txt" 2> "$RUN/jtol.log" \

@@ -2,8 +2,8 @@ Logic
 =====
 
 girta_logic is the digital back end of the lane. It takes the sixteen retimed slicer streams on
-clk_hs, builds 16-bit words, and runs the wake-up sequence that settles the DC loop, trims the four
-slicers, locks the CDR and checks a PRBS. It is synthesisable SystemVerilog under rtl/, one module
+clk_hs, builds 16-bit words, and runs the wake-up sequence that settles the DC loop through its
+fast and mid modes, trims the four slicers, locks the CDR and checks a PRBS. It is synthesisable SystemVerilog under rtl/, one module
 a file:
 
 ============================ ==============================================================
@@ -44,10 +44,11 @@ trim_e0      out       6     clk_word slicer trim of e0, as trim_d0
 trim_e1      out       6     clk_word slicer trim of e1, as trim_d0
 dc_preset    out       1     clk_word DC-loop filter preset, 1 in reset and IDLE
 dc_fast      out       1     clk_word DC-loop fast mode
+dc_mid       out       1     clk_word DC-loop mid mode
 mute         out       1     clk_word s2d mute
 word         out       16    clk_word recovered data, bit 0 the oldest
 word_valid   out       1     clk_word high in READY
-state        out       3     clk_word wake-up step
+state        out       4     clk_word wake-up step
 fail         out       3     clk_word reason of a failure, held until the next start
 clk_word     out       1              781.25 MHz word clock, clk_hs divided by two inside the logic
 ============ ========= ===== ======== ==================================================================
@@ -85,7 +86,7 @@ Address Name            Bits     Reset   Meaning
 0x00    CONTROL         0        0       start: a rising edge starts the sequence, 0 returns to IDLE
 0x00    CONTROL         1        0       code override: the data code walks to CODE_MANUAL
 0x00    CONTROL         2        0       trim override: the trims come from TRIM_MANUAL_D and _E
-0x00    CONTROL         3        0       analog override: dc_preset, dc_fast, mute from ANALOG_MANUAL
+0x00    CONTROL         3        0       analog override: dc_preset, dc_fast, dc_mid, mute from ANALOG_MANUAL
 0x00    CONTROL         4        0       CDR freeze: code and integral held
 0x00    CONTROL         5        0       prbs7: the PRBS step checks PRBS7 instead of PRBS31
 0x01    PRESET_WORDS    15:0     32      length of PRESET (41 ns)
@@ -107,13 +108,15 @@ Address Name            Bits     Reset   Meaning
 0x0D    ANALOG_MANUAL   0        1       dc_preset under analog override
 0x0D    ANALOG_MANUAL   1        0       dc_fast under analog override
 0x0D    ANALOG_MANUAL   2        0       mute under analog override
+0x0D    ANALOG_MANUAL   3        0       dc_mid under analog override
 0x0E    CAL_SETTLE      7:0      4       words discarded after a trim or mute change
-0x10    STATUS          2:0      0       state
-0x10    STATUS          5:3      0       fail
-0x10    STATUS          6        0       CDR locked
-0x10    STATUS          7        0       PRBS pass (selected checker)
-0x10    STATUS          8        0       PRBS7 checker synced
-0x10    STATUS          9        0       PRBS31 checker synced
+0x0F    MID_WORDS       15:0     563     length of MID (721 ns)
+0x10    STATUS          3:0      0       state
+0x10    STATUS          6:4      0       fail
+0x10    STATUS          7        0       CDR locked
+0x10    STATUS          8        0       PRBS pass (selected checker)
+0x10    STATUS          9        0       PRBS7 checker synced
+0x10    STATUS          10       0       PRBS31 checker synced
 0x11    CODE            5:0      0       binary data code
 0x12    TRIM_D          5:0      0       d0 trim on the slicer
 0x12    TRIM_D          13:8     0       d1 trim on the slicer
@@ -125,7 +128,7 @@ Address Name            Bits     Reset   Meaning
 0x17    FREQUENCY       15:0     0       CDR integral register, signed, 2^-16 codes a word a unit
 ======= =============== ======== ======= ==============================================================
 
-Registers 0x00 to 0x0E read back what was written. Registers from 0x10 up are read-only. A read of
+Registers 0x00 to 0x0F read back what was written. Registers from 0x10 up are read-only. A read of
 CODE_MANUAL and the manual trims returns the stored value whether or not the override is on, and
 TRIM_D and TRIM_E return the trims that the slicers actually receive.
 
@@ -138,11 +141,12 @@ State Name      Action                                        Leaves   Time-out,
 0     IDLE      dc_preset on, waits for a rising start        start    none
 1     PRESET    dc_preset on                                  fixed    none
 2     FAST      dc_fast on                                    fixed    none
-3     CALIBRATE normal DC loop, mute on, trim search          done     CAL_TIMEOUT, 1 CALIBRATION
-4     BALANCE   mute off, data slicers must be balanced       balanced BALANCE_TIMEOUT, 2 BALANCE
-5     LOCK      CDR runs, lock detector watched               locked   LOCK_TIMEOUT, 3 LOCK
-6     PRBS      selected checker must stay clean              pass     PRBS_TIMEOUT, 4 PRBS
-7     READY     CDR runs, word_valid high                     never    none
+3     MID       dc_mid on                                     fixed    none
+4     CALIBRATE normal DC loop, mute on, trim search          done     CAL_TIMEOUT, 1 CALIBRATION
+5     BALANCE   mute off, data slicers must be balanced       balanced BALANCE_TIMEOUT, 2 BALANCE
+6     LOCK      CDR runs, lock detector watched               locked   LOCK_TIMEOUT, 3 LOCK
+7     PRBS      selected checker must stay clean              pass     PRBS_TIMEOUT, 4 PRBS
+8     READY     CDR runs, word_valid high                     never    none
 ===== ========= ============================================= ======== ==========================
 
 A step that waits for a condition lasts at most its time-out in words. A fixed step lasts exactly
@@ -152,30 +156,68 @@ Clearing start returns the state to IDLE from any step but leaves fail as it was
 fails with code 1 when a trim ends at magnitude 31 and its slicer still gave 64 equal samples in the
 last step. Under trim override the CALIBRATE step lasts one word and the manual trims are used.
 
-The analog outputs are registered once more in the top, so dc_preset, dc_fast and mute change one
-word after the state. The CDR runs in LOCK, PRBS and READY only, and a rising start clears its
-integral. WAKE_WORDS counts every word in which the state is neither IDLE nor READY and no failure
-is held.
+The analog outputs are registered once more in the top, so dc_preset, dc_fast, dc_mid and mute
+change one word after the state. At most one of dc_preset, dc_fast and dc_mid is high at a time,
+unless ANALOG_MANUAL sets more under analog override. The CDR runs in LOCK, PRBS and READY only,
+and a rising start clears its integral. WAKE_WORDS counts every word in which the state is neither
+IDLE nor READY and no failure is held.
 
 Wake-up sequence
 ----------------
 
-With the reset values, a write of CONTROL = 1 runs the steps below. The typical times come from a
-Verilator run of girta_logic against a simple behavioural channel outside the benches (PRBS31,
-110 mV of eye, 2 mV rms of noise, offsets up to 31 mV, +200, 0 and -200 ppm, four data phases). Every time-out is well above its typical time, and the fixed steps
-and all time-outs together take 1437 words (1.84 us), which bounds a successful wake-up.
+With the reset values, a write of CONTROL = 1 runs the steps below. The typical times are those of
+the link model with the Verilated logic, on the synthetic tables of the logic bench at +200 and
+-200 ppm and on ss tables at eight data phases, which give the same step lengths.
 
-========= ============== ============= ===================================================
-Step      Typical        Limit         What sets it
-========= ============== ============= ===================================================
-PRESET    32 words 41 ns 32 words      PRESET_WORDS
-FAST      125 w, 160 ns  125 words     FAST_WORDS, the 100 ns fast settle with margin
-CALIBRATE 73 w, 93 ns    160 words     6 steps of CAL_SETTLE + 8 words
-BALANCE   12 w, 15 ns    120 words     CAL_SETTLE + one 8-word window
-LOCK      33 to 97 words 600 words     acquisition, then one to three 32-word windows
-PRBS      65 w, 83 ns    400 words     PRBS_WORDS after the checker's sync
-Total     340 to 404 w   1437 words    435 to 517 ns, start to READY
-========= ============== ============= ===================================================
+========= =============== ============= ===================================================
+Step      Typical         Limit         What sets it
+========= =============== ============= ===================================================
+PRESET    32 words, 41 ns 32 words      PRESET_WORDS
+FAST      125 w, 160 ns   125 words     FAST_WORDS, the 100 ns fast settle with margin
+MID       563 w, 721 ns   563 words     MID_WORDS, 1.2 mid time constants at ss
+CALIBRATE 73 w, 93 ns     160 words     6 steps of CAL_SETTLE + 8 words
+BALANCE   20 w, 26 ns     120 words     CAL_SETTLE + two 8-word windows
+LOCK      33 to 97 words  600 words     acquisition, then one to three 32-word windows
+PRBS      65 w, 83 ns     400 words     PRBS_WORDS after the checker's sync
+Total     911 to 975 w    2000 words    1167 to 1249 ns, start to READY
+========= =============== ============= ===================================================
+
+The fixed steps and all time-outs together take 2000 words (2.56 us), more than the 2 us wake-up
+limit. The time-outs therefore do not bound a successful wake-up within the limit, and the limit is
+held by the measured wake-up, which MID dominates.
+
+Mid mode
+--------
+
+Fast mode leaves two errors behind. The loop balances on the fast mode's own mirror, whose mismatch
+stays as a step when fast mode ends, and the sink follows the low-frequency content of the pattern.
+MID runs the loop on the normal mode's devices at a time constant between the two, about 240 ns at
+ff and 600 ns at ss for 100 uA, and both errors decay before calibration. MID_WORDS is 1.2 of the
+ss time constant, 563 words. A slower mid mode on silicon needs MID_WORDS raised in proportion.
+MID_WORDS = 0 gives a MID step of one word, as for the other fixed steps.
+
+Time-outs
+---------
+
+Every time-out register is reached by a case of the logic bench (tests/cases/logic/cases.txt).
+PRESET, FAST and MID are fixed lengths and have none.
+
+=============== ========= ================================== ========================================
+Time-out        Fail code Cases                              How the case reaches it
+=============== ========= ================================== ========================================
+CAL_TIMEOUT     1         cal_timeout_settle_20              CAL_SETTLE 20 makes the search 168 words
+BALANCE_TIMEOUT 2         balance_offset_plus_90mv,          90 mV after the DC loop holds both data
+                          balance_offset_minus_90mv          slicers one-sided
+BALANCE_TIMEOUT 2         unsettled_loop_plus_200ppm,        FAST cut to 5 words and MID to 1 leave
+                          unsettled_loop_minus_200ppm        the loop short by about 70 uA
+LOCK_TIMEOUT    3         no_transitions_in_lock,            the data stop at the entry to LOCK, so
+                          no_transitions_in_lock_no_integral no vote reaches the lock detector
+PRBS_TIMEOUT    4         prbs_errors_through_prbs_step      an error every 7 words breaks every run
+                                                             of PRBS_WORDS clean words
+=============== ========= ================================== ========================================
+
+At the reset values the trim search always ends in 73 words, so CAL_TIMEOUT is a backstop there and
+fires only when CAL_SETTLE is raised without it. It must stay above 6 (CAL_SETTLE + 8) + 1 words.
 
 Calibration
 -----------
@@ -203,9 +245,22 @@ Balance check
 -------------
 
 After calibration the mute is released and the DC loop is in normal mode. After CAL_SETTLE words
-the sequencer counts the ones of d0 and of d1 over 8-word windows (64 samples each). A window in
-which both counts lie from 16 to 48 passes the step. A slicer held one-sided by a DC error that the
-loop has not removed never passes, and the step fails with code 2 when BALANCE_TIMEOUT runs out.
+the sequencer counts the ones of d0 and of d1 over 8-word windows (64 samples each). A window is
+balanced when both counts lie from 16 to 48, and the step passes at the end of the second balanced
+window in a row. A slicer held one-sided by a DC error that the loop has not removed never passes,
+and the step fails with code 2 when BALANCE_TIMEOUT runs out.
+
+We ask for two windows in a row rather than a tighter band. The CDR has not run yet, so the data
+slicers may sample on the crossings, where a DC error of a few mV already gives up to 75% ones, and
+a band narrower than 16 to 48 would fail a settled loop at such a phase. A loop that is still
+pulling the level in keeps the counts near the edge of the band, where one window passes now and
+then by the spread of the pattern, and the second window squares that chance. With FAST cut to
+5 words, one window passes about 130 ns into the step, and two windows in a row fail it.
+
+The check sees a DC error only once it nears the inner level of the eye. On the synthetic tables
+(140 mVpp at the slicers) a static error of up to 60 mV added after the loop passes BALANCE at most
+phases and stretches of PRBS31, and LOCK or PRBS fails instead. The smaller error that the CDR step
+needs is held by the length of MID, not by this check.
 
 Clock recovery
 --------------
@@ -280,3 +335,7 @@ release the testbench reads all 64 addresses. It counts the output bits that are
 first read and once more after the last, adds the reg_rdata bits of every read, and prints
 unknown_bits. It also fails unless clk_word toggles and PRESET_WORDS reads 32. The count is 0. A
 register left without its reset value reads as unknown, and one such register gave 8.
+
+The same testbench then runs PRESET and FAST for 2 words each and MID for 9, and fails unless the
+state is MID for exactly 9 words, dc_mid is high for exactly 9, and dc_preset, dc_fast and mute are
+low whenever dc_mid is high. Last, ANALOG_MANUAL = 0x8 under analog override must give dc_mid alone.

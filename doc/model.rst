@@ -28,14 +28,9 @@ written edge by edge, so that jitter moves each edge and never leaves a gap betw
 bits. Edges older than the settled span of ``s`` count at ``zt_mid``. The span ends where ``s``
 stays within 0.1% of ``zt_mid`` (0.06 mV at 100 uApp), and it must end within 25 ns.
 
-The DC loop is a first-order state of the sink current:
-
-- ``d i_sink / dt = (i_pd - i_sink) / tau``, with ``tau_fast_s`` while ``dc_fast`` is asserted and
-  ``tau_normal_s`` otherwise. ``i_pd`` is the photocurrent averaged over each clk_hs cycle, so a
-  long run of ones decays as it does in the circuit. For a PRBS it is the mean.
-- While ``dc_preset`` is asserted, ``i_sink = preset_sink_a``.
-- The cold start has ``i_sink = 0`` at t = 0.
-- The postamp output is ``v = v_data + zt_mid * (mean - i_sink) + offset_data_v``.
+The postamp output is ``v = v_data + zt_mid * (mean - i_sink) + offset_data_v``, with ``i_sink``
+the DC loop's state (below). The term ``zt_mid * (mean - i_sink)`` is the DC error at the slicer
+input that the wake figures print.
 
 While ``mute`` is asserted the slicers see ``offset_mute_v`` alone. Each slicer decides 1 when
 ``v + n > slicer_X_v + trim_shift(code)``, with ``n`` an own Gaussian draw of rms ``noise_vrms``
@@ -49,6 +44,77 @@ the device's name, and each lane slicer is its own copy. ``char.sh`` measures ea
 threshold, and ``offset_data_v`` and ``offset_mute_v`` on the mismatched front end, so the part
 of the offset that calibration cannot see (the DC loop's OTA, ahead of the mute) is the difference
 between the two. The trim table comes from the plain slicer. The lane bench runs the same netlist.
+
+DC loop
+-------
+
+The sink current ``i`` is a state that follows the loop in each of its modes. Its target is the
+photocurrent ``i_pd`` averaged over each clk_hs cycle (eight samples), plus the step ``s_m`` that
+the mode's own balance leaves on the die, so a long run of ones moves the sink as it does in the
+circuit. In mode ``m`` (fast, mid or normal) with the error ``e = i_pd + s_m - i``::
+
+    di/dt = e / tau_m(i)                      in mid and normal mode, and in fast mode for |e| <= E
+    di/dt = E sign(e) / tau_fast(i)           in fast mode for |e| > E
+
+While ``dc_preset`` is asserted ``i = preset_sink_a``, whatever the mode lines say, and
+``dc_fast`` overrides ``dc_mid``. The cold start has ``i = 0`` at t = 0. The state is advanced once
+a clk_hs cycle in sub-steps of at most 2% of the time constant, each one exact for a frozen
+``tau``.
+
+Time constant. The loop gain follows the sink's transconductance, which goes as a power of its
+current between weak inversion (gm proportional to I) and strong inversion (proportional to the
+root of I). So ``log tau`` is taken linear in ``log i`` through the two characterised points::
+
+    tau_m(i) = tau_m(100 uA) * (i / 100 uA) ^ (log10(tau_m(1 mA) / tau_m(100 uA)))
+
+with ``i`` held within 100 uA and 1 mA, because nothing is characterised outside them. The
+preset leaves 46 to 84 uA, so a wake at 100 uA runs close to the lower point.
+
+Large-signal limit. Beyond an error ``E`` the integrator's input pair runs out of tail current,
+the sink gate slews at a fixed rate, and the sink moves at that rate times its transconductance,
+which is ``E / tau_fast(i)``. The settles that the characterisation measures start from 0 A with
+the sink off, and its gate must first reach threshold, so the fit also has a dead time ``t_d``
+at the start of the step. Only the fit uses ``t_d``, since in a wake fast mode starts from the
+preset with the sink conducting. ``E`` and ``t_d`` are fitted so that the model's own settles
+from 0 to 100 uA and from 0 to 500 uA, to within 5 uA, equal ``settle_100ua_ns`` and
+``settle_500ua_ns``. The dead time cancels in their difference, so ``E`` is found from that
+first, by bisection on a log scale from 10 uA to 1 A, and ``t_d`` from the 100 uA settle after
+it. The model stops with a message when no ``E`` in that range fits, or when ``t_d`` comes out
+negative (a settle quicker than ``tau_fast`` allows). Mid and normal mode were not
+characterised large-signal and run linear. The coldstart mode prints ``E`` and ``t_d``
+(``dc_slew_limit_ua``, ``dc_dead_time_ns``).
+
+Mode steps. Fast and mid mode each balance at a point of their own, which the die's mismatch
+moves, so each leaves the sink off the normal mode's balance by a step. For fixed
+mismatch seed ``k`` (``--dc-seed K``, 0 for none) the step is ``s_m`` in fast and mid mode and 0
+in normal mode. It is a mirror's offset referred to the sink through the TIA, whose gain changes
+slowly with the average current, so it is taken linear in the run's average ``I`` between its
+two points, with ``I`` held within 100 uA and 1 mA::
+
+    s_m(I) = s_m(100 uA) + (I - 100 uA) / 900 uA * (s_m(1 mA) - s_m(100 uA))
+
+A positive step leaves the sink above the mean at the end of that mode, so the DC error that
+follows at the slicer is negative.
+
+Every input comes from the characterisation of the same corner in the same run:
+
+=================  ==========================================================================
+Input              Source
+=================  ==========================================================================
+tau_m_s            ``dcloop.txt``, low -3 dB point of the loop-closed transimpedance in mode m
+                   (fast, mid, normal) at 100 uA average, ``tau = 1 / (2 pi f)``
+tau_m_1ma_s        the same at 1 mA average
+preset_sink_a      ``dcloop.txt``, sink current at the operating point with preset asserted and
+                   fast low
+settle_*_ns        ``dcloop.txt``, fast-mode transient from 0 to 100 and to 500 uA with a 20 ps
+                   edge, time until the sink stays within 5 uA of its final value
+seed_k_m_*_a       ``dcseeds.txt`` from ``benches/dcseeds_balance.sh`` (``seeds = N``, k from 1
+                   to N, m fast or mid, at 100 uA and 1 mA), sink current at the mode's balance
+                   less the normal mode's, same seed and average current
+=================  ==========================================================================
+
+The seed runs draw their own mismatch on the DC loop, so ``char.sh`` gives them the netlist
+without the lane's mismatch (``CHAR_BASE_NETLIST``), which the model bench passes.
 
 Clock and sampling instants
 ---------------------------
@@ -75,7 +141,9 @@ sine of ``sj_uipp / 2`` UI amplitude and RJ an own Gaussian draw at every edge.
 Patterns are PRBS7 (``measure::prbs7``), PRBS31 of x^31 + x^28 + 1 (bit[n] = bit[n-28] xor
 bit[n-31], seeded with ones), all ones or all zeros, with optional inverted bits at given indices.
 PRBS31 from its seed is short of ones for its first few thousand bits (47.8% in the first 4096),
-and the DC loop follows that.
+and the DC loop follows that. ``--prbs-phase N`` starts PRBS31 at bit N of its sequence instead,
+found by raising the register's step map over GF(2) to the N-th power, so any phase costs the
+same.
 
 Logic
 -----
@@ -92,27 +160,31 @@ Tables
 
 The model reads the folder that ``benches/char.sh`` writes, in the formats of the interface
 contract. Every file, name and row must be present. A missing file, a missing name or row, an
-unparsed number, a frequency off the linear grid, a repeated code, a trim code outside -31 to 31
-or an interpolator table that is not unwrapped stops the model with the file and line. The trim
-table must hold all 63 codes, since no interpolation is done. ``clk_to_q_s``, ``noise_pa``,
-``peaking_db`` and the two settle times are read and checked but not used.
+unparsed number, a frequency off the linear grid, a repeated code, a trim code outside -31 to 31,
+an interpolator table that is not unwrapped, a seed count that is not whole, a seed step missing
+or one beyond the count stops the model with the file and line. The trim table must hold all 63
+codes, since no interpolation is done. ``clk_to_q_s``, ``noise_pa`` and ``peaking_db`` are read
+and checked but not used.
 
 ``tests/cases/model_synthetic/`` holds a synthetic set, written by ``girta_model synthetic --out
 DIR`` from ``model/synthetic.cpp``, for the logic bench and for runs without ngspice:
 
-=================  ============================================================
-Table              Synthetic value
-=================  ============================================================
-zt                 1400 ohm, two poles at 9 GHz, 30 ps delay
-noise_vrms         2 mV
-trim               1.5 mV a code, so +-46.5 mV
-pi                 100 ps + 2.5 ps a code
-aperture_s         5 ps
-tau_fast_s         20 ns
-tau_normal_s       500 ns
-preset_sink_a      0
-offsets            0
-=================  ============================================================
+=====================  ========================================================
+Table                  Synthetic value
+=====================  ========================================================
+zt                     1400 ohm, two poles at 9 GHz, 30 ps delay
+noise_vrms             2 mV
+trim                   1.5 mV a code, so +-46.5 mV
+pi                     100 ps + 2.5 ps a code
+aperture_s             5 ps
+tau fast, mid, normal  20, 150 and 500 ns at 100 uA, half that at 1 mA
+preset_sink_a          0
+settles                the model's own for E = 100 uA and t_d = 5 ns
+                       (64.9 and 109.5 ns)
+dcseeds                two seeds, fast +-8 uA and mid +-2 uA at 100 uA,
+                       +-10 and +-3 uA at 1 mA
+offsets                0
+=====================  ========================================================
 
 Command line
 ------------
@@ -123,10 +195,15 @@ Every figure goes to stdout as ``name = number``. Lines that start with ``#`` ar
 Mode        What it runs
 ==========  ==================================================================================
 wake        Cold start, CONTROL = 1 (and bit 5 for ``--pattern prbs7``), until READY, a fail
-            or ``--limit-ns`` (10000). Prints step_preset_ns to step_ready_ns, code, the four
-            trims (signed), fail, noise_mv, rj_ps and wakeup_ns. A step never entered prints -1.
-            Without READY, wakeup_ns is the limit and a note gives the state and fail reason,
-            and the exit status stays 0
+            or ``--limit-ns`` (10000). Prints step_preset_ns to step_ready_ns, the DC error at
+            the slicer input at the first entry to LOCK, PRBS and READY (dc_error_cdr_mv,
+            dc_error_prbs_mv, dc_error_ready_mv), code, the four trims (signed), fail,
+            noise_mv, rj_ps and wakeup_ns. A step never entered prints -1, and its DC error is
+            the one where the run stopped. Without READY, wakeup_ns is the limit and a note
+            gives the state and fail reason, and the exit status stays 0
+coldstart   Wakes at every combination of ``--ppm``, ``--mean``, ``--phases`` PRBS31 start
+            phases and ``--dc-seeds`` (all, or a list) in one process, writes every case's wake
+            figures to ``--cases`` and prints the worst (see below)
 lane        The comparison with the transistor deck (see below)
 jtol        SJ at ``--sj-hz`` (5 MHz) on a locked lane, errors counted in ``--bits`` (10^6)
 ber         BER estimate at ``--pp`` (50 uApp)
@@ -138,11 +215,12 @@ wake also takes ``--ppm``, ``--pattern prbs31|prbs7|ones|zeros``, ``--pp``, ``--
 ``--offset-d1``, ``--offset-e0``, ``--offset-e1`` (V added to a slicer's table offset),
 ``--offset-data``, ``--errors K,K`` (bit indices sent inverted), ``--write ADDR=VALUE,...``,
 ``--no-noise`` (noise and RJ off), ``--trace FILE`` (time, code, trims, state, fail, analog
-controls and sink current on every word) and ``--after-ns N``. The last keeps the lane running
+controls, sink current and DC error on every word), ``--shift S`` (data phase),
+``--prbs-phase N``, ``--dc-seed K`` and ``--after-ns N``. The last keeps the lane running
 after READY and prints code_turns, code_travel and the PRBS31 errors that the model's own checker
 finds in ``word``.
 
-The logic bench adds ``--shift S`` (data phase), ``--error-every N`` with ``--error-from K`` and
+The logic bench adds ``--error-every N`` with ``--error-from K`` and
 ``--error-count C`` (periodic inverted bits), ``--quiet-from-state S`` with ``--quiet-level``
 (the data held at one level from the first bit that no slicer has seen once the logic enters
 state S), ``--ready-write ADDR=VALUE,...`` (writes at READY) and ``--read ADDR,...`` (prints
@@ -154,8 +232,16 @@ codes unlike data + 16).
 What each figure assumes
 ------------------------
 
-- wakeup_ns and the step times: noise at ``noise_vrms``, RJ 0.5 ps rms, PRBS31 from its seed,
-  100 uApp on 100 uA, the logic's reset defaults. The time counts from the CONTROL write.
+- wakeup_ns, cdr_error_mv and ready_error_mv (model bench): the coldstart mode at +200 and -200
+  ppm, 100 uA and 1 mA average with 100 uApp, 16 PRBS31 start phases spread evenly over the
+  sequence (the first at its seed) and every seed of ``dcseeds.txt``. Phase k also takes data
+  phase k modulo 8 across the 160 ps clock period (``--shifts``). Noise at ``noise_vrms``, RJ 0.5
+  ps rms, the logic's reset defaults, and the time counts from the CONTROL write. wakeup_ns is
+  the largest, and the step times printed with it are that case's. cdr_error_mv, prbs_error_mv
+  and ready_error_mv are the largest abs DC errors at the entries to LOCK, PRBS and READY. A
+  wake that never reaches READY counts the limit as its wake-up time and the DC error where it
+  stopped, and not_ready counts such wakes. The bench runs the worst wake-up again on its own
+  for its trace and stops when the two disagree.
 - lane: 0 ppm, PRBS7 from seed 0x7f launched at ``--t0`` + ``--shift`` after a lead-in at the
   mean, noise and RJ off for the whole run. The logic wakes with CONTROL.prbs7, and with its code
   and trims the deck's span ``[--from, --to]`` is evaluated with the loop settled (``i_sink`` at
@@ -184,18 +270,22 @@ Figure                          +200 ppm      -200 ppm
 ==============================  ============  ============
 step_preset_ns                  1.28          1.28
 step_fast_ns                    42.24         42.24
-step_calibrate_ns               202.24        202.24
-step_balance_ns                 295.68        295.68
-step_lock_ns                    311.04        311.04
-step_prbs_ns                    353.28        394.24
-wakeup_ns                       436.48        477.44
-code_turns in 3 us after READY  3.75          -3.77
+step_mid_ns                     202.24        202.24
+step_calibrate_ns               922.88        922.88
+step_balance_ns                 1016.32       1016.32
+step_lock_ns                    1041.92       1041.92
+step_prbs_ns                    1084.16       1125.12
+wakeup_ns                       1167.36       1208.32
+dc_error_cdr_mv                 -0.20         -0.30
+code_turns in 3 us after READY  3.73          -3.75
 PRBS31 errors in those 3 us     0             0
 ==============================  ============  ============
 
-The lane run (t0 0.8 ns, 100 uApp, span 3.0 to 24.1 ns) gives code 8, eye_mv 109.4 and margin_ps
-37.4. jtol gives 1.19 UIpp at 5 MHz over 10^6 bits, and ber at 50 uApp gives ber_log10 = -47,
-both with 2 mV of noise and 0.5 ps of RJ.
+The lane run (t0 0.8 ns, 100 uApp, span 3.0 to 24.1 ns) gives code 9, eye_mv 112.6 and margin_ps
+39.2. jtol gives 1.20 UIpp at 5 MHz over 10^6 bits, and ber at 50 uApp gives ber_log10 = -42,
+both with 2 mV of noise and 0.5 ps of RJ. The coldstart mode over its 128 cases (two seeds) gives
+wakeup_ns 1290.24, cdr_error_mv 4.88 and ready_error_mv 3.39, and recovers E = 100.0 uA and
+t_d = 5.00 ns from the synthetic settles.
 
 Runs at the corners
 -------------------
@@ -228,3 +318,27 @@ The trims follow the die's slicer offsets. The 2.2 mV between offset_data and of
 mostly the DC loop's OTA offset on this die, which calibration cannot see and which the BER
 estimate carries. With the NMOS-input OTA on f12afc7 it was 4 mV and the BER estimate read
 -10.2, -10.8 and -8.0. Why the estimate fell with the smaller offset was not looked into.
+
+Cold starts at ss
+~~~~~~~~~~~~~~~~~
+
+A model bench run at ss on the DC loop as it stands before mid mode is built (``tau_mid`` equal
+to ``tau_normal``, no mid step) characterised ``tau_fast`` at 21.8 and 10.9 ns (100 uA and 1
+mA), ``tau_normal`` at 1.82 and 0.77 us, and settles of 78.0 and 111.4 ns. The fit gives
+E = 127 uA and t_d = 12.8 ns. The 32 seeds' fast steps run from -24.3 to +26.6 uA. All 2048
+cold starts reached READY, in 22 s on one core:
+
+====================  ==========  ==========================================
+Figure                Value       Case
+====================  ==========  ==========================================
+wakeup_ns             1269.76     +200 ppm, 1 mA, seed 8
+cdr_error_mv          17.2        -200 ppm, 100 uA, seed 8 (+26.6 uA step)
+ready_error_mv        15.9        the same case
+====================  ==========  ==========================================
+
+Without a seed step, the wake at 1 mA slews from the preset's 57 uA to within 3 mV by the end
+of FAST, and reaches READY at 1208 ns with 0.6 mV at the CDR step. A fast time constant and
+settles tripled by hand in the same tables leave 172 mV at BALANCE at 1 mA, which fails the
+wake, where at 100 uA it still wakes at 1208 ns. The error at the CDR step is the fast
+mirror's step decaying with the normal mode's 1.82 us, which mid mode on the normal mode's
+devices is meant to remove.

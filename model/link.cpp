@@ -38,7 +38,7 @@ double Gaussian::next()
 
 // TRANSMITTER
 Transmitter::Transmitter(const TransmitterSettings& settings)
-    : settings_(settings), source_(settings.pattern, settings.flipped), jitter_(settings.seed * 2 + 1)
+    : settings_(settings), source_(settings.pattern, settings.flipped, settings.phase), jitter_(settings.seed * 2 + 1)
 {
     if (settings_.ui <= 0.0 || settings_.pp < 0.0)
         throw std::invalid_argument("transmitter: ui must be positive and pp not negative");
@@ -79,15 +79,15 @@ double Transmitter::level(long k)
 }
 
 // RECEIVER
-double dc_loop_step(double sink, double target, double elapsed, double tau)
-{
-    return target + (sink - target) * std::exp(-elapsed / tau);
-}
-
 Link::Link(const Tables& tables, const Frontend& frontend, Transmitter& transmitter, const ReceiverSettings& settings)
     : tables_(tables), frontend_(frontend), transmitter_(transmitter), settings_(settings), noise_(settings.seed)
 {
+    const double mean = transmitter_.settings().mean;
+    fast_step_ = tables_.dc_loop.step(LoopMode::fast, settings_.dc_seed, mean);
+    mid_step_ = tables_.dc_loop.step(LoopMode::mid, settings_.dc_seed, mean);
 }
+
+double Link::dc_error() const { return tables_.zt_mid * (transmitter_.settings().mean - sink_); }
 
 double Link::instant(Slicer slicer, long period_index, long code) const
 {
@@ -156,9 +156,10 @@ Cycle Link::step(const Controls& controls)
     }
 
     // DC LOOP
+    // Preset holds the sink whatever the mode lines say, and fast mode overrides mid mode.
     const double length = periods_per_cycle * tables_.period;
     if (controls.preset) {
-        sink_ = tables_.preset_sink;
+        sink_ = tables_.dc_loop.table().preset_sink;
     } else {
         const auto& tx = transmitter_.settings();
         double average = 0.0;
@@ -167,7 +168,12 @@ Cycle Link::step(const Controls& controls)
             average += transmitter_.level(static_cast<long>(std::floor((t - tx.t0 - tx.shift) / transmitter_.unit())));
         }
         average /= 8;
-        sink_ = dc_loop_step(sink_, average, length, controls.fast ? tables_.tau_fast : tables_.tau_normal);
+        if (controls.fast)
+            sink_ = tables_.dc_loop.advance(sink_, average + fast_step_, length, LoopMode::fast);
+        else if (controls.mid)
+            sink_ = tables_.dc_loop.advance(sink_, average + mid_step_, length, LoopMode::mid);
+        else
+            sink_ = tables_.dc_loop.advance(sink_, average, length, LoopMode::normal);
     }
     ++cycle_;
     return cycle;

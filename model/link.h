@@ -28,6 +28,7 @@ private:
 // TRANSMITTER
 struct TransmitterSettings {
     Pattern pattern = Pattern::prbs31;
+    std::uint64_t phase = 0;  // PRBS31 position of the first bit
     std::set<long> flipped;   // bit indices sent inverted
     double mean = 100e-6;     // A
     double pp = 100e-6;       // A, peak to peak
@@ -86,6 +87,7 @@ struct ReceiverSettings {
     std::uint64_t seed = 1;
     std::array<double, 4> extra_offset{};  // V added to each slicer's table offset
     double extra_data_offset = 0.0;        // V added to offset_data_v
+    int dc_seed = 0;                       // fixed seed of the DC loop's mode steps, 0 for none
 };
 
 class Link {
@@ -102,6 +104,7 @@ public:
 
     double sink() const { return sink_; }
     void set_sink(double sink) { sink_ = sink; }
+    double dc_error() const;  // V at the slicer input, zt_mid (mean - sink)
     long cycles() const { return cycle_; }
     double noise_rms() const { return settings_.noise ? tables_.noise_vrms : 0.0; }
     static constexpr int periods_per_cycle = 4;
@@ -113,10 +116,9 @@ private:
     ReceiverSettings settings_;
     Gaussian noise_;
     double sink_ = 0.0;
+    double fast_step_ = 0.0;  // A, the seed's mode steps at this average
+    double mid_step_ = 0.0;
     long cycle_ = 0;
 };
-
-// Sink current after a time `elapsed` of the first-order loop from `sink` toward `target`
-double dc_loop_step(double sink, double target, double elapsed, double tau);
 
 }  // namespace model

@@ -2,6 +2,8 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <cstring>
+#include <iterator>
 #include <map>
 #include <memory>
 #include <set>
@@ -18,6 +20,7 @@
 #include "model/session.h"
 #include "model/synthetic.h"
 #include "model/tables.h"
+#include "model/worst.h"
 
 namespace {
 
@@ -84,7 +87,9 @@ std::set<long> bit_list(const std::string& text)
     return bits;
 }
 
-void print(const char* name, double value) { std::printf("%s = %.6g\n", name, value); }
+std::FILE* figures = stdout;  // where print() writes
+
+void print(const char* name, double value) { std::fprintf(figures, "%s = %.6g\n", name, value); }
 
 struct Setup {
     Tables tables;
@@ -107,15 +112,37 @@ ReceiverSettings receiver(const Options& options)
     for (int index = 0; index < 4; ++index)
         settings.extra_offset[static_cast<std::size_t>(index)] = options.number(names[index], 0.0);
     settings.extra_data_offset = options.number("offset-data", 0.0);
+    settings.dc_seed = static_cast<int>(integer(options.text("dc-seed", "0"), "--dc-seed"));
     return settings;
 }
 
-void print_wake(const WakeResult& result, double noise, double rj)
+struct StepErrors {
+    double cdr = 0.0;  // V
+    double prbs = 0.0;
+    double ready = 0.0;
+};
+
+// Prints a wake's figures and returns its DC errors at the CDR, PRBS and READY steps
+StepErrors print_wake(const WakeResult& result, double noise, double rj)
 {
-    const char* steps[8] = {nullptr, "step_preset_ns", "step_fast_ns", "step_calibrate_ns", "step_balance_ns",
-                            "step_lock_ns", "step_prbs_ns", "step_ready_ns"};
-    for (int state = 1; state < 8; ++state)
+    const char* steps[9] = {nullptr, "step_preset_ns", "step_fast_ns", "step_mid_ns", "step_calibrate_ns",
+                            "step_balance_ns", "step_lock_ns", "step_prbs_ns", "step_ready_ns"};
+    for (int state = 1; state < 9; ++state)
         print(steps[state], result.entry[static_cast<std::size_t>(state)] < 0 ? -1.0 : result.entry[static_cast<std::size_t>(state)] * 1e9);
+
+    // A step never entered takes the error at the end of the run, so a failed wake still
+    // counts toward the worst.
+    auto error_at = [&](const char* step) {
+        for (std::size_t state = 0; state < std::size(steps); ++state)
+            if (steps[state] && std::strcmp(steps[state], step) == 0)
+                return result.entry.at(state) < 0.0 ? result.stop_error : result.entry_error.at(state);
+        throw std::logic_error(std::string("no wake-up step named ") + step);
+    };
+    const StepErrors errors{error_at("step_lock_ns"), error_at("step_prbs_ns"), error_at("step_ready_ns")};
+    print("dc_error_cdr_mv", errors.cdr * 1e3);
+    print("dc_error_prbs_mv", errors.prbs * 1e3);
+    print("dc_error_ready_mv", errors.ready * 1e3);
+
     print("code", result.code);
     print("trim_d0", result.trim[0]);
     print("trim_d1", result.trim[1]);
@@ -128,7 +155,9 @@ void print_wake(const WakeResult& result, double noise, double rj)
     print("wake_words", result.wake_words);
     print("state", result.state);
     if (!result.ready)
-        std::printf("# never reached READY: state %d, fail %d (%s)\n", result.state, result.fail, fail_name(result.fail));
+        std::fprintf(figures, "# never reached READY: state %d, fail %d (%s)\n", result.state, result.fail,
+                     fail_name(result.fail));
+    return errors;
 }
 
 // WAKE
@@ -145,6 +174,10 @@ int wake(const Options& options)
     tx.sj_hz = options.number("sj-hz", 5e6);
     tx.seed = static_cast<std::uint64_t>(options.number("seed", 1));
     tx.shift = options.number("shift", 0.0);
+    const long phase = integer(options.text("prbs-phase", "0"), "--prbs-phase");
+    if (phase < 0)
+        throw std::runtime_error("--prbs-phase must not be negative");
+    tx.phase = static_cast<std::uint64_t>(phase);
     tx.flipped = bit_list(options.text("errors", ""));
     const ReceiverSettings rx = receiver(options);
     const double limit = options.number("limit-ns", 10000.0) * 1e-9;
@@ -169,7 +202,8 @@ int wake(const Options& options)
         trace = std::fopen(options.text("trace").c_str(), "w");
         if (!trace)
             throw std::runtime_error(options.text("trace") + ": cannot write");
-        std::fprintf(trace, "# time_ns code code_unwrapped trim_d0 trim_d1 trim_e0 trim_e1 state fail preset fast mute sink_ua\n");
+        std::fprintf(trace, "# time_ns code code_unwrapped trim_d0 trim_d1 trim_e0 trim_e1 state fail preset fast mid mute "
+                            "sink_ua dc_error_mv\n");
     }
 
     Session session(setup.tables, *setup.frontend, tx, rx);
@@ -254,6 +288,129 @@ int wake(const Options& options)
     }
     if (trace)
         std::fclose(trace);
+    return 0;
+}
+
+// COLD STARTS
+std::vector<double> number_list(const Options& options, const std::string& key, const std::string& fallback)
+{
+    std::vector<double> values;
+    std::stringstream list(options.text(key, fallback));
+    for (std::string item; std::getline(list, item, ',');) {
+        char* end = nullptr;
+        const double value = std::strtod(item.c_str(), &end);
+        if (item.empty() || !end || *end != '\0' || !std::isfinite(value))
+            throw std::runtime_error("--" + key + " takes numbers separated by commas, not '" + item + "'");
+        values.push_back(value);
+    }
+    if (values.empty())
+        throw std::runtime_error("--" + key + " is empty");
+    return values;
+}
+
+struct ColdStart {
+    double ppm = 0.0;
+    double mean = 0.0;
+    std::uint64_t phase = 0;
+    double shift = 0.0;
+    int dc_seed = 0;
+};
+
+std::string describe(const ColdStart& start)
+{
+    char text[160];
+    std::snprintf(text, sizeof text, "--ppm %g --mean %g --prbs-phase %llu --shift %g --dc-seed %d", start.ppm, start.mean,
+                  static_cast<unsigned long long>(start.phase), start.shift, start.dc_seed);
+    return text;
+}
+
+// Every case's figures go to --cases, the worst of each figure to stdout
+int cold_starts(const Options& options)
+{
+    const Setup setup = load(options);
+    const std::vector<double> ppms = number_list(options, "ppm", "200,-200");
+    const std::vector<double> means = number_list(options, "mean", "100e-6,1e-3");
+    const long phases = integer(options.text("phases", "16"), "--phases");
+    const long shifts = integer(options.text("shifts", "8"), "--shifts");
+    if (phases < 1 || shifts < 1)
+        throw std::runtime_error("--phases and --shifts must be at least 1");
+    std::vector<int> seeds;
+    if (options.text("dc-seeds", "all") == "all") {
+        for (std::size_t seed = 1; seed <= setup.tables.dc_loop.table().seeds.size(); ++seed)
+            seeds.push_back(static_cast<int>(seed));
+    } else {
+        std::stringstream list(options.text("dc-seeds"));
+        for (std::string item; std::getline(list, item, ',');)
+            seeds.push_back(static_cast<int>(integer(item, "--dc-seeds")));
+    }
+    if (options.has("dc-seed"))
+        throw std::runtime_error("coldstart takes --dc-seeds, a list");
+    const double limit = options.number("limit-ns", 10000.0) * 1e-9;
+    const double rj = options.flag("no-noise") ? 0.0 : options.number("rj-ps", default_rj * 1e12) * 1e-12;
+    const auto writes = register_writes(options);
+
+    std::FILE* cases = std::fopen(options.text("cases").c_str(), "w");
+    if (!cases)
+        throw std::runtime_error(options.text("cases") + ": cannot write");
+
+    // PRBS31 phases spread evenly over the sequence, the first at its seed; the data phase
+    // steps across the clock period with them.
+    const std::uint64_t spacing = 0x7fffffffull / static_cast<std::uint64_t>(phases);
+    long count = 0, not_ready = 0;
+    double noise = 0.0;
+    Worst<std::pair<ColdStart, WakeResult>> wakeup("wakeup_ns");
+    Worst<ColdStart> cdr("cdr_error_mv"), prbs("prbs_error_mv"), ready("ready_error_mv");
+    for (double ppm : ppms)
+        for (double mean : means)
+            for (int seed : seeds)
+                for (long index = 0; index < phases; ++index) {
+                    ColdStart start{ppm, mean, static_cast<std::uint64_t>(index) * spacing,
+                                    double(index % shifts) * setup.tables.period / double(shifts), seed};
+                    TransmitterSettings tx;
+                    tx.mean = mean;
+                    tx.pp = options.number("pp", 100e-6);
+                    tx.ppm = ppm;
+                    tx.rj = rj;
+                    tx.seed = static_cast<std::uint64_t>(options.number("seed", 1));
+                    tx.shift = start.shift;
+                    tx.phase = start.phase;
+                    ReceiverSettings rx = receiver(options);
+                    rx.dc_seed = seed;
+
+                    Session session(setup.tables, *setup.frontend, tx, rx);
+                    const WakeResult result = session.wake(control_start, writes, limit, nullptr);
+                    noise = session.link().noise_rms();
+                    figures = cases;
+                    std::fprintf(cases, "# case %ld: %s\n", count, describe(start).c_str());
+                    const StepErrors errors = print_wake(result, noise, rj);
+                    figures = stdout;
+
+                    wakeup.offer(result.wakeup, {start, result});
+                    cdr.offer(std::fabs(errors.cdr), start);
+                    prbs.offer(std::fabs(errors.prbs), start);
+                    ready.offer(std::fabs(errors.ready), start);
+                    not_ready += result.ready ? 0 : 1;
+                    ++count;
+                }
+    std::fclose(cases);
+
+    print("dc_slew_limit_ua", setup.tables.dc_loop.limit().error * 1e6);
+    print("dc_dead_time_ns", setup.tables.dc_loop.limit().dead_time * 1e9);
+    print("cold_starts", double(count));
+    print("not_ready", double(not_ready));
+    print("cdr_error_mv", cdr.value() * 1e3);
+    print("prbs_error_mv", prbs.value() * 1e3);
+    print("ready_error_mv", ready.value() * 1e3);
+    std::printf("# worst cdr_error_mv at %s\n", describe(cdr.at()).c_str());
+    std::printf("# worst ready_error_mv at %s\n", describe(ready.at()).c_str());
+    std::printf("# worst wakeup_ns at %s\n", describe(wakeup.at().first).c_str());
+
+    // In full, so that a single wake repeats the worst case exactly
+    const ColdStart& worst = wakeup.at().first;
+    std::printf("worst_ppm = %.17g\nworst_mean_a = %.17g\nworst_prbs_phase = %llu\nworst_shift_s = %.17g\n", worst.ppm,
+                worst.mean, static_cast<unsigned long long>(worst.phase), worst.shift);
+    print("worst_dc_seed", worst.dc_seed);
+    print_wake(wakeup.at().second, noise, rj);
     return 0;
 }
 
@@ -506,7 +663,9 @@ void usage()
                  "                        [--error-every N [--error-from K] [--error-count C]]\n"
                  "                        [--quiet-from-state S [--quiet-level 0|1]] [--write ADDR=VALUE,...]\n"
                  "                        [--ready-write ADDR=VALUE,...] [--read ADDR,...] [--no-noise] [--limit-ns N]\n"
-                 "                        [--after-ns N] [--trace FILE]\n"
+                 "                        [--after-ns N] [--trace FILE] [--prbs-phase N] [--dc-seed K]\n"
+                 "       girta_model coldstart --char DIR --cases FILE [--ppm P,P] [--mean A,A] [--pp A] [--phases N]\n"
+                 "                        [--shifts N] [--dc-seeds all|K,K] [--limit-ns N] [--seed N] [--rj-ps X]\n"
                  "       girta_model lane --char DIR --t0 S --ui S --pp A --mean A --from S --to S [--shift S]\n"
                  "       girta_model jtol --char DIR [--sj-hz F] [--bits N] [--rj-ps X] [--ppm P]\n"
                  "       girta_model ber --char DIR [--pp A] [--rj-ps X]\n"
@@ -519,7 +678,7 @@ int main(int argc, char** argv)
 {
     const std::string mode = argc > 1 ? argv[1] : "";
     const std::set<std::string> receiver_options = {"char", "seed", "no-noise", "offset-d0", "offset-d1", "offset-e0",
-                                                    "offset-e1", "offset-data", "write"};
+                                                    "offset-e1", "offset-data", "write", "dc-seed"};
     auto with = [&](std::set<std::string> extra) {
         extra.insert(receiver_options.begin(), receiver_options.end());
         return extra;
@@ -528,7 +687,10 @@ int main(int argc, char** argv)
         if (mode == "wake")
             return wake(parse(argc, argv, with({"ppm", "shift", "pattern", "pp", "mean", "rj-ps", "sj-uipp", "sj-hz", "errors",
                                                 "limit-ns", "after-ns", "trace", "error-every", "error-from", "error-count",
-                                                "quiet-from-state", "quiet-level", "ready-write", "read"})));
+                                                "quiet-from-state", "quiet-level", "ready-write", "read", "prbs-phase"})));
+        if (mode == "coldstart")
+            return cold_starts(parse(argc, argv, with({"cases", "ppm", "mean", "pp", "phases", "shifts", "dc-seeds",
+                                                       "limit-ns", "rj-ps"})));
         if (mode == "lane")
             return lane(parse(argc, argv, with({"t0", "ui", "pp", "mean", "from", "to", "shift", "limit-ns"})));
         if (mode == "jtol")

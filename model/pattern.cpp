@@ -1,5 +1,6 @@
 #include "model/pattern.h"
 
+#include <array>
 #include <stdexcept>
 
 #include "measure/prbs.h"
@@ -26,6 +27,36 @@ int Prbs31::next()
     return bit;
 }
 
+// The window steps by a linear map over GF(2), so a jump is that map's power, by squaring.
+std::uint32_t prbs31_window(std::uint64_t position)
+{
+    using Map = std::array<std::uint32_t, 31>;  // image of each window bit
+    auto apply = [](const Map& map, std::uint32_t window) {
+        std::uint32_t image = 0;
+        for (int bit = 0; bit < 31; ++bit)
+            if ((window >> bit) & 1u)
+                image ^= map[static_cast<std::size_t>(bit)];
+        return image;
+    };
+    auto shift = [](std::uint32_t window) {
+        return ((window << 1) & 0x7fffffffu) | (((window >> 30) ^ (window >> 27)) & 1u);
+    };
+
+    Map power;
+    for (int bit = 0; bit < 31; ++bit)
+        power[static_cast<std::size_t>(bit)] = shift(1u << bit);
+    std::uint32_t window = 0x7fffffffu;
+    for (std::uint64_t left = position % 0x7fffffffu; left > 0; left >>= 1) {
+        if (left & 1u)
+            window = apply(power, window);
+        Map square;
+        for (std::size_t bit = 0; bit < 31; ++bit)
+            square[bit] = apply(power, power[bit]);
+        power = square;
+    }
+    return window;
+}
+
 Pattern pattern_named(const std::string& name)
 {
     if (name == "prbs7")
@@ -39,8 +70,9 @@ Pattern pattern_named(const std::string& name)
     throw std::runtime_error("unknown pattern '" + name + "' (prbs7, prbs31, ones or zeros)");
 }
 
-BitSource::BitSource(Pattern pattern, std::set<long> flipped)
-    : pattern_(pattern), flipped_(std::move(flipped)), prbs7_(measure::prbs7(measure::prbs7_period))
+BitSource::BitSource(Pattern pattern, std::set<long> flipped, std::uint64_t phase)
+    : pattern_(pattern), flipped_(std::move(flipped)), prbs31_(prbs31_window(phase)),
+      prbs7_(measure::prbs7(measure::prbs7_period))
 {
 }
 

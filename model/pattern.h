@@ -20,14 +20,18 @@ private:
     std::uint32_t seed_;
 };
 
+// The 31 bits of PRBS31 from `position` on, as a Prbs31 seed; positions repeat every 2^31 - 1
+std::uint32_t prbs31_window(std::uint64_t position);
+
 enum class Pattern { prbs7, prbs31, ones, zeros };
 
 Pattern pattern_named(const std::string& name);
 
-// Bits of a pattern from its start, one at a time
+// Bits of a pattern, one at a time. PRBS31 starts at `phase` in its sequence, and the flipped
+// indices count from the first bit sent.
 class BitSource {
 public:
-    explicit BitSource(Pattern pattern, std::set<long> flipped = {});
+    explicit BitSource(Pattern pattern, std::set<long> flipped = {}, std::uint64_t phase = 0);
     int next();
     long count() const { return index_; }
 

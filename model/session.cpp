@@ -71,8 +71,8 @@ void Session::step()
 
 void Session::hold_data(int state, int level, double span)
 {
-    if (state < 0 || state > 7 || (level != 0 && level != 1) || span <= 0.0)
-        throw std::invalid_argument("data hold: state 0 to 7, level 0 or 1 and a positive span");
+    if (state < 0 || state > 8 || (level != 0 && level != 1) || span <= 0.0)
+        throw std::invalid_argument("data hold: state 0 to 8, level 0 or 1 and a positive span");
     hold_state_ = state;
     hold_level_ = level;
     hold_span_ = span;
@@ -92,7 +92,7 @@ void Session::begin_hold()
     const long last = first + static_cast<long>(std::ceil(hold_span_ / transmitter_.unit()));
 
     TransmitterSettings held = tx;
-    held.flipped = held_bits(tx.pattern, tx.flipped, first, last, hold_level_);
+    held.flipped = held_bits(tx.pattern, tx.flipped, first, last, hold_level_, tx.phase);
     transmitter_ = Transmitter(held);
     hold_start_ = transmitter_.nominal(first);
 }
@@ -101,6 +101,7 @@ WakeResult Session::wake(int control, const std::vector<std::pair<int, int>>& wr
 {
     WakeResult result;
     result.entry.fill(-1.0);
+    result.entry_error.fill(0.0);
 
     // RESET
     logic_.set_reset(true);
@@ -121,25 +122,30 @@ WakeResult Session::wake(int control, const std::vector<std::pair<int, int>>& wr
 
     // RUN
     int state = logic_.outputs().state;
-    result.entry[static_cast<std::size_t>(state & 7)] = 0.0;
+    result.entry.at(static_cast<std::size_t>(state)) = 0.0;
     while (time() - result.start < limit) {
         step();
         const LogicOutputs& out = logic_.outputs();
         if (out.state != state) {
             state = out.state;
-            auto& entry = result.entry[static_cast<std::size_t>(state & 7)];
-            if (entry < 0.0)
+            auto& entry = result.entry.at(static_cast<std::size_t>(state));
+            if (entry < 0.0) {
                 entry = time() - result.start;
+                result.entry_error.at(static_cast<std::size_t>(state)) = link_.dc_error();
+            }
         }
         if (trace && logic_.word_edge()) {
             const Controls now = controls();
-            std::fprintf(trace, "%.4f %d %ld %d %d %d %d %d %d %d %d %d %.4f\n", (time() - result.start) * 1e9,
+            std::fprintf(trace, "%.4f %d %ld %d %d %d %d %d %d %d %d %d %d %.4f %.4f\n", (time() - result.start) * 1e9,
                          binary_of(out.code_data), code_, now.trim[0], now.trim[1], now.trim[2], now.trim[3], out.state,
-                         out.fail, now.preset ? 1 : 0, now.fast ? 1 : 0, now.mute ? 1 : 0, link_.sink() * 1e6);
+                         out.fail, now.preset ? 1 : 0, now.fast ? 1 : 0, now.mid ? 1 : 0, now.mute ? 1 : 0,
+                         link_.sink() * 1e6, link_.dc_error() * 1e3);
         }
-        if (out.state == 7 || out.fail != 0)
+        if (out.state == 8 || out.fail != 0)
             break;
     }
+
+    result.stop_error = link_.dc_error();
 
     // The logic's own count, read back through the register port
     logic_.read(0x16);
@@ -148,13 +154,13 @@ WakeResult Session::wake(int control, const std::vector<std::pair<int, int>>& wr
     result.wake_words = logic_.last_read();
 
     const LogicOutputs& out = logic_.outputs();
-    result.ready = out.state == 7 && out.fail == 0;
+    result.ready = out.state == 8 && out.fail == 0;
     result.fail = out.fail;
     result.state = out.state;
     result.code = binary_of(out.code_data);
     for (std::size_t index = 0; index < 4; ++index)
         result.trim[index] = signed_trim(out.trim[index]);
-    result.wakeup = result.ready ? result.entry[7] : limit;
+    result.wakeup = result.ready ? result.entry[8] : limit;
     return result;
 }
 

@@ -89,9 +89,10 @@ inline std::set<long> periodic_bits(long from, long every, long count)
 }
 
 // The flipped set that holds every bit from `first` to `last` at `level` and leaves the others
-inline std::set<long> held_bits(Pattern pattern, std::set<long> flipped, long first, long last, int level)
+inline std::set<long> held_bits(Pattern pattern, std::set<long> flipped, long first, long last, int level,
+                                std::uint64_t phase = 0)
 {
-    BitSource source(pattern, flipped);
+    BitSource source(pattern, flipped, phase);
     for (long k = 0; k <= last; ++k) {
         const int bit = source.next();
         if (k < first || bit == level)
@@ -103,7 +104,9 @@ inline std::set<long> held_bits(Pattern pattern, std::set<long> flipped, long fi
 }
 
 struct WakeResult {
-    std::array<double, 8> entry;  // s after the start write, by state, -1 when never entered
+    std::array<double, 9> entry;  // s after the start write, by state, -1 when never entered
+    decltype(entry) entry_error;  // V, DC error at the slicer input at each first entry
+    double stop_error = 0.0;      // V, when the run stopped
     bool ready = false;
     int fail = 0;
     int state = 0;

@@ -6,6 +6,8 @@
 #include <filesystem>
 #include <stdexcept>
 
+#include "model/dcloop.h"
+
 namespace model {
 
 namespace {
@@ -48,10 +50,27 @@ void write_synthetic_tables(const std::string& folder)
     std::fprintf(frontend, "zt_mid_ohm = %.6g\nnoise_vrms = 2e-3\nnoise_pa = 20e-12\npeaking_db = 0\n", zt_mid);
     std::fclose(frontend);
 
+    // The settles are the model's own for a 100 uA slew limit and a 5 ns dead time.
+    LoopTable loop_table;
+    loop_table.fast = {20e-9, 10e-9};
+    loop_table.mid = {150e-9, 75e-9};
+    loop_table.normal = {500e-9, 250e-9};
+    const DcLoop loop(loop_table, LoopLimit{100e-6, 5e-9});
     std::FILE* dcloop = create(folder, "dcloop.txt");
-    std::fprintf(dcloop, "tau_normal_s = 500e-9\ntau_fast_s = 20e-9\npreset_sink_a = 0\n"
-                         "settle_100ua_ns = 92.1\nsettle_500ua_ns = 92.1\n");
+    std::fprintf(dcloop, "tau_fast_s = %g\ntau_mid_s = %g\ntau_normal_s = %g\n", loop_table.fast.at_100ua, loop_table.mid.at_100ua,
+                 loop_table.normal.at_100ua);
+    std::fprintf(dcloop, "tau_fast_1ma_s = %g\ntau_mid_1ma_s = %g\ntau_normal_1ma_s = %g\n", loop_table.fast.at_1ma,
+                 loop_table.mid.at_1ma, loop_table.normal.at_1ma);
+    std::fprintf(dcloop, "preset_sink_a = 0\nsettle_100ua_ns = %.6f\nsettle_500ua_ns = %.6f\n", loop.settle(100e-6) * 1e9,
+                 loop.settle(500e-6) * 1e9);
     std::fclose(dcloop);
+
+    std::FILE* seeds = create(folder, "dcseeds.txt");
+    std::fprintf(seeds, "seeds = 2\n"
+                        "seed_1_fast_100ua_a = 8e-6\nseed_1_mid_100ua_a = 2e-6\nseed_1_fast_1ma_a = 10e-6\nseed_1_mid_1ma_a = 3e-6\n"
+                        "seed_2_fast_100ua_a = -8e-6\nseed_2_mid_100ua_a = -2e-6\nseed_2_fast_1ma_a = -10e-6\n"
+                        "seed_2_mid_1ma_a = -3e-6\n");
+    std::fclose(seeds);
 
     std::FILE* offsets = create(folder, "offsets.txt");
     std::fprintf(offsets, "offset_data_v = 0\noffset_mute_v = 0\n"

@@ -4,6 +4,7 @@
 #include <complex>
 #include <cstdlib>
 #include <fstream>
+#include <set>
 #include <sstream>
 #include <stdexcept>
 
@@ -109,6 +110,35 @@ Rows read_rows(const std::string& path, std::size_t columns)
     return result;
 }
 
+std::vector<SeedStep> read_seed_steps(const std::string& path)
+{
+    const Scalars table = read_scalars(path);
+    const double count = table.get("seeds");
+    if (count != std::round(count) || count < 1 || count > 10000)
+        throw std::runtime_error(path + ": seeds must be a whole number from 1 on");
+
+    std::vector<SeedStep> steps(static_cast<std::size_t>(count));
+    std::set<std::string> names = {"seeds"};
+    auto take = [&](const std::string& name) {
+        names.insert(name);
+        return table.get(name);
+    };
+    for (std::size_t index = 0; index < steps.size(); ++index) {
+        const std::string seed = "seed_" + std::to_string(index + 1) + "_";
+        steps[index].fast_100ua = take(seed + "fast_100ua_a");
+        steps[index].mid_100ua = take(seed + "mid_100ua_a");
+        steps[index].fast_1ma = take(seed + "fast_1ma_a");
+        steps[index].mid_1ma = take(seed + "mid_1ma_a");
+    }
+
+    // A misnumbered or misspelt seed would otherwise go unread.
+    for (const auto& entry : table.values)
+        if (!names.count(entry.first))
+            throw std::runtime_error(path + ": " + entry.first + " is not a step of seeds 1 to " +
+                                     std::to_string(steps.size()));
+    return steps;
+}
+
 Tables read_tables(const std::string& folder)
 {
     Tables tables;
@@ -124,13 +154,19 @@ Tables read_tables(const std::string& folder)
         throw std::runtime_error(frontend.path + ": zt_mid_ohm must be positive and noise_vrms not negative");
 
     const Scalars dcloop = read_scalars(join(folder, "dcloop.txt"));
-    tables.tau_normal = dcloop.get("tau_normal_s");
-    tables.tau_fast = dcloop.get("tau_fast_s");
-    tables.preset_sink = dcloop.get("preset_sink_a");
-    dcloop.get("settle_100ua_ns");
-    dcloop.get("settle_500ua_ns");
-    if (tables.tau_normal <= 0.0 || tables.tau_fast <= 0.0)
-        throw std::runtime_error(dcloop.path + ": time constants must be positive");
+    LoopTable loop;
+    loop.fast = {dcloop.get("tau_fast_s"), dcloop.get("tau_fast_1ma_s")};
+    loop.mid = {dcloop.get("tau_mid_s"), dcloop.get("tau_mid_1ma_s")};
+    loop.normal = {dcloop.get("tau_normal_s"), dcloop.get("tau_normal_1ma_s")};
+    loop.preset_sink = dcloop.get("preset_sink_a");
+    loop.settle_100ua = dcloop.get("settle_100ua_ns") * 1e-9;
+    loop.settle_500ua = dcloop.get("settle_500ua_ns") * 1e-9;
+    loop.seeds = read_seed_steps(join(folder, "dcseeds.txt"));
+    try {
+        tables.dc_loop = DcLoop(loop);
+    } catch (const std::runtime_error& error) {
+        throw std::runtime_error(dcloop.path + ": " + error.what());
+    }
 
     const Scalars offsets = read_scalars(join(folder, "offsets.txt"));
     tables.offset_data = offsets.get("offset_data_v");

@@ -6,6 +6,7 @@
 #include <vector>
 
 #include "measure/pulse.h"
+#include "model/dcloop.h"
 
 namespace model {
 
@@ -41,9 +42,7 @@ struct Tables {
     double peaking_db = 0.0;
 
     // DC LOOP
-    double tau_normal = 0.0;
-    double tau_fast = 0.0;
-    double preset_sink = 0.0;
+    DcLoop dc_loop;
 
     // OFFSETS AND TRIM
     double offset_data = 0.0;
@@ -60,6 +59,9 @@ struct Tables {
 
     double trim(int code) const { return trim_shift.at(static_cast<std::size_t>(code + 31)); }
 };
+
+// dcseeds.txt: "seeds = N", then the four steps of each seed k from 1 to N
+std::vector<SeedStep> read_seed_steps(const std::string& path);
 
 // Every file of the folder; throws std::runtime_error naming the file and line
 Tables read_tables(const std::string& folder);

@@ -21,12 +21,12 @@ module girta_logic (
     output logic        mute,
     output logic [15:0] word,
     output logic        word_valid,
-    output logic [2:0]  state,
+    output logic [3:0]  state,
     output logic [2:0]  fail,
     output logic        clk_word
 );
 
-  localparam logic [2:0] READY = 3'd7;
+  localparam logic [3:0] READY = 4'd8;
 
   logic               word_phase;
   logic               reset_hs_n;
@@ -47,6 +47,7 @@ module girta_logic (
   logic               prbs7_select;
   logic [15:0]        preset_words;
   logic [15:0]        fast_words;
+  logic [15:0]        mid_words;
   logic [15:0]        cal_timeout;
   logic [15:0]        balance_timeout;
   logic [15:0]        lock_timeout;
@@ -61,7 +62,7 @@ module girta_logic (
   logic [5:0]         trim_manual_d1;
   logic [5:0]         trim_manual_e0;
   logic [5:0]         trim_manual_e1;
-  logic [2:0]         analog_manual;
+  logic [3:0]         analog_manual;
   logic [7:0]         settle_words;
   logic               clear_prbs7_errors;
   logic               clear_prbs31_errors;
@@ -75,6 +76,7 @@ module girta_logic (
   logic [5:0]         cal_trim_e1;
   logic               sequence_preset;
   logic               sequence_fast;
+  logic               sequence_mid;
   logic               sequence_mute;
   logic               cdr_enable;
   logic               sequence_start;
@@ -107,9 +109,9 @@ module girta_logic (
   girta_registers registers (
       .clk_word, .reset_n, .reg_addr, .reg_wdata, .reg_write, .reg_read, .reg_rdata,
       .start, .code_override, .trim_override, .analog_override, .cdr_freeze, .prbs7_select,
-      .preset_words, .fast_words, .cal_timeout, .balance_timeout, .lock_timeout, .prbs_timeout,
-      .proportional_shift, .integral_shift, .lock_window, .lock_threshold, .prbs_words,
-      .code_manual, .trim_manual_d0, .trim_manual_d1, .trim_manual_e0, .trim_manual_e1,
+      .preset_words, .fast_words, .mid_words, .cal_timeout, .balance_timeout, .lock_timeout,
+      .prbs_timeout, .proportional_shift, .integral_shift, .lock_window, .lock_threshold,
+      .prbs_words, .code_manual, .trim_manual_d0, .trim_manual_d1, .trim_manual_e0, .trim_manual_e1,
       .analog_manual, .settle_words, .clear_prbs7_errors, .clear_prbs31_errors,
       .state, .fail, .locked, .prbs_pass, .prbs7_synced, .prbs31_synced, .code,
       .trim_d0, .trim_d1, .trim_e0, .trim_e1, .prbs7_errors, .prbs31_errors, .wake_words,
@@ -119,10 +121,11 @@ module girta_logic (
   // WAKE-UP
   girta_sequencer sequencer (
       .clk_word, .reset_n, .start, .prbs7_select, .trim_override,
-      .preset_words, .fast_words, .cal_timeout, .balance_timeout, .lock_timeout, .prbs_timeout,
-      .prbs_words, .settle_words, .cal_done, .cal_fail, .data_word, .locked,
+      .preset_words, .fast_words, .mid_words, .cal_timeout, .balance_timeout, .lock_timeout,
+      .prbs_timeout, .prbs_words, .settle_words, .cal_done, .cal_fail, .data_word, .locked,
       .prbs7_clean, .prbs31_clean, .state, .fail,
-      .dc_preset(sequence_preset), .dc_fast(sequence_fast), .mute(sequence_mute),
+      .dc_preset(sequence_preset), .dc_fast(sequence_fast), .dc_mid(sequence_mid),
+      .mute(sequence_mute),
       .cal_start, .cdr_enable, .sequence_start, .prbs_pass, .wake_words
   );
 
@@ -178,7 +181,7 @@ module girta_logic (
       trim_e1   <= trim_override ? trim_manual_e1 : cal_trim_e1;
       dc_preset <= analog_override ? analog_manual[0] : sequence_preset;
       dc_fast   <= analog_override ? analog_manual[1] : sequence_fast;
-      dc_mid    <= 1'b0;
+      dc_mid    <= analog_override ? analog_manual[3] : sequence_mid;
       mute      <= analog_override ? analog_manual[2] : sequence_mute;
     end
 

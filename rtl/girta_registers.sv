@@ -17,6 +17,7 @@ module girta_registers (
     output logic               prbs7_select,
     output logic [15:0]        preset_words,
     output logic [15:0]        fast_words,
+    output logic [15:0]        mid_words,
     output logic [15:0]        cal_timeout,
     output logic [15:0]        balance_timeout,
     output logic [15:0]        lock_timeout,
@@ -31,13 +32,13 @@ module girta_registers (
     output logic [5:0]         trim_manual_d1,
     output logic [5:0]         trim_manual_e0,
     output logic [5:0]         trim_manual_e1,
-    output logic [2:0]         analog_manual,
+    output logic [3:0]         analog_manual,
     output logic [7:0]         settle_words,
     output logic               clear_prbs7_errors,
     output logic               clear_prbs31_errors,
 
     // STATUS
-    input  logic [2:0]         state,
+    input  logic [3:0]         state,
     input  logic [2:0]         fail,
     input  logic               locked,
     input  logic               prbs_pass,
@@ -69,6 +70,7 @@ module girta_registers (
   localparam logic [5:0] TRIM_MANUAL_E   = 6'h0c;
   localparam logic [5:0] ANALOG_MANUAL   = 6'h0d;
   localparam logic [5:0] CAL_SETTLE      = 6'h0e;
+  localparam logic [5:0] MID_WORDS       = 6'h0f;
   localparam logic [5:0] STATUS          = 6'h10;
   localparam logic [5:0] CODE            = 6'h11;
   localparam logic [5:0] TRIM_D          = 6'h12;
@@ -104,6 +106,7 @@ module girta_registers (
       control         <= '0;
       preset_words    <= 16'd32;
       fast_words      <= 16'd125;
+      mid_words       <= 16'd563;  // 1.2 of the 600 ns design mid time constant at ss, 100 uA
       cal_timeout     <= 16'd160;
       balance_timeout <= 16'd120;
       lock_timeout    <= 16'd600;
@@ -116,13 +119,14 @@ module girta_registers (
       trim_manual_d1  <= '0;
       trim_manual_e0  <= '0;
       trim_manual_e1  <= '0;
-      analog_manual   <= 3'b001;
+      analog_manual   <= 4'b0001;
       settle_words    <= 8'd4;
     end else if (reg_write) begin
       case (reg_addr)
         CONTROL:         control         <= reg_wdata[5:0];
         PRESET_WORDS:    preset_words    <= reg_wdata;
         FAST_WORDS:      fast_words      <= reg_wdata;
+        MID_WORDS:       mid_words       <= reg_wdata;
         CAL_TIMEOUT:     cal_timeout     <= reg_wdata;
         BALANCE_TIMEOUT: balance_timeout <= reg_wdata;
         LOCK_TIMEOUT:    lock_timeout    <= reg_wdata;
@@ -139,7 +143,7 @@ module girta_registers (
           trim_manual_e0 <= reg_wdata[5:0];
           trim_manual_e1 <= reg_wdata[13:8];
         end
-        ANALOG_MANUAL:   analog_manual   <= reg_wdata[2:0];
+        ANALOG_MANUAL:   analog_manual   <= reg_wdata[3:0];
         CAL_SETTLE:      settle_words    <= reg_wdata[7:0];
         default: ;
       endcase
@@ -151,6 +155,7 @@ module girta_registers (
       CONTROL:         read_value = {10'd0, control};
       PRESET_WORDS:    read_value = preset_words;
       FAST_WORDS:      read_value = fast_words;
+      MID_WORDS:       read_value = mid_words;
       CAL_TIMEOUT:     read_value = cal_timeout;
       BALANCE_TIMEOUT: read_value = balance_timeout;
       LOCK_TIMEOUT:    read_value = lock_timeout;
@@ -161,9 +166,9 @@ module girta_registers (
       CODE_MANUAL:     read_value = {10'd0, code_manual};
       TRIM_MANUAL_D:   read_value = {2'd0, trim_manual_d1, 2'd0, trim_manual_d0};
       TRIM_MANUAL_E:   read_value = {2'd0, trim_manual_e1, 2'd0, trim_manual_e0};
-      ANALOG_MANUAL:   read_value = {13'd0, analog_manual};
+      ANALOG_MANUAL:   read_value = {12'd0, analog_manual};
       CAL_SETTLE:      read_value = {8'd0, settle_words};
-      STATUS:          read_value = {6'd0, prbs31_synced, prbs7_synced, prbs_pass, locked, fail, state};
+      STATUS:          read_value = {5'd0, prbs31_synced, prbs7_synced, prbs_pass, locked, fail, state};
       CODE:            read_value = {10'd0, code};
       TRIM_D:          read_value = {2'd0, trim_d1, 2'd0, trim_d0};
       TRIM_E:          read_value = {2'd0, trim_e1, 2'd0, trim_e0};

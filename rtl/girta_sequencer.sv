@@ -7,6 +7,7 @@ module girta_sequencer (
     input  logic        trim_override,
     input  logic [15:0] preset_words,
     input  logic [15:0] fast_words,
+    input  logic [15:0] mid_words,
     input  logic [15:0] cal_timeout,
     input  logic [15:0] balance_timeout,
     input  logic [15:0] lock_timeout,
@@ -19,10 +20,11 @@ module girta_sequencer (
     input  logic        locked,
     input  logic        prbs7_clean,
     input  logic        prbs31_clean,
-    output logic [2:0]  state,
+    output logic [3:0]  state,
     output logic [2:0]  fail,
     output logic        dc_preset,
     output logic        dc_fast,
+    output logic        dc_mid,
     output logic        mute,
     output logic        cal_start,
     output logic        cdr_enable,
@@ -31,14 +33,15 @@ module girta_sequencer (
     output logic [15:0] wake_words
 );
 
-  localparam logic [2:0] IDLE      = 3'd0;
-  localparam logic [2:0] PRESET    = 3'd1;
-  localparam logic [2:0] FAST      = 3'd2;
-  localparam logic [2:0] CALIBRATE = 3'd3;
-  localparam logic [2:0] BALANCE   = 3'd4;
-  localparam logic [2:0] LOCK      = 3'd5;
-  localparam logic [2:0] PRBS      = 3'd6;
-  localparam logic [2:0] READY     = 3'd7;
+  localparam logic [3:0] IDLE      = 4'd0;
+  localparam logic [3:0] PRESET    = 4'd1;
+  localparam logic [3:0] FAST      = 4'd2;
+  localparam logic [3:0] MID       = 4'd3;
+  localparam logic [3:0] CALIBRATE = 4'd4;
+  localparam logic [3:0] BALANCE   = 4'd5;
+  localparam logic [3:0] LOCK      = 4'd6;
+  localparam logic [3:0] PRBS      = 4'd7;
+  localparam logic [3:0] READY     = 4'd8;
 
   localparam logic [2:0] FAIL_NONE        = 3'd0;
   localparam logic [2:0] FAIL_CALIBRATION = 3'd1;
@@ -46,12 +49,16 @@ module girta_sequencer (
   localparam logic [2:0] FAIL_LOCK        = 3'd3;
   localparam logic [2:0] FAIL_PRBS        = 3'd4;
 
+  // BALANCE passes on two consecutive balanced windows. A loop that still pulls the level leaves
+  // a slicer near the edge of the band, where one window passes now and then by the pattern's own
+  // spread, and the second window squares that chance. The band cannot be narrower, because a data
+  // slicer that samples on the crossings sees up to 75% ones from a few mV of DC error.
   localparam int BALANCE_WINDOW = 8;   // words, 64 samples of each data slicer
   localparam int BALANCE_LOW    = 16;  // ones out of 64
   localparam int BALANCE_HIGH   = 48;
 
   logic        start_last;
-  logic [2:0]  state_next;
+  logic [3:0]  state_next;
   logic [2:0]  fail_next;
   logic [15:0] step_words;
   logic [7:0]  balance_wait;
@@ -61,6 +68,8 @@ module girta_sequencer (
   logic [6:0]  ones_d0_total;
   logic [6:0]  ones_d1_total;
   logic        balance_window_end;
+  logic        window_balanced;
+  logic        window_balanced_last;  // the window before, in this BALANCE step
   logic        balanced;
   logic [15:0] prbs_run;
   logic        prbs_clean;
@@ -83,9 +92,10 @@ module girta_sequencer (
     end
     balance_window_end = state == BALANCE && balance_wait == 8'd0
                          && balance_index == 3'(BALANCE_WINDOW - 1);
-    balanced = balance_window_end
-               && ones_d0_total >= 7'(BALANCE_LOW) && ones_d0_total <= 7'(BALANCE_HIGH)
-               && ones_d1_total >= 7'(BALANCE_LOW) && ones_d1_total <= 7'(BALANCE_HIGH);
+    window_balanced = balance_window_end
+                      && ones_d0_total >= 7'(BALANCE_LOW) && ones_d0_total <= 7'(BALANCE_HIGH)
+                      && ones_d1_total >= 7'(BALANCE_LOW) && ones_d1_total <= 7'(BALANCE_HIGH);
+    balanced = window_balanced && window_balanced_last;
   end
 
   // NEXT STEP
@@ -102,7 +112,9 @@ module girta_sequencer (
         PRESET:
           if (step_over(step_words, preset_words)) state_next = FAST;
         FAST:
-          if (step_over(step_words, fast_words)) state_next = CALIBRATE;
+          if (step_over(step_words, fast_words)) state_next = MID;
+        MID:
+          if (step_over(step_words, mid_words)) state_next = CALIBRATE;
         CALIBRATE:
           if (trim_override)                           state_next = BALANCE;
           else if (cal_done && cal_fail)               fail_next  = FAIL_CALIBRATION;
@@ -136,6 +148,7 @@ module girta_sequencer (
       wake_words <= '0;
       dc_preset  <= 1'b1;
       dc_fast    <= 1'b0;
+      dc_mid     <= 1'b0;
       mute       <= 1'b0;
       cdr_enable <= 1'b0;
     end else begin
@@ -153,6 +166,7 @@ module girta_sequencer (
 
       dc_preset  <= state_next == IDLE || state_next == PRESET;
       dc_fast    <= state_next == FAST;
+      dc_mid     <= state_next == MID;
       mute       <= state_next == CALIBRATE;
       cdr_enable <= state_next == LOCK || state_next == PRBS || state_next == READY;
     end
@@ -160,21 +174,24 @@ module girta_sequencer (
   // BALANCE WINDOWS
   always_ff @(posedge clk_word or negedge reset_n)
     if (!reset_n) begin
-      balance_wait  <= '0;
-      balance_index <= '0;
-      ones_d0       <= '0;
-      ones_d1       <= '0;
+      balance_wait         <= '0;
+      balance_index        <= '0;
+      ones_d0              <= '0;
+      ones_d1              <= '0;
+      window_balanced_last <= 1'b0;
     end else if (state != BALANCE) begin
-      balance_wait  <= settle_words;
-      balance_index <= '0;
-      ones_d0       <= '0;
-      ones_d1       <= '0;
+      balance_wait         <= settle_words;
+      balance_index        <= '0;
+      ones_d0              <= '0;
+      ones_d1              <= '0;
+      window_balanced_last <= 1'b0;
     end else if (balance_wait != 8'd0) begin
       balance_wait <= balance_wait - 8'd1;
     end else if (balance_window_end) begin
-      balance_index <= '0;
-      ones_d0       <= '0;
-      ones_d1       <= '0;
+      balance_index        <= '0;
+      ones_d0              <= '0;
+      ones_d1              <= '0;
+      window_balanced_last <= window_balanced;
     end else begin
       balance_index <= balance_index + 3'd1;
       ones_d0       <= ones_d0_total;

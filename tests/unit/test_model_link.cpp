@@ -29,9 +29,12 @@ model::Tables first_order(double resistance, double tau)
     }
     tables.zt_mid = resistance;
     tables.noise_vrms = 2e-3;
-    tables.tau_normal = 500e-9;
-    tables.tau_fast = 20e-9;
-    tables.preset_sink = 30e-6;
+    model::LoopTable loop;
+    loop.fast = {20e-9, 20e-9};
+    loop.mid = {150e-9, 150e-9};
+    loop.normal = {500e-9, 500e-9};
+    loop.preset_sink = 30e-6;
+    tables.dc_loop = model::DcLoop(loop, model::LoopLimit{1.0, 0.0});
     for (int code = -31; code <= 31; ++code)
         tables.trim_shift[static_cast<std::size_t>(code + 31)] = 1.5e-3 * code;
     tables.aperture = 5e-12;
@@ -147,7 +150,8 @@ int main()
 
     // DC LOOP
     {
-        check("dc_loop_step_one_tau", unit::near(model::dc_loop_step(0.0, 100e-6, 20e-9, 20e-9), 100e-6 * (1 - std::exp(-1.0)), 1e-12));
+        check("dc_loop_step_one_tau", unit::near(tables.dc_loop.advance(0.0, 100e-6, 20e-9, model::LoopMode::fast),
+                                                 100e-6 * (1 - std::exp(-1.0)), 1e-12));
         model::TransmitterSettings tx;
         model::Transmitter transmitter(tx);
         model::ReceiverSettings rx;
@@ -155,7 +159,7 @@ int main()
         model::Link link(tables, frontend, transmitter, rx);
         model::Controls controls;
         controls.fast = true;
-        const long per_tau = std::lround(tables.tau_fast / (4 * tables.period));
+        const long per_tau = std::lround(20e-9 / (4 * tables.period));
         for (long i = 0; i < per_tau; ++i)
             link.step(controls);
         // PRBS31 from its seed starts with ones, so the average is read over one tau of its bits.
@@ -173,7 +177,7 @@ int main()
 
         controls.preset = true;
         link.step(controls);
-        check("dc_loop_preset_holds", link.sink() == tables.preset_sink);
+        check("dc_loop_preset_holds", link.sink() == 30e-6);
         check("dc_error_sign", link.signal(1e-6, 30e-6) - link.data_signal(1e-6) > 0.0 &&
                                    unit::near(link.signal(1e-6, 30e-6) - link.data_signal(1e-6), resistance * 70e-6, 1e-9));
     }

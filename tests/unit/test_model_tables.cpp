@@ -59,7 +59,9 @@ int main()
                                    tables.zt.frequency[1] == 20e6 && tables.zt.value[0].imag() == 0.0);
         check("tables_trim_sign", unit::near(tables.trim(31), 46.5e-3, 1e-9) && unit::near(tables.trim(-4), -6e-3, 1e-9));
         check("tables_pi_in_seconds", unit::near(tables.pi[10] - tables.pi[0], 25e-12, 1e-15));
-        check("tables_dc_loop", tables.tau_fast == 20e-9 && tables.tau_normal == 500e-9);
+        const model::LoopTable& loop = tables.dc_loop.table();
+        check("tables_dc_loop", loop.fast.at_100ua == 20e-9 && loop.normal.at_1ma == 250e-9 && loop.mid.at_100ua == 150e-9 &&
+                                    loop.seeds.size() == 2 && loop.seeds[1].mid_1ma == -3e-6);
         fs::remove_all(folder);
     }
 
