@@ -407,23 +407,49 @@ preset_normal=$(value preset_sink_normal_a "$log")
 offset_data=$(value offset_data_v "$oplog")
 offset_mute=$(value offset_mute_v "$log")
 
-# 2. FAST SETTLE FROM 0 TO 100 AND 500 UA
-# The trace is left out, as in the dcloop bench, and so are the slicers behind the postamp,
-# since neither is inside the loop. Steps of up to 50 ps give the dcloop bench's 10 ps figures
+# 2. DC LOOP
+# Low cutoffs in mid mode at 100 uA and in every mode at 1 mA, then the fast settle from 0 to
+# 100 and 500 uA. The trace is left out, as in the dcloop bench, and so are the slicers behind
+# the postamp, since neither is inside the loop. Each cutoff is read against the 100 MHz point,
+# as in the front-end deck. Steps of up to 50 ps give the dcloop bench's 10 ps settle figures
 # to 0.01 ns in a thirtieth of the time.
 {
-    echo "GIRTA characterisation, DC-loop fast settle"
+    echo "GIRTA characterisation, DC loop"
     echo ".include $HEADER"
     echo ".include $NETLIST"
     echo
+    echo "Iavg 0 in dc 100e-6 ac 1"
     echo "Istep 0 in dc 0 pwl(0 0 5n 0 5.02n 100e-6)"
     echo "Cpd in 0 $PHOTODIODE_F"
-    front_end "{vdd}"
+    front_end 0
     cat <<CONTROL
 
 .control
 set wr_singlescale
 set wr_vecnames
+
+* LOW CUTOFFS
+alter vmid dc = $VDD
+ac dec 20 100 1e8
+let zt_db = db(v(pop) - v(pon))
+wrdata cutoff_mid.txt zt_db
+alter vmid dc = 0
+alter iavg dc = 1e-3
+ac dec 20 100 1e8
+let zt_db = db(v(pop) - v(pon))
+wrdata cutoff_normal_1ma.txt zt_db
+alter vmid dc = $VDD
+ac dec 20 100 1e8
+let zt_db = db(v(pop) - v(pon))
+wrdata cutoff_mid_1ma.txt zt_db
+alter vmid dc = 0
+alter vfast dc = $VDD
+ac dec 20 100 1e8
+let zt_db = db(v(pop) - v(pon))
+wrdata cutoff_fast_1ma.txt zt_db
+
+* FAST SETTLE
+alter iavg dc = 0
 save i(vsink)
 tran 1p 205n 0 50p
 wrdata settle_100ua.txt i(vsink)
@@ -436,20 +462,39 @@ echo "char_end settle"
 CONTROL
 } > "$RUN/settle.sp"
 simulate settle
+declare -A TAU
+for sweep in mid normal_1ma mid_1ma fast_1ma; do
+    reached "$RUN/cutoff_$sweep.txt" 1e8 2
+    cutoff=$(low_cutoff "$RUN/cutoff_$sweep.txt") || fail "no low cutoff in $RUN/cutoff_$sweep.txt"
+    TAU[$sweep]=$(calc "1 / (2 * 3.141592653589793 * $cutoff)")
+done
 reached "$RUN/settle_100ua.txt" 205e-9 2
 reached "$RUN/settle_500ua.txt" 205e-9 2
 settle_100=$(settle_time "$RUN/settle_100ua.txt" 5e-9 5e-6) || fail "the sink does not settle within 5 uA in $RUN/settle_100ua.txt"
 settle_500=$(settle_time "$RUN/settle_500ua.txt" 5e-9 5e-6) || fail "the sink does not settle within 5 uA in $RUN/settle_500ua.txt"
 {
-    echo "# tau from the loop's low -3 dB point at 100 uA; settle times in ns, fast mode, within 5 uA"
+    echo "# tau from the loop's low -3 dB point at 100 uA, or at 1 mA where named; settle times in ns, fast mode, within 5 uA"
     echo "# preset_sink_a is held with fast low, as the logic holds it; with fast asserted too the sink holds $preset_fast A."
     echo "# The settled sink carries $sink_settled A at 100 uA."
     echo "tau_normal_s = $tau_normal"
     echo "tau_fast_s = $tau_fast"
+    echo "tau_mid_s = ${TAU[mid]}"
+    echo "tau_normal_1ma_s = ${TAU[normal_1ma]}"
+    echo "tau_fast_1ma_s = ${TAU[fast_1ma]}"
+    echo "tau_mid_1ma_s = ${TAU[mid_1ma]}"
     echo "preset_sink_a = $preset_normal"
     echo "settle_100ua_ns = $(calc "$settle_100 * 1e9")"
     echo "settle_500ua_ns = $(calc "$settle_500 * 1e9")"
 } > "$OUT/dcloop.txt"
+
+# Steps that leaving fast and mid mode leave, on the fixed seeds of benches/dcseeds.sh. They
+# need the netlist without the lane's mismatch, which the model bench passes as
+# CHAR_BASE_NETLIST. A hand run on a plain netlist can leave it unset, and then SIGNOFF_NETLIST
+# is used; build/bin/mismatch stops on a netlist whose DC loop already carries mismatch.
+( export SIGNOFF_NETLIST=${CHAR_BASE_NETLIST:-$SIGNOFF_NETLIST}
+  /usr/bin/time -f "%U %S" -o "$RUN/dcseeds.cpu" bash "$ROOT/benches/dcseeds_balance.sh" "$OUT/dcseeds" ) \
+    > "$RUN/dcseeds.log" 2>&1 || fail "benches/dcseeds_balance.sh failed, see $RUN/dcseeds.log"
+cp "$OUT/dcseeds/dcseeds.txt" "$OUT/dcseeds.txt"
 
 # 3. SLICER
 # Copies of one slicer share a clock edge and each bisects its own threshold. Trim codes in
@@ -684,6 +729,10 @@ awk -v v="$noise_vrms" 'BEGIN { printf "noise_vrms = %.6f\n", v }'
 awk -v v="$noise_pa" 'BEGIN { printf "noise_pa = %.2f\n", v }'
 awk -v v="$tau_normal" 'BEGIN { printf "tau_normal_ns = %.1f\n", v * 1e9 }'
 awk -v v="$tau_fast" 'BEGIN { printf "tau_fast_ns = %.2f\n", v * 1e9 }'
+awk -v v="${TAU[mid]}" 'BEGIN { printf "tau_mid_ns = %.1f\n", v * 1e9 }'
+awk -v v="${TAU[normal_1ma]}" 'BEGIN { printf "tau_normal_1ma_ns = %.1f\n", v * 1e9 }'
+awk -v v="${TAU[fast_1ma]}" 'BEGIN { printf "tau_fast_1ma_ns = %.2f\n", v * 1e9 }'
+awk -v v="${TAU[mid_1ma]}" 'BEGIN { printf "tau_mid_1ma_ns = %.1f\n", v * 1e9 }'
 awk -v v="$preset_normal" 'BEGIN { printf "preset_sink_ua = %.3f\n", v * 1e6 }'
 awk -v v="$preset_fast" 'BEGIN { printf "preset_sink_fast_ua = %.2f\n", v * 1e6 }'
 awk -v v="$settle_100" 'BEGIN { printf "settle_100ua_ns = %.1f\n", v * 1e9 }'

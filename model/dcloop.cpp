@@ -27,7 +27,40 @@ DcLoop::DcLoop(const LoopTable& table) : table_(table)
 
     // FIT
     // The dead time cancels in the difference of the two settles, so the slew limit is found
-    // from that first, on a log scale, and the dead time from the 100 uA settle after it.
+    // from that first and the dead time from the 100 uA settle after it. A fast loop that peaks
+    // settles sooner than its -3 dB time constant implies, which would need a negative dead
+    // time. The fast time constants are then scaled down together until the dead time is zero.
+    limit_.error = fit_error(true);
+    limit_.dead_time = table_.settle_100ua - settle_from_zero(100e-6, limit_.error);
+    if (limit_.dead_time < 0.0) {
+        // A scale too small makes even the tightest limit settle too soon, which fit_error marks
+        // with a negative value, so that side counts as too small.
+        double low = 0.02, high = 1.0;
+        for (int i = 0; i < 60; ++i) {
+            limit_.fast_scale = std::sqrt(low * high);
+            const double error = fit_error(false);
+            if (error < 0.0 || table_.settle_100ua - settle_from_zero(100e-6, error) >= 0.0)
+                low = limit_.fast_scale;
+            else
+                high = limit_.fast_scale;
+        }
+        limit_.fast_scale = low;
+        limit_.error = fit_error(false);
+        if (!(limit_.error > 0.0))
+            throw std::runtime_error("settle_100ua_ns (" + ns(table_.settle_100ua) + ") and settle_500ua_ns (" +
+                                     ns(table_.settle_500ua) + ") fit no fast time constant");
+        limit_.dead_time = table_.settle_100ua - settle_from_zero(100e-6, limit_.error);
+        if (limit_.dead_time < -0.01e-9)
+            throw std::runtime_error("settle_100ua_ns (" + ns(table_.settle_100ua) +
+                                     ") is shorter than the fast time constant allows at any scale");
+        limit_.dead_time = std::max(limit_.dead_time, 0.0);
+    }
+}
+
+// Slew limit that gives the measured spread of the two settles at the present fast scale. With
+// `strict` a spread out of reach throws, else a limit below the band returns -1.
+double DcLoop::fit_error(bool strict) const
+{
     const double measured = table_.settle_500ua - table_.settle_100ua;
     auto spread = [&](double error) { return settle_from_zero(500e-6, error) - settle_from_zero(100e-6, error); };
     double low = 2.0 * settle_band, high = 1.0;
@@ -35,9 +68,12 @@ DcLoop::DcLoop(const LoopTable& table) : table_(table)
         throw std::runtime_error("the settles from 0 to 100 and 500 uA (" + ns(table_.settle_100ua) + ", " +
                                  ns(table_.settle_500ua) + ") lie closer than the small-signal loop allows (" +
                                  ns(spread(high)) + "), so no slew limit fits them");
-    if (spread(low) < measured)
+    if (spread(low) < measured) {
+        if (!strict)
+            return -1.0;
         throw std::runtime_error("the settles from 0 to 100 and 500 uA lie " + ns(measured) +
                                  " apart, more than a slew limit of 10 uA gives");
+    }
     for (int i = 0; i < 80; ++i) {
         const double middle = std::sqrt(low * high);
         if (spread(middle) > measured)
@@ -45,20 +81,14 @@ DcLoop::DcLoop(const LoopTable& table) : table_(table)
         else
             high = middle;
     }
-    limit_.error = std::sqrt(low * high);
-    limit_.dead_time = table_.settle_100ua - settle_from_zero(100e-6, limit_.error);
-    if (limit_.dead_time < -1e-12)
-        throw std::runtime_error("settle_100ua_ns (" + ns(table_.settle_100ua) +
-                                 ") is shorter than the fast time constant allows (" +
-                                 ns(settle_from_zero(100e-6, limit_.error)) + ")");
-    limit_.dead_time = std::max(limit_.dead_time, 0.0);
+    return std::sqrt(low * high);
 }
 
 DcLoop::DcLoop(const LoopTable& table, const LoopLimit& limit) : table_(table), limit_(limit)
 {
     check();
-    if (!(limit_.error > 0.0) || !(limit_.dead_time >= 0.0))
-        throw std::invalid_argument("dc loop: the slew limit must be positive and the dead time not negative");
+    if (!(limit_.error > 0.0) || !(limit_.dead_time >= 0.0) || !(limit_.fast_scale > 0.0 && limit_.fast_scale <= 1.0))
+        throw std::invalid_argument("dc loop: the slew limit must be positive, the dead time not negative and the fast scale in (0, 1]");
     ready_ = true;
 }
 
@@ -80,7 +110,8 @@ double DcLoop::tau(LoopMode mode, double sink) const
     const LoopTimes& times = mode == LoopMode::fast ? table_.fast : mode == LoopMode::mid ? table_.mid : table_.normal;
     const double current = std::clamp(sink, low_current, high_current);
     const double exponent = std::log10(times.at_1ma / times.at_100ua);
-    return times.at_100ua * std::pow(current / low_current, exponent);
+    const double scale = mode == LoopMode::fast ? limit_.fast_scale : 1.0;
+    return scale * times.at_100ua * std::pow(current / low_current, exponent);
 }
 
 // MODE STEP OF A SEED

@@ -32,6 +32,7 @@ struct LoopTable {
 struct LoopLimit {
     double error = 0.0;      // A, error beyond which the sink gate slews
     double dead_time = 0.0;  // s, sink still off at the start of a step from 0 A
+    double fast_scale = 1.0; // of the fast time constants, below 1 for a peaking fast loop
 };
 
 constexpr double settle_band = 5e-6;  // A
@@ -57,6 +58,7 @@ public:
 
 private:
     double settle_from_zero(double size, double error) const;
+    double fit_error(bool strict) const;
     void check() const;
 
     LoopTable table_;

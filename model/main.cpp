@@ -396,6 +396,7 @@ int cold_starts(const Options& options)
 
     print("dc_slew_limit_ua", setup.tables.dc_loop.limit().error * 1e6);
     print("dc_dead_time_ns", setup.tables.dc_loop.limit().dead_time * 1e9);
+    print("dc_fast_scale", setup.tables.dc_loop.limit().fast_scale);
     print("cold_starts", double(count));
     print("not_ready", double(not_ready));
     print("cdr_error_mv", cdr.value() * 1e3);

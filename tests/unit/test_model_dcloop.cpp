@@ -94,6 +94,30 @@ int main()
         check("fit_dead_time_known", near(loop.limit().dead_time, 10 * ns, 0.02 * ns));
     }
     {
+        // A peaking fast loop: the settles of a 10 ns loop with a 50 uA limit, no dead time, on a
+        // table whose -3 dB time constant reads 20 ns. The fit halves the fast time constants.
+        model::LoopTable table = constant_loop(20 * ns);
+        const double tail = 10 * ns * std::log(10.0);
+        table.settle_100ua = 10 * ns + tail;
+        table.settle_500ua = 90 * ns + tail;
+        const model::DcLoop loop(table);
+        std::printf("  fitted fast scale %.4f, limit %.3f uA, dead time %.3f ns\n", loop.limit().fast_scale,
+                    loop.limit().error / ua, loop.limit().dead_time / ns);
+        check("fit_fast_scale_known", near(loop.limit().fast_scale, 0.5, 0.002));
+        check("fit_scaled_limit_known", near(loop.limit().error, 50 * ua, 0.2 * ua));
+        check("fit_scaled_dead_time_zero", loop.limit().dead_time < 0.05 * ns);
+        check("fit_scale_fast_only", near(loop.tau(model::LoopMode::mid, 100 * ua), 200 * ns, 1e-3 * ns) &&
+                                         near(loop.tau(model::LoopMode::fast, 100 * ua), 10 * ns, 0.05 * ns));
+        check("fit_scaled_settles", near(loop.settle(100 * ua), table.settle_100ua, 0.05 * ns) &&
+                                        near(loop.settle(500 * ua), table.settle_500ua, 0.05 * ns));
+    }
+    {
+        model::LoopTable table = constant_loop(20 * ns);
+        table.settle_100ua = 0.2 * ns;
+        table.settle_500ua = 60 * ns;
+        check("fit_settle_too_short_fails", throws_with([&] { model::DcLoop loop(table); }, "fit no fast time constant"));
+    }
+    {
         // The slow corner's settles on a loop twice as fast at 1 mA as at 100 uA
         model::LoopTable table;
         table.fast = {21.78 * ns, 9.08 * ns};
@@ -108,7 +132,10 @@ int main()
         check("fit_fails_when_settles_too_close", throws_with([&] { model::DcLoop{table}; }, "no slew limit fits"));
         table.settle_100ua = 40 * ns;
         table.settle_500ua = 111.42 * ns;
-        check("fit_fails_when_quicker_than_tau", throws_with([&] { model::DcLoop{table}; }, "shorter than the fast time constant"));
+        const model::DcLoop quicker(table);
+        check("fit_scales_when_quicker_than_tau", quicker.limit().fast_scale < 0.9 &&
+                                                      near(quicker.settle(100 * ua), 40 * ns, 0.05 * ns) &&
+                                                      near(quicker.settle(500 * ua), 111.42 * ns, 0.05 * ns));
     }
 
     // TIME CONSTANT BY SINK CURRENT

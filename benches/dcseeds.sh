@@ -1,0 +1,242 @@
+#!/bin/bash
+set -euo pipefail
+
+ROOT=$PWD
+
+source "$ROOT/benches/ngspice.sh"
+
+fail() { echo "dcseeds: $*" >&2; exit 1; }
+
+# MEASUREMENTS
+
+# Seed and signed value of the largest magnitude, the first on a tie: stdin rows "seed value"
+worst_abs() {
+    awk -v number="$NUMBER" '
+        NF != 2 || $1 !~ /^[1-9][0-9]*$/ || $2 !~ number { print "dcseeds: garbled row " $0 > "/dev/stderr"; bad = 1; exit }
+        { v = $2 < 0 ? -$2 : $2; if (!n++ || v > top) { top = v; seed = $1; signed = $2 } }
+        END { if (bad || !n) exit 1; print seed, signed }'
+}
+
+# Seed and value of the lowest, the first on a tie: stdin rows "seed value"
+lowest() {
+    awk -v number="$NUMBER" '
+        NF != 2 || $1 !~ /^[1-9][0-9]*$/ || $2 !~ number { print "dcseeds: garbled row " $0 > "/dev/stderr"; bad = 1; exit }
+        { if (!n++ || $2 + 0 < low) { low = $2 + 0; seed = $1; kept = $2 } }
+        END { if (bad || !n) exit 1; print seed, kept }'
+}
+
+# A column of a wrdata file interpolated at a time inside the run: file column time
+sample_at() {
+    local file=$1 column=$2 at=$3
+    [[ -s $file ]] || fail "$file is missing or empty"
+    [[ $column =~ ^[2-9]$ && $at =~ $NUMBER ]] || fail "bad sample: column $column at $at"
+    awk -v number="$NUMBER" -v c="$column" -v at="$at" -v file="$file" '
+        NR == 1 && $1 !~ number { next }
+        NF < c || $1 !~ number || $c !~ number { print "dcseeds: " file " line " NR " is garbled" > "/dev/stderr"; bad = 1; exit }
+        seen && $1 + 0 <= t0 { print "dcseeds: " file " line " NR ": time does not rise" > "/dev/stderr"; bad = 1; exit }
+        seen && $1 >= at { printf "%.9e\n", y0 + ($c - y0) * (at - t0) / ($1 - t0); found = 1; exit }
+        !seen && $1 > at { print "dcseeds: " file " starts after " at " s" > "/dev/stderr"; bad = 1; exit }
+        { seen = 1; t0 = $1; y0 = $c }
+        END {
+            if (bad) exit 1
+            if (!found) { print "dcseeds: " file " ends before " at " s" > "/dev/stderr"; exit 1 }
+        }' "$file"
+}
+
+calc() { awk "BEGIN { printf \"%.6e\", $1 }"; }
+
+# SELF-TEST
+self_test() {
+    local dir status=0
+    dir=$(mktemp -d)
+    trap 'rm -rf "$dir"' RETURN
+    check() { if [[ $2 == pass ]]; then echo "PASS $1"; else echo "FAIL $1"; status=1; fi; }
+    same() { [[ $1 == "$2" ]] && echo pass || echo fail; }
+    near() { awk -v a="$1" -v b="$2" -v tol="$3" 'BEGIN { d = a - b; if (d < 0) d = -d; exit !(d <= tol) }' && echo pass || echo fail; }
+    fails() { if ( "$@" ) > /dev/null 2>&1; then echo fail; else echo pass; fi; }
+
+    check worst_negative_last "$(same "$(printf '1 3.5\n2 -7.25\n3 1\n' | worst_abs)" "2 -7.25")"
+    check worst_negative_first "$(same "$(printf '2 -7.25\n1 3.5\n3 1\n' | worst_abs)" "2 -7.25")"
+    check worst_positive_last "$(same "$(printf '4 -4\n9 6.5\n' | worst_abs)" "9 6.5")"
+    check worst_positive_first "$(same "$(printf '9 6.5\n4 -4\n' | worst_abs)" "9 6.5")"
+    check worst_tie_first "$(same "$(printf '5 -2\n6 2\n' | worst_abs)" "5 -2")"
+    check worst_garbled "$(fails worst_abs <<< $'1 3\n2 4.x')"
+    check worst_no_seed "$(fails worst_abs <<< $'1 3\n4.5')"
+    check worst_empty "$(fails worst_abs < /dev/null)"
+    check lowest_last "$(same "$(printf '1 12.5e-6\n2 0.5e-6\n' | lowest)" "2 0.5e-6")"
+    check lowest_first "$(same "$(printf '2 0.5e-6\n1 12.5e-6\n' | lowest)" "2 0.5e-6")"
+    check lowest_negative "$(same "$(printf '1 -1e-9\n2 3e-6\n' | lowest)" "1 -1e-9")"
+    check lowest_garbled "$(fails lowest <<< $'1 3e-6\n2 x')"
+
+    # out = 1 mV + 1 mV/ns from 0 to 10 ns, sink = 100 uA falling 1 uA/ns
+    awk 'BEGIN { print " time out sink"; for (k = 0; k <= 100; k++) { t = k * 1e-10; printf " %.8e %.8e %.8e\n", t, 1e-3 + t * 1e6, 1e-4 - t * 1e3 } }' > "$dir/wave.txt"
+    check sample_between "$(near "$(sample_at "$dir/wave.txt" 2 2.55e-9)" 3.55e-3 1e-12)"
+    check sample_sink "$(near "$(sample_at "$dir/wave.txt" 3 7.05e-9)" 92.95e-6 1e-13)"
+    check sample_first "$(near "$(sample_at "$dir/wave.txt" 2 0)" 1e-3 1e-12)"
+    check sample_last "$(near "$(sample_at "$dir/wave.txt" 2 10e-9)" 11e-3 1e-12)"
+    check sample_after_end "$(fails sample_at "$dir/wave.txt" 2 10.01e-9)"
+    check sample_no_column "$(fails sample_at "$dir/wave.txt" 4 1e-9)"
+    sed '20s/e-03/x-03/' "$dir/wave.txt" > "$dir/garbled.txt"
+    check sample_garbled "$(fails sample_at "$dir/garbled.txt" 2 5e-9)"
+    awk 'NR != 30' "$dir/wave.txt" | awk 'NR == 40 { print; print } NR != 40' > "$dir/repeat.txt"
+    check sample_time_repeats "$(fails sample_at "$dir/repeat.txt" 2 5e-9)"
+    tail -n +3 "$dir/wave.txt" > "$dir/late.txt"
+    check sample_before_start "$(fails sample_at "$dir/late.txt" 2 0)"
+    check sample_no_file "$(fails sample_at "$dir/none.txt" 2 0)"
+    return $status
+}
+
+if [[ ${1:-} == --self-test ]]; then
+    self_test
+    exit
+fi
+
+# SETUP
+OUT=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
+bench_inputs
+[[ -f $ROOT/benches/dcseeds_balance.sh && -f $ROOT/benches/dcseeds_front_end.inc ]] || fail "run from the project root"
+mkdir -p "$OUT"
+OUT=$(cd "$OUT" && pwd)
+RUN=$OUT/run
+rm -rf "$RUN" "$OUT/balance"
+mkdir -p "$RUN"
+spice_init "$RUN"
+START=$(date +%s)
+
+# WAKE-UP TIMING
+# Preset 41 ns and fast mode 160 ns as the sequencer's defaults, and mid mode for 1.2 of its
+# 611 ns time constant at ss. Calibration mutes the s2d for 100 ns after mid mode, the CDR starts
+# 50 ns after calibration, and the PRBS check 300 ns after the CDR. At the worst seed at tt a step
+# limit of 100 ps moved every error by under 10 uV from 50 ps, at 60% of the time.
+MID=${DCSEEDS_MID_S:-733e-9}
+MAX_STEP=${DCSEEDS_MAX_STEP_S:-100e-12}
+[[ $MID =~ $NUMBER && $MAX_STEP =~ $NUMBER ]] || fail "DCSEEDS_MID_S and DCSEEDS_MAX_STEP_S must be numbers of seconds"
+FAST_END=201e-9
+MID_END=$(calc "$FAST_END + $MID")
+CDR_STEP=$(calc "$MID_END + 150e-9")
+PRBS_STEP=$(calc "$CDR_STEP + 300e-9")
+STOP=$(calc "$PRBS_STEP + 5e-9")
+
+# 1. BALANCE OF EACH MODE ON EVERY SEED
+/usr/bin/time -f "%U %S" -o "$RUN/balance.cpu" bash "$ROOT/benches/dcseeds_balance.sh" "$OUT/balance" \
+    > "$RUN/balance.log" 2>&1 || { cat "$RUN/balance.log" >&2; fail "the balance runs failed"; }
+BALANCE=$OUT/balance/balance.txt
+SEEDS=$(value seeds "$BALANCE") || fail "no seed count in $BALANCE"
+[[ $SEEDS =~ ^[1-9][0-9]*$ ]] || fail "bad seed count $SEEDS in $BALANCE"
+
+# Rows "seed value" of one figure over the seeds
+column() {
+    local figure=$1 seed number
+    for ((seed = 1; seed <= SEEDS; seed++)); do
+        number=$(value "seed_${seed}_$figure" "$BALANCE") || return 1
+        echo "$seed $number"
+    done
+}
+
+for figure in fast_100ua mid_100ua fast_1ma mid_1ma; do
+    for unit in a mv; do
+        column ${figure}_$unit > "$RUN/column.txt" || fail "a seed's $figure step is missing from $BALANCE"
+        awk -v name="${figure}_$unit" '{ print "seed_" $1 "_" name " = " $2 }' "$RUN/column.txt"
+    done
+done > "$OUT/steps.txt"
+
+# 2. WORST SEEDS
+# The worst seed of a current is the one with the largest fast-mode step at the postamp.
+declare -A WORST
+for current in 100ua 1ma; do
+    for mode in fast mid; do
+        worst=$(column ${mode}_${current}_mv | worst_abs) || fail "no worst $mode step at $current"
+        echo "step_${mode}_${current}_mv = $(awk -v v="${worst#* }" 'BEGIN { printf "%.3f", v < 0 ? -v : v }')"
+        echo "step_${mode}_${current}_signed_mv = $(awk -v v="${worst#* }" 'BEGIN { printf "%.3f", v }')"
+        echo "step_${mode}_${current}_seed = ${worst% *}"
+        if [[ $mode == fast ]]; then WORST[$current]=${worst% *}; fi
+        worst=$(column ${mode}_${current}_a | worst_abs) || fail "no worst $mode sink step at $current"
+        echo "step_${mode}_${current}_ua = $(awk -v v="${worst#* }" 'BEGIN { printf "%.3f", (v < 0 ? -v : v) * 1e6 }')"
+    done
+done > "$RUN/worst.txt"
+
+# 3. OFFSET AND SINK AT 0 UA
+# A sink under 1 uA counts as cut off. In weak inversion its transconductance is then under a
+# tenth of the nominal die's, whose sink carries about 11 uA at 0 uA.
+offset=$(column normal_0ua_out_v | worst_abs) || fail "no worst offset at 0 uA"
+sink=$(column normal_0ua_sink_a | lowest) || fail "no lowest sink at 0 uA"
+cutoff=$(column normal_0ua_sink_a | awk '$2 < 1e-6 { n++ } END { print n + 0 }')
+{
+    awk -v v="${offset#* }" 'BEGIN { printf "offset_0ua_mv = %.3f\noffset_0ua_signed_mv = %.3f\n", (v < 0 ? -v : v) * 1e3, v * 1e3 }'
+    echo "offset_0ua_seed = ${offset% *}"
+    awk -v v="${sink#* }" 'BEGIN { printf "sink_0ua_lowest_ua = %.3f\n", v * 1e6 }'
+    echo "sink_0ua_lowest_seed = ${sink% *}"
+    echo "sink_cutoff_seeds = $cutoff"
+} >> "$RUN/worst.txt"
+
+# 4. WAKE-UP AT THE WORST SEED
+# From the operating point with preset high, through preset, fast and mid mode into normal
+# mode, at the average photocurrent alone, since the pattern's share comes from the model.
+wake_deck() {
+    local name=$1 seed=$2 current=$3
+    cat <<DECK
+GIRTA DC loop wake-up at seed $seed, $name
+.include $HEADER
+.include $OUT/balance/run/seed_$seed.cells
+.include $ROOT/benches/dcseeds_front_end.inc
+.options reltol=3e-4
+
+Ipd 0 in dc $current
+Vpreset preset 0 pwl(0 {vdd} 41n {vdd} 41.02n 0)
+Vfast fast 0 pwl(0 0 41n 0 41.02n {vdd} $FAST_END {vdd} $(calc "$FAST_END + 20e-12") 0)
+Vmid mid 0 pwl(0 0 $FAST_END 0 $(calc "$FAST_END + 20e-12") {vdd} $MID_END {vdd} $(calc "$MID_END + 20e-12") 0)
+Vmute mute 0 pwl(0 0 $MID_END 0 $(calc "$MID_END + 20e-12") {vdd} $(calc "$MID_END + 100e-9") {vdd} $(calc "$MID_END + 100.02e-9") 0)
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(pop) v(pon) i(vsink)
+tran 1p $STOP 0 $MAX_STEP
+let out = v(pop) - v(pon)
+let sink = i(vsink)
+wrdata $name.txt out sink
+echo "dcseeds_end $name"
+.endc
+.end
+DECK
+}
+
+for current in 100ua 1ma; do
+    [[ $current == 1ma ]] && amps=1e-3 || amps=1e-4
+    wake_deck wake_$current "${WORST[$current]}" $amps > "$RUN/wake_$current.sp"
+    ( spice_run "$RUN" wake_$current && grep -q "^dcseeds_end wake_$current" "$RUN/wake_$current.log" ) &
+done
+wait -n || fail "a wake-up transient failed, see $RUN"
+wait -n || fail "a wake-up transient failed, see $RUN"
+
+for current in 100ua 1ma; do
+    seed=${WORST[$current]}
+    out=$(value "seed_${seed}_normal_${current}_out_v" "$BALANCE") || fail "no normal-mode balance at seed $seed"
+    sink=$(value "seed_${seed}_normal_${current}_sink_a" "$BALANCE") || fail "no normal-mode sink at seed $seed"
+    echo "wake_${current}_seed = $seed"
+    for instant in fast_end:$FAST_END mid_end:$MID_END cdr:$CDR_STEP prbs:$PRBS_STEP; do
+        at=${instant#*:}
+        name=${instant%:*}
+        here=$(sample_at "$RUN/wake_$current.txt" 2 "$at") || fail "no output at $at s in wake_$current"
+        error=$(calc "($here - $out) * 1e3")
+        if [[ $name == cdr || $name == prbs ]]; then
+            awk -v v="$error" -v n="${name}_error_$current" 'BEGIN { printf "%s_mv = %.3f\n%s_signed_mv = %.3f\n", n, v < 0 ? -v : v, n, v }'
+        else
+            awk -v v="$error" -v n="${name}_error_$current" 'BEGIN { printf "%s_mv = %.3f\n", n, v }'
+        fi
+        here=$(sample_at "$RUN/wake_$current.txt" 3 "$at") || fail "no sink current at $at s in wake_$current"
+        awk -v v="$here" -v s="$sink" -v n="${name}_sink_error_$current" 'BEGIN { printf "%s_ua = %.3f\n", n, (v - s) * 1e6 }'
+    done
+done > "$RUN/wake.txt"
+
+# SUMMARY
+# worst_seed is the seed of the larger of the two currents' worst fast-mode steps.
+cat "$OUT/steps.txt" "$RUN/worst.txt" "$RUN/wake.txt"
+worst=$(printf '%s %s\n' "${WORST[100ua]}" "$(value step_fast_100ua_signed_mv "$RUN/worst.txt")" \
+    "${WORST[1ma]}" "$(value step_fast_1ma_signed_mv "$RUN/worst.txt")" | worst_abs) || fail "no worst seed"
+echo "worst_seed = ${worst% *}"
+awk -v m="$MID" 'BEGIN { printf "mid_ns = %.1f\n", m * 1e9 }'
+awk -v m="$MAX_STEP" 'BEGIN { printf "max_step_ps = %.0f\n", m * 1e12 }'
+echo "seeds = $SEEDS"
+cat "$RUN"/*.cpu | awk '{ s += $1 + $2 } END { printf "dcseeds_cpu_s = %.0f\n", s }'
+echo "dcseeds_wall_s = $(( $(date +%s) - START ))"

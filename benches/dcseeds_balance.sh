@@ -1,0 +1,255 @@
+#!/bin/bash
+set -euo pipefail
+
+ROOT=$PWD
+
+source "$ROOT/benches/ngspice.sh"
+
+fail() { echo "dcseeds: $*" >&2; exit 1; }
+
+# MEASUREMENTS
+
+# Postamp output and sink current at one point of a DC sweep: file current. The file holds the
+# sweep, the output and the sink as wrdata writes them, and the point must be on the sweep once.
+balance_at() {
+    local file=$1 current=$2
+    [[ -s $file ]] || fail "$file is missing or empty"
+    [[ $current =~ $NUMBER ]] || fail "bad sweep point: $current"
+    awk -v number="$NUMBER" -v at="$current" -v file="$file" '
+        NR == 1 && $1 !~ number { next }
+        NF != 3 { print "dcseeds: " file " line " NR ": " NF " columns, not 3" > "/dev/stderr"; bad = 1; exit }
+        {
+            for (k = 1; k <= 3; k++)
+                if ($k !~ number) { print "dcseeds: " file " line " NR ": garbled number " $k > "/dev/stderr"; bad = 1; exit }
+            d = $1 - at
+            if (d < 0) d = -d
+            if (d <= 1e-9) { out = $2; sink = $3; found++ }
+        }
+        END {
+            if (bad) exit 1
+            if (found != 1) { print "dcseeds: " file " holds " found + 0 " points at " at " A, not one" > "/dev/stderr"; exit 1 }
+            printf "%.9e %.9e\n", out, sink
+        }' "$file"
+}
+
+# Figures of one seed from its four sweeps: seed folder. Prints each balance, then each mode's
+# step against normal mode at the same average current (sink in A, postamp output in mV).
+seed_figures() {
+    local seed=$1 folder=$2 mode current point normal here
+    [[ $seed =~ ^[1-9][0-9]*$ ]] || fail "bad seed: $seed"
+    normal=$(balance_at "$folder/seed_${seed}_zero.txt" 0) || return 1
+    echo "seed_${seed}_normal_0ua_out_v = ${normal% *}"
+    echo "seed_${seed}_normal_0ua_sink_a = ${normal#* }"
+    for current in 100ua 1ma; do
+        [[ $current == 1ma ]] && point=1e-3 || point=1e-4
+        normal=$(balance_at "$folder/seed_${seed}_normal.txt" $point) || return 1
+        echo "seed_${seed}_normal_${current}_out_v = ${normal% *}"
+        echo "seed_${seed}_normal_${current}_sink_a = ${normal#* }"
+        for mode in mid fast; do
+            here=$(balance_at "$folder/seed_${seed}_$mode.txt" $point) || return 1
+            echo "seed_${seed}_${mode}_${current}_out_v = ${here% *}"
+            echo "seed_${seed}_${mode}_${current}_sink_a = ${here#* }"
+            awk -v a="$here" -v b="$normal" -v name="seed_${seed}_${mode}_${current}" 'BEGIN {
+                split(a, x, " "); split(b, y, " ")
+                printf "%s_a = %.6e\n%s_mv = %.6f\n", name, x[2] - y[2], name, (x[1] - y[1]) * 1e3 }'
+        done
+    done
+}
+
+# SELF-TEST
+self_test() {
+    local dir status=0
+    dir=$(mktemp -d)
+    trap 'rm -rf "$dir"' RETURN
+    check() { if [[ $2 == pass ]]; then echo "PASS $1"; else echo "FAIL $1"; status=1; fi; }
+    same() { [[ $1 == "$2" ]] && echo pass || echo fail; }
+    fails() { if ( "$@" ) > /dev/null 2>&1; then echo fail; else echo pass; fi; }
+    sweep() {
+        awk -v o0="$1" -v s0="$2" -v o1="$3" -v s1="$4" 'BEGIN {
+            print " i-sweep         out             sink"
+            for (k = 0; k <= 10; k++) {
+                i = k * 1e-4
+                printf " %.8e %.8e %.8e\n", i, (k == 10 ? o1 : o0 + 1e-5 * k), (k == 10 ? s1 : s0 + i) }
+        }'
+    }
+
+    sweep -1.0e-3 10e-6 -0.2e-3 1.010e-3 > "$dir/seed_3_normal.txt"
+    sweep 4.0e-3 12e-6 2.5e-3 1.0125e-3 > "$dir/seed_3_fast.txt"
+    sweep -1.0e-3 10e-6 -0.2e-3 1.010e-3 > "$dir/seed_3_mid.txt"
+    printf ' i-sweep out sink\n 1.0e-04 -0.99e-03 1.1e-04\n 0.0e+00 -1.5e-03 9e-06\n' > "$dir/seed_3_zero.txt"
+    check balance_first "$(same "$(balance_at "$dir/seed_3_normal.txt" 0)" "-1.000000000e-03 1.000000000e-05")"
+    check balance_point "$(same "$(balance_at "$dir/seed_3_fast.txt" 1e-4)" "4.010000000e-03 1.120000000e-04")"
+    check balance_last "$(same "$(balance_at "$dir/seed_3_fast.txt" 1e-3)" "2.500000000e-03 1.012500000e-03")"
+    check balance_off_sweep "$(fails balance_at "$dir/seed_3_fast.txt" 1.5e-4)"
+    check balance_no_file "$(fails balance_at "$dir/none.txt" 0)"
+    sed '3s/4.01/4.x1/' "$dir/seed_3_fast.txt" > "$dir/garbled.txt"
+    check balance_garbled "$(fails balance_at "$dir/garbled.txt" 1e-3)"
+    awk 'NR != 5' "$dir/seed_3_fast.txt" | sed '4s/ [^ ]*$//' > "$dir/short.txt"
+    check balance_short_row "$(fails balance_at "$dir/short.txt" 1e-3)"
+    cat "$dir/seed_3_fast.txt" <(tail -n 1 "$dir/seed_3_fast.txt") > "$dir/twice.txt"
+    check balance_twice "$(fails balance_at "$dir/twice.txt" 1e-3)"
+
+    # Fast mode holds 2 uA (100 uA) and 2.5 uA (1 mA) more sink and 5 and 2.7 mV more output
+    seed_figures 3 "$dir" > "$dir/figures.txt"
+    check step_fast_100ua_sink "$(same "$(value seed_3_fast_100ua_a "$dir/figures.txt")" 2.000000e-06)"
+    check step_fast_100ua_out "$(same "$(value seed_3_fast_100ua_mv "$dir/figures.txt")" 5.000000)"
+    check step_fast_1ma_sink "$(same "$(value seed_3_fast_1ma_a "$dir/figures.txt")" 2.500000e-06)"
+    check step_fast_1ma_out "$(same "$(value seed_3_fast_1ma_mv "$dir/figures.txt")" 2.700000)"
+    check step_mid_zero "$(same "$(value seed_3_mid_1ma_a "$dir/figures.txt")" 0.000000e+00)"
+    check offset_0ua "$(same "$(value seed_3_normal_0ua_out_v "$dir/figures.txt")" -1.500000000e-03)"
+    check sink_0ua "$(same "$(value seed_3_normal_0ua_sink_a "$dir/figures.txt")" 9.000000000e-06)"
+    # Normal and fast swapped, so every step changes sign
+    mv "$dir/seed_3_normal.txt" "$dir/seed_3_keep.txt"
+    cp "$dir/seed_3_fast.txt" "$dir/seed_3_normal.txt"
+    cp "$dir/seed_3_keep.txt" "$dir/seed_3_fast.txt"
+    seed_figures 3 "$dir" > "$dir/swapped.txt"
+    check step_swapped_sink "$(same "$(value seed_3_fast_100ua_a "$dir/swapped.txt")" -2.000000e-06)"
+    check step_swapped_out "$(same "$(value seed_3_fast_1ma_mv "$dir/swapped.txt")" -2.700000)"
+    rm "$dir/seed_3_mid.txt"
+    check figures_missing_mode "$(fails seed_figures 3 "$dir")"
+    check figures_bad_seed "$(fails seed_figures x "$dir")"
+    return $status
+}
+
+if [[ ${1:-} == --self-test ]]; then
+    self_test
+    exit
+fi
+
+# SETUP
+# Usage: benches/dcseeds_balance.sh OUTDIR, with SIGNOFF_HEADER and SIGNOFF_NETLIST set. The
+# netlist must carry no mismatch on dc_loop, tia_rgc or tia_replica, or build/bin/mismatch stops.
+OUT=${1:?usage: benches/dcseeds_balance.sh OUTDIR}
+bench_inputs
+MISMATCH=$ROOT/build/bin/mismatch
+[[ -x $MISMATCH ]] || fail "$MISMATCH is missing, run make first"
+[[ -f $ROOT/benches/dcseeds_front_end.inc ]] || fail "run from the project root"
+SEEDS=${DCSEEDS_SEEDS:-32}
+[[ $SEEDS =~ ^[1-9][0-9]?$ ]] || fail "DCSEEDS_SEEDS must be 1 to 99, not $SEEDS"
+SIGMA=0.015
+CELLS="dc_loop tia_rgc tia_replica"
+PARALLEL=2
+mkdir -p "$OUT"
+OUT=$(cd "$OUT" && pwd)
+RUN=$OUT/run
+rm -rf "$RUN"
+mkdir -p "$RUN"
+spice_init "$RUN"
+START=$(date +%s)
+
+# DECK
+# Decks run at reltol 3e-4, as in the slicer bench, where the default left the weak-inversion
+# OTA up to 0.3 mV apart at the slicer from one deck to the next.
+# The stage-2 replica gate grp sits behind a 20 us RC, so a wake-up carries its normal-mode
+# level through fast and mid mode, where an operating point would let it follow d1 (1.5 mV at
+# the postamp in fast mode at ff). Rhold pins it to that level at 100 uA through 1 kohm in mid
+# and fast mode, since a 1 ohm pin left seed 16's mid-mode balance unsolved at ff.
+deck() {
+    local name=$1 cells=$2 nodeset=${3:-} mode
+    cat <<NET
+GIRTA DC loop balance by mode, $name
+.include $HEADER
+.include $cells
+.include $ROOT/benches/dcseeds_front_end.inc
+.options reltol=3e-4
+
+Ipd 0 in dc 100e-6
+Vfast fast 0 0
+Vmid mid 0 0
+Vpreset preset 0 0
+Vmute mute 0 0
+Vhold hold 0 0
+Rhold hold xdc.grp 1e12
+NET
+    if [[ -n $nodeset ]]; then echo ".include $nodeset"; fi
+    echo
+    echo ".control"
+    if [[ -z $nodeset ]]; then
+        echo "op"
+        echo "print all > ${name}_op.txt"
+    else
+        echo "set wr_singlescale"
+        echo "set wr_vecnames"
+        for mode in normal mid fast zero; do
+            case $mode in
+            mid) printf 'alter vhold dc = level\nalter rhold = 1k\nalter vmid dc = %s\n' "$VDD" ;;
+            fast) printf 'alter vmid dc = 0\nalter vfast dc = %s\n' "$VDD" ;;
+            zero) printf 'alter vfast dc = 0\nalter rhold = 1e12\n' ;;
+            esac
+            [[ $mode == zero ]] && echo "dc Ipd 1e-4 0 -1e-4" || echo "dc Ipd 1e-4 1e-3 3e-4"
+            echo "let out = v(pop) - v(pon)"
+            echo "let sink = i(vsink)"
+            echo "wrdata ${name}_$mode.txt out sink"
+            if [[ $mode == normal ]]; then
+                echo "let grp = v(xdc.grp)"
+                echo "let level = grp[0]"
+            fi
+        done
+    fi
+    echo "echo \"dcseeds_end $name\""
+    echo ".endc"
+    echo ".end"
+}
+
+simulate() {
+    local name=$1
+    spice_run "$RUN" "$name" || fail "$name failed"
+    grep -q "^dcseeds_end $name" "$RUN/$name.log" || fail "$name stopped before the end of its script, see $RUN/$name.log"
+}
+
+# NOMINAL OPERATING POINT
+# A cold operating point of the loop takes gmin stepping, so the nominal one at 100 uA seeds
+# every seed. Each mode is then swept from 100 uA to 1 mA in steps of 300 uA, and normal mode
+# from 100 uA to 0. At ss a single step to 1 mA fell back on gmin stepping and cost three
+# times as much.
+deck nominal "$NETLIST" > "$RUN/nominal.sp"
+simulate nominal
+awk '$2 == "=" && $1 !~ /#/ && $3 ~ /^[-+0-9.eE]+$/ && $1 !~ /^(fast|mid|preset|mute)$/ {
+        printf ".nodeset v(%s)=%s\n", $1, $3 }' "$RUN/nominal_op.txt" > "$RUN/nodeset.inc"
+(( $(wc -l < "$RUN/nodeset.inc") > 100 )) || fail "no operating point in $RUN/nominal_op.txt"
+
+# SEEDS
+run_seed() {
+    local seed=$1 name=seed_$1
+    "$MISMATCH" --netlist "$NETLIST" --seed "$seed" --sigma $SIGMA --cells "$CELLS" \
+        --out "$RUN/$name.cells" --list "$RUN/$name.devices" > "$RUN/$name.mismatch" \
+        || fail "mismatch failed on seed $seed"
+    deck $name "$RUN/$name.cells" "$RUN/nodeset.inc" > "$RUN/$name.sp"
+    simulate $name
+    seed_figures "$seed" "$RUN" > "$RUN/$name.txt" || fail "seed $seed left no figures"
+}
+
+running=0
+for ((seed = 1; seed <= SEEDS; seed++)); do
+    if (( running >= PARALLEL )); then
+        wait -n || fail "a seed failed, see $RUN"
+        running=$((running - 1))
+    fi
+    run_seed $seed &
+    running=$((running + 1))
+done
+while (( running > 0 )); do
+    wait -n || fail "a seed failed, see $RUN"
+    running=$((running - 1))
+done
+
+# TABLES
+{
+    echo "seeds = $SEEDS"
+    for ((seed = 1; seed <= SEEDS; seed++)); do
+        [[ -s $RUN/seed_$seed.txt ]] || fail "seed $seed left no figures"
+        cat "$RUN/seed_$seed.txt"
+    done
+} > "$OUT/balance.txt"
+{
+    echo "# sink current at each mode's balance minus that at the normal-mode balance, same seed and average current, in A"
+    echo "seeds = $SEEDS"
+    for ((seed = 1; seed <= SEEDS; seed++)); do
+        for figure in fast_100ua mid_100ua fast_1ma mid_1ma; do
+            step=$(value seed_${seed}_${figure}_a "$OUT/balance.txt") || fail "no $figure step for seed $seed"
+            echo "seed_${seed}_${figure}_a = $step"
+        done
+    done
+} > "$OUT/dcseeds.txt"
+cat "$RUN"/*.cpu | awk '{ s += $1 + $2 } END { printf "balance_cpu_s = %.1f\n", s }'
+echo "balance_wall_s = $(( $(date +%s) - START ))"
