@@ -110,7 +110,7 @@ Address Name            Bits     Reset   Meaning
 0x0D    ANALOG_MANUAL   2        0       mute under analog override
 0x0D    ANALOG_MANUAL   3        0       dc_mid under analog override
 0x0E    CAL_SETTLE      7:0      4       words discarded after a trim or mute change
-0x0F    MID_WORDS       15:0     563     length of MID (721 ns)
+0x0F    MID_WORDS       15:0     573     length of MID (733 ns)
 0x10    STATUS          3:0      0       state
 0x10    STATUS          6:4      0       fail
 0x10    STATUS          7        0       CDR locked
@@ -174,7 +174,7 @@ Step      Typical         Limit         What sets it
 ========= =============== ============= ===================================================
 PRESET    32 words, 41 ns 32 words      PRESET_WORDS
 FAST      125 w, 160 ns   125 words     FAST_WORDS, the 100 ns fast settle with margin
-MID       563 w, 721 ns   563 words     MID_WORDS, 1.2 mid time constants at ss
+MID       573 w, 733 ns   573 words     MID_WORDS, 1.2 mid time constants at ss
 CALIBRATE 73 w, 93 ns     160 words     6 steps of CAL_SETTLE + 8 words
 BALANCE   20 w, 26 ns     120 words     CAL_SETTLE + two 8-word windows
 LOCK      33 to 97 words  600 words     acquisition, then one to three 32-word windows
@@ -191,9 +191,9 @@ Mid mode
 
 Fast mode leaves two errors behind. The loop balances on the fast mode's own mirror, whose mismatch
 stays as a step when fast mode ends, and the sink follows the low-frequency content of the pattern.
-MID runs the loop on the normal mode's devices at a time constant between the two, about 240 ns at
-ff and 600 ns at ss for 100 uA, and both errors decay before calibration. MID_WORDS is 1.2 of the
-ss time constant, 563 words. A slower mid mode on silicon needs MID_WORDS raised in proportion.
+MID runs the loop on the normal mode's devices at a time constant between the two, 611 ns at ss and
+286 ns at ff for 100 uA (dcloop bench, schematic), and both errors decay before calibration. MID_WORDS is 1.2 of the
+ss time constant, 573 words. A slower mid mode on silicon needs MID_WORDS raised in proportion.
 MID_WORDS = 0 gives a MID step of one word, as for the other fixed steps.
 
 Time-outs

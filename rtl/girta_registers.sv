@@ -106,7 +106,7 @@ module girta_registers (
       control         <= '0;
       preset_words    <= 16'd32;
       fast_words      <= 16'd125;
-      mid_words       <= 16'd563;  // 1.2 of the 600 ns design mid time constant at ss, 100 uA
+      mid_words       <= 16'd573;  // 1.2 of the 611 ns mid time constant at ss, 100 uA (dcloop bench)
       cal_timeout     <= 16'd160;
       balance_timeout <= 16'd120;
       lock_timeout    <= 16'd600;
