@@ -101,6 +101,9 @@ tables:
 checks: all
 	signoff sim $(CONFIG) headroom --corner ss
 	signoff sim $(CONFIG) headroom --corner ff
+	signoff sim $(CONFIG) dcloop_wake --corner tt
+	signoff sim $(CONFIG) dcloop_wake --corner ss
+	signoff sim $(CONFIG) dcloop_wake --corner ff
 	signoff sim $(CONFIG) mute --corner tt
 	signoff sim $(CONFIG) pi_step --corner tt
 	signoff sim $(CONFIG) sampler --corner tt

@@ -1,4 +1,4 @@
-GIRTA DC-cancellation loop: offset, low cutoff and peaking, fast settle and start from reset
+GIRTA DC-cancellation loop: offset, low cutoff and peaking in normal and mid mode, fast settle
 .include circuits/bias.sp
 .include circuits/tia_rgc.sp
 .include circuits/tia_replica.sp
@@ -42,11 +42,15 @@ Xd1 outp outn clk 0 0 0 0 0 0 d1p d1n vdd 0 slicer
 Xe0 outp outn clk 0 0 0 0 0 0 e0p e0n vdd 0 slicer
 Xe1 outp outn clk 0 0 0 0 0 0 e1p e1n vdd 0 slicer
 * With clk low the slicers' output latches solve to their balanced point, and a transient
-* started there aborts on a time step too small. Each transient starts them set instead.
+* started there aborts on a time step too small. Each transient starts them set instead, and the
+* operating points are steered there too, because one of them (mid mode, 1 mA, ff) failed to
+* converge from the balanced point.
 .ic v(xd0.sp)=0.6 v(xd0.sn)=0 v(xd1.sp)=0.6 v(xd1.sn)=0 v(xe0.sp)=0.6 v(xe0.sn)=0 v(xe1.sp)=0.6 v(xe1.sn)=0
+.nodeset v(xd0.sp)=0.6 v(xd0.sn)=0 v(xd1.sp)=0.6 v(xd1.sn)=0 v(xe0.sp)=0.6 v(xe0.sn)=0 v(xe1.sp)=0.6 v(xe1.sn)=0
 
-* Figures come from vector arithmetic, never from a .meas that may fail. The loop
-* transients print 1 ps but step at up to 10 ps, as the loop moves in nanoseconds.
+* Figures come from vector arithmetic, never from a .meas that may fail. The settle transient
+* prints 1 ps but steps at up to 50 ps, as the loop moves in nanoseconds. A 10 ps limit moved the
+* settle time by 1 ps.
 .control
 op
 let vsup = v(vdd)
@@ -92,11 +96,39 @@ if ac2.pk_db > peaking_db
 end
 echo "peaking_db = $&peaking_db"
 
+* MID-MODE CUTOFF AT 100 UA AND 1 MA
+* Not a row. It records the mid time constant that the MID step of the sequencer is sized from.
+alter vmid dc = $vs
+foreach iavg 100e-6 1e-3
+  set fname = cutoff_mid_100ua_mhz
+  set tname = tau_mid_100ua_ns
+  if $iavg > 5e-4
+    set fname = cutoff_mid_1ma_mhz
+    set tname = tau_mid_1ma_ns
+  end
+  alter ipd dc = $iavg
+  ac dec 20 100 1e8
+  let zt = db(v(outp) - v(outn))
+  let zmid = zt[length(zt)-1]
+  let low = zt lt (zmid - 3)
+  let idx = vector(length(zt))
+  let m = vecmax(low*idx)
+  let f = real(frequency)
+  let fc = f[m] + (f[m+1] - f[m])*(zmid - 3 - zt[m])/(zt[m+1] - zt[m])
+  let fc_mhz = fc/1e6
+  let tau_ns = 1e9/(2*pi*fc)
+  let pk_db = vecmax(zt) - zmid
+  echo "$fname = $&fc_mhz"
+  echo "$tname = $&tau_ns"
+  echo "mid-mode peaking at $iavg A: $&pk_db dB"
+end
+alter vmid dc = 0
+
 * FAST SETTLE, 0 TO 500 UA AT 5 NS
 * A transient that stops short prints no figure.
 alter ipd dc = 0
 alter vfast dc = $vs
-tran 1p 205n 0 10p
+tran 1p 205n 0 50p
 let tlast = time[length(time)-1]
 set tend = "$&tlast"
 let isk = i(vsink)
@@ -113,82 +145,6 @@ else
   else
     let settle_ns = (time[m+1] - 5e-9)*1e9
     echo "settle_ns = $&settle_ns"
-  end
-end
-
-* FAST SETTLE, 0 TO 100 UA AT 5 NS
-* The sink's gm is lowest near zero current, so the small step is the slower one.
-alter @istep[pwl] = [ 0 0 5n 0 5.02n 100e-6 ]
-tran 1p 205n 0 10p
-let tlast = time[length(time)-1]
-set tend = "$&tlast"
-let isk = i(vsink)
-linearize isk
-let iend = isk[length(isk)-1]
-let out = abs(isk - iend) gt 5e-6
-let idx = vector(length(isk))
-let m = vecmax(out*idx)
-if $tend < 204.9e-9
-  echo "error: 100 uA settle transient stopped at $tend s"
-else
-  if out[length(out)-1] > 0
-    echo "step to 100 uA: not settled within 5 uA by 205 ns"
-  else
-    let settle_100ua_ns = (time[m+1] - 5e-9)*1e9
-    echo "settle_100ua_ns = $&settle_100ua_ns"
-  end
-end
-
-* START FROM RESET
-* As the sequencer runs it: preset for 41 ns (PRESET_WORDS), fast for 160 ns (FAST_WORDS), then
-* normal mode. The final value is the normal-mode operating point, and the transient starts
-* from the operating point with preset high. Steps of up to 50 ps, since nothing here moves
-* faster than the fast loop.
-alter @istep[pwl] = [ 0 0 1n 0 ]
-foreach iavg 100e-6 1e-3
-  set held = reset_held_100ua_ua
-  set rel = reset_release_100ua_ua
-  set st = reset_settle_100ua_ns
-  if $iavg > 5e-4
-    set held = reset_held_1ma_ua
-    set rel = reset_release_1ma_ua
-    set st = reset_settle_1ma_ns
-  end
-  alter ipd dc = $iavg
-  alter vpreset dc = 0
-  alter vfast dc = 0
-  op
-  let ifin = i(vsink)
-  set ifin = "$&ifin"
-  alter vpreset dc = $vs
-  alter @vpreset[pwl] = [ 0 $vs 41n $vs 41.02n 0 ]
-  alter @vfast[pwl] = [ 0 0 41n 0 41.02n $vs 201n $vs 201.02n 0 ]
-  tran 1p 300n 0 50p
-  let tlast = time[length(time)-1]
-  set tend = "$&tlast"
-  let isk = i(vsink)
-  linearize isk
-  let idx = vector(length(isk))
-  let i0 = abs(isk[0])*1e6
-  let irel = isk[vecmax((time le 201e-9)*idx)]
-  let release_ua = abs(irel - $ifin)*1e6
-  let out = abs(isk - $ifin) gt 5e-6
-  let m = vecmax(out*idx)
-  if $tend < 299.9e-9
-    echo "error: start from reset at $iavg A stopped at $tend s"
-  else
-    echo "$held = $&i0"
-    echo "$rel = $&release_ua"
-    if out[length(out)-1] > 0
-      if $iavg > 5e-4
-        echo "reset from 1 mA: not settled within 5 uA by 300 ns"
-      else
-        echo "reset from 100 uA: not settled within 5 uA by 300 ns"
-      end
-    else
-      let ts = (time[m+1] - 41e-9)*1e9
-      echo "$st = $&ts"
-    end
   end
 end
 .endc

@@ -104,8 +104,8 @@ spice_init "$RUN"
 START=$(date +%s)
 
 # WAKE-UP TIMING
-# Preset 41 ns and fast mode 160 ns as the sequencer's defaults, and mid mode for 1.2 of its
-# 611 ns time constant at ss. Calibration mutes the s2d for 100 ns after mid mode, the CDR starts
+# Preset 41 ns, fast mode 160 ns and mid mode 733 ns (MID_WORDS, 573 words) as the sequencer's
+# defaults. Calibration mutes the s2d for 100 ns after mid mode, the CDR starts
 # 50 ns after calibration, and the PRBS check 300 ns after the CDR. At the worst seed at tt a step
 # limit of 100 ps moved every error by under 10 uV from 50 ps, at 60% of the time.
 MID=${DCSEEDS_MID_S:-733e-9}
@@ -179,7 +179,8 @@ GIRTA DC loop wake-up at seed $seed, $name
 .include $HEADER
 .include $OUT/balance/run/seed_$seed.cells
 .include $ROOT/benches/dcseeds_front_end.inc
-.options reltol=3e-4
+* rshunt as in the balance decks, whose operating points these transients are read against
+.options reltol=3e-4 rshunt=1e12
 
 Ipd 0 in dc $current
 Vpreset preset 0 pwl(0 {vdd} 41n {vdd} 41.02n 0)

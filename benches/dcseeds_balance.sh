@@ -151,7 +151,9 @@ GIRTA DC loop balance by mode, $name
 .include $HEADER
 .include $cells
 .include $ROOT/benches/dcseeds_front_end.inc
-.options reltol=3e-4
+* rshunt: seed 1's operating point at ff failed every stepping method without it, and it moves
+* the balances by a few uV.
+.options reltol=3e-4 rshunt=1e12
 
 Ipd 0 in dc 100e-6
 Vfast fast 0 0

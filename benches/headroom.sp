@@ -41,14 +41,16 @@ Xe1 outp outn clk 0 0 0 0 0 0 e1p e1n vdd 0 slicer
 * DEVICES CHECKED
 * Every FinFET that carries bias current in normal mode. Left out: switches and control
 * inverters, the fast-mode tail and mirror of dc_loop (off in normal mode), and all but the
-* drain-end device of each load stack in dc_loop, since a stack acts as one long device.
+* drain-end device of each stack in dc_loop (loads, tail units, tail reference), since a stack
+* acts as one long device. The mid-mode tail units stay on and are checked where they are
+* steered in normal mode.
 
 .control
 set devices = ( xtia.nmb xtia.nm1 xtia.nm3 xrep.nmb xrep.nm1 xrep.nm3 xdc.na xdc.nb )
-set devices = ( $devices xdc.nt1 xdc.nla32 xdc.nlb32 xdc.ndv1 xdc.ndv2 xdc.nrp )
+set devices = ( $devices xdc.nt8 xdc.nla32 xdc.nlb32 xdc.ndn14 xdc.ndv8 xdc.nrp )
 set devices = ( $devices xdc.nld xdc.npc xdc.nl xdc.nsk xs2d.nd1 xs2d.nd2 xs2d.ntd xpa.np1 )
 set devices = ( $devices xpa.np2 xpa.ntp xpa.ntn xpa.nbq1 xpa.nbq3 xpa.nbq4 xbias.nref xbias.nsrc xbias.npb xbias.ncs xbias.npcd )
-set devices = ( $devices xbias.npt xbias.nnt xbias.npc xbias.nnc xbias.npo xbias.nno )
+set devices = ( $devices xbias.npt xbias.nnt xbias.npc xbias.nnc xbias.npo xbias.nno xdc.ntm8 )
 let ndevices = $#devices
 foreach iavg 0 1e-3
   alter ipd dc = $iavg
@@ -62,11 +64,11 @@ foreach iavg 0 1e-3
   let hr[5] = v(xrep.raw) - @n.xrep.nm3[vdssat]
   let hr[6] = v(xdc.s1) - v(xdc.d1) - @n.xdc.na[vdssat]
   let hr[7] = v(xdc.s1) - v(xdc.o1) - @n.xdc.nb[vdssat]
-  let hr[8] = v(vdd) - v(xdc.s1) - @n.xdc.nt1[vdssat]
+  let hr[8] = v(xdc.xt7) - v(xdc.s1) - @n.xdc.nt8[vdssat]
   let hr[9] = v(xdc.d1) - v(xdc.xa31) - @n.xdc.nla32[vdssat]
   let hr[10] = v(xdc.o1) - v(xdc.xb31) - @n.xdc.nlb32[vdssat]
-  let hr[11] = v(xdc.pdiv) - @n.xdc.ndv1[vdssat]
-  let hr[12] = v(vdd) - v(xdc.pdiv) - @n.xdc.ndv2[vdssat]
+  let hr[11] = v(xdc.pdq) - v(xdc.xn13) - @n.xdc.ndn14[vdssat]
+  let hr[12] = v(xdc.xd7) - v(xdc.pdq) - @n.xdc.ndv8[vdssat]
   let hr[13] = v(xdc.nrd) - v(xdc.xrp) - @n.xdc.nrp[vdssat]
   let hr[14] = v(vdd) - v(xdc.nld) - @n.xdc.nld[vdssat]
   let hr[15] = v(xdc.sg) - v(xdc.xpc) - @n.xdc.npc[vdssat]
@@ -93,6 +95,7 @@ foreach iavg 0 1e-3
   let hr[36] = v(nb_cml) - @n.xbias.nnc[vdssat]
   let hr[37] = v(vdd) - v(nb_ota) - @n.xbias.npo[vdssat]
   let hr[38] = v(nb_ota) - @n.xbias.nno[vdssat]
+  let hr[39] = v(xdc.xm7) - v(xdc.tm) - @n.xdc.ntm8[vdssat]
   let worst = 0
   let k = 1
   while k < ndevices

@@ -21,7 +21,8 @@ build/me/x3, six at a time), after the loop's OTA became a PMOS-input stage. The
 from commit f12afc7 (build/me/x, eight at a time), whose blocks they share with 78177ad. The ss and
 ff columns are the corners themselves, from the whole sign-off run on the same commit, and the
 headroom and mute at ss and ff from ``signoff sim`` on that commit. A first pass on commit 650cb3d,
-before the repairs of the landed lane, is summarised at the end.
+before the repairs of the landed lane, is summarised at the end. The DC loop's mid mode and its
+stacked tail and fast mirror came later, and the crossings have not been rerun on that circuit.
 
 Running a crossing
 ------------------

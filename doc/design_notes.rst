@@ -205,6 +205,41 @@ Front end
   At ss the frontend deck gave 58.741 dBOhm and 8.07 GHz (8.17 before), and the mute deck
   1.5e-5 mVpp at the slicer inputs (0.18 before).
 
+- **Mid mode's tail units switched off at their gates.** The off stack's inner nodes floated and
+  the operating point failed. The three mid units now stay on and are steered to ground outside
+  mid mode.
+- **Mid mode balanced 4.4 to 4.8 mV off normal mode at the postamp.** Four times the current
+  through the series load stacks raised d1 by 67 to 78 mV, while the stage-2 replica, behind its
+  8 kHz RC, still held the normal-mode d1. Each load stack is now split at its middle and mid
+  mode runs the halves in parallel, so the loads carry four times the current at the normal
+  density (0.01 to 0.11 mV off).
+- **A 32-high one-fin tail stack sat 62 mV under VDSAT at ss,** and one wide device sat near
+  leakage (33 nA of its 157 nA from off-current). The tail is now 8-high units of 4-fin devices
+  (the same 32 fins), and Rdu and Rdl lift the diode's drain. Headroom at ss is 57.6 mV on the
+  tail and 75.3 mV on the diode.
+- **Fast settle of 106.7 ns at ss with 48-fin mirror devices.** d1 sat 10 mV lower in fast mode
+  and the fast loop rang. 40-fin devices give 78.0 ns.
+- **A 1.7 mV error 200 ns into mid mode.** The ref bypass released as s1 fell 0.1 V and kicked
+  rflt by -4.4 mV through Nb's gate. The bypass is now held through mid mode (0.10 mV left at the
+  CDR step).
+- **Operating points unsolved at a slicer's thermal node.** Mid mode at 1 mA at ff, in an AC
+  sequence, gave a singular matrix at nnrn of a slicer load. The dcloop decks now set the slicer
+  latches with .nodeset.
+- **The 100 uA settle read -4.99 ns.** The deck set fast's DC value, which a transient ignores
+  because fast is a PWL source there, so the run stayed in normal mode. The transient now sets the
+  PWL (dcloop_wake).
+- **Fixed-seed balance cost.** A cold operating point of a mismatched front end always fell back
+  on gmin stepping. Each seed now starts at 100 uA from the nominal die's operating point, which
+  took a seed from 1.7 to 0.6 CPU s. One 900 uA sweep step from 100 uA to 1 mA fell back on gmin
+  stepping at ss in every mode, so the sweep takes 300 uA steps.
+- **Fast-mode step 1.5 mV off at ff.** An operating point lets the stage-2 replica gate grp follow
+  d1 into fast mode (6 mV at tt, 20 mV at ff), while a wake-up holds it on its 20 us RC. grp is
+  pinned to its normal-mode level through 1 kOhm in mid and fast mode (a 1 Ohm pin left a seed's
+  mid-mode balance unsolved at ff).
+- **Replica margin at 0 uA.** With the TIA and replica mismatched, 1 or 2 of 32 seeds cut the sink
+  off at 0 uA (under 1 uA), and the postamp offset reaches 11.3 to 14.3 mV. Not fixed (pending,
+  dc_offset_mismatch_0ua).
+
 Sampler
 -------
 
@@ -351,6 +386,18 @@ Logic
   reports lock, at the wrong phase, and only the PRBS step fails the lane. Not fixed; the logic
   bench catches the fault through the PRBS step.
 
+- **One balanced window passed a loop still pulling in.** With FAST at 5 words and MID at 1,
+  about 70 uA short, one window passed 130 ns into BALANCE and the lane went on to READY. BALANCE
+  now needs two balanced windows in a row (case unsettled_loop_plus_200ppm fails on the time-out).
+- **A tighter balance band would fail a settled loop.** A data slicer sampling on the crossings
+  before lock shows up to 75% ones from a few mV, and PRBS31's early stretch has 128-bit windows
+  from 29% to 61% ones. BALANCE cannot see a DC error of 50 to 60 mV, so the 5 mV at the CDR step
+  rests on the length of MID.
+- **CALIBRATE's time-out could not fire.** The search takes 6 (CAL_SETTLE + 8) + 1 words, 73
+  against 160. It is a named backstop at the reset values, and CAL_SETTLE 20 reaches it.
+- **The time-outs exceed the wake-up limit.** MID raised the sum of the fixed steps and time-outs
+  from 1437 to 2010 words (2.57 us), so the 2 us limit is held by the measured wake-up.
+
 Link model
 ----------
 
@@ -372,3 +419,27 @@ Link model
   over the 20% bar with no known cause, so the rgc bench failed. The comparison now computes that
   term (4kT gamma gm1 times (w C_T over (1 + A) gm1) squared) and names it as the reason:
   4.65 pA/rtHz, and 10.21 pA/rtHz with it.
+- **A constant slew rate could not match both fast settles.** Fitted to the 0 to 100 uA settle at
+  ss it gave 270 ns for 0 to 500 uA against 111 ns. The slew now grows with the sink's
+  transconductance: the error is limited to a fitted E and the sink moves at E over tau(i).
+- **The settle fit hung.** Setting the sink exactly E from its target left it a rounding error
+  beyond E, and the slew step repeated without progress. The crossing from slew to linear is now
+  taken inside the same substep.
+- **One process per cold start.** A girta_model process spends about 0.1 s on its tables against
+  11 ms for the wake-up, so the 2048 cold starts run in one process (about 22 s).
+- **The fast loop peaks, so its -3 dB time constant is too long.** With the new circuit the
+  fast-mode response peaks 2.6 dB at 100 uA and 9.2 dB at 1 mA at tt, and the 0 to 100 uA settle
+  (24.1 ns) came out shorter than the -3 dB time constant allowed (29.1 ns), so the model bench
+  stopped. When the dead time would be negative, the fit now scales the fast time constants down
+  together until it is zero (0.86 at ss).
+- **No DC-loop slip caught on wakeup.** Mid mode removes what a slow fast mode leaves. At ss with
+  the fast tail at a quarter (Nft 2 fins for 8) the 0 to 500 uA settle goes from 78.0 to 155.3 ns
+  (dcloop) and the characterised fast time constant from 20.1 to 55.6 ns, but wakeup stays 1249 ns
+  and the error at the CDR step 4.77 mV. The preset sink written too strong (Npd 8 and 2 fins for
+  128, 480 and 895 uA during preset) left wakeup at 1249 ns and the CDR-step error at 5.00 and
+  5.19 mV. The fast tail at one fin and Cc at 50 pF for 5 pF (with the characterisation's settle
+  transients stretched to 0.5 and 1 us in a scratch copy) and the sink at 8 fins for 80 stopped
+  the model bench instead, because the 0 to 100 uA settle came out longer than the 0 to 500 uA
+  one (307 against 268 ns, 611 against 348 ns, 151 against 120 ns), which the model's loop
+  cannot fit. The fast-tail slip stays planted as a listed miss (dcloop_fast_tail_slip).
+

@@ -91,15 +91,16 @@ First review
      - risk
      - First-order loop state in the model, time constants from dcloop
      - The model bench prints each wake-up step's entry time at +200 and -200 ppm, from the
-       loop's tau_fast and tau_normal that its characterisation measures at the corner. dcloop
-       prints settle_100ua_ns beside settle_ns (61.1 and 44.7 ns at tt)
+       loop's fast, mid and normal time constants and fast settles that its characterisation
+       measures at the corner. dcloop_wake (make checks) prints the 100 uA settle beside dcloop's
+       settle_ns
    * - DR11
      - With the filter at 0 V at power-up the loop needs about 2 us to start
      - blocks wakeup
      - The loop integrates after the OTA (Miller integrator on the sink gate), with a preset
-     - dcloop bench, start from reset (preset, fast, normal) at 100 uA and 1 mA at every corner:
-       within 5 uA 46 and 39 ns after preset at tt, 71 and 67 ns at ss. Preset holds the loop with
-       fast high or low
+     - Start from reset (preset, fast, mid, normal) at 100 uA and 1 mA, now in the row-less
+       dcloop_wake bench (make checks), and at the worst of 32 seeds in the dcseeds bench (rows
+       wake_mode_error_100ua and wake_mode_error_1ma). Preset holds the loop with fast high or low
    * - DR12
      - A balance check on uncalibrated slicers makes calibration's failure path unreachable
      - likely miss
@@ -222,3 +223,77 @@ kept on the pending list with its best figure.
      - fixed
      - A 2 ps step limit with KLU, measured against the 1 ps run (doc/lane_speed.rst). The README
        gives the CPU seconds a bit and the CI time of the last whole run
+
+Review of the corners landing
+-----------------------------
+
+A review of the lane on a mismatched die at every corner found where a cold start breaks, and a
+second reader checked the plan's answer (WR1 to WR5). LR12, LR14 and WR5 (the lock detector's
+phase probe and the stretch figures' conditions) are later work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 46
+
+   * - Id
+     - Failing case
+     - Status
+     - Fix, and the test or run that covers it
+   * - LR9
+     - Fast mode balances on its own 10-fin mirror, so a 3-sigma die leaves 21.3 mV at the
+       postamp at READY, which no bench saw
+     - fixed
+     - The fast mirror is a 4-high stack of 40-fin devices a side (1.16 mV sigma at the OTA
+       input from a 3-sigma shift, against 4.6 mV), and mid mode follows fast mode on the normal
+       mode's devices. The dcseeds bench finds each of 32 fixed seeds' mode steps from operating
+       points (delvtrand on every FinFET of dc_loop, tia_rgc and tia_replica) and runs the worst
+       seed's wake-up through preset, fast, mid and normal mode: rows wake_mode_error_100ua and
+       wake_mode_error_1ma
+   * - LR10
+     - In fast mode the sink follows PRBS31's low-frequency content, 82.4 uA at READY on the worst
+       of 200 phases
+     - fixed
+     - A MID step of 573 words (1.2 of mid mode's 607 ns at ss) between FAST and CALIBRATE. The
+       model bench starts at 16 PRBS31 phases, at +200 and -200 ppm, 100 uA and 1 mA and every
+       seed's step, and prints the worst DC error at the CDR step (row wake_dc_error) and at READY
+   * - LR11
+     - The OTA tail is one fin mirroring 64 fins in weak inversion, so +45 mV on it gives 1.35 MHz
+       and 1.60 dB at ff and 1 mA
+     - fixed
+     - The tail, its diode and mid mode's units are 8-high stacks of 4-fin units, and the
+       reference a 14-high stack. At ff and 1 mA, +45 and -45 mV on one tail device give 0.420 and
+       0.259 MHz, peaking 0.65 and 0.48 dB, and a 3-sigma shift of the whole stack 0.486 and 0.299
+       MHz (scratch operating points and AC of the dcloop deck, build/h1 runs, not kept)
+   * - LR13
+     - Wake-up was met by construction, the CALIBRATE time-out could not fire and the BALANCE
+       fail path had no case
+     - partly fixed
+     - The model's DC loop takes the fast, mid and normal time constants at 100 uA and 1 mA, the
+       preset sink and a slew limit fitted to the two fast settles, all from the same run's
+       characterisation, and each seed's steps. BALANCE needs two balanced windows in a row, and
+       every time-out has a logic case (CAL_SETTLE 20 for CALIBRATE, an offset of 90 mV for
+       BALANCE). The planted DC-loop slip is not caught on wakeup, because mid mode removes what a
+       slow fast mode leaves (pending, dcloop_fast_tail_slip)
+   * - WR1
+     - The first answer to LR10 named a mid bandwidth that no block, port or model had
+     - fixed
+     - dc_loop's mid port, dc_mid from girta_logic, MID_WORDS (0x0F) and tau_mid in the model.
+       Logic cases mid_default_length and the MID length cases, and the reset test's check that
+       dc_mid is high alone for exactly MID_WORDS
+   * - WR2
+     - Fast and normal mode cannot share devices, since fast mode runs a hundred times the current
+     - fixed
+     - Mid mode runs four times the normal current on the normal mode's input pair and load stacks,
+       whose halves run in parallel in mid mode. It balances within 0.11 mV of normal mode on the
+       nominal die and is immune to the fast mirror (0.05 mV from a 3-sigma mirror shift)
+   * - WR3
+     - A DC-loop slip planted for wakeup passes at 100 uA
+     - open
+     - The model's wake-up runs at 1 mA as well, and the healthy 1 mA wake-up at ss reaches READY.
+       A fast tail at a quarter, and a preset sink ten to sixty times too strong, still pass at
+       1 mA, so the slip stays a listed miss (doc/design_notes.rst)
+   * - WR4
+     - wakeup and BER took the fast-to-normal step from seed 1 alone
+     - partly fixed
+     - wakeup and wake_dc_error take the worst of 32 seeds' steps. BER at the worst seed is not
+       done yet (pending, ber_worst_seed)

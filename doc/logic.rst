@@ -191,9 +191,9 @@ Mid mode
 
 Fast mode leaves two errors behind. The loop balances on the fast mode's own mirror, whose mismatch
 stays as a step when fast mode ends, and the sink follows the low-frequency content of the pattern.
-MID runs the loop on the normal mode's devices at a time constant between the two, 611 ns at ss and
-286 ns at ff for 100 uA (dcloop bench, schematic), and both errors decay before calibration. MID_WORDS is 1.2 of the
-ss time constant, 573 words. A slower mid mode on silicon needs MID_WORDS raised in proportion.
+MID runs the loop on the normal mode's devices at a time constant between the two, 607 ns at ss
+and 284 ns at ff for 100 uA (dcloop bench, schematic), and both errors decay before calibration.
+MID_WORDS is 1.2 of the ss time constant, 573 words. A slower mid mode on silicon needs MID_WORDS raised in proportion.
 MID_WORDS = 0 gives a MID step of one word, as for the other fixed steps.
 
 Time-outs

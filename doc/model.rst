@@ -79,10 +79,13 @@ preset with the sink conducting. ``E`` and ``t_d`` are fitted so that the model'
 from 0 to 100 uA and from 0 to 500 uA, to within 5 uA, equal ``settle_100ua_ns`` and
 ``settle_500ua_ns``. The dead time cancels in their difference, so ``E`` is found from that
 first, by bisection on a log scale from 10 uA to 1 A, and ``t_d`` from the 100 uA settle after
-it. The model stops with a message when no ``E`` in that range fits, or when ``t_d`` comes out
-negative (a settle quicker than ``tau_fast`` allows). Mid and normal mode were not
-characterised large-signal and run linear. The coldstart mode prints ``E`` and ``t_d``
-(``dc_slew_limit_ua``, ``dc_dead_time_ns``).
+it. The fast loop peaks (2.6 dB at 100 uA and 9.2 dB at 1 mA at tt), so it settles sooner than
+its -3 dB time constant implies and ``t_d`` can come out negative. The fit then scales every
+fast-mode time constant by one factor ``k`` below 1, found by bisection so that ``t_d`` is zero
+with ``E`` refitted at each step. The model stops with a message when no ``E`` from 10 uA to 1 A
+fits, or when no ``k`` down to 0.02 does. Mid and normal mode were not characterised
+large-signal and run linear. The coldstart mode prints ``E``, ``t_d`` and ``k``
+(``dc_slew_limit_ua``, ``dc_dead_time_ns``, ``dc_fast_scale``).
 
 Mode steps. Fast and mid mode each balance at a point of their own, which the die's mismatch
 moves, so each leaves the sink off the normal mode's balance by a step. For fixed
