@@ -44,3 +44,21 @@ spice_run() {
         return 1
     fi
 }
+
+# Calls run_seed for seeds 1 to COUNT, at most PARALLEL at once, and fails on the first that fails:
+# each_seed COUNT PARALLEL FOLDER
+each_seed() {
+    local count=$1 parallel=$2 folder=$3 running=0 seed
+    for ((seed = 1; seed <= count; seed++)); do
+        if (( running >= parallel )); then
+            wait -n || fail "a seed failed, see $folder"
+            running=$((running - 1))
+        fi
+        run_seed $seed &
+        running=$((running + 1))
+    done
+    while (( running > 0 )); do
+        wait -n || fail "a seed failed, see $folder"
+        running=$((running - 1))
+    done
+}

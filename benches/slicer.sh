@@ -451,19 +451,7 @@ run_seed() {
 }
 
 # Two seeds run at once, one thread each.
-running=0
-for ((seed = 1; seed <= SEEDS; seed++)); do
-    if (( running >= PARALLEL )); then
-        wait -n || fail "a seed failed, see $RUN"
-        running=$((running - 1))
-    fi
-    run_seed $seed &
-    running=$((running + 1))
-done
-while (( running > 0 )); do
-    wait -n || fail "a seed failed, see $RUN"
-    running=$((running - 1))
-done
+each_seed $SEEDS $PARALLEL "$RUN"
 
 # SUMMARY
 for ((seed = 1; seed <= SEEDS; seed++)); do
