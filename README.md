@@ -7,13 +7,15 @@ subcircuit in `circuits/`, simulated with ngspice on the kit's BSIM-CMG models.
 
 The front end is an inductorless regulated-cascode (RGC) TIA. Its DC-cancellation loop compares
 the averaged TIA output with a replica TIA and pulls the average photocurrent off the input
-through an NMOS sink. The loop integrates after its OTA and has a fast-settle mode. A half-rate
+through an NMOS sink. The loop integrates after its OTA and has a fast-settle mode and a mid mode,
+which runs the normal mode's own devices at four times their current, so that the step that fast
+mode leaves and the pattern it followed decay before calibration. A half-rate
 sampler with four StrongARM slicers follows, clocked by two current-steering phase
 interpolators.
 
 The logic, girta_logic in `rtl/`, takes the sixteen streams on clk_hs and wakes the lane by
-itself: preset and fast settle of the DC loop, slicer offset calibration with the s2d muted, a
-balance check, lock of a bang-bang CDR that steers both interpolators in Gray code, and a PRBS31
+itself: preset, fast settle and mid mode of the DC loop, slicer offset calibration with the s2d
+muted, a balance check over two windows, lock of a bang-bang CDR that steers both interpolators in Gray code, and a PRBS31
 check. A bit-by-bit C++ link model in `model/` wraps the Verilated logic. It takes its tables
 from block simulations at the same corner in the same bench run (`benches/char.sh`). The
 transistor lane at every corner runs on the interpolator code and the four trims that the logic
@@ -23,14 +25,14 @@ found on the model, and the lane bench compares its eye and margin with the mode
  bench photodiode         package trace                GIRTA lane (circuits/lane.sp)
  Ipd, 0.3 pF ---[RLGC ladder, 50 ohm, 30 ps, 2 dB]--- pad ---> tia_rgc ---> s2d ---> postamp ---+--> slicer d0 (ck0)   --> demux12 --> demux24
                                                              ^    |         ^ mute             +--> slicer d1 (ck180) --> demux12 --> demux24
-                                                     sink ---+    +--> dc_loop (fast, preset)  +--> slicer e0 (ck90)  --> demux12 --> demux24
-                                                                           ^                   +--> slicer e1 (ck270) --> demux12 --> demux24
+                                                     sink ---+    +--> dc_loop (fast, mid,     +--> slicer e0 (ck90)  --> demux12 --> demux24
+                                                                           ^       preset)     +--> slicer e1 (ck270) --> demux12 --> demux24
                                                      tia_replica ----------+----> s2d ref
  bench quadrature clocks, 6.25 GHz ---> pi (data code)      --> cml2cmos --> ck0, ck180 --> divider --> divider --> clk_hs
                                    ---> pi (code + 16)      --> cml2cmos --> ck90, ck270
  bench 20 uA ---> bias ---> nb_tia, nb_cml, nb_ota
 
- din[7:0], ein[7:0], clk_hs ---> girta_logic (rtl/) ---> pi codes (Gray), trims d0 d1 e0 e1, dc_preset, dc_fast, mute
+ din[7:0], ein[7:0], clk_hs ---> girta_logic (rtl/) ---> pi codes (Gray), trims d0 d1 e0 e1, dc_preset, dc_fast, dc_mid, mute
                                        ^                  word, word_valid, state, fail, clk_word, register port
                                        |
  link model (model/): tables from benches/char.sh at the corner, the Verilated logic stepped once a clk_hs cycle
@@ -177,8 +179,9 @@ libfftw3-dev must be installed first (`apt-get install libfftw3-dev`), as `bash 
 | `make check` | the test command: builds, runs the unit tests, then `signoff run signoff/girta.toml` whole |
 
 `bash .ci/run` installs the Debian packages that the build uses, runs `make check` and prints
-`signoff/pending`. Other targets, outside CI: `make checks` (headroom at ss and ff, mute, code
-steps, sampler and slicer trim benches), `make phase` (the model bench at tt, then the logic's
+`signoff/pending`. Other targets, outside CI: `make checks` (headroom at ss and ff, the DC loop's
+start from reset through every mode at tt, ss and ff, mute, code steps, sampler and slicer trim
+benches), `make phase` (the model bench at tt, then the logic's
 code with the data 40 ps later), `make input-sweep` (the input node at ss: pad and wire at 1, 2
 and 3 times nominal and the photodiode from 0.2 to 0.4 pF, frontend figures and the model's
 eye), `make tables` (sizing tables) and `make plots` (needs gnuplot). The crossed corners are
@@ -191,11 +194,11 @@ run by hand with `signoff sim --at` (doc/corners.rst).
 | `circuits/` | one block a file, and `lane.sp`, which joins them for the lane benches |
 | `rtl/` | girta_logic in SystemVerilog, one module a file (doc/logic.rst) |
 | `model/` | the C++ link model around the Verilated logic (doc/model.rst) |
-| `benches/` | ngspice decks and the command benches: `char.sh` (block characterisation into the model's tables), `model.sh`, `lane.sh`, `slicer.sh` (mismatch), `logic.sh`, `pi.sh`, `rgc.sh`, the Icarus reset test, the input node sweep, the trace and clock sources |
+| `benches/` | ngspice decks and the command benches: `char.sh` (block characterisation into the model's tables), `model.sh`, `lane.sh`, `slicer.sh` (mismatch), `dcseeds.sh` (the DC loop's mode steps on 32 fixed seeds and the worst seed's wake-up), `logic.sh`, `pi.sh`, `rgc.sh`, the Icarus reset test, the input node sweep, the trace and clock sources |
 | `src/measure/`, `src/tools/` | C++ measurement code (bit alignment and errors, eye, energy, INL and DNL, pulse against S21 with FFTW, RGC equations, model against transistors) and the fixed-seed mismatch netlist writer |
 | `tests/unit/`, `tests/*_check.sh` | tests of the measurement code and the model, run by `make test` and `make check` |
 | `tests/cases/` | the model's synthetic tables (generated by `girta_model synthetic`) and the logic bench's cases |
 | `tests/faults/` | the planted faults, each a patch whose first lines say that it is a deliberate test bug |
-| `char/` | device and inverter characterisation, its generator and tables |
+| `char/` | device and inverter characterisation, its generator and tables, and `dc_loop.py`, which writes `circuits/dc_loop.sp` |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | design review, design notes, logic, link model, lane speed, trace model, sizing, plots |
