@@ -229,7 +229,7 @@ Review of the corners landing
 
 A review of the lane on a mismatched die at every corner found where a cold start breaks, and a
 second reader checked the plan's answer (WR1 to WR5). LR12, LR14 and WR5 (the lock detector's
-phase probe and the stretch figures' conditions) are later work.
+phase probe and the stretch figures' conditions) are later work and are not in this table.
 
 .. list-table::
    :header-rows: 1
@@ -263,7 +263,7 @@ phase probe and the stretch figures' conditions) are later work.
      - The tail, its diode and mid mode's units are 8-high stacks of 4-fin units, and the
        reference a 14-high stack. At ff and 1 mA, +45 and -45 mV on one tail device give 0.420 and
        0.259 MHz, peaking 0.65 and 0.48 dB, and a 3-sigma shift of the whole stack 0.486 and 0.299
-       MHz (scratch operating points and AC of the dcloop deck, build/h1 runs, not kept)
+       MHz (operating points and AC of the dcloop deck run by hand outside CI, schematic)
    * - LR13
      - Wake-up was met by construction, the CALIBRATE time-out could not fire and the BALANCE
        fail path had no case
@@ -274,6 +274,15 @@ phase probe and the stretch figures' conditions) are later work.
        every time-out has a logic case (CAL_SETTLE 20 for CALIBRATE, an offset of 90 mV for
        BALANCE). The planted DC-loop slip is not caught on wakeup, because mid mode removes what a
        slow fast mode leaves (pending, dcloop_fast_tail_slip)
+   * - LR15
+     - CI took 79 minutes, with the doubled-wire lanes started last and dcloop spending 60% of
+       each run on transients that no row reads
+     - fixed, interpolator table open
+     - The locked rows list the longest runs first. dcloop keeps its rows and the mid-mode
+       cutoff, with the settle at a 50 ps step limit (52.296 against 52.295 ns at 10 ps at tt),
+       and its start-from-reset transients moved to the row-less dcloop_wake (make checks). The
+       README gives the CI time and each bench's share. The interpolator table still runs at 1 ps
+       (pending, char_pi_share)
    * - WR1
      - The first answer to LR10 named a mid bandwidth that no block, port or model had
      - fixed

@@ -41,68 +41,76 @@ found on the model, and the lane bench compares its eye and margin with the mode
 ## Results
 
 All figures below come from one whole sign-off run, `bash .ci/run` on a clean clone of commit
-7a1378c with ../shared beside it, CI=true and an empty HOME (2026-12-21, 8 cores, `make check`
-2108 s). Its run folder was build/signoff/girta in that clone, not kept. Every figure repeats the
-earlier whole run on 78177ad to its last digit, since no circuit, bench setting or seed changed
-between the two. "Transistors" means the schematic netlists of every block on the kit's models,
-with estimated wire loads and junction areas. There is no layout, and no figure comes from an
-extracted layout. "Model" means the link model on tables that the same bench characterised at that
-corner. The transistor lane at every corner, with nominal and with doubled wire loads, ran with
-mismatch (one fixed die, seed 1, delvtrand on every FinFET of the slicers, s2d, postamp and DC
-loop) on the interpolator code and the four trims that girta_logic found on the model of that same
-die: code 60, 58 and 59 at tt, ss and ff with trims 0, -7, -1 and 12 (d0, d1, e0, e1; e0 -2 at
-ff), and with doubled loads codes 59, 58 and 60 with the same trims except e1 11 at tt and 0, -6,
-0 and 13 at ss.
+4e20a2e with ../shared beside it, CI=true and an empty HOME (2026-12-21, 8 cores). Its run folder
+was build/signoff/girta in that clone, not kept. "Transistors" means the schematic netlists of
+every block on the kit's models, with estimated wire loads and junction areas. There is no
+layout, and no figure comes from an extracted layout. "Model" means the link model on tables that
+the same bench characterised at that corner. The transistor lane at every corner, with nominal and
+with doubled wire loads, ran with mismatch (one fixed die, seed 1, delvtrand on every FinFET of
+the slicers, s2d, postamp and DC loop) on the interpolator code and the four trims that
+girta_logic found on the model of that same die: code 5, 4 and 7 at tt, ss and ff with trims 0,
+-7, -1 and 12 (d0, d1, e0, e1; d1 -8 at ff), and with doubled loads codes 4, 12 and 26 with the
+same trims except 0, -6, 0 and 13 at ss. The codes differ from the 60, 58 and 59 of the run on
+7a1378c, before the MID step, while the eye moved by 1.3 mV or less and the margin by 3.5 ps or
+less.
 
 | Row | Limit | Figure (tt, ss, ff) | Source | Status |
 |---|---|---|---|---|
 | prbs7_typical, prbs7_typical_bits | 0 errors, at least 254 bits | 0 errors in 264 bits at tt | transistors with mismatch, lane bench | met |
 | prbs7_corners, prbs7_bits | 0 errors, at least 254 bits | 0, 0, 0 errors in 264 bits each | transistors with mismatch, lane bench | met |
-| energy | at most 1.6 pJ/bit | 0.868 at tt | transistors, lane bench | met |
-| eye_agreement | at most 20% | 2.60, 2.06, 2.98% | model against transistors | met |
-| margin_agreement | at most 20% | 1.67, 3.12, 0.75% | model against transistors | met |
-| eye_height (stretch) | reported | 105.0, 89.8, 96.7 mV (model 107.7, 91.7, 99.5) | transistors, lane bench | reported |
-| sampling_margin (stretch) | reported | 34.0, 32.4, 29.3 ps (model 33.4, 31.4, 29.1) | transistors, lane bench | reported |
-| wakeup | at most 2000 ns | 477, 477, 477 ns | model, worst of +200 and -200 ppm at eight data phases each | met |
-| jitter_tolerance (stretch) | at least 0.2 UIpp | 1.09, 1.16, 1.05 UIpp at 5 MHz, 10^6 bits | model estimate, 4.0, 3.4, 4.3 mV rms noise and 0.5 ps rms RJ | met |
-| ber_50uapp (stretch) | at most -12 | -9.6, -9.8, -7.3 | model estimate, same noise and RJ, the die's offsets | missed |
-| logic_bench, logic_cases | 0 failures, at least 5 cases | 0 failures in 12 cases | Verilator logic around the model, synthetic tables | met |
+| energy | at most 1.6 pJ/bit | 0.866 at tt | transistors, lane bench | met |
+| eye_agreement | at most 20% | 2.60, 2.06, 3.27% | model against transistors | met |
+| margin_agreement | at most 20% | 1.67, 3.27, 0.63% | model against transistors | met |
+| eye_height (stretch) | reported | 105.0, 89.8, 98.0 mV (model 107.7, 91.7, 101.2) | transistors, lane bench | reported |
+| sampling_margin (stretch) | reported | 34.0, 32.5, 32.8 ps (model 33.4, 31.5, 33.0) | transistors, lane bench | reported |
+| wakeup | at most 2000 ns | 1262, 1262, 1262 ns | model, worst of 2048 cold starts a corner: +200 and -200 ppm, 100 uA and 1 mA, 16 PRBS31 phases, 32 DC-loop seeds | met |
+| wake_dc_error (own row) | at most 5 mV | 3.84, 4.88, 3.85 mV | model, DC error at the slicer input at the CDR step, worst of the same 2048 cold starts | met |
+| wake_mode_error_100ua, wake_mode_error_1ma (own rows) | at most 5 mV | 2.33, 3.55, 1.81 mV; 0.91, 1.33, 0.80 mV | transistors, dcseeds bench: the worst of 32 seeds through preset, fast, mid and normal mode, DC input | met |
+| dc_offset_seeds (own, stretch) | at most 10 mV | 12.7, 11.3, 14.3 mV | transistors, dcseeds bench, offset at 0 uA with the DC loop, TIA and replica mismatched | missed |
+| jitter_tolerance (stretch) | at least 0.2 UIpp | 1.09, 1.10, 1.04 UIpp at 5 MHz, 10^6 bits | model estimate, 4.0, 3.4, 4.3 mV rms noise and 0.5 ps rms RJ | met |
+| ber_50uapp (stretch) | at most -12 | -9.6, -9.6, -7.9 | model estimate, same noise and RJ, the die's offsets | missed |
+| logic_bench, logic_cases | 0 failures, at least 5 cases | 0 failures in 22 cases | Verilator logic around the model, synthetic tables | met |
 | logic_reset | 0 bits | 0 unknown output bits | Icarus | met |
 | transimpedance | at least 58 dBOhm | 58.86 at ss | schematic, frontend bench | met |
 | bandwidth | at least 7.5 GHz | 9.50 at ss | schematic, frontend bench | met |
 | input_noise | at most 25 pA/rtHz | 20.65 at ss, 1 MHz to exactly 8.75 GHz | schematic, frontend bench (.noise) | met |
 | transimpedance_all (stretch) | at least 58 dBOhm | 60.38, 58.86, 60.29 | schematic, frontend bench | met |
 | bandwidth_all (stretch) | at least 7.5 GHz | 10.82, 9.50, 11.77 | schematic, frontend bench | met |
-| input_noise_all (stretch) | at most 25 pA/rtHz | 16.54, 20.65, 15.38 | schematic, frontend bench | met |
+| input_noise_all (stretch) | at most 25 pA/rtHz | 16.54, 20.65, 15.36 | schematic, frontend bench | met |
 | channel_loss | 1.9 to 2.1 dB | 2.000 at tt | trace model, channel bench | met |
-| dc_offset | at most 10 mV | 1.09, 1.11, 1.47 | transistors, dcloop bench | met |
-| dc_cutoff | at most 1 MHz | 0.27, 0.16, 0.41 | transistors, dcloop bench | met |
-| dc_fast_settle | at most 100 ns | 54.8, 80.3, 30.0 (0 to 100 uA: 26.2, 55.9, 14.9) | transistors, dcloop bench | met |
-| slicer_offset | at most 12 mV | 10.9, 9.1, 11.1 | transistors, slicer bench, 32 fixed seeds | met |
+| dc_offset | at most 10 mV | 1.08, 1.10, 1.47 | transistors, dcloop bench | met |
+| dc_cutoff | at most 1 MHz | 0.27, 0.16, 0.38 | transistors, dcloop bench | met |
+| dc_fast_settle | at most 100 ns | 52.3, 78.0, 28.4 | transistors, dcloop bench | met |
+| slicer_offset | at most 12 mV | 11.9, 9.6, 12.1 | transistors, slicer bench, 32 fixed seeds | missed at ff (pending) |
 | slicer_seeds | at least 32 seeds | 32 at each corner | slicer bench | met |
 | pi_inl | at most 15 deg | 7.00, 6.06, 9.46 | transistors, pi bench | met |
 | pi_dnl | at most 1 LSB | 0.58, 0.48, 0.92 | transistors, pi bench | met |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | none | flow not built | pending |
-| wire2x_transimpedance, wire2x_bandwidth, wire2x_noise (stretch) | as their rows | 58.86 dBOhm, 9.48 GHz, 20.66 pA/rtHz at ss | schematic, frontend bench, cwire 0.3 fF | met |
-| wire2x_dc_fast_settle (stretch) | at most 100 ns | 54.8, 80.4, 30.0 | transistors, dcloop bench, cwire 0.3 fF | met |
+| wire2x_transimpedance, wire2x_bandwidth, wire2x_noise (stretch) | as their rows | 58.86 dBOhm, 9.47 GHz, 20.66 pA/rtHz at ss | schematic, frontend bench, cwire 0.3 fF | met |
+| wire2x_dc_fast_settle (stretch) | at most 100 ns | 52.4, 78.0, 28.5 | transistors, dcloop bench, cwire 0.3 fF | met |
 | wire2x_pi_inl (stretch) | at most 15 deg | 6.81, 5.82, 9.24 | transistors, pi bench, cwire 0.3 fF | met |
 | wire2x_errors (stretch) | 0 errors | 0, 0, 0 | transistors with mismatch, lane bench, cwire 0.3 fF | met |
-| wire2x_eye_height, wire2x_sampling_margin (stretch) | reported | 105.2, 89.9, 98.3 mV; 33.2, 35.2, 32.6 ps | transistors, lane bench, cwire 0.3 fF | reported |
-| wire2x_energy (stretch) | at most 1.6 pJ/bit | 0.871 at tt | transistors, lane bench, cwire 0.3 fF | met |
+| wire2x_eye_height, wire2x_sampling_margin (stretch) | reported | 105.2, 89.9, 98.3 mV; 33.2, 35.3, 32.6 ps | transistors, lane bench, cwire 0.3 fF | reported |
+| wire2x_energy (stretch) | at most 1.6 pJ/bit | 0.869 at tt | transistors, lane bench, cwire 0.3 fF | met |
 
-The DC loop's OTA is a PMOS-input stage since commit 78177ad: a 450-fin pair over 32-high
-NMOS load stacks, which keeps every front-end FinFET 57 mV or more above VDSAT at ss (headroom
-bench, run by hand) and holds the offset that calibration cannot see to 1.94 mV sigma. With it
-the slicer bench meets slicer_offset at every corner (19.6, 17.6 and 22.4 mV before). The front
-end's peaking is 4.5, 2.1 and 6.1 dB at tt, ss and ff (frontend peaking_db), and the DC loop's
-0.55, 0.40 and 0.64 dB (dcloop peaking_db).
+The DC loop's OTA is a PMOS-input stage, a 450-fin pair over 32-high NMOS load stacks, with a tail
+of 8-high stacks of 4-fin units. Fast mode runs the pair at 11 to 20 uA a side through a mirror of
+4-high 40-fin stacks. Mid mode adds three tail units, four times the normal current, and runs each
+load stack's halves in parallel, so it balances on the normal mode's own devices with a time
+constant of 372, 607 and 284 ns at 100 uA (143, 255 and 101 ns at 1 mA; dcloop bench). The
+sequencer's MID step lasts 573 words (733 ns), 1.2 of the ss figure. On the worst of 32 seeds the
+fast mode leaves 11.0 to 12.0 mV at the postamp, mid mode 2.2 to 2.5 mV, and 0.8 to 3.6 mV remain
+at the CDR step (dcseeds bench). The front end's peaking is 4.5, 2.1 and 6.1 dB at tt, ss and ff
+(frontend peaking_db), and the DC loop's 0.55, 0.41 and 0.62 dB (dcloop peaking_db).
 
-Three planted faults are caught: the CDR's swapped early and late votes fails the logic bench,
+Four planted faults are caught: the CDR's swapped early and late votes fails the logic bench,
 a TIA booster resistor written as 30k for 30 ohm fails bandwidth at ss, and the swapped
-interpolator decoder lines (c1b and c3b) fail pi_inl at their block. The same decoder swap
-judged on wakeup is not caught, because the bang-bang CDR still locks on the broken table (the
-model's worst wake-up moved from 477 to 708, 550 and 703 ns at tt, ss and ff in this run's faults
-stage, under the 2000 ns row). It stands in `signoff/pending`.
+interpolator decoder lines (c1b and c3b) fail pi_inl at their block and now also wakeup. With the
+broken table the worst of the 2048 cold starts takes 1516 and 1562 ns at tt and ss, and at ff one
+fails its PRBS step. The DC loop's fast tail written with 2 fins for 8 is a listed miss in
+`signoff/pending`: mid mode removes what the slower fast mode leaves, so wakeup stays 1262 ns at
+tt and ss, and at ff one seed's operating point in the characterisation did not converge on the
+patched circuit, so that corner gave no figure.
 
 The model bench also prints the RGC TIA's gain, poles and input noise by the equations of "A
 3.125-Gb/s inductorless transimpedance amplifier for optical communication in 0.35 um CMOS"
@@ -111,56 +119,43 @@ alone. Each gap over 20% is printed with its reason: the tables taken at tt and 
 dominant-pole form leaving out the input pole, and Eq. (6) leaving out M1's channel noise through
 the input capacitance (4.65 pA/rtHz at tt, which the comparison computes and prints).
 
-The verdict of that run is SIGNOFF OPEN: spec 22 of 25 items (the three flow rows fail, as the
-flow is not built) and faults 3 of 4. Every item that failed stands in `signoff/pending`, with
-the parts of the specification that are not built yet (flow, wake-up firmware, datasheet) and
-the design items found on the way.
+The verdict of that run is SIGNOFF OPEN: spec 24 of 28 items (slicer_offset at ff and the three
+flow rows fail) and faults 4 of 5 (the DC-loop slip is the miss). Every item that failed stands in `signoff/pending`, with the
+parts of the specification that are not built yet (flow, wake-up firmware, datasheet) and the
+design items found on the way.
 
 ## Run time
 
-The whole CI run on 7a1378c took 35 minutes on 8 cores (`make check` 2108 s: build and unit
-tests 61 s, spec check 1331 s, faults 716 s). That is under the 120-minute limit and over the 30
-minutes that the specification aims at, so it stands in `signoff/pending` as ci_run_time. The run
-on 78177ad took 79 minutes (spec check 3602 s, faults 974 s). A second whole run, on 0b48f48,
-whose tree differs from 7a1378c in README.md, doc/ and the text of `signoff/pending` alone, gave
-every figure again and took 38 minutes (`make check` 2292 s: spec check 1851 s, faults 351 s).
-Two things changed from 78177ad:
+The whole CI run on 4e20a2e took 1812 s, just over 30 minutes, on 8 cores (spec check 1066 s, faults
+684 s, build, packages and unit tests about 62 s), under the 60 minutes that we hold it to
+and the 120-minute limit, and 12 s over the 30 minutes that the specification aims at (pending,
+ci_run_time). The run on 7a1378c took 35 minutes. Since then the DC loop's transients that no row
+reads moved to the row-less dcloop_wake bench (dcloop runs took 45 to 77 s against 366 to 523 s),
+the characterisation inside every model and lane run gained the mid-mode and 1 mA cutoffs and the
+32 seeds' operating points (about 100 CPU s), the model bench runs 2048 cold starts a corner in
+one process (about 22 s), the dcseeds bench joined with three runs, and the faults stage gained
+the DC-loop slip's three model runs.
 
-- The locked limits now list the longest runs first, and signoff starts runs in the order of the
-  rows. The six lanes start at once beside the first two dcloop runs and end 765 to 882 s in,
-  while the remaining benches fill the other two cores and then all eight. The spec check ended
-  1331 s in, against 1260 s for its added job time spread over eight cores.
-- In the run on 7a1378c every bench ran about half as long as on 78177ad (lane 765 to 882 s
-  against 1554 to 1978 s, dcloop 366 to 523 s against 744 to 862 s, model 236 to 275 s against
-  437 to 462 s), although no circuit, bench setting or seed changed and every figure repeated. In
-  the run on 0b48f48, on the same host, the lanes took 1227 to 1434 s, while the decoder-swap
-  fault's model runs, two at a time, took 175 to 181 s against 350 to 365 s. A run's time moves
-  by nearly a factor of two with the host's load, not with the design.
-
-The floor is one lane run plus the faults stage, 1600 s and 1790 s in the two runs. The faults
-stage is set by the decoder-swap fault on wakeup, whose three model runs signoff takes two at a
-time (in the run on 7a1378c tt and ss in about 350 s, then ff in 365 s). The spec check runs up to
-eight jobs at once. Each bench's wall time in the run on 7a1378c, from its run folder's creation
-to its last file, added over its runs:
+The floor is one lane run plus the faults stage. Each bench's wall time in the run on 4e20a2e,
+from its run folder's creation to its last file, added over its runs:
 
 | Bench | Runs | Wall time, each | Share of the added time |
 |---|---|---|---|
-| lane (mismatched netlist, characterisation, model and transistor lane) | 6 | 765 to 882 s | 50% |
-| dcloop | 6 | 366 to 523 s | 25% |
-| pi | 6 | 183 to 218 s | 12% |
-| model | 3 | 236 to 275 s | 7% |
-| slicer (32 seeds) | 3 | 156 to 166 s | 5% |
-| frontend, channel, logic | 6 | 0 to 22 s | under 1% |
-| faults (model and pi at three corners, frontend at ss, logic) | 4 | 716 s in all | apart |
+| lane (mismatched netlist, characterisation, model and transistor lane) | 6 | 877 to 991 s | 68% |
+| model (characterisation and 2048 cold starts) | 3 | 262 to 345 s | 10% |
+| pi | 6 | 99 to 120 s | 8% |
+| slicer (32 seeds) | 3 | 162 to 178 s | 6% |
+| dcloop | 6 | 46 to 85 s | 4% |
+| dcseeds (32 seeds and the worst seed's wake-up) | 3 | 69 to 78 s | 3% |
+| frontend, channel, logic | 6 | 1 to 11 s | under 1% |
+| faults (model at three corners for two faults, pi at three, frontend at ss, logic) | 6 | 684 s in all | apart |
 
-The lane transient runs with a 2 ps step limit and KLU. It cost 2.2, 2.0 and 2.2 CPU seconds a
-simulated bit at tt, ss and ff over 301.5 bits (2.2, 1.9 and 2.2 with doubled wire loads), against
-6.6 at the first lane's 1 ps step with Sparse on an earlier host. On the circuits of that study
-the eye moved by 0.44 mV and the margin by 0.08 ps between the two settings at tt. What was tried
-is in doc/lane_speed.rst. On 78177ad the doubled-wire lanes had cost about 28% more than the
-nominal ones, also in 4 ns transients run by hand. In this run they cost the same within 6%, and
-the cause of the earlier gap was not found. The characterisation behind the model takes 180 to 206
-CPU seconds a corner, about 60% of it the 64-code interpolator table.
+The lane transient runs with a 2 ps step limit and KLU, at 2.1, 2.1 and 2.2 CPU seconds a
+simulated bit at tt, ss and ff over 301.5 bits (2.1, 1.9 and 2.3 with doubled wire loads). On
+the circuits of an earlier study the eye moved by 0.44 mV and the margin by 0.08 ps between this
+setting and a 1 ps step with Sparse at tt (doc/lane_speed.rst). The characterisation behind the
+model takes 281 to 310 CPU seconds a corner, about 40% of it the 64-code interpolator table and
+about a third the DC-loop seeds.
 
 ## Set-up and commands
 
