@@ -130,7 +130,7 @@ The whole CI run on 4e20a2e took 1812 s, just over 30 minutes, on 8 cores (spec 
 684 s, build, packages and unit tests about 62 s), under the 60 minutes that we hold it to
 and the 120-minute limit, and 12 s over the 30 minutes that the specification aims at (pending,
 ci_run_time). The run on 7a1378c took 35 minutes. Since then the DC loop's transients that no row
-reads moved to the row-less dcloop_wake bench (dcloop runs took 45 to 77 s against 366 to 523 s),
+reads moved to the row-less dcloop_wake bench (dcloop runs took 46 to 85 s against 366 to 523 s),
 the characterisation inside every model and lane run gained the mid-mode and 1 mA cutoffs and the
 32 seeds' operating points (about 100 CPU s), the model bench runs 2048 cold starts a corner in
 one process (about 22 s), the dcseeds bench joined with three runs, and the faults stage gained
