@@ -67,9 +67,18 @@ alone=$(figure wakeup_ns "$RUN/worst_wake.txt")
 [[ $alone == "$worst_wakeup" ]] || { echo "model: the worst wake-up gives $alone ns alone, $worst_wakeup ns in the sweep" >&2; exit 1; }
 
 # STRETCH ROWS, MODEL ESTIMATES
-"$MODEL" jtol --char "$RUN/char" --sj-hz 5e6 --bits 1000000 > "$RUN/jtol.txt" 2> "$RUN/jtol.log" \
+# Both run on the DC-loop seed with the sweep's largest DC error at READY, because that die
+# starts its data furthest from balance and the BER estimate cannot see the error itself.
+dc_seed=$(figure ready_error_dc_seed "$RUN/cold.txt")
+/usr/bin/time -f "%e %U %S" -o "$RUN/jtol.time" "$MODEL" jtol --char "$RUN/char" --sj-hz 5e6 --bits 1000000 \
+    --ppm 0,200,-200 --dc-seed "$dc_seed" > "$RUN/jtol.txt" 2> "$RUN/jtol.log" \
     || { cat "$RUN/jtol.log" >&2; echo "model: jitter tolerance failed" >&2; exit 1; }
-"$MODEL" ber --char "$RUN/char" --pp 50e-6 > "$RUN/ber.txt" 2> "$RUN/ber.log" \
+/usr/bin/time -f "%e %U %S" -o "$RUN/ber.time" "$MODEL" ber --char "$RUN/char" --pp 50e-6 --seeds 1,2,3,4,5,6,7,8,9,10 \
+    --dc-seed "$dc_seed" > "$RUN/ber.txt" 2> "$RUN/ber.log" \
     || { cat "$RUN/ber.log" >&2; echo "model: BER estimate failed" >&2; exit 1; }
 sed -E '/^jtol_uipp = /!s/^([a-z0-9_]+) = /jtol_\1 = /' "$RUN/jtol.txt"
 sed -E '/^ber_log10 = /!s/^([a-z0-9_]+) = /ber_\1 = /' "$RUN/ber.txt"
+for mode in jtol ber; do
+    awk -v mode=$mode 'NF == 3 { printf "%s_wall_s = %.2f\n%s_cpu_s = %.2f\n", mode, $1, mode, $2 + $3; ok = 1 }
+        END { exit !ok }' "$RUN/$mode.time" || { echo "model: no run time of $mode in $RUN/$mode.time" >&2; exit 1; }
+done

@@ -208,8 +208,10 @@ coldstart   Wakes at every combination of ``--ppm``, ``--mean``, ``--phases`` PR
             phases and ``--dc-seeds`` (all, or a list) in one process, writes every case's wake
             figures to ``--cases`` and prints the worst (see below)
 lane        The comparison with the transistor deck (see below)
-jtol        SJ at ``--sj-hz`` (5 MHz) on a locked lane, errors counted in ``--bits`` (10^6)
-ber         BER estimate at ``--pp`` (50 uApp)
+jtol        SJ at ``--sj-hz`` (5 MHz) on a locked lane at each ``--ppm`` of a list (0), errors
+            counted in ``--bits`` (10^6), ``--halvings`` bisection steps (7)
+ber         BER estimate at ``--pp`` (50 uApp), one wake for each noise seed of ``--seeds``
+            (1 to 10)
 synthetic   Writes the synthetic table set to ``--out``
 ==========  ==================================================================================
 
@@ -241,10 +243,11 @@ What each figure assumes
   phase k modulo 8 across the 160 ps clock period (``--shifts``). Noise at ``noise_vrms``, RJ 0.5
   ps rms, the logic's reset defaults, and the time counts from the CONTROL write. wakeup_ns is
   the largest, and the step times printed with it are that case's. cdr_error_mv, prbs_error_mv
-  and ready_error_mv are the largest abs DC errors at the entries to LOCK, PRBS and READY. A
-  wake that never reaches READY counts the limit as its wake-up time and the DC error where it
-  stopped, and not_ready counts such wakes. The bench runs the worst wake-up again on its own
-  for its trace and stops when the two disagree.
+  and ready_error_mv are the largest abs DC errors at the entries to LOCK, PRBS and READY, and
+  ready_error_dc_seed is the DC-loop seed of the last. A wake that never reaches READY counts
+  the limit as its wake-up time and the DC error where it stopped, and not_ready counts such
+  wakes. The bench runs the worst wake-up again on its own for its trace and stops when the two
+  disagree.
 - lane: 0 ppm, PRBS7 from seed 0x7f launched at ``--t0`` + ``--shift`` after a lead-in at the
   mean, noise and RJ off for the whole run. The logic wakes with CONTROL.prbs7, and with its code
   and trims the deck's span ``[--from, --to]`` is evaluated with the loop settled (``i_sink`` at
@@ -253,15 +256,42 @@ What each figure assumes
   continuous signal (offset included) to an instant, as ``measure::timing_margin``. A 40 ps
   shift of the data moves the code by 16 modulo 32, because the half-rate clock has two lock
   points one UI apart.
-- jtol_uipp: the lane wakes without SJ, then SJ starts from zero phase. The amplitude is doubled
-  from 0.25 UIpp (at most 6 times) until errors appear and then bisected 7 times. The figure is
-  the largest amplitude with no error, with the noise and RJ printed beside it. It is a model
-  estimate.
-- ber_log10: the lane wakes at the given swing with noise and RJ, and with its code and trims the
-  noise-free PRBS7 signal is sampled at every d0 and d1 instant over two periods. Each sample
-  contributes the Gaussian tail Q(distance to its slicer's threshold / sigma), with sigma the
-  root sum square of ``noise_vrms`` and the signal's slope times the RJ. It is an estimate, not a
-  count, and covers ISI patterns up to the PRBS7 length.
+
+Stretch figures
+~~~~~~~~~~~~~~~
+
+The model bench runs jtol and ber on one DC-loop seed, the one with the largest DC error at
+READY in its cold-start sweep (``ready_error_dc_seed``), and both print it as dc_seed. Both are
+model estimates at 100 uA average with ``noise_vrms`` at the postamp and 0.5 ps rms RJ on every
+data edge, and both print the swing, the noise and the RJ beside the figure.
+
+- jtol_uipp: the lane wakes at 100 uApp without SJ, then SJ at 5 MHz starts from zero phase 2 ns
+  after READY. The amplitude is doubled from 0.25 UIpp (at most 6 times) until an error appears
+  and then bisected 7 times, so the figure lies within 1/128 of the bracket (0.008 UIpp between 1
+  and 2 UIpp, printed as resolution_uipp) below the first failing amplitude. A trial passes with
+  no error in 10^6 checked PRBS31 bits and stops at its first error. A trial in which the logic
+  stops delivering words fails. The bench runs the search at 0, +200 and -200 ppm, prints each
+  one's figure (uipp_0ppm, uipp_plus200ppm, uipp_minus200ppm) and takes the lowest.
+- ber_log10: for each noise seed the lane wakes at 50 uApp with noise and RJ, and with its code
+  and trims the noise-free PRBS7 signal is sampled at every d0 and d1 instant over two periods.
+  Each sample contributes the Gaussian tail Q(distance to its slicer's threshold / sigma), with
+  sigma the root sum square of ``noise_vrms`` and the signal's slope times the RJ. The noise
+  seed moves the wake, and so the code and trims that the estimate uses. The figure is the
+  highest over seeds 1 to 10, and best_log10 with worst_seed and best_seed gives the spread. It
+  is an estimate, not a count, and covers ISI patterns up to the PRBS7 length.
+
+The receiver's clock is ideal in both. The sampling instants follow the reference period and the
+interpolator table with no jitter of their own and no supply noise, so SJ and RJ reach the
+slicers on the data alone. The BER estimate also leaves out:
+
+- code dither, because the CDR keeps stepping the code around lock while the estimate holds the
+  code found at READY
+- the DC error at READY, because the sink is taken at the mean (the sweep's ready_error_mv
+  shows what the loop still carries)
+- the slicers' own noise, which is not characterised, so only the postamp's output noise counts
+
+jtol keeps the DC loop running in every trial, so its DC error at READY decays as in a wake.
+Both modes print a note with what they leave out.
 
 Runs on the synthetic tables
 ----------------------------
@@ -285,8 +315,9 @@ PRBS31 errors in those 3 us     0             0
 ==============================  ============  ============
 
 The lane run (t0 0.8 ns, 100 uApp, span 3.0 to 24.1 ns) gives code 9, eye_mv 112.6 and margin_ps
-39.2. jtol gives 1.20 UIpp at 5 MHz over 10^6 bits, and ber at 50 uApp gives ber_log10 = -42,
-both with 2 mV of noise and 0.5 ps of RJ. The coldstart mode over its 128 cases (two seeds) gives
+39.2. jtol gives 1.19, 1.20 and 1.20 UIpp at 0, +200 and -200 ppm (5 MHz, 10^6 bits), and ber
+at 50 uApp gives ber_log10 = -42.3 at its worst seed (1) and -47.1 at its best (6), all with 2 mV
+of noise and 0.5 ps of RJ. The coldstart mode over its 128 cases (two seeds) gives
 wakeup_ns 1290.24, cdr_error_mv 4.88 and ready_error_mv 3.39, and recovers E = 100.0 uA and
 t_d = 5.00 ns from the synthetic settles.
 

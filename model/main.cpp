@@ -1,4 +1,5 @@
 #include <algorithm>
+#include <array>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -402,6 +403,7 @@ int cold_starts(const Options& options)
     print("cdr_error_mv", cdr.value() * 1e3);
     print("prbs_error_mv", prbs.value() * 1e3);
     print("ready_error_mv", ready.value() * 1e3);
+    print("ready_error_dc_seed", ready.at().dc_seed);
     std::printf("# worst cdr_error_mv at %s\n", describe(cdr.at()).c_str());
     std::printf("# worst ready_error_mv at %s\n", describe(ready.at()).c_str());
     std::printf("# worst wakeup_ns at %s\n", describe(wakeup.at().first).c_str());
@@ -489,17 +491,21 @@ int lane(const Options& options)
 // JITTER TOLERANCE
 struct Trial {
     bool ready = false;
+    bool held = true;  // words kept coming
     long bits = 0;
     long errors = 0;
 };
 
-Trial tolerance_trial(const Setup& setup, const Options& options, double amplitude, long bits)
+// The check stops at the first error, since one error already fails the amplitude.
+Trial tolerance_trial(const Setup& setup, const Options& options, double ppm, double amplitude, long bits)
 {
     TransmitterSettings tx;
     tx.pattern = Pattern::prbs31;
+    tx.pp = options.number("pp", 100e-6);
+    tx.mean = options.number("mean", 100e-6);
     tx.rj = options.number("rj-ps", default_rj * 1e12) * 1e-12;
     tx.sj_hz = options.number("sj-hz", 5e6);
-    tx.ppm = options.number("ppm", 0.0);
+    tx.ppm = ppm;
     tx.seed = static_cast<std::uint64_t>(options.number("seed", 1));
     Session session(setup.tables, *setup.frontend, tx, receiver(options));
     const WakeResult result = session.wake(control_start, register_writes(options), 10e-6, nullptr);
@@ -513,8 +519,13 @@ Trial tolerance_trial(const Setup& setup, const Options& options, double amplitu
     session.transmitter().settings().sj_start = session.time() + 2e-9;
     Prbs31Check check;
     const long words = bits / 16 + 8;
+    const long most_steps = 4 * words + 1000;  // twice what the words take, a word every two steps
     long seen = 0;
-    while (seen < words) {
+    for (long steps = 0; seen < words && check.errors() == 0; ++steps) {
+        if (steps == most_steps) {
+            trial.held = false;
+            break;
+        }
         session.step();
         const LogicOutputs& out = session.logic().outputs();
         if (!session.logic().word_edge() || !out.word_valid)
@@ -528,44 +539,103 @@ Trial tolerance_trial(const Setup& setup, const Options& options, double amplitu
     return trial;
 }
 
+std::string number_text(double value)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%g", value);
+    return text;
+}
+
+// "uipp_0ppm", "uipp_plus200ppm", "uipp_minus200ppm"
+std::string ppm_figure(const std::string& stem, double ppm)
+{
+    if (ppm != std::round(ppm) || std::fabs(ppm) > 1e6)
+        throw std::runtime_error("--ppm takes whole numbers up to 10^6 here, not " + number_text(ppm));
+    const long whole = std::lround(std::fabs(ppm));
+    return stem + "_" + (ppm > 0 ? "plus" : ppm < 0 ? "minus" : "") + std::to_string(whole) + "ppm";
+}
+
 int jtol(const Options& options)
 {
     const Setup setup = load(options);
-    const long bits = static_cast<long>(options.number("bits", 1e6));
+    const double count = options.number("bits", 1e6);
+    if (count < 1000 || count > 1e10 || count != std::round(count))
+        throw std::runtime_error("--bits takes a whole number from 1000 to 10^10");
+    const long bits = static_cast<long>(count);
+    const std::vector<double> ppms = number_list(options, "ppm", "0");
+    const long halvings = integer(options.text("halvings", "7"), "--halvings");
+    if (halvings < 1 || halvings > 20)
+        throw std::runtime_error("--halvings must lie within 1 and 20");
     constexpr int doublings = 6;
-    constexpr int halvings = 7;
+    const int dc_seed = receiver(options).dc_seed;
 
-    auto passes = [&](double amplitude) {
-        const Trial trial = tolerance_trial(setup, options, amplitude, bits);
-        if (!trial.ready)
-            throw std::runtime_error("the logic never reached READY before SJ was applied");
-        std::fprintf(stderr, "girta_model jtol: %.4f UIpp, %ld bits checked, %ld check errors\n", amplitude,
-                     trial.bits, trial.errors);
-        return trial.errors == 0;
-    };
-
-    double good = 0.0, bad = 0.25;
-    int step = 0;
-    while (step < doublings && passes(bad)) {
-        good = bad;
-        bad *= 2;
-        ++step;
+    std::vector<std::string> names;
+    for (double ppm : ppms) {
+        names.push_back(ppm_figure("uipp", ppm));
+        if (std::count(names.begin(), names.end(), names.back()) > 1)
+            throw std::runtime_error("--ppm lists " + number_text(ppm) + " twice");
     }
-    const bool bounded = step < doublings;
-    for (int i = 0; bounded && i < halvings; ++i) {
-        const double middle = 0.5 * (good + bad);
-        if (passes(middle))
-            good = middle;
+
+    Spread<double> spread("jtol_uipp");
+    double resolution = 0.0;
+    long trials = 0;
+    std::vector<double> unbounded;
+    for (std::size_t index = 0; index < ppms.size(); ++index) {
+        const double ppm = ppms[index];
+
+        auto passes = [&](double amplitude) {
+            const Trial trial = tolerance_trial(setup, options, ppm, amplitude, bits);
+            ++trials;
+            if (!trial.ready)
+                throw std::runtime_error("the logic never reached READY before SJ was applied at " + number_text(ppm) +
+                                         " ppm");
+            std::fprintf(stderr, "girta_model jtol: %+g ppm, %.4f UIpp, %ld bits checked, %ld check errors%s\n", ppm,
+                         amplitude, trial.bits, trial.errors, trial.held ? "" : ", words stopped");
+            return trial.held && trial.errors == 0;
+        };
+
+        // DOUBLE, THEN BISECT
+        double good = 0.0, bad = 0.25;
+        int step = 0;
+        while (step < doublings && passes(bad)) {
+            good = bad;
+            bad *= 2;
+            ++step;
+        }
+        const bool bounded = step < doublings;
+        for (long i = 0; bounded && i < halvings; ++i) {
+            const double middle = 0.5 * (good + bad);
+            if (passes(middle))
+                good = middle;
+            else
+                bad = middle;
+        }
+        if (bounded)
+            resolution = std::max(resolution, bad - good);
         else
-            bad = middle;
+            unbounded.push_back(ppm);
+        print(names[index].c_str(), good);
+        spread.offer(good, ppm);
     }
-    print("jtol_uipp", good);
+
+    print("jtol_uipp", spread.lowest());
+    print("worst_ppm", spread.lowest_at());
+    print("best_uipp", spread.highest());
     print("sj_hz", options.number("sj-hz", 5e6));
     print("bits", double(bits));
+    print("resolution_uipp", resolution);
+    print("trials", double(trials));
+    print("pp_ua", options.number("pp", 100e-6) * 1e6);
+    print("mean_ua", options.number("mean", 100e-6) * 1e6);
     print("noise_mv", options.flag("no-noise") ? 0.0 : setup.tables.noise_vrms * 1e3);
     print("rj_ps", options.number("rj-ps", default_rj * 1e12));
-    std::printf("# model estimate: largest SJ with no error in the stated bits, with the noise and RJ above%s\n",
-                bounded ? "" : "; errors never appeared, so the figure is the largest amplitude tried");
+    print("dc_seed", dc_seed);
+    std::printf("# model estimate: largest SJ with no error in the stated bits at each ppm, the worst ppm's figure, "
+                "with the noise and RJ above\n");
+    std::printf("# receiver clock ideal: the reference period with no clock jitter and no supply noise, SJ and RJ on the "
+                "data alone\n");
+    for (double ppm : unbounded)
+        std::printf("# errors never appeared at %+g ppm, so its figure is the largest amplitude tried\n", ppm);
     return 0;
 }
 
@@ -578,24 +648,33 @@ double log10_tail(double x)
     return (-0.5 * x * x - std::log(x * std::sqrt(2.0 * 3.14159265358979323846))) / std::log(10.0);
 }
 
-int ber(const Options& options)
+struct Estimate {
+    double log10 = 0.0;
+    double eye = 0.0;  // V
+    int code = 0;
+    std::array<int, 4> trim{};
+};
+
+// One noise draw: the wake with that seed sets the code and trims, then Gaussian tails
+Estimate ber_estimate(const Setup& setup, const Options& options, std::uint64_t seed)
 {
-    const Setup setup = load(options);
     const double rj = options.number("rj-ps", default_rj * 1e12) * 1e-12;
     TransmitterSettings tx;
     tx.pattern = Pattern::prbs31;
     tx.pp = options.number("pp", 50e-6);
     tx.mean = options.number("mean", 100e-6);
     tx.rj = rj;
-    tx.seed = static_cast<std::uint64_t>(options.number("seed", 1));
-    const ReceiverSettings rx = receiver(options);
+    tx.seed = seed;
+    ReceiverSettings rx = receiver(options);
+    rx.seed = seed;
 
     // LOCKED CODE AND TRIMS
     Session session(setup.tables, *setup.frontend, tx, rx);
     const WakeResult result = session.wake(control_start, register_writes(options), 10e-6, nullptr);
     if (!result.ready)
-        throw std::runtime_error(std::string("the logic never reached READY at this swing (fail ") +
-                                 fail_name(result.fail) + "), so there is no locked code for the estimate");
+        throw std::runtime_error(std::string("the logic never reached READY at this swing with seed ") +
+                                 std::to_string(seed) + " (fail " + fail_name(result.fail) +
+                                 "), so there is no locked code for the estimate");
 
     // PRBS7 ISI PATTERNS, NOISE-FREE
     TransmitterSettings clean = tx;
@@ -636,16 +715,71 @@ int ber(const Options& options)
     double sum = 0.0;
     for (double value : logs)
         sum += std::pow(10.0, value - largest);
-    const double estimate = largest + std::log10(sum / double(logs.size()));
 
-    print("ber_log10", std::max(estimate, -300.0));
-    print("pp_ua", tx.pp * 1e6);
-    print("eye_mv", eye.height * 1e3);
-    print("code", result.code);
-    print("noise_mv", noise * 1e3);
-    print("rj_ps", rj * 1e12);
+    Estimate estimate;
+    estimate.log10 = std::max(largest + std::log10(sum / double(logs.size())), -300.0);
+    estimate.eye = eye.height;
+    estimate.code = result.code;
+    estimate.trim = result.trim;
+    return estimate;
+}
+
+std::vector<std::uint64_t> seed_list(const Options& options)
+{
+    if (options.has("seed"))
+        throw std::runtime_error("ber takes --seeds, a list");
+    std::vector<std::uint64_t> seeds;
+    std::set<long> seen;
+    std::stringstream list(options.text("seeds", "1,2,3,4,5,6,7,8,9,10"));
+    for (std::string item; std::getline(list, item, ',');) {
+        const long seed = integer(item, "--seeds");
+        if (seed < 1)
+            throw std::runtime_error("--seeds takes seeds from 1 on, not " + item);
+        if (!seen.insert(seed).second)
+            throw std::runtime_error("--seeds lists " + item + " twice");
+        seeds.push_back(static_cast<std::uint64_t>(seed));
+    }
+    if (seeds.empty())
+        throw std::runtime_error("--seeds is empty");
+    return seeds;
+}
+
+int ber(const Options& options)
+{
+    const Setup setup = load(options);
+    const std::vector<std::uint64_t> seeds = seed_list(options);
+    const ReceiverSettings rx = receiver(options);
+
+    Spread<std::pair<std::uint64_t, Estimate>> spread("ber_log10");
+    for (std::uint64_t seed : seeds) {
+        const Estimate estimate = ber_estimate(setup, options, seed);
+        std::fprintf(stderr, "girta_model ber: seed %llu, code %d, trims %d %d %d %d, eye %.2f mV, log10 %.3f\n",
+                     static_cast<unsigned long long>(seed), estimate.code, estimate.trim[0], estimate.trim[1],
+                     estimate.trim[2], estimate.trim[3], estimate.eye * 1e3, estimate.log10);
+        spread.offer(estimate.log10, {seed, estimate});
+    }
+    const Estimate& worst = spread.highest_at().second;
+
+    print("ber_log10", spread.highest());
+    print("worst_seed", double(spread.highest_at().first));
+    print("best_log10", spread.lowest());
+    print("best_seed", double(spread.lowest_at().first));
+    print("seeds", double(seeds.size()));
+    print("pp_ua", options.number("pp", 50e-6) * 1e6);
+    print("mean_ua", options.number("mean", 100e-6) * 1e6);
+    print("eye_mv", worst.eye * 1e3);
+    print("code", worst.code);
+    print("trim_d0", worst.trim[0]);
+    print("trim_d1", worst.trim[1]);
+    print("trim_e0", worst.trim[2]);
+    print("trim_e1", worst.trim[3]);
+    print("noise_mv", setup.tables.noise_vrms * (rx.noise ? 1.0 : 0.0) * 1e3);
+    print("rj_ps", options.number("rj-ps", default_rj * 1e12));
+    print("dc_seed", rx.dc_seed);
     std::printf("# model estimate: Gaussian tails of the noise and RJ at each PRBS7 sample, with the locked code, "
-                "trims, offsets and ISI\n");
+                "trims, offsets and ISI, the worst of the seeds' wakes\n");
+    std::printf("# left out: code dither after lock, the DC error at READY (the sink is taken at the mean), the receiver "
+                "clock's jitter and the slicers' own noise\n");
     return 0;
 }
 
@@ -668,8 +802,9 @@ void usage()
                  "       girta_model coldstart --char DIR --cases FILE [--ppm P,P] [--mean A,A] [--pp A] [--phases N]\n"
                  "                        [--shifts N] [--dc-seeds all|K,K] [--limit-ns N] [--seed N] [--rj-ps X]\n"
                  "       girta_model lane --char DIR --t0 S --ui S --pp A --mean A --from S --to S [--shift S]\n"
-                 "       girta_model jtol --char DIR [--sj-hz F] [--bits N] [--rj-ps X] [--ppm P]\n"
-                 "       girta_model ber --char DIR [--pp A] [--rj-ps X]\n"
+                 "       girta_model jtol --char DIR [--sj-hz F] [--bits N] [--halvings N] [--rj-ps X] [--ppm P,P]\n"
+                 "                        [--pp A] [--mean A] [--dc-seed K]\n"
+                 "       girta_model ber --char DIR [--pp A] [--mean A] [--rj-ps X] [--seeds K,K] [--dc-seed K]\n"
                  "       girta_model synthetic --out DIR\n");
 }
 
@@ -695,9 +830,9 @@ int main(int argc, char** argv)
         if (mode == "lane")
             return lane(parse(argc, argv, with({"t0", "ui", "pp", "mean", "from", "to", "shift", "limit-ns"})));
         if (mode == "jtol")
-            return jtol(parse(argc, argv, with({"sj-hz", "bits", "rj-ps", "ppm"})));
+            return jtol(parse(argc, argv, with({"sj-hz", "bits", "halvings", "rj-ps", "ppm", "pp", "mean"})));
         if (mode == "ber")
-            return ber(parse(argc, argv, with({"pp", "mean", "rj-ps"})));
+            return ber(parse(argc, argv, with({"pp", "mean", "rj-ps", "seeds"})));
         if (mode == "synthetic")
             return synthetic(parse(argc, argv, {"out"}));
         usage();

@@ -3,6 +3,7 @@
 #include <cmath>
 #include <stdexcept>
 #include <string>
+#include <utility>
 
 namespace model {
 
@@ -40,6 +41,28 @@ private:
     bool seen_ = false;
     double value_ = 0.0;
     Case at_{};
+};
+
+// Smallest and largest value offered and the case of each, the first on a tie
+template <typename Case>
+class Spread {
+public:
+    explicit Spread(std::string name) : highest_(name), lowest_(std::move(name)) {}
+
+    void offer(double value, const Case& at)
+    {
+        highest_.offer(value, at);
+        lowest_.offer(-value, at);
+    }
+
+    double highest() const { return highest_.value(); }
+    const Case& highest_at() const { return highest_.at(); }
+    double lowest() const { return -lowest_.value(); }
+    const Case& lowest_at() const { return lowest_.at(); }
+
+private:
+    Worst<Case> highest_;
+    Worst<Case> lowest_;
 };
 
 }  // namespace model

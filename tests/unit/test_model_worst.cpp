@@ -3,8 +3,10 @@
 #include "check.h"
 
 #include <cmath>
+#include <iterator>
 #include <limits>
 #include <string>
+#include <utility>
 
 namespace {
 
@@ -53,6 +55,50 @@ int main()
         check("worst_nan_fails", throws_with([&] { garbled.offer(std::nan(""), 2); }, "not a number"));
         check("worst_infinity_fails",
               throws_with([&] { garbled.offer(std::numeric_limits<double>::infinity(), 3); }, "not a number"));
+    }
+
+    // SPREAD OF THE BER SEEDS
+    {
+        const std::pair<double, int> draws[] = {{-9.2, 1}, {-8.7, 2}, {-9.9, 3}, {-9.4, 4}};
+        model::Spread<int> forward("ber_log10"), backward("ber_log10");
+        for (const auto& [value, seed] : draws)
+            forward.offer(value, seed);
+        for (auto draw = std::rbegin(draws); draw != std::rend(draws); ++draw)
+            backward.offer(draw->first, draw->second);
+        check("spread_worst_ber", forward.highest() == -8.7 && forward.highest_at() == 2);
+        check("spread_best_ber", forward.lowest() == -9.9 && forward.lowest_at() == 3);
+        check("spread_reversed", backward.highest() == -8.7 && backward.highest_at() == 2 && backward.lowest() == -9.9 &&
+                                     backward.lowest_at() == 3);
+    }
+
+    // LOWEST TOLERANCE OF THE THREE PPM
+    {
+        model::Spread<double> rising("jtol_uipp"), falling("jtol_uipp");
+        rising.offer(0.52, -200.0);
+        rising.offer(1.09, 0.0);
+        falling.offer(1.09, 0.0);
+        falling.offer(0.52, -200.0);
+        check("spread_lowest_rising", rising.lowest() == 0.52 && rising.lowest_at() == -200.0);
+        check("spread_lowest_falling", falling.lowest() == 0.52 && falling.lowest_at() == -200.0);
+        check("spread_highest_kept", rising.highest() == 1.09 && falling.highest_at() == 0.0);
+        model::Spread<int> tie("jtol_uipp");
+        tie.offer(1.0, 1);
+        tie.offer(1.0, 2);
+        check("spread_first_on_tie", tie.lowest_at() == 1 && tie.highest_at() == 1);
+    }
+
+    // SPREAD MISSING AND GARBLED
+    {
+        model::Spread<int> empty("ber_log10");
+        check("spread_without_case_fails", throws_with([&] { empty.highest(); }, "ber_log10: no case") &&
+                                               throws_with([&] { empty.lowest(); }, "ber_log10: no case") &&
+                                               throws_with([&] { empty.lowest_at(); }, "no case"));
+        model::Spread<int> garbled("jtol_uipp");
+        garbled.offer(1.0, 1);
+        check("spread_nan_fails", throws_with([&] { garbled.offer(std::nan(""), 2); }, "not a number"));
+        check("spread_infinity_fails",
+              throws_with([&] { garbled.offer(-std::numeric_limits<double>::infinity(), 3); }, "not a number"));
+        check("spread_kept_after_garbled", garbled.lowest() == 1.0 && garbled.highest() == 1.0);
     }
 
     return unit::failures ? 1 : 0;

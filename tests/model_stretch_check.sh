@@ -1,0 +1,50 @@
+#!/usr/bin/env bash
+# Checks of the worst-of and spread figures of girta_model ber and jtol on the synthetic tables.
+cd "$(dirname "$0")/.." || exit 1
+MODEL=build/bin/girta_model
+TABLES=tests/cases/model_synthetic
+[[ -x $MODEL ]] || { echo "FAIL model_stretch_built"; exit 1; }
+OUT=$(mktemp -d)
+trap 'rm -rf "$OUT"' EXIT
+
+pass() { if [[ $2 == yes ]]; then echo "PASS $1"; else echo "FAIL $1"; fi; }
+value() { awk -v name="$1" '$1 == name && $2 == "=" { print $3 }' "$2"; }
+same() { awk -v a="$1" -v b="$2" 'BEGIN { print (a != "" && b != "" && a - b < 1e-3 && b - a < 1e-3) ? "yes" : "no" }'; }
+
+# BER SPREAD IN BOTH ORDERS
+# Seeds 1, 2 and 6 give three unequal estimates on these tables, each on its own line of the log.
+$MODEL ber --char $TABLES --seeds 1,2,6 > "$OUT/forward.txt" 2> "$OUT/forward.log"
+$MODEL ber --char $TABLES --seeds 6,2,1 > "$OUT/backward.txt" 2> "$OUT/backward.log"
+read -r highest highest_seed lowest lowest_seed < <(awk '/ log10 / {
+    seed = $4; sub(",", "", seed)
+    if (n == 0 || $NF > high) { high = $NF; high_seed = seed }
+    if (n == 0 || $NF < low) { low = $NF; low_seed = seed }
+    ++n } END { if (n == 3) print high, high_seed, low, low_seed }' "$OUT/forward.log")
+pass model_ber_worst_of_seeds "$(same "$(value ber_log10 "$OUT/forward.txt")" "$highest")"
+pass model_ber_worst_seed "$([[ -n $highest_seed && $(value worst_seed "$OUT/forward.txt") == "$highest_seed" ]] && echo yes)"
+pass model_ber_best_of_seeds "$(same "$(value best_log10 "$OUT/forward.txt")" "$lowest")"
+pass model_ber_best_seed "$([[ -n $lowest_seed && $(value best_seed "$OUT/forward.txt") == "$lowest_seed" ]] && echo yes)"
+pass model_ber_spread_unequal "$([[ -n $highest && $(same "$highest" "$lowest") == no ]] && echo yes)"
+pass model_ber_either_order "$(cmp -s "$OUT/forward.txt" "$OUT/backward.txt" && echo yes)"
+pass model_ber_left_out_named "$(grep -q '^# left out: code dither.*DC error at READY.*clock.*slicers' "$OUT/forward.txt" && echo yes)"
+
+# JTOL WORST OF THE PPM
+$MODEL jtol --char $TABLES --ppm 0,200,-200 --bits 20000 --halvings 3 > "$OUT/jtol.txt" 2> /dev/null
+lowest=$(awk '$1 ~ /^uipp_.*ppm$/ { if (n == 0 || $3 < low) low = $3; ++n } END { if (n == 3) print low }' "$OUT/jtol.txt")
+pass model_jtol_worst_of_ppm "$(same "$(value jtol_uipp "$OUT/jtol.txt")" "$lowest")"
+pass model_jtol_each_ppm "$([[ -n $(value uipp_0ppm "$OUT/jtol.txt") && -n $(value uipp_plus200ppm "$OUT/jtol.txt") &&
+    -n $(value uipp_minus200ppm "$OUT/jtol.txt") ]] && echo yes)"
+pass model_jtol_clock_named "$(grep -q '^# receiver clock ideal' "$OUT/jtol.txt" && echo yes)"
+
+# GARBLED OPTIONS FAIL WITHOUT A FIGURE
+for case in "ber --seeds 1,x" "ber --seeds 0" "ber --seeds 2,2" "ber --seed 3" "ber --dc-seed 9" "jtol --ppm 0,abc" \
+    "jtol --ppm 0,0" "jtol --ppm 12.5" "jtol --bits 1e2" "ber --char $OUT/missing"; do
+    read -r mode option argument <<< "$case"
+    if [[ $option == --char ]]; then
+        $MODEL "$mode" "$option" "$argument" > "$OUT/garbled.txt" 2> /dev/null
+    else
+        $MODEL "$mode" --char $TABLES "$option" "$argument" > "$OUT/garbled.txt" 2> /dev/null
+    fi
+    status=$?
+    pass "model_${mode}_rejects_${option#--}_${argument##*/}" "$([[ $status -ne 0 && ! -s $OUT/garbled.txt ]] && echo yes)"
+done
