@@ -75,6 +75,7 @@ lane_deck() {
         echo
         echo "* SUPPLIES"
         echo "* Vlane and Vsampler feed the lane alone, so their currents are the lane's energy."
+        echo "* quadclk's own Vsup feeds the quadrature clock buffers, which are reported apart."
         echo "* The sampler is held at 0 V for the operating point and powered up in the lead-in."
         echo "Vlane vdd 0 {vdd}"
         echo "Vsampler vdds 0 pwl(0 0 100p 0 200p {vdd})"
@@ -171,13 +172,16 @@ T0_DECK=$(awk -v t=$T0 -v s=$SHIFT_PS 'BEGIN { printf "%.6e", t + s * 1e-12 }')
 "$BIN/lane_stimulus" prbs --t0 $T0_DECK --ui $UI --ramp 20e-12 --mean 100e-6 --pp 100e-6 --bits $SENT --stop $TSTOP > "$RUN/prbs.inc"
 STREAMS="v(din0) v(din1) v(din2) v(din3) v(din4) v(din5) v(din6) v(din7)"
 STREAMS="$STREAMS v(ein0) v(ein1) v(ein2) v(ein3) v(ein4) v(ein5) v(ein6) v(ein7) v(clk_hs)"
-lane_deck lane "$RUN/prbs.inc" $TSTOP $CODE "$TRIMS" "$STREAMS v(xlane.pop) v(xlane.pon) v(xlane.ck0) v(xlane.ck180) i(vlane) i(vsampler)"
+lane_deck lane "$RUN/prbs.inc" $TSTOP $CODE "$TRIMS" \
+    "$STREAMS v(xlane.pop) v(xlane.pon) v(xlane.ck0) v(xlane.ck180) i(vlane) i(vsampler) i(v.xclk.vsup)"
 simulate lane $TSTOP
 awk -v stop=$TSTOP -v ui=$UI 'END { cpu = $1 + $2
     printf "cpu_s = %.1f\nsimulated_bits = %.1f\ncpu_s_per_bit = %.3f\n", cpu, stop / ui, cpu / (stop / ui) }' "$RUN/lane.cpu" > "$RUN/cpu.txt"
 
 # 3. EVALUATION
+echo "# energy_pj: Vlane and Vsampler (front end, interpolators, clock buffers, sampler), without the logic or the bench's quadrature clock buffers, which are quadclk_energy_pj"
 "$BIN/lane_eval" lane --wave "$RUN/lane.txt" --vdd $VDD --ui $UI --from $FIRST --read-delay ${READ_PS}e-12 \
-    --aperture $APERTURE --supply "i(vlane) i(vsampler)" --model-eye-mv $MODEL_EYE --model-margin-ps $MODEL_MARGIN \
+    --aperture $APERTURE --supply "i(vlane) i(vsampler)" --clock-supply "i(v.xclk.vsup)" \
+    --model-eye-mv $MODEL_EYE --model-margin-ps $MODEL_MARGIN \
     2> "$RUN/eval.log" || { cat "$RUN/eval.log" >&2; exit 1; }
 cat "$RUN/cpu.txt"

@@ -369,6 +369,13 @@ Lane
   run time).
 - **Editing a running bench.** bash reads a script as it runs, so editing benches/lane.sh during a
   run could corrupt it. Own runs execute a copy in their run folder.
+- **Interpolator table at a 2 ps step.** The characterisation's 64-code table from pi.sh took 52
+  CPU s at a 2 ps step against 88 at 1 ps at tt. On the six lane runs of 4e20a2e it moved INL by
+  at most 0.084 deg and DNL by at most 0.02 LSB, and every edge came 0.06 to 0.20 ps later. The
+  model's lane run found the same code and trims at tt, ss and ff and at tt and ff with doubled
+  wire loads, but code 57 for 58 at ss with doubled wire loads, with the margin down from 34.19
+  to 31.14 ps. There the code already flips when the whole 1 ps table moves by 0.02 to 0.04 ps,
+  so the characterisation keeps 1 ps.
 
 Logic
 -----

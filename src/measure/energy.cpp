@@ -2,6 +2,8 @@
 
 #include <algorithm>
 #include <cmath>
+#include <set>
+#include <sstream>
 #include <stdexcept>
 
 #include "measure/wave.h"
@@ -34,7 +36,27 @@ double energy_per_bit_pj(const std::vector<double>& time, const std::vector<doub
 {
     if (bits <= 0 || supply <= 0.0)
         throw std::invalid_argument("energy_per_bit_pj: no bits or no supply");
-    return std::fabs(supply * integrate(time, current, from, to)) / static_cast<double>(bits) * 1e12;
+    const double charge = integrate(time, current, from, to);
+    if (charge == 0.0)
+        throw std::invalid_argument("energy_per_bit_pj: the supply carries no charge");
+    return std::fabs(supply * charge) / static_cast<double>(bits) * 1e12;
+}
+
+std::vector<double> supply_current(const Wave& wave, const std::string& names)
+{
+    std::vector<double> sum(wave.time.size(), 0.0);
+    std::set<std::string> seen;
+    std::istringstream list(names);
+    for (std::string name; list >> name;) {
+        if (!seen.insert(name).second)
+            throw std::invalid_argument("supply_current: " + name + " is named twice");
+        const auto& current = wave.column(name);
+        for (std::size_t index = 0; index < sum.size(); ++index)
+            sum[index] += current[index];
+    }
+    if (seen.empty())
+        throw std::invalid_argument("supply_current: no supply named");
+    return sum;
 }
 
 }  // namespace measure

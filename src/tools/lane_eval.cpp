@@ -142,15 +142,24 @@ int evaluate(const Options& options)
     // ENERGY
     const double start = words.front().time - 8 * ui;
     const double stop = start + alignment.bits * ui;
-    // Supplies summed, each named in --supply
-    std::vector<double> supply(wave.time.size(), 0.0);
-    std::istringstream supplies(options.text("supply", "i(vlane)"));
-    for (std::string name; supplies >> name;) {
-        const auto& current = wave.column(name);
-        for (std::size_t index = 0; index < supply.size(); ++index)
-            supply[index] += current[index];
+    const std::string lane_supplies = options.text("supply", "i(vlane)");
+    const double energy = measure::energy_per_bit_pj(wave.time, measure::supply_current(wave, lane_supplies), vdd,
+                                                     start, stop, alignment.bits);
+
+    // The clock sources' supplies are a figure of their own, so none may also be a lane supply.
+    double clock_energy = 0.0;
+    if (options.has("clock-supply")) {
+        const std::string clock_supplies = options.text("clock-supply");
+        std::istringstream clock_names(clock_supplies);
+        for (std::string name; clock_names >> name;) {
+            std::istringstream lane_names(lane_supplies);
+            for (std::string lane; lane_names >> lane;)
+                if (lane == name)
+                    throw std::runtime_error(name + " is named in both --supply and --clock-supply");
+        }
+        clock_energy = measure::energy_per_bit_pj(wave.time, measure::supply_current(wave, clock_supplies), vdd,
+                                                  start, stop, alignment.bits);
     }
-    const double energy = measure::energy_per_bit_pj(wave.time, supply, vdd, start, stop, alignment.bits);
 
     // EYE AT THE DATA INSTANTS
     std::vector<double> instants;
@@ -185,6 +194,8 @@ int evaluate(const Options& options)
     std::printf("errors = %ld\n", alignment.errors());
     std::printf("bits = %ld\n", alignment.bits);
     std::printf("energy_pj = %.4f\n", energy);
+    if (options.has("clock-supply"))
+        std::printf("quadclk_energy_pj = %.4f\n", clock_energy);
     std::printf("eye_mv = %.3f\n", std::max(0.0, eye.height) * 1e3);
     std::printf("margin_ps = %.3f\n", margin.margin * 1e12);
 
@@ -210,7 +221,8 @@ int main(int argc, char** argv)
             return evaluate(measure::parse_options(argc, argv, 2));
         std::fprintf(stderr,
                      "usage: lane_eval code --wave F [--base F] --launch S --t0 S --table F --aperture S [--clock-ref S] [--shift S]\n"
-                     "       lane_eval lane --wave F --vdd V --from S --read-delay S --aperture S [--model-eye-mv X --model-margin-ps X]\n");
+                     "       lane_eval lane --wave F --vdd V --from S --read-delay S --aperture S [--supply \"I ...\"] [--clock-supply \"I ...\"]\n"
+                     "                      [--model-eye-mv X --model-margin-ps X]\n");
         return 2;
     } catch (const std::exception& error) {
         std::fprintf(stderr, "lane_eval: %s\n", error.what());

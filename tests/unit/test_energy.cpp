@@ -17,6 +17,7 @@ namespace {
 
 using unit::check;
 using unit::near;
+using unit::throws_with;
 
 bool fails_with(const std::string& path, const std::string& words)
 {
@@ -104,6 +105,41 @@ int main()
 
         std::ofstream(folder + "/backwards.txt") << " time v(pop)\n 1e-9 0.4\n 0 0.4\n";
         check("wrdata_time_backwards", fails_with(folder + "/backwards.txt", "backwards"));
+    }
+
+    // LANE AND CLOCK SUPPLIES
+    // Vlane draws 8 mA and Vsampler 2 mA, 0.56 pJ a bit at 0.7 V over 20 bits of 80 ps. The clock
+    // buffers' own supply draws four tails of 0.4 V over 600 Ohm, 8/3 mA, with a 1 mA ripple at
+    // 6.25 GHz that cancels over the ten periods: 0.7 * 8/3 mA * 80 ps = 0.149333 pJ a bit.
+    {
+        std::ofstream file(folder + "/supplies.txt");
+        file << " time i(vlane) i(vsampler) i(v.xclk.vsup) i(vopen)\n";
+        const double pi = 3.141592653589793;
+        for (int k = 0; k <= 1600; ++k) {
+            const double t = k * 1e-12;
+            file << t << " -8e-3 -2e-3 " << -8e-3 / 3 + 1e-3 * std::sin(2 * pi * 6.25e9 * t) << " 0\n";
+        }
+    }
+    {
+        const auto wave = measure::read_wrdata(folder + "/supplies.txt");
+        const auto lane = measure::supply_current(wave, "i(vlane) i(vsampler)");
+        check("supply_sum", lane.size() == wave.time.size() && near(lane.front(), -10e-3, 1e-15) &&
+                                near(lane.back(), -10e-3, 1e-15));
+        check("supply_lane_energy", near(measure::energy_per_bit_pj(wave.time, lane, 0.7, 0.0, 1.6e-9, 20), 0.56, 1e-9));
+        const auto sampler = measure::supply_current(wave, "  i(vsampler) ");
+        check("supply_one_name", near(measure::energy_per_bit_pj(wave.time, sampler, 0.7, 0.0, 1.6e-9, 20), 0.112, 1e-9));
+        const auto clock = measure::supply_current(wave, "i(v.xclk.vsup)");
+        check("supply_clock_energy",
+              near(measure::energy_per_bit_pj(wave.time, clock, 0.7, 0.0, 1.6e-9, 20), 0.149333, 1e-6));
+
+        check("supply_none_named", throws_with([&] { measure::supply_current(wave, " "); }, "no supply named"));
+        check("supply_unknown_name",
+              throws_with([&] { measure::supply_current(wave, "i(vlane) i(vsup)"); }, "no vector i(vsup)"));
+        check("supply_named_twice",
+              throws_with([&] { measure::supply_current(wave, "i(vlane) i(vsampler) i(vlane)"); }, "named twice"));
+        check("supply_open_source", throws_with([&] {
+            measure::energy_per_bit_pj(wave.time, measure::supply_current(wave, "i(vopen)"), 0.7, 0.0, 1.6e-9, 20);
+        }, "no charge"));
     }
     std::system(("rm -rf " + folder).c_str());
 
