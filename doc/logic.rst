@@ -17,7 +17,7 @@ girta_sequencer.sv           wake-up state machine, balance check, PRBS pass cou
 girta_calibration.sv         successive-approximation slicer trim
 girta_phase_detector.sv      Alexander votes over one word
 girta_cdr.sv                 loop filter, phase accumulator, Gray code registers
-girta_lock_detector.sv       vote balance over a window
+girta_lock_detector.sv       vote window, lock probe, lock watch in READY
 girta_prbs_checker.sv        self-seeding PRBS checker (PRBS7 and PRBS31 instances)
 ============================ ==============================================================
 
@@ -37,7 +37,7 @@ reg_write    in        1     clk_word write strobe
 reg_read     in        1     clk_word read strobe
 reg_rdata    out       16    clk_word read data, loaded on the edge that samples reg_read
 pi_code_data out       6     clk_word data interpolator code, Gray form
-pi_code_edge out       6     clk_word edge interpolator code, Gray form of (data code + 16) mod 64
+pi_code_edge out       6     clk_word edge interpolator code, Gray form of (data code + 16 + probe offset) mod 64
 trim_d0      out       6     clk_word slicer trim of d0, bit 5 sign (1 raises the threshold), bits 4:0 magnitude
 trim_d1      out       6     clk_word slicer trim of d1, as trim_d0
 trim_e0      out       6     clk_word slicer trim of e0, as trim_d0
@@ -113,10 +113,11 @@ Address Name            Bits     Reset   Meaning
 0x0F    MID_WORDS       15:0     573     length of MID (733 ns)
 0x10    STATUS          3:0      0       state
 0x10    STATUS          6:4      0       fail
-0x10    STATUS          7        0       CDR locked
+0x10    STATUS          7        0       CDR locked: lock probe passed and no loss flagged
 0x10    STATUS          8        0       PRBS pass (selected checker)
 0x10    STATUS          9        0       PRBS7 checker synced
 0x10    STATUS          10       0       PRBS31 checker synced
+0x10    STATUS          11       0       lock lost in READY
 0x11    CODE            5:0      0       binary data code
 0x12    TRIM_D          5:0      0       d0 trim on the slicer
 0x12    TRIM_D          13:8     0       d1 trim on the slicer
@@ -126,11 +127,23 @@ Address Name            Bits     Reset   Meaning
 0x15    PRBS31_ERRORS   15:0     0       bit errors since PRBS31 sync, saturating, a write clears it
 0x16    WAKE_WORDS      15:0     0       words from start to READY or a failure, saturating
 0x17    FREQUENCY       15:0     0       CDR integral register, signed, 2^-16 codes a word a unit
+0x18    PROBE_CONFIG    3:0      8       lock probe offset in codes
+0x18    PROBE_CONFIG    7:4      12      lock probe fraction in sixteenths of a window's votes
+0x18    PROBE_CONFIG    15:8     8       lock probe window in words
+0x19    LOCK_WATCH      3:0      4       failed lock windows in a row that flag a loss in READY, 0 for none
+0x1A    PROBE_STATUS    2:0      0       probe step (see Lock probe)
+0x1A    PROBE_STATUS    3        0       last probe passed
+0x1A    PROBE_STATUS    7:4      0       probes started in this LOCK step, saturating at 15
+0x1A    PROBE_STATUS    12:8     0       edge offset from data + 16, signed
+0x1B    PROBE_UP        7:0      0       E votes of the last window at +offset, saturating at 255
+0x1B    PROBE_UP        15:8     0       L votes of the last window at +offset, saturating at 255
+0x1C    PROBE_DOWN      7:0      0       E votes of the last window at -offset, saturating at 255
+0x1C    PROBE_DOWN      15:8     0       L votes of the last window at -offset, saturating at 255
 ======= =============== ======== ======= ==============================================================
 
-Registers 0x00 to 0x0F read back what was written. Registers from 0x10 up are read-only. A read of
-CODE_MANUAL and the manual trims returns the stored value whether or not the override is on, and
-TRIM_D and TRIM_E return the trims that the slicers actually receive.
+Registers 0x00 to 0x0F, 0x18 and 0x19 read back what was written. The other registers from 0x10 up
+are read-only. A read of CODE_MANUAL and the manual trims returns the stored value whether or not
+the override is on, and TRIM_D and TRIM_E return the trims that the slicers actually receive.
 
 States and fail codes
 ---------------------
@@ -144,9 +157,9 @@ State Name      Action                                        Leaves   Time-out,
 3     MID       dc_mid on                                     fixed    none
 4     CALIBRATE normal DC loop, mute on, trim search          done     CAL_TIMEOUT, 1 CALIBRATION
 5     BALANCE   mute off, data slicers must be balanced       balanced BALANCE_TIMEOUT, 2 BALANCE
-6     LOCK      CDR runs, lock detector watched               locked   LOCK_TIMEOUT, 3 LOCK
+6     LOCK      CDR runs, vote window, then the lock probe    locked   LOCK_TIMEOUT, 3 LOCK
 7     PRBS      selected checker must stay clean              pass     PRBS_TIMEOUT, 4 PRBS
-8     READY     CDR runs, word_valid high                     never    none
+8     READY     CDR runs, word_valid high, lock watched       never    5 LOCK LOST, no time-out
 ===== ========= ============================================= ======== ==========================
 
 A step that waits for a condition lasts at most its time-out in words. A fixed step lasts exactly
@@ -177,9 +190,9 @@ FAST      125 w, 160 ns   125 words     FAST_WORDS, the 100 ns fast settle with 
 MID       573 w, 733 ns   573 words     MID_WORDS, 1.2 mid time constants at ss
 CALIBRATE 73 w, 93 ns     160 words     6 steps of CAL_SETTLE + 8 words
 BALANCE   20 w, 26 ns     120 words     CAL_SETTLE + two 8-word windows
-LOCK      33 to 97 words  600 words     acquisition, then one to three 32-word windows
+LOCK      93 to 157 w     600 words     one to three 32-word windows, then the 60-word probe
 PRBS      65 w, 83 ns     400 words     PRBS_WORDS after the checker's sync
-Total     911 to 975 w    2000 words    1167 to 1249 ns, start to READY
+Total     971 to 1035 w   2000 words    1243 to 1325 ns, start to READY
 ========= =============== ============= ===================================================
 
 The fixed steps and all time-outs together take 2000 words (2.56 us), more than the 2 us wake-up
@@ -212,6 +225,8 @@ BALANCE_TIMEOUT 2         unsettled_loop_plus_200ppm,        FAST cut to 5 words
                           unsettled_loop_minus_200ppm        the loop short by about 70 uA
 LOCK_TIMEOUT    3         no_transitions_in_lock,            the data stop at the entry to LOCK, so
                           no_transitions_in_lock_no_integral no vote reaches the lock detector
+LOCK_TIMEOUT    3         probe_frozen_on_crossings,         the code is frozen with the data samples
+                          probe_opposite_offsets_crossings   on the crossings, and every probe fails
 PRBS_TIMEOUT    4         prbs_errors_through_prbs_step      an error every 7 words breaks every run
                                                              of PRBS_WORDS clean words
 =============== ========= ================================== ========================================
@@ -290,13 +305,81 @@ with the integral held. A freeze holds the code and the integral. From three wor
 (code register, slicers and both demux stages) and the half-code proportional step, the locked code
 dithers by one or two codes.
 
-The lock detector sums E - L, E + L and the disagreements (an edge sample unlike two equal data
-neighbours) over LOCK_CONFIG[7:0] words. At the end of a window it reports lock when abs(E - L) is
-at most LOCK_CONFIG[15:8], E + L is at least one a word, and the disagreements are at most an eighth
-of E + L. Balanced votes also appear with the data samples on the crossings or with the slicers
-seeing noise alone, and only a centred clock leaves the edge samples between equal bits clean. A
-pattern without transitions therefore fails at LOCK (code 3). The detector is cleared whenever the
-CDR is not running.
+The lock detector first applies a window rule. It sums E - L, E + L and the disagreements (an edge
+sample unlike two equal data neighbours) over LOCK_CONFIG[7:0] words, and a window passes when
+abs(E - L) is at most LOCK_CONFIG[15:8], E + L is at least one a word, and the disagreements are at
+most an eighth of E + L. A pattern without transitions therefore fails at LOCK (code 3). The rule
+cannot tell the eye centre from the crossings, because the votes balance at both. Noise-set samples
+on the crossings pass a window now and then, and residual offsets of opposite sign on d0 and d1
+make d0 and d1 differ at every transition, which leaves no disagreement at all. A passing window
+therefore only starts the lock probe, and lock is reported when the probe passes. The detector is
+cleared whenever the CDR is not running.
+
+Lock probe
+----------
+
+The probe moves the edge interpolator off data + 16 and watches how the votes follow. At a centred
+clock the edge samples sit on the crossings, so an edge code moved later by a quarter UI samples
+after nearly every transition and the votes turn late, and one moved earlier turns them early. With
+the data samples on the crossings the edge samples sit in the eye, where a quarter UI either way
+changes few of them, and the votes barely move.
+
+During the probe the proportional and integral updates stop, and the phase advances by the stored
+frequency alone. At +-200 ppm a fully frozen phase would drift about 0.2 UI over the probe. The edge
+offset is held in the CDR beside the code and moves one code a word. It waits a word whenever the
+data code steps the same way, so the edge code also changes at most one Gray line a word. The
+probe runs these steps, numbered as PROBE_STATUS[2:0] shows them:
+
+==== ========== ====================================================================================
+Step Name       Action
+==== ========== ====================================================================================
+0    ACQUIRE    CDR runs, window rule, a passing window starts the probe
+1    WALK_UP    edge offset walks to +PROBE_CONFIG[3:0], then 4 words for the votes to follow
+2    COUNT_UP   E and L counted over PROBE_CONFIG[15:8] words
+3    WALK_DOWN  edge offset walks to -PROBE_CONFIG[3:0] past data + 16, then 4 words
+4    COUNT_DOWN E and L counted over PROBE_CONFIG[15:8] words
+5    RETURN     edge offset walks back to 0, then 4 words before the loop runs again
+6    LOCKED     locked reported, the window rule runs on for the watch in READY
+==== ========== ====================================================================================
+
+The 4 words cover the three words of loop latency. The probe passes when the window at the upper
+offset holds at least one vote a word with L at least PROBE_CONFIG[7:4]/16 of them, and the window
+at the lower offset the same with E. A failed probe returns to ACQUIRE, where the CDR runs again for
+at least one window before the next probe, until LOCK_TIMEOUT. A probe cut short by the time-out
+still walks back and counts as failed. The edge code leaves data + 16 only within the probe. At the
+reset values the probe takes 60 words (77 ns) when no walk step waits.
+
+The offset of 8 codes (20 ps, a quarter UI) puts the edge samples beyond the crossing spread at
+lock while leaving them inside the eye when the data samples sit on the crossings. We set the
+fraction at 3/4. With the code frozen at the eye centre (CDR_GAIN 0, 0 ppm) the windows hold 67 L
+and 69 E on the synthetic tables and 66 L and 68 E on the tt tables, with no vote of the other
+sign. With the code frozen on the crossings they hold 27 L of 60 votes and 34 E of 63 on the tt
+tables, and the sign is wrong in one of the two windows on the synthetic tables. Residual offsets
+of opposite sign on d0 and d1 give 57% L and 47% E there.
+
+The probe freezes the stored frequency as it is, so an integral that has not settled lets the
+phase drift during the probe. At cold start the window rule also passes now and then with the
+data samples on the crossings, before the loop has pulled in. In both cases the probe fails and
+runs again after the next passing window. Of the model's 2048 cold starts at tt, 185 needed a
+second probe and 9 a third, which sets the worst wake-up (1536 ns). A 16-word window doubled the
+share of second probes and made the worst wake-up about 40 ns longer, and asking for two to four
+passing windows before the first probe made it longer still.
+
+Loss of lock
+------------
+
+In READY the window rule keeps running, and LOCK_WATCH[3:0] failed windows in a row flag a loss of
+lock. STATUS bit 11 is set, locked is cleared, fail takes code 5 and the PRBS pass clears as on
+any failure. The state stays READY, and the CDR and word_valid carry on as before, so the flag
+neither disturbs the data nor changes the jitter tolerance. The flag holds until the next rising
+start. We watch without a periodic probe, which would stop the proportional path during mission
+mode.
+
+A single failed window is no evidence. At true lock on the synthetic tables, LOCK_WATCH 1 flagged
+a loss in two of six 5 us runs in READY (seeds 1 to 3 at +200 and -200 ppm) and LOCK_WATCH 2 in
+none, so four windows in a row (164 ns) leave a wide margin. Votes that turn one-sided, as with a
+frozen CDR under a frequency offset, and data without transitions both fail every window and are
+flagged within four windows.
 
 Interpolator codes
 ------------------
@@ -305,8 +388,8 @@ The interpolators take c5..c0 as a cyclic binary-reflected Gray code, code k dri
 k xor (k >> 1), c0 the least significant line. pi_code_data and pi_code_edge leave the logic from
 registers that hold the Gray form, so that exactly one line changes at a code step, 63 to 0
 included, and the lines never pass through a binary carry. The code moves at most one step an
-update, including under code override. The reset value is code 0, so pi_code_data is 0 and
-pi_code_edge is 24, the Gray form of 16.
+update, including under code override, and so does the edge code during the lock probe. The
+reset value is code 0, so pi_code_data is 0 and pi_code_edge is 24, the Gray form of 16.
 
 PRBS checkers
 -------------

@@ -200,9 +200,10 @@ Mode        What it runs
 wake        Cold start, CONTROL = 1 (and bit 5 for ``--pattern prbs7``), until READY, a fail
             or ``--limit-ns`` (10000). Prints step_preset_ns to step_ready_ns, the DC error at
             the slicer input at the first entry to LOCK, PRBS and READY (dc_error_cdr_mv,
-            dc_error_prbs_mv, dc_error_ready_mv), code, the four trims (signed), fail,
-            noise_mv, rj_ps and wakeup_ns. A step never entered prints -1, and its DC error is
-            the one where the run stopped. Without READY, wakeup_ns is the limit and a note
+            dc_error_prbs_mv, dc_error_ready_mv), step_probe_ns (the last lock probe's first
+            edge step), probe_ns (from there to PRBS), probes, code, the four trims (signed),
+            fail, noise_mv, rj_ps and wakeup_ns. A step never entered prints -1, and its DC
+            error is the one where the run stopped. Without READY, wakeup_ns is the limit and a note
             gives the state and fail reason, and the exit status stays 0
 coldstart   Wakes at every combination of ``--ppm``, ``--mean``, ``--phases`` PRBS31 start
             phases and ``--dc-seeds`` (all, or a list) in one process, writes every case's wake
@@ -219,7 +220,8 @@ wake also takes ``--ppm``, ``--pattern prbs31|prbs7|ones|zeros``, ``--pp``, ``--
 ``--offset-data``, ``--errors K,K`` (bit indices sent inverted), ``--write ADDR=VALUE,...``,
 ``--no-noise`` (noise and RJ off), ``--trace FILE`` (time, code, trims, state, fail, analog
 controls, sink current and DC error on every word), ``--shift S`` (data phase),
-``--prbs-phase N``, ``--dc-seed K`` and ``--after-ns N``. The last keeps the lane running
+``--prbs-phase N``, ``--dc-seed K``, ``--control BITS`` (CONTROL bits set beside start, for
+example 0x04 for trim override) and ``--after-ns N``. The last keeps the lane running
 after READY and prints code_turns, code_travel and the PRBS31 errors that the model's own checker
 finds in ``word``.
 
@@ -227,10 +229,17 @@ The logic bench adds ``--error-every N`` with ``--error-from K`` and
 ``--error-count C`` (periodic inverted bits), ``--quiet-from-state S`` with ``--quiet-level``
 (the data held at one level from the first bit that no slicer has seen once the logic enters
 state S), ``--ready-write ADDR=VALUE,...`` (writes at READY) and ``--read ADDR,...`` (prints
-``reg_0xNN`` at the end). wake then also prints state, code_max_step, code_gray_lines and
-code_edge_mismatches over the whole run, the quiet_* counts of the held span and the after_*
-counts of the span after READY (largest step, Gray lines changed a word, wraps each way, edge
-codes unlike data + 16).
+``reg_0xNN`` at the end). wake then also prints state, code_max_step, code_gray_lines and the
+edge code figures over the whole run, the quiet_* counts of the held span and the after_* counts
+of the span after READY (largest step, Gray lines changed a word, wraps each way, fail and the
+time to its first word, edge code figures).
+
+The edge code may leave data + 16 only in LOCK, by at most the offset that the writes leave in
+PROBE_CONFIG (8 codes at reset) and by at most one code a word. Every other word with the edge
+code off data + 16 counts in code_edge_mismatches (after_edge_mismatches after READY).
+code_edge_max_step is the edge code's largest move in a word, code_edge_offset_max and
+code_edge_offset_min the extremes of its offset, and code_probe_words the words spent off
+data + 16. A probe is counted where the offset steps from 0 to +1.
 
 What each figure assumes
 ------------------------
@@ -240,8 +249,10 @@ What each figure assumes
   sequence (the first at its seed) and every seed of ``dcseeds.txt``. Phase k also takes data
   phase k modulo 8 across the 160 ps clock period (``--shifts``). Noise at ``noise_vrms``, RJ 0.5
   ps rms, the logic's reset defaults, and the time counts from the CONTROL write. wakeup_ns is
-  the largest, and the step times printed with it are that case's. cdr_error_mv, prbs_error_mv
-  and ready_error_mv are the largest abs DC errors at the entries to LOCK, PRBS and READY. A
+  the largest, and the step times printed with it are that case's, the lock probe included.
+  probe_max_ns is the longest lock probe among the wakes that reach READY, from its first edge
+  step to PRBS. cdr_error_mv, prbs_error_mv and ready_error_mv are the largest abs DC errors at
+  the entries to LOCK, PRBS and READY. A
   wake that never reaches READY counts the limit as its wake-up time and the DC error where it
   stopped, and not_ready counts such wakes. The bench runs the worst wake-up again on its own
   for its trace and stops when the two disagree.

@@ -89,11 +89,11 @@ Link::Link(const Tables& tables, const Frontend& frontend, Transmitter& transmit
 
 double Link::dc_error() const { return tables_.zt_mid * (transmitter_.settings().mean - sink_); }
 
-double Link::instant(Slicer slicer, long period_index, long code) const
+double Link::instant(Slicer slicer, long period_index, long code, int edge_offset) const
 {
     const double period = tables_.period;
     if (slicer == e0 || slicer == e1)
-        code += 16;
+        code += 16 + edge_offset;
     const long wraps = code >= 0 ? code / 64 : -((63 - code) / 64);
     const double phase = tables_.pi[static_cast<std::size_t>(code - wraps * 64)] + double(wraps) * period;
     double at = tables_.tin + phase + tables_.aperture + double(period_index) * period;
@@ -142,7 +142,7 @@ Cycle Link::step(const Controls& controls)
         const long n = cycle_ * periods_per_cycle + j;
         const Slicer order[4] = {d0, d1, e0, e1};
         for (Slicer slicer : order) {
-            const double at = instant(slicer, n, controls.code);
+            const double at = instant(slicer, n, controls.code, controls.edge_offset);
             double v = controls.mute ? tables_.offset_mute : signal(at, sink_);
             if (settings_.noise)
                 v += tables_.noise_vrms * noise_.next();

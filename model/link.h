@@ -69,6 +69,7 @@ private:
 // RECEIVER
 struct Controls {
     long code = 0;  // binary data code, unwrapped (one period added every 64)
+    int edge_offset = 0;  // codes of the edge interpolator away from code + 16
     std::array<int, 4> trim{};  // signed trim codes, d0 d1 e0 e1
     bool preset = false;
     bool fast = false;
@@ -97,7 +98,7 @@ public:
     // One clk_hs cycle: four clock periods, 8 data and 8 edge decisions, then the DC loop
     Cycle step(const Controls& controls);
 
-    double instant(Slicer slicer, long period_index, long code) const;
+    double instant(Slicer slicer, long period_index, long code, int edge_offset = 0) const;
     double data_signal(double t);                   // V, the data alone
     double signal(double t, double sink);           // V, data, DC error and offset, mute released
     double threshold(Slicer slicer, int trim) const;

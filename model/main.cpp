@@ -138,6 +138,12 @@ StepErrors print_wake(const WakeResult& result, double noise, double rj)
                 return result.entry.at(state) < 0.0 ? result.stop_error : result.entry_error.at(state);
         throw std::logic_error(std::string("no wake-up step named ") + step);
     };
+    // From the last probe's first edge step to PRBS, so a failed probe counts only in the step times
+    const double prbs = result.entry[7];
+    print("step_probe_ns", result.probe < 0.0 ? -1.0 : result.probe * 1e9);
+    print("probe_ns", result.probe < 0.0 || prbs < result.probe ? -1.0 : (prbs - result.probe) * 1e9);
+    print("probes", double(result.probes));
+
     const StepErrors errors{error_at("step_lock_ns"), error_at("step_prbs_ns"), error_at("step_ready_ns")};
     print("dc_error_cdr_mv", errors.cdr * 1e3);
     print("dc_error_prbs_mv", errors.prbs * 1e3);
@@ -212,7 +218,10 @@ int wake(const Options& options)
                           static_cast<int>(integer(options.text("quiet-level", "1"), "--quiet-level")), limit + after);
     else if (options.has("quiet-level"))
         throw std::runtime_error("--quiet-level needs --quiet-from-state");
-    const int control = control_start | (tx.pattern == Pattern::prbs7 ? control_prbs7 : 0);
+    const long extra = integer(options.text("control", "0"), "--control");
+    if (extra < 0 || extra > 0x3f)
+        throw std::runtime_error("--control takes CONTROL bits 0x00 to 0x3f");
+    const int control = control_start | static_cast<int>(extra) | (tx.pattern == Pattern::prbs7 ? control_prbs7 : 0);
     const WakeResult result = session.wake(control, register_writes(options), limit, trace);
     print_wake(result, session.link().noise_rms(), tx.rj);
 
@@ -221,6 +230,10 @@ int wake(const Options& options)
     print("code_max_step", watch.max_step);
     print("code_gray_lines", watch.max_lines);
     print("code_edge_mismatches", double(watch.edge_mismatches));
+    print("code_edge_max_step", watch.edge_max_step);
+    print("code_edge_offset_max", watch.edge_offset_high);
+    print("code_edge_offset_min", watch.edge_offset_low);
+    print("code_probe_words", double(watch.probe_words));
 
     // DATA HELD
     if (options.has("quiet-from-state")) {
@@ -249,12 +262,16 @@ int wake(const Options& options)
         Prbs31Check check;
         const long first = session.code();
         long lowest = first, highest = first;
-        const double stop = session.time() + after;
+        const double begin = session.time();
+        const double stop = begin + after;
+        double failed = -1.0;
         while (session.time() < stop) {
             session.step();
             lowest = std::min(lowest, session.code());
             highest = std::max(highest, session.code());
             const LogicOutputs& out = session.logic().outputs();
+            if (failed < 0.0 && out.fail != 0)
+                failed = session.time() - begin;
             if (session.logic().word_edge() && out.word_valid)
                 for (int k = 0; k < 16; ++k)
                     check.push((out.word >> k) & 1);
@@ -262,6 +279,7 @@ int wake(const Options& options)
         print("after_ns", after * 1e9);
         print("after_state", session.logic().outputs().state);
         print("after_fail", session.logic().outputs().fail);
+        print("after_fail_ns", failed < 0.0 ? -1.0 : failed * 1e9);
         print("code_travel", double(std::max(highest - first, first - lowest)));
         print("code_turns", double(session.code() - first) / 64.0);
         if (tx.pattern == Pattern::prbs31) {
@@ -275,6 +293,8 @@ int wake(const Options& options)
         print("after_wraps_down", double(held.wraps_down));
         print("after_wraps", double(held.wraps_up - held.wraps_down));
         print("after_edge_mismatches", double(held.edge_mismatches));
+        print("after_edge_max_step", held.edge_max_step);
+        print("after_probe_words", double(held.probe_words));
     }
 
     // READ-BACK
@@ -359,7 +379,7 @@ int cold_starts(const Options& options)
     long count = 0, not_ready = 0;
     double noise = 0.0;
     Worst<std::pair<ColdStart, WakeResult>> wakeup("wakeup_ns");
-    Worst<ColdStart> cdr("cdr_error_mv"), prbs("prbs_error_mv"), ready("ready_error_mv");
+    Worst<ColdStart> cdr("cdr_error_mv"), prbs("prbs_error_mv"), ready("ready_error_mv"), probe("probe_ns");
     for (double ppm : ppms)
         for (double mean : means)
             for (int seed : seeds)
@@ -389,6 +409,10 @@ int cold_starts(const Options& options)
                     cdr.offer(std::fabs(errors.cdr), start);
                     prbs.offer(std::fabs(errors.prbs), start);
                     ready.offer(std::fabs(errors.ready), start);
+                    if (result.ready && result.probe < 0.0)
+                        throw std::runtime_error("case " + std::to_string(count) + " reached READY without a lock probe");
+                    if (result.ready)
+                        probe.offer(result.entry[7] - result.probe, start);
                     not_ready += result.ready ? 0 : 1;
                     ++count;
                 }
@@ -402,8 +426,11 @@ int cold_starts(const Options& options)
     print("cdr_error_mv", cdr.value() * 1e3);
     print("prbs_error_mv", prbs.value() * 1e3);
     print("ready_error_mv", ready.value() * 1e3);
+    print("probe_max_ns", not_ready < count ? probe.value() * 1e9 : -1.0);
     std::printf("# worst cdr_error_mv at %s\n", describe(cdr.at()).c_str());
     std::printf("# worst ready_error_mv at %s\n", describe(ready.at()).c_str());
+    if (not_ready < count)
+        std::printf("# worst probe_ns at %s\n", describe(probe.at()).c_str());
     std::printf("# worst wakeup_ns at %s\n", describe(wakeup.at().first).c_str());
 
     // In full, so that a single wake repeats the worst case exactly
@@ -664,7 +691,7 @@ void usage()
                  "                        [--error-every N [--error-from K] [--error-count C]]\n"
                  "                        [--quiet-from-state S [--quiet-level 0|1]] [--write ADDR=VALUE,...]\n"
                  "                        [--ready-write ADDR=VALUE,...] [--read ADDR,...] [--no-noise] [--limit-ns N]\n"
-                 "                        [--after-ns N] [--trace FILE] [--prbs-phase N] [--dc-seed K]\n"
+                 "                        [--after-ns N] [--trace FILE] [--prbs-phase N] [--dc-seed K] [--control BITS]\n"
                  "       girta_model coldstart --char DIR --cases FILE [--ppm P,P] [--mean A,A] [--pp A] [--phases N]\n"
                  "                        [--shifts N] [--dc-seeds all|K,K] [--limit-ns N] [--seed N] [--rj-ps X]\n"
                  "       girta_model lane --char DIR --t0 S --ui S --pp A --mean A --from S --to S [--shift S]\n"
@@ -688,7 +715,8 @@ int main(int argc, char** argv)
         if (mode == "wake")
             return wake(parse(argc, argv, with({"ppm", "shift", "pattern", "pp", "mean", "rj-ps", "sj-uipp", "sj-hz", "errors",
                                                 "limit-ns", "after-ns", "trace", "error-every", "error-from", "error-count",
-                                                "quiet-from-state", "quiet-level", "ready-write", "read", "prbs-phase"})));
+                                                "quiet-from-state", "quiet-level", "ready-write", "read", "prbs-phase",
+                                                "control"})));
         if (mode == "coldstart")
             return cold_starts(parse(argc, argv, with({"cases", "ppm", "mean", "pp", "phases", "shifts", "dc-seeds",
                                                        "limit-ns", "rj-ps"})));

@@ -10,6 +10,8 @@ namespace {
 
 constexpr int reset_cycles = 8;
 constexpr int settle_cycles = 16;
+constexpr int probe_config = 0x18;
+constexpr int probe_offset_reset = 8;  // PROBE_CONFIG[3:0]
 
 }  // namespace
 
@@ -21,6 +23,7 @@ const char* fail_name(int fail)
     case 2: return "balance";
     case 3: return "lock time-out";
     case 4: return "prbs time-out";
+    case 5: return "lock lost in READY";
     default: return "unknown";
     }
 }
@@ -38,6 +41,7 @@ Controls Session::controls() const
     const LogicOutputs& out = logic_.outputs();
     Controls controls;
     controls.code = code_;
+    controls.edge_offset = code_change((binary_of(out.code_data) + 16) & 63, binary_of(out.code_edge));
     for (std::size_t index = 0; index < 4; ++index)
         controls.trim[index] = signed_trim(out.trim[index]);
     controls.preset = out.preset;
@@ -54,16 +58,17 @@ void Session::step()
 
     // UNWRAP THE CODE
     const int binary = binary_of(out.code_data);
-    int change = (binary - last_binary_ + 64) % 64;
-    if (change >= 32)
-        change -= 64;
-    code_ += change;
+    code_ += code_change(last_binary_, binary);
     last_binary_ = binary;
 
     if (logic_.word_edge()) {
-        watch_.push(out.code_data, out.code_edge, out.word);
+        const bool probing = out.state == lock_state;
+        const long probes = watch_.probes;
+        watch_.push(out.code_data, out.code_edge, out.word, probing);
+        if (watch_.probes != probes)
+            last_probe_ = time();
         if (hold_start_ >= 0.0)
-            hold_watch_.push(out.code_data, out.code_edge, out.word);
+            hold_watch_.push(out.code_data, out.code_edge, out.word, probing);
     }
     if (hold_state_ >= 0 && hold_start_ < 0.0 && out.state == hold_state_)
         begin_hold();
@@ -112,13 +117,21 @@ WakeResult Session::wake(int control, const std::vector<std::pair<int, int>>& wr
         step();
 
     // REGISTERS, THEN START
-    for (const auto& write : writes)
+    // The watches allow the probe the offset that the writes leave in PROBE_CONFIG.
+    int probe_limit = probe_offset_reset;
+    for (const auto& write : writes) {
         logic_.write(write.first, write.second);
+        if (write.first == probe_config)
+            probe_limit = write.second & 15;
+    }
     logic_.write(0x00, control);
     while (!logic_.idle())
         step();
     result.start = time();
+    watch_.probe_limit = probe_limit;
+    hold_watch_.probe_limit = probe_limit;
     watch_.clear();
+    last_probe_ = -1.0;
 
     // RUN
     int state = logic_.outputs().state;
@@ -141,7 +154,7 @@ WakeResult Session::wake(int control, const std::vector<std::pair<int, int>>& wr
                          out.fail, now.preset ? 1 : 0, now.fast ? 1 : 0, now.mid ? 1 : 0, now.mute ? 1 : 0,
                          link_.sink() * 1e6, link_.dc_error() * 1e3);
         }
-        if (out.state == 8 || out.fail != 0)
+        if (out.state == ready_state || out.fail != 0)
             break;
     }
 
@@ -154,13 +167,15 @@ WakeResult Session::wake(int control, const std::vector<std::pair<int, int>>& wr
     result.wake_words = logic_.last_read();
 
     const LogicOutputs& out = logic_.outputs();
-    result.ready = out.state == 8 && out.fail == 0;
+    result.ready = out.state == ready_state && out.fail == 0;
     result.fail = out.fail;
     result.state = out.state;
     result.code = binary_of(out.code_data);
     for (std::size_t index = 0; index < 4; ++index)
         result.trim[index] = signed_trim(out.trim[index]);
     result.wakeup = result.ready ? result.entry[8] : limit;
+    result.probe = last_probe_ < 0.0 ? -1.0 : last_probe_ - result.start;
+    result.probes = watch_.probes;
     return result;
 }
 

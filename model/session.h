@@ -16,18 +16,25 @@ namespace model {
 
 // CODE AND DATA, WORD BY WORD
 // A code change at word n + 1 comes from the votes of word n, so a move after a word without
-// a data transition is one that no transition at the slicers asked for.
+// a data transition is one that no transition at the slicers asked for. The edge code may leave
+// data + 16 only while the lock probe can run, by at most probe_limit codes and one code a word.
 class WordWatch {
 public:
-    void push(int data_gray, int edge_gray, std::uint16_t word);
-    void clear() { *this = WordWatch(); }
+    void push(int data_gray, int edge_gray, std::uint16_t word, bool probing = false);
+    void clear();
 
+    int probe_limit = 0;       // codes, from the probe's programmed offset
     long words = 0;
     int max_step = 0;          // codes, modular
     int max_lines = 0;         // Gray lines changed at once
     long wraps_up = 0;         // 63 -> 0
     long wraps_down = 0;       // 0 -> 63
-    long edge_mismatches = 0;  // edge code other than data code + 16
+    long edge_mismatches = 0;  // edge code other than data code + 16, the probe's offsets aside
+    int edge_max_step = 0;     // codes, modular
+    int edge_offset_high = 0;  // edge code minus data code + 16
+    int edge_offset_low = 0;
+    long probe_words = 0;      // edge code off data code + 16
+    long probes = 0;           // walks up from data code + 16
     long quiet_words = 0;      // no data transition, the previous word's last bit included
     long busy_words = 0;
     long quiet_moves = 0;      // code changes on the word after a quiet one
@@ -37,25 +44,49 @@ private:
     bool primed_ = false;
     int binary_ = 0;
     int gray_ = 0;
+    int edge_binary_ = 0;
+    int offset_ = 0;
     int last_bit_ = 0;
     bool quiet_ = false;
 };
 
-inline void WordWatch::push(int data_gray, int edge_gray, std::uint16_t word)
+// Modular distance from one code to the next, -32 to 31
+inline int code_change(int from, int to)
+{
+    const int change = (to - from + 64) % 64;
+    return change >= 32 ? change - 64 : change;
+}
+
+inline void WordWatch::clear()
+{
+    const int limit = probe_limit;
+    *this = WordWatch();
+    probe_limit = limit;
+}
+
+inline void WordWatch::push(int data_gray, int edge_gray, std::uint16_t word, bool probing)
 {
     const int binary = binary_of(data_gray);
-    if (edge_gray != gray_of((binary + 16) & 63))
+    const int edge_binary = binary_of(edge_gray);
+    const int offset = code_change((binary + 16) & 63, edge_binary);
+    const bool probe_offset = probing && std::abs(offset) <= probe_limit && std::abs(offset - offset_) <= 1;
+    if (offset != 0 && !probe_offset)
         ++edge_mismatches;
+    if (offset != 0)
+        ++probe_words;
+    if (probing && offset_ == 0 && offset == 1)
+        ++probes;
+    edge_offset_high = std::max(edge_offset_high, offset);
+    edge_offset_low = std::min(edge_offset_low, offset);
 
     const bool level = word == 0 || word == 0xffff;
     const bool quiet = primed_ && level && (word & 1) == last_bit_;
     if (primed_) {
         ++words;
-        int change = (binary - binary_ + 64) % 64;
-        if (change >= 32)
-            change -= 64;
+        const int change = code_change(binary_, binary);
         max_step = std::max(max_step, std::abs(change));
         max_lines = std::max(max_lines, __builtin_popcount(static_cast<unsigned>((data_gray ^ gray_) & 63)));
+        edge_max_step = std::max(edge_max_step, std::abs(code_change(edge_binary_, edge_binary)));
         if (binary_ + change > 63)
             ++wraps_up;
         if (binary_ + change < 0)
@@ -72,6 +103,8 @@ inline void WordWatch::push(int data_gray, int edge_gray, std::uint16_t word)
     primed_ = true;
     binary_ = binary;
     gray_ = data_gray & 63;
+    edge_binary_ = edge_binary;
+    offset_ = offset;
     last_bit_ = (word >> 15) & 1;
     quiet_ = quiet;
 }
@@ -114,6 +147,8 @@ struct WakeResult {
     std::array<int, 4> trim{};    // signed
     double start = 0.0;           // s, the cycle on which CONTROL was written
     double wakeup = 0.0;          // s from start to READY
+    double probe = -1.0;          // s from start to the last lock probe's first edge step, -1 for none
+    long probes = 0;
     int wake_words = 0;           // the logic's own WAKE_WORDS
 };
 
@@ -122,6 +157,9 @@ class Session {
 public:
     Session(const Tables& tables, const Frontend& frontend, const TransmitterSettings& transmitter,
             const ReceiverSettings& receiver);
+
+    static constexpr int lock_state = 6;
+    static constexpr int ready_state = 8;
 
     // Reset, the extra register writes, CONTROL, then run until READY, a fail or the limit (s after start)
     WakeResult wake(int control, const std::vector<std::pair<int, int>>& writes, double limit, std::FILE* trace);
@@ -155,6 +193,7 @@ private:
     Logic logic_;
     long code_ = 0;
     int last_binary_ = 0;
+    double last_probe_ = -1.0;  // s
     WordWatch watch_;
     WordWatch hold_watch_;
     int hold_state_ = -1;

@@ -7,6 +7,8 @@ module girta_cdr (
     input  logic               code_override,
     input  logic [5:0]         code_manual,
     input  logic               clear_integral,
+    input  logic               hold_votes,         // stored frequency alone moves the phase
+    input  logic signed [4:0]  edge_target,        // codes from data + 16
     input  logic [4:0]         early_count,
     input  logic [4:0]         late_count,
     input  logic [3:0]         proportional_shift,
@@ -14,6 +16,7 @@ module girta_cdr (
     output logic [5:0]         code,
     output logic [5:0]         pi_code_data,
     output logic [5:0]         pi_code_edge,
+    output logic signed [4:0]  edge_offset,
     output logic signed [15:0] frequency
 );
 
@@ -30,6 +33,8 @@ module girta_cdr (
   logic signed [23:0] delta;
   logic [5:0]         code_next;
   logic [5:0]         manual_distance;
+  logic [5:0]         code_change;
+  logic signed [4:0]  edge_offset_next;
 
   function automatic logic [5:0] gray(input logic [5:0] binary);
     return binary ^ (binary >> 1);
@@ -37,7 +42,8 @@ module girta_cdr (
 
   // VOTE AND GAINS
   always_comb begin
-    if (early_count > late_count)      vote = 2'sd1;
+    if (hold_votes)                    vote = 2'sd0;
+    else if (early_count > late_count) vote = 2'sd1;
     else if (late_count > early_count) vote = -2'sd1;
     else                               vote = 2'sd0;
     transitions = (early_count != 5'd0) || (late_count != 5'd0);
@@ -79,6 +85,16 @@ module girta_cdr (
     code_next = phase_next[21:16];
   end
 
+  // EDGE OFFSET
+  // The offset steps only on a word where the data code does not step the same way, so the
+  // edge code too moves at most one code a word.
+  always_comb begin
+    code_change      = code_next - code;
+    edge_offset_next = edge_offset;
+    if (edge_offset < edge_target && code_change != 6'd1)       edge_offset_next = edge_offset + 5'sd1;
+    else if (edge_offset > edge_target && code_change != 6'd63) edge_offset_next = edge_offset - 5'sd1;
+  end
+
   // REGISTERS
   always_ff @(posedge clk_word or negedge reset_n)
     if (!reset_n) begin
@@ -86,10 +102,12 @@ module girta_cdr (
       frequency    <= '0;
       pi_code_data <= gray(6'd0);
       pi_code_edge <= gray(6'd16);
+      edge_offset  <= '0;
     end else begin
       phase        <= phase_next;
+      edge_offset  <= edge_offset_next;
       pi_code_data <= gray(code_next);
-      pi_code_edge <= gray(code_next + 6'd16);
+      pi_code_edge <= gray(code_next + 6'd16 + 6'(edge_offset_next));
       if (clear_integral)                           frequency <= '0;
       else if (enable && !freeze && !code_override) frequency <= integral_next;
     end

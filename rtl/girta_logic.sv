@@ -26,6 +26,7 @@ module girta_logic (
     output logic        clk_word
 );
 
+  localparam logic [3:0] LOCK  = 4'd6;
   localparam logic [3:0] READY = 4'd8;
 
   logic               word_phase;
@@ -66,6 +67,10 @@ module girta_logic (
   logic [7:0]         settle_words;
   logic               clear_prbs7_errors;
   logic               clear_prbs31_errors;
+  logic [3:0]         probe_offset;
+  logic [3:0]         probe_fraction;
+  logic [7:0]         probe_window;
+  logic [3:0]         loss_windows;
 
   logic               cal_start;
   logic               cal_done;
@@ -83,6 +88,17 @@ module girta_logic (
   logic               prbs_pass;
   logic [15:0]        wake_words;
   logic               locked;
+  logic               lock_lost;
+  logic               hold_votes;
+  logic signed [4:0]  edge_target;
+  logic signed [4:0]  edge_offset;
+  logic [2:0]         probe_step;
+  logic               probe_passed;
+  logic [3:0]         probe_count;
+  logic [11:0]        up_early;
+  logic [11:0]        up_late;
+  logic [11:0]        down_early;
+  logic [11:0]        down_late;
   logic [5:0]         code;
   logic signed [15:0] frequency;
   logic               prbs7_synced;
@@ -112,8 +128,10 @@ module girta_logic (
       .preset_words, .fast_words, .mid_words, .cal_timeout, .balance_timeout, .lock_timeout,
       .prbs_timeout, .proportional_shift, .integral_shift, .lock_window, .lock_threshold,
       .prbs_words, .code_manual, .trim_manual_d0, .trim_manual_d1, .trim_manual_e0, .trim_manual_e1,
-      .analog_manual, .settle_words, .clear_prbs7_errors, .clear_prbs31_errors,
-      .state, .fail, .locked, .prbs_pass, .prbs7_synced, .prbs31_synced, .code,
+      .analog_manual, .settle_words, .probe_offset, .probe_fraction, .probe_window, .loss_windows,
+      .clear_prbs7_errors, .clear_prbs31_errors,
+      .state, .fail, .locked, .lock_lost, .probe_step, .probe_passed, .probe_count, .edge_offset,
+      .up_early, .up_late, .down_early, .down_late, .prbs_pass, .prbs7_synced, .prbs31_synced, .code,
       .trim_d0, .trim_d1, .trim_e0, .trim_e1, .prbs7_errors, .prbs31_errors, .wake_words,
       .frequency
   );
@@ -122,7 +140,7 @@ module girta_logic (
   girta_sequencer sequencer (
       .clk_word, .reset_n, .start, .prbs7_select, .trim_override,
       .preset_words, .fast_words, .mid_words, .cal_timeout, .balance_timeout, .lock_timeout,
-      .prbs_timeout, .prbs_words, .settle_words, .cal_done, .cal_fail, .data_word, .locked,
+      .prbs_timeout, .prbs_words, .settle_words, .cal_done, .cal_fail, .data_word, .locked, .lock_lost,
       .prbs7_clean, .prbs31_clean, .state, .fail,
       .dc_preset(sequence_preset), .dc_fast(sequence_fast), .dc_mid(sequence_mid),
       .mute(sequence_mute),
@@ -143,13 +161,17 @@ module girta_logic (
 
   girta_cdr cdr (
       .clk_word, .reset_n, .enable(cdr_enable), .freeze(cdr_freeze), .code_override,
-      .code_manual, .clear_integral(sequence_start), .early_count, .late_count,
-      .proportional_shift, .integral_shift, .code, .pi_code_data, .pi_code_edge, .frequency
+      .code_manual, .clear_integral(sequence_start), .hold_votes, .edge_target, .early_count,
+      .late_count, .proportional_shift, .integral_shift, .code, .pi_code_data, .pi_code_edge,
+      .edge_offset, .frequency
   );
 
   girta_lock_detector lock_detector (
-      .clk_word, .reset_n, .enable(cdr_enable), .early_count, .late_count, .disagree_count,
-      .window_words(lock_window), .threshold(lock_threshold), .locked
+      .clk_word, .reset_n, .enable(cdr_enable), .probe_enable(state == LOCK && fail == 3'd0),
+      .watch_enable(state == READY && fail == 3'd0), .early_count, .late_count, .disagree_count,
+      .window_words(lock_window), .threshold(lock_threshold), .probe_offset, .probe_fraction,
+      .probe_window, .loss_windows, .edge_offset, .edge_target, .hold_votes, .locked, .lock_lost,
+      .probe_step, .probe_passed, .probe_count, .up_early, .up_late, .down_early, .down_late
   );
 
   // PRBS CHECKERS

@@ -34,6 +34,10 @@ module girta_registers (
     output logic [5:0]         trim_manual_e1,
     output logic [3:0]         analog_manual,
     output logic [7:0]         settle_words,
+    output logic [3:0]         probe_offset,
+    output logic [3:0]         probe_fraction,
+    output logic [7:0]         probe_window,
+    output logic [3:0]         loss_windows,
     output logic               clear_prbs7_errors,
     output logic               clear_prbs31_errors,
 
@@ -41,6 +45,15 @@ module girta_registers (
     input  logic [3:0]         state,
     input  logic [2:0]         fail,
     input  logic               locked,
+    input  logic               lock_lost,
+    input  logic [2:0]         probe_step,
+    input  logic               probe_passed,
+    input  logic [3:0]         probe_count,
+    input  logic signed [4:0]  edge_offset,
+    input  logic [11:0]        up_early,
+    input  logic [11:0]        up_late,
+    input  logic [11:0]        down_early,
+    input  logic [11:0]        down_late,
     input  logic               prbs_pass,
     input  logic               prbs7_synced,
     input  logic               prbs31_synced,
@@ -79,11 +92,21 @@ module girta_registers (
   localparam logic [5:0] PRBS31_ERRORS   = 6'h15;
   localparam logic [5:0] WAKE_WORDS      = 6'h16;
   localparam logic [5:0] FREQUENCY       = 6'h17;
+  localparam logic [5:0] PROBE_CONFIG    = 6'h18;
+  localparam logic [5:0] LOCK_WATCH      = 6'h19;
+  localparam logic [5:0] PROBE_STATUS    = 6'h1a;
+  localparam logic [5:0] PROBE_UP        = 6'h1b;
+  localparam logic [5:0] PROBE_DOWN      = 6'h1c;
 
   logic [5:0]  control;
   logic [7:0]  cdr_gain;
   logic [15:0] lock_config;
+  logic [15:0] probe_config;
   logic [15:0] read_value;
+
+  function automatic logic [7:0] saturated(input logic [11:0] count);
+    return count > 12'd255 ? 8'd255 : count[7:0];
+  endfunction
 
   assign start           = control[0];
   assign code_override   = control[1];
@@ -96,6 +119,9 @@ module girta_registers (
   assign integral_shift     = cdr_gain[7:4];
   assign lock_window        = lock_config[7:0];
   assign lock_threshold     = lock_config[15:8];
+  assign probe_offset       = probe_config[3:0];
+  assign probe_fraction     = probe_config[7:4];
+  assign probe_window       = probe_config[15:8];
 
   assign clear_prbs7_errors  = reg_write && reg_addr == PRBS7_ERRORS;
   assign clear_prbs31_errors = reg_write && reg_addr == PRBS31_ERRORS;
@@ -121,6 +147,8 @@ module girta_registers (
       trim_manual_e1  <= '0;
       analog_manual   <= 4'b0001;
       settle_words    <= 8'd4;
+      probe_config    <= 16'h08c8;
+      loss_windows    <= 4'd4;
     end else if (reg_write) begin
       case (reg_addr)
         CONTROL:         control         <= reg_wdata[5:0];
@@ -145,6 +173,8 @@ module girta_registers (
         end
         ANALOG_MANUAL:   analog_manual   <= reg_wdata[3:0];
         CAL_SETTLE:      settle_words    <= reg_wdata[7:0];
+        PROBE_CONFIG:    probe_config    <= reg_wdata;
+        LOCK_WATCH:      loss_windows    <= reg_wdata[3:0];
         default: ;
       endcase
     end
@@ -168,7 +198,7 @@ module girta_registers (
       TRIM_MANUAL_E:   read_value = {2'd0, trim_manual_e1, 2'd0, trim_manual_e0};
       ANALOG_MANUAL:   read_value = {12'd0, analog_manual};
       CAL_SETTLE:      read_value = {8'd0, settle_words};
-      STATUS:          read_value = {5'd0, prbs31_synced, prbs7_synced, prbs_pass, locked, fail, state};
+      STATUS:          read_value = {4'd0, lock_lost, prbs31_synced, prbs7_synced, prbs_pass, locked, fail, state};
       CODE:            read_value = {10'd0, code};
       TRIM_D:          read_value = {2'd0, trim_d1, 2'd0, trim_d0};
       TRIM_E:          read_value = {2'd0, trim_e1, 2'd0, trim_e0};
@@ -176,6 +206,11 @@ module girta_registers (
       PRBS31_ERRORS:   read_value = prbs31_errors;
       WAKE_WORDS:      read_value = wake_words;
       FREQUENCY:       read_value = frequency;
+      PROBE_CONFIG:    read_value = probe_config;
+      LOCK_WATCH:      read_value = {12'd0, loss_windows};
+      PROBE_STATUS:    read_value = {3'd0, edge_offset, probe_count, probe_passed, probe_step};
+      PROBE_UP:        read_value = {saturated(up_late), saturated(up_early)};
+      PROBE_DOWN:      read_value = {saturated(down_late), saturated(down_early)};
       default:         read_value = '0;
     endcase
 

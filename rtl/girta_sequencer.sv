@@ -18,6 +18,7 @@ module girta_sequencer (
     input  logic        cal_fail,
     input  logic [15:0] data_word,
     input  logic        locked,
+    input  logic        lock_lost,
     input  logic        prbs7_clean,
     input  logic        prbs31_clean,
     output logic [3:0]  state,
@@ -48,6 +49,7 @@ module girta_sequencer (
   localparam logic [2:0] FAIL_BALANCE     = 3'd2;
   localparam logic [2:0] FAIL_LOCK        = 3'd3;
   localparam logic [2:0] FAIL_PRBS        = 3'd4;
+  localparam logic [2:0] FAIL_LOCK_LOST   = 3'd5;
 
   // BALANCE passes on two consecutive balanced windows. A loop that still pulls the level leaves
   // a slicer near the edge of the band, where one window passes now and then by the pattern's own
@@ -129,6 +131,8 @@ module girta_sequencer (
         PRBS:
           if (prbs_pass)                                state_next = READY;
           else if (step_over(step_words, prbs_timeout)) fail_next  = FAIL_PRBS;
+        READY:
+          if (lock_lost) fail_next = FAIL_LOCK_LOST;
         default: ;
       endcase
     end

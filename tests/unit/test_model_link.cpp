@@ -121,6 +121,8 @@ int main()
         check("instant_e0_between_d0_and_d1", unit::near(link.instant(model::e0, 2, 10), 552.5 * ps, 1e-3 * ps));
         check("instant_e1_after_d1", unit::near(link.instant(model::e1, 2, 10), 632.5 * ps, 1e-3 * ps));
         check("instant_edge_code_wraps", unit::near(link.instant(model::e0, 2, 50) - link.instant(model::d0, 2, 50), 40 * ps, 1e-3 * ps));
+        check("instant_edge_offset", unit::near(link.instant(model::e1, 2, 10, 4), link.instant(model::e1, 2, 14), 1e-3 * ps) &&
+                                         unit::near(link.instant(model::d1, 2, 10, 4), link.instant(model::d1, 2, 10), 1e-3 * ps));
         check("instant_higher_code_later", link.instant(model::d0, 0, 11) > link.instant(model::d0, 0, 10));
         check("instant_unwrapped_code", unit::near(link.instant(model::d0, 0, 67) - link.instant(model::d0, 0, 3), 160 * ps, 1e-3 * ps) &&
                                             unit::near(link.instant(model::d0, 0, -1), link.instant(model::d0, 0, 63) - 160 * ps, 1e-3 * ps));

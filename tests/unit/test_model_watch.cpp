@@ -61,6 +61,31 @@ int main()
         check("watch_edge_code", edge.edge_mismatches == 1);
     }
 
+    // LOCK PROBE OFFSETS
+    {
+        // Data code 20, edge offsets pushed one a word
+        auto offsets = [](const std::vector<int>& steps, bool probing, int limit = 8) {
+            model::WordWatch watch;
+            watch.probe_limit = limit;
+            for (int offset : steps)
+                watch.push(model::gray_of(20), model::gray_of((36 + offset) & 63), 0x5555, probing);
+            return watch;
+        };
+        const auto walk = offsets({0, 1, 2, 3, 2, 1, 0, -1, -2, -3, -2, -1, 0}, true, 3);
+        check("watch_probe_walk_allowed", walk.edge_mismatches == 0 && walk.probes == 1 && walk.edge_max_step == 1);
+        check("watch_probe_extremes", walk.edge_offset_high == 3 && walk.edge_offset_low == -3 && walk.probe_words == 10);
+        check("watch_probe_beyond_limit", offsets({0, 1, 2, 3, 4, 3}, true, 3).edge_mismatches == 1);
+        check("watch_probe_outside_lock", offsets({0, 1, 0}, false).edge_mismatches == 1);
+        const auto jump = offsets({0, 1, 3, 2}, true);
+        check("watch_probe_jump", jump.edge_mismatches == 1 && jump.edge_max_step == 2);
+        check("watch_probe_starts_upwards", offsets({0, -1, 0, 1, 0}, true).probes == 1);
+        model::WordWatch kept;
+        kept.probe_limit = 5;
+        kept.push(model::gray_of(20), model::gray_of(37), 0x5555, true);
+        kept.clear();
+        check("watch_clear_keeps_probe_limit", kept.probe_limit == 5 && kept.edge_mismatches == 0 && kept.probes == 0);
+    }
+
     // WORDS WITHOUT TRANSITIONS
     {
         model::WordWatch watch;
