@@ -12,9 +12,9 @@ value() { awk -v name="$1" '$1 == name && $2 == "=" { print $3 }' "$2"; }
 same() { awk -v a="$1" -v b="$2" 'BEGIN { print (a != "" && b != "" && a - b < 1e-3 && b - a < 1e-3) ? "yes" : "no" }'; }
 
 # BER SPREAD IN BOTH ORDERS
-# Seeds 1, 2 and 6 give three unequal estimates on these tables, each on its own line of the log.
-$MODEL ber --char $TABLES --seeds 1,2,6 > "$OUT/forward.txt" 2> "$OUT/forward.log"
-$MODEL ber --char $TABLES --seeds 6,2,1 > "$OUT/backward.txt" 2> "$OUT/backward.log"
+# Seeds 1, 4 and 7 give three unequal estimates on these tables (codes 9, 8 and 10), each on its own line of the log.
+$MODEL ber --char $TABLES --seeds 1,4,7 > "$OUT/forward.txt" 2> "$OUT/forward.log"
+$MODEL ber --char $TABLES --seeds 7,4,1 > "$OUT/backward.txt" 2> "$OUT/backward.log"
 read -r highest highest_seed lowest lowest_seed < <(awk '/ log10 / {
     seed = $4; sub(",", "", seed)
     if (n == 0 || $NF > high) { high = $NF; high_seed = seed }
