@@ -23,7 +23,7 @@ VL_LIB      := $(VL_DIR)/Vgirta_logic__ALL.a
 VL_FLAGS    := -I$(VL_DIR) -isystem $(VL_ROOT)/include -isystem $(VL_ROOT)/include/vltstd
 MODEL       := $(BUILD)/bin/girta_model
 
-.PHONY: all test check checks lane signoff plots tables clean phase input-sweep
+.PHONY: all test check checks lane signoff plots tables clean phase input-sweep packages
 
 all: $(TOOLS) $(TESTS) $(MODEL)
 
@@ -74,8 +74,15 @@ $(MODEL): $(BUILD)/obj/model/main.o $(BUILD)/obj/model/session.o $(BUILD)/obj/mo
 test: all
 	bash tests/run_unit.sh $(TESTS)
 
+# DEBIAN PACKAGES AND TOOLS
+# lane and check install what they use before building, and build in a second make so that
+# make -j cannot compile ahead of the install.
+packages:
+	bash .ci/packages
+
 # MAIN JOB
-lane: all
+lane: packages
+	$(MAKE) all
 	signoff sim $(CONFIG) lane --corner tt
 
 signoff: all
@@ -85,7 +92,8 @@ clean:
 	rm -rf $(BUILD)
 
 # README TEST COMMAND: build, unit tests, whole sign-off run
-check: all
+check: packages
+	$(MAKE) all
 	bash tests/run_unit.sh $(TESTS)
 	signoff run $(CONFIG)
 

@@ -134,16 +134,12 @@ pi_rows() {
         END { if (!bad && n != 64) { print "char: " file " has " n " codes, not 64" > "/dev/stderr"; bad = 1 } exit bad }'
 }
 
-calc() { awk "BEGIN { printf \"%.6e\", $1 }"; }
-
 # SELF-TEST
 # Known answers for the measurements above, run with --self-test.
 self_test() {
     local dir status=0
     dir=$(mktemp -d)
     trap 'rm -rf "$dir"' RETURN
-    check() { if [[ $2 == pass ]]; then echo "PASS $1"; else echo "FAIL $1"; status=1; fi; }
-    near() { awk -v a="$1" -v b="$2" -v tol="$3" 'BEGIN { d = a - b; if (d < 0) d = -d; exit !(d <= tol) }' && echo pass || echo fail; }
 
     awk 'BEGIN { print "time v(a) v(b)"; for (k = 0; k <= 200; k++) { t = k * 1e-12; printf "%e %e %e\n", t, (t - 50e-12) * 1e10, 0.7 - (t - 80e-12) * 1e10 } }' > "$dir/ramp.txt"
     check first_rise_ramp "$(near "$(first_rise "$dir/ramp.txt" 3 2 0.35 0)" 85e-12 1e-15)"

@@ -5,7 +5,8 @@ ROOT=$PWD
 
 source "$ROOT/benches/ngspice.sh"
 
-fail() { echo "dcseeds: $*" >&2; exit 1; }
+BENCH=dcseeds
+fail() { echo "$BENCH: $*" >&2; exit 1; }
 
 # MEASUREMENTS
 
@@ -43,17 +44,11 @@ sample_at() {
         }' "$file"
 }
 
-calc() { awk "BEGIN { printf \"%.6e\", $1 }"; }
-
 # SELF-TEST
 self_test() {
     local dir status=0
     dir=$(mktemp -d)
     trap 'rm -rf "$dir"' RETURN
-    check() { if [[ $2 == pass ]]; then echo "PASS $1"; else echo "FAIL $1"; status=1; fi; }
-    same() { [[ $1 == "$2" ]] && echo pass || echo fail; }
-    near() { awk -v a="$1" -v b="$2" -v tol="$3" 'BEGIN { d = a - b; if (d < 0) d = -d; exit !(d <= tol) }' && echo pass || echo fail; }
-    fails() { if ( "$@" ) > /dev/null 2>&1; then echo fail; else echo pass; fi; }
 
     check worst_negative_last "$(same "$(printf '1 3.5\n2 -7.25\n3 1\n' | worst_abs)" "2 -7.25")"
     check worst_negative_first "$(same "$(printf '2 -7.25\n1 3.5\n3 1\n' | worst_abs)" "2 -7.25")"
@@ -95,12 +90,8 @@ fi
 OUT=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
 bench_inputs
 [[ -f $ROOT/benches/dcseeds_balance.sh && -f $ROOT/benches/dcseeds_front_end.inc ]] || fail "run from the project root"
-mkdir -p "$OUT"
-OUT=$(cd "$OUT" && pwd)
-RUN=$OUT/run
-rm -rf "$RUN" "$OUT/balance"
-mkdir -p "$RUN"
-spice_init "$RUN"
+run_folder "$OUT" || fail "no run folder in $OUT"
+rm -rf "$OUT/balance"
 START=$(date +%s)
 
 # WAKE-UP TIMING

@@ -5,7 +5,8 @@ ROOT=$PWD
 
 source "$ROOT/benches/ngspice.sh"
 
-fail() { echo "dcseeds: $*" >&2; exit 1; }
+BENCH=dcseeds
+fail() { echo "$BENCH: $*" >&2; exit 1; }
 
 # MEASUREMENTS
 
@@ -61,9 +62,6 @@ self_test() {
     local dir status=0
     dir=$(mktemp -d)
     trap 'rm -rf "$dir"' RETURN
-    check() { if [[ $2 == pass ]]; then echo "PASS $1"; else echo "FAIL $1"; status=1; fi; }
-    same() { [[ $1 == "$2" ]] && echo pass || echo fail; }
-    fails() { if ( "$@" ) > /dev/null 2>&1; then echo fail; else echo pass; fi; }
     sweep() {
         awk -v o0="$1" -v s0="$2" -v o1="$3" -v s1="$4" 'BEGIN {
             print " i-sweep         out             sink"
@@ -121,20 +119,14 @@ fi
 # netlist must carry no mismatch on dc_loop, tia_rgc or tia_replica, or build/bin/mismatch stops.
 OUT=${1:?usage: benches/dcseeds_balance.sh OUTDIR}
 bench_inputs
-MISMATCH=$ROOT/build/bin/mismatch
-[[ -x $MISMATCH ]] || fail "$MISMATCH is missing, run make first"
+mismatch_tool
 [[ -f $ROOT/benches/dcseeds_front_end.inc ]] || fail "run from the project root"
 SEEDS=${DCSEEDS_SEEDS:-32}
 [[ $SEEDS =~ ^[1-9][0-9]?$ ]] || fail "DCSEEDS_SEEDS must be 1 to 99, not $SEEDS"
 SIGMA=0.015
 CELLS="dc_loop tia_rgc tia_replica"
 PARALLEL=2
-mkdir -p "$OUT"
-OUT=$(cd "$OUT" && pwd)
-RUN=$OUT/run
-rm -rf "$RUN"
-mkdir -p "$RUN"
-spice_init "$RUN"
+run_folder "$OUT" || fail "no run folder in $OUT"
 START=$(date +%s)
 
 # DECK
@@ -191,12 +183,6 @@ NET
     echo "echo \"dcseeds_end $name\""
     echo ".endc"
     echo ".end"
-}
-
-simulate() {
-    local name=$1
-    spice_run "$RUN" "$name" || fail "$name failed"
-    grep -q "^dcseeds_end $name" "$RUN/$name.log" || fail "$name stopped before the end of its script, see $RUN/$name.log"
 }
 
 # NOMINAL OPERATING POINT

@@ -62,3 +62,40 @@ each_seed() {
         running=$((running - 1))
     done
 }
+
+# mismatch_tool: MISMATCH, the fixed-seed mismatch netlist writer that make builds, or the bench
+# stops
+mismatch_tool() {
+    MISMATCH=$ROOT/build/bin/mismatch
+    [[ -x $MISMATCH ]] || fail "$MISMATCH is missing, run make first"
+}
+
+# run_folder OUT: OUT made absolute, and RUN, its run folder, emptied and given the ngspice
+# settings; returns 1 when a folder cannot be made
+run_folder() {
+    mkdir -p "$1" || return 1
+    OUT=$(cd "$1" && pwd) || return 1
+    RUN=$OUT/run
+    rm -rf "$RUN"
+    mkdir -p "$RUN" && spice_init "$RUN"
+}
+
+# simulate NAME: runs RUN/NAME.sp through the bench's own fail, which also stops a run whose
+# control script did not echo "BENCH_end NAME" at its end
+simulate() {
+    local name=$1
+    spice_run "$RUN" "$name" || fail "$name failed"
+    grep -q "^${BENCH:?BENCH is not set}_end $name" "$RUN/$name.log" \
+        || fail "$name stopped before the end of its script, see $RUN/$name.log"
+}
+
+# calc EXPRESSION: an awk expression, printed to seven digits
+calc() { awk "BEGIN { printf \"%.6e\", $1 }"; }
+
+# SELF-TEST HELPERS
+# The checks print pass or fail for check, which prints the verdict line and sets the calling
+# self-test's status to 1 on a fail.
+check() { if [[ $2 == pass ]]; then echo "PASS $1"; else echo "FAIL $1"; status=1; fi; }
+same() { [[ $1 == "$2" ]] && echo pass || echo fail; }
+near() { awk -v a="$1" -v b="$2" -v tol="$3" 'BEGIN { d = a - b; if (d < 0) d = -d; exit !(d <= tol) }' && echo pass || echo fail; }
+fails() { if ( "$@" ) > /dev/null 2>&1; then echo fail; else echo pass; fi; }

@@ -5,20 +5,68 @@ ROOT=$PWD
 
 source "$ROOT/benches/ngspice.sh"
 
-fail() { echo "slicer: $*" >&2; exit 1; }
+BENCH=slicer
+fail() { echo "$BENCH: $*" >&2; exit 1; }
 
-# Threshold of a bisection in volts: name log limit halvings. The deck prints the bracket that was
-# left, and a bracket against either end of the search means the threshold lies outside it.
+# Threshold of a bisection in volts: name log from to halvings. The deck prints the bracket that
+# was left, and a bracket against either end of the search means the threshold lies outside it,
+# which returns 3. A bad or missing bracket stops the bench.
 bisection() {
-    local name=$1 file=$2 limit=$3 halvings=$4 lower upper
+    local name=$1 file=$2 from=$3 to=$4 halvings=$5 lower upper status=0
     [[ $halvings =~ ^[1-9][0-9]?$ ]] || fail "bad number of halvings: $halvings"
+    [[ $from =~ $NUMBER && $to =~ $NUMBER ]] || fail "bad search from $from to $to V"
     lower=$(value "${name}_lower_v" "$file") || exit 1
     upper=$(value "${name}_upper_v" "$file") || exit 1
-    awk -v l="$lower" -v u="$upper" -v m="$limit" -v h="$halvings" 'BEGIN {
-            if (!(l < u) || u - l > 2 * m / 2 ^ h * (1 + 1e-6)) exit 2
-            if (l <= -m * (1 - 1e-9) || u >= m * (1 - 1e-9)) exit 1
-            printf "%.6e\n", (l + u) / 2 }' \
-        || fail "$name in $file ends at its +-$limit V search limit or has a bad bracket ($lower to $upper)"
+    awk -v l="$lower" -v u="$upper" -v a="$from" -v b="$to" -v h="$halvings" 'BEGIN {
+            w = b - a
+            if (!(w > 0) || !(l < u) || u - l > w / 2 ^ h * (1 + 1e-6)) exit 2
+            if (l <= a + w * 1e-9 || u >= b - w * 1e-9) exit 3
+            printf "%.6e\n", (l + u) / 2 }' || status=$?
+    case $status in
+    0) ;;
+    3) echo "slicer: $name in $file ends at its search limit ($from to $to V)" >&2; return 3 ;;
+    *) fail "$name in $file has a bad bracket ($lower to $upper V for $from to $to V in $halvings halvings)" ;;
+    esac
+}
+
+# Checks that each halving near the threshold followed the previous decision it was given:
+# name log threshold previous. The log holds "name_halving middle prior level" a halving, and
+# every middle within half the previous bit of the threshold must have a prior on the side of
+# the previous bit's sign.
+forced() {
+    local name=$1 file=$2 threshold=$3 previous=$4
+    [[ -s $file ]] || fail "$file is missing or empty"
+    [[ $threshold =~ $NUMBER && $previous =~ $NUMBER ]] || fail "bad threshold $threshold or previous bit $previous"
+    awk -v name="${name}_halving" -v number="$NUMBER" -v t="$threshold" -v p="$previous" -v half="$HALF" -v file="$file" '
+        $1 != name { next }
+        NF != 4 || $2 !~ number || $3 !~ number || $4 !~ number { print "slicer: garbled halving in " file ": " $0 > "/dev/stderr"; bad = 1; exit }
+        { n++; d = $2 - t; if (d < 0) d = -d }
+        d < (p < 0 ? -p : p) / 2 && (($3 > half) != (p > 0)) {
+            print "slicer: the halving at " $2 " V in " file " followed a decision of " $3 " V, not the previous bit" > "/dev/stderr"; bad = 1; exit
+        }
+        d < (p < 0 ? -p : p) / 2 { near++ }
+        END {
+            if (bad) exit 1
+            if (!near) { print "slicer: no halving in " file " lies near the threshold" > "/dev/stderr"; exit 1 }
+        }' "$file" || exit 1
+}
+
+# The worse of two values, the larger magnitude and the first on a tie: a b
+worse() {
+    [[ $# == 2 && $1 =~ $NUMBER && $2 =~ $NUMBER ]] || fail "bad pair: $*"
+    awk -v a="$1" -v b="$2" 'BEGIN { print ((b < 0 ? -b : b) > (a < 0 ? -a : a)) ? b : a }'
+}
+
+# Figures of one seed from a threshold after a one and after a zero, in mV: seed kind high low.
+# The kind's own figure is the worse of the two and its memory the first less the second.
+pair_figures() {
+    local seed=$1 kind=$2 high=$3 low=$4 worst
+    [[ $seed =~ ^[1-9][0-9]*$ && $kind =~ ^[a-z]+$ ]] || fail "bad seed $seed or figure $kind"
+    worst=$(worse "$high" "$low") || exit 1
+    awk -v seed="$seed" -v kind="$kind" -v h="$high" -v l="$low" -v worst="$worst" 'BEGIN {
+        name = "seed_" seed "_" kind
+        printf "%s_high_mv = %.3f\n%s_low_mv = %.3f\n", name, h * 1e3, name, l * 1e3
+        printf "%s_mv = %.3f\n%s_memory_mv = %.3f\n", name, worst * 1e3, name, (h - l) * 1e3 }'
 }
 
 # Decision of a single-decision run, 1 when the output ends above half the supply: log half
@@ -76,8 +124,6 @@ spread() {
         }'
 }
 
-calc() { awk "BEGIN { printf \"%.6e\", $1 }"; }
-
 # IDLE SLICERS
 # With its clock low and its trim at code 0 a slicer loads its inputs only through the input pair,
 # the tail, the trim pair and the precharge of p and q, so the idle three keep just these, cut from
@@ -97,15 +143,36 @@ slicer_load() {
         || fail "the input side of the slicer in $1 is not the seven devices the idle load expects"
 }
 
+# SEARCH AND CLOCK
+SEEDS=${SLICER_SEEDS:-32}
+SIGMA=0.015
+CELLS="slicer s2d postamp dc_loop"
+OFFSET_LIMIT=0.128
+OFFSET_HALVINGS=7
+OFFSET_COARSE_HALVINGS=5
+RESIDUAL_LIMIT=0.032
+RESIDUAL_HALVINGS=8
+RESIDUAL_COARSE_HALVINGS=3
+CLOCK_DELAY=10e-12
+STOP=150e-12
+MAX_STEP=2e-12
+PARALLEL=2
+
+# PREVIOUS DECISION
+# A bisection decides twice at the lane's 160 ps clock period. The first decision takes the
+# previous bit, 50 mV either side of the measured input (about half the lane's eye at tt), which
+# ends 40 ps before the second clock edge. The prior is read 5 ps before that edge.
+PREVIOUS=0.05
+PERIOD=160e-12
+EDGE=$(calc "$CLOCK_DELAY + $PERIOD")
+PRIOR_AT=$(calc "$EDGE - 5e-12")
+PAIR_STOP=$(calc "$EDGE + $STOP - $CLOCK_DELAY")
+
 # SELF-TEST
 self_test() {
     local dir status=0
     dir=$(mktemp -d)
     trap 'rm -rf "$dir"' RETURN
-    check() { if [[ $2 == pass ]]; then echo "PASS $1"; else echo "FAIL $1"; status=1; fi; }
-    near() { awk -v a="$1" -v b="$2" -v tol="$3" 'BEGIN { d = a - b; if (d < 0) d = -d; exit !(d <= tol) }' && echo pass || echo fail; }
-    fails() { if ( "$@" ) > /dev/null 2>&1; then echo fail; else echo pass; fi; }
-    same() { [[ $1 == "$2" ]] && echo pass || echo fail; }
     # The whole search from decisions, one a step
     search() {
         local code=0 step decided=("$@")
@@ -113,23 +180,114 @@ self_test() {
         echo "$code"
     }
 
+    # Exit status of a measurement, 0 when it passes
+    outcome() { ( "$@" ) > /dev/null 2>&1 && echo 0 || echo $?; }
+
     printf 'offset_lower_v = -1.4e-02\noffset_upper_v = -1.2e-02\nresidual_lower_v = 2.5e-3\nresidual_upper_v = 3.0e-3\n' > "$dir/good.log"
-    check bisection_negative "$(near "$(bisection offset "$dir/good.log" 0.128 7)" -1.3e-2 1e-9)"
-    check bisection_positive "$(near "$(bisection residual "$dir/good.log" 0.032 7)" 2.75e-3 1e-9)"
+    check bisection_negative "$(near "$(bisection offset "$dir/good.log" -0.128 0.128 7)" -1.3e-2 1e-9)"
+    check bisection_positive "$(near "$(bisection residual "$dir/good.log" -0.032 0.032 7)" 2.75e-3 1e-9)"
+    check bisection_window "$(near "$(bisection offset "$dir/good.log" -0.017 -0.009 2)" -1.3e-2 1e-9)"
     printf 'offset_lower_v = 0.126\noffset_upper_v = 0.128\n' > "$dir/top.log"
-    check bisection_top_limit "$(fails bisection offset "$dir/top.log" 0.128 7)"
+    check bisection_top_limit "$(same "$(outcome bisection offset "$dir/top.log" -0.128 0.128 7)" 3)"
     printf 'offset_lower_v = -0.128\noffset_upper_v = -0.126\n' > "$dir/bottom.log"
-    check bisection_bottom_limit "$(fails bisection offset "$dir/bottom.log" 0.128 7)"
-    check bisection_one_short "$(fails bisection residual "$dir/good.log" 0.032 8)"
+    check bisection_bottom_limit "$(same "$(outcome bisection offset "$dir/bottom.log" -0.128 0.128 7)" 3)"
+    check bisection_window_edge "$(same "$(outcome bisection offset "$dir/good.log" -0.014 -0.006 2)" 3)"
+    check bisection_one_short "$(same "$(outcome bisection residual "$dir/good.log" -0.032 0.032 8)" 1)"
     printf 'offset_lower_v = -0.05\noffset_upper_v = 0.05\n' > "$dir/wide.log"
-    check bisection_unfinished "$(fails bisection offset "$dir/wide.log" 0.128 7)"
+    check bisection_unfinished "$(same "$(outcome bisection offset "$dir/wide.log" -0.128 0.128 7)" 1)"
     printf 'offset_lower_v = -1.2e-02\noffset_upper_v = -1.4e-02\n' > "$dir/reversed.log"
-    check bisection_reversed "$(fails bisection offset "$dir/reversed.log" 0.128 7)"
+    check bisection_reversed "$(same "$(outcome bisection offset "$dir/reversed.log" -0.128 0.128 7)" 1)"
+    check bisection_reversed_window "$(same "$(outcome bisection offset "$dir/good.log" 0.128 -0.128 7)" 1)"
     printf 'offset_lower_v = -1.4x-02\noffset_upper_v = -1.2e-02\n' > "$dir/garbled.log"
-    check bisection_garbled "$(fails bisection offset "$dir/garbled.log" 0.128 7)"
-    check bisection_missing "$(fails bisection residual "$dir/garbled.log" 0.128 7)"
-    check bisection_no_file "$(fails bisection offset "$dir/none.log" 0.128 7)"
-    check bisection_no_halvings "$(fails bisection offset "$dir/good.log" 0.128 "")"
+    check bisection_garbled "$(same "$(outcome bisection offset "$dir/garbled.log" -0.128 0.128 7)" 1)"
+    check bisection_missing "$(same "$(outcome bisection residual "$dir/garbled.log" -0.128 0.128 7)" 1)"
+    check bisection_no_file "$(same "$(outcome bisection offset "$dir/none.log" -0.128 0.128 7)" 1)"
+    check bisection_no_halvings "$(fails bisection offset "$dir/good.log" -0.128 0.128 "")"
+    check bisection_no_limit "$(fails bisection offset "$dir/good.log" "" 0.128 7)"
+
+    # A threshold at -3 mV after 50 mV bits, where the halving 29 mV away may follow any prior
+    local HALF=0.35
+    printf 'x_halving 0 0.7 0.7\nx_halving -0.032 0 0\nx_halving -0.016 0.7 0\nx_halving -0.008 0.7 0\nx_halving -0.004 0.7 0\nx_halving -0.002 0.7 0.7\n' > "$dir/after_one.log"
+    check forced_one "$(same "$(outcome forced x "$dir/after_one.log" -3e-3 0.05)" 0)"
+    check forced_one_as_zero "$(same "$(outcome forced x "$dir/after_one.log" -3e-3 -0.05)" 1)"
+    sed 's/^x_halving -0.004 0.7/x_halving -0.004 0/' "$dir/after_one.log" > "$dir/missed.log"
+    check forced_missed_near "$(same "$(outcome forced x "$dir/missed.log" -3e-3 0.05)" 1)"
+    check forced_far_near_other "$(same "$(outcome forced x "$dir/after_one.log" -3e-2 0.05)" 1)"
+    sed 's/^x_halving -0.008 0.7/x_halving -0.008 0.x/' "$dir/after_one.log" > "$dir/bad_prior.log"
+    check forced_garbled "$(same "$(outcome forced x "$dir/bad_prior.log" -3e-3 0.05)" 1)"
+    check forced_none_near "$(same "$(outcome forced x "$dir/after_one.log" 0.1 0.05)" 1)"
+    check forced_no_halvings "$(same "$(outcome forced y "$dir/after_one.log" -3e-3 0.05)" 1)"
+    check forced_no_file "$(same "$(outcome forced x "$dir/none.log" -3e-3 0.05)" 1)"
+
+    check worse_negative_last "$(same "$(worse 3e-3 -5e-3)" -5e-3)"
+    check worse_negative_first "$(same "$(worse -5e-3 3e-3)" -5e-3)"
+    check worse_positive_last "$(same "$(worse -3e-3 5e-3)" 5e-3)"
+    check worse_positive_first "$(same "$(worse 5e-3 -3e-3)" 5e-3)"
+    check worse_tie_first "$(same "$(worse -2e-3 2e-3)" -2e-3)"
+    check worse_garbled "$(fails worse 3e-3 5x-3)"
+    check worse_one_value "$(fails worse 3e-3)"
+    pair_figures 4 residual -1.375e-3 -0.125e-3 > "$dir/pair.txt"
+    check pair_worse "$(same "$(value seed_4_residual_mv "$dir/pair.txt")" -1.375)"
+    check pair_memory "$(same "$(value seed_4_residual_memory_mv "$dir/pair.txt")" -1.250)"
+    check pair_high "$(same "$(value seed_4_residual_high_mv "$dir/pair.txt")" -1.375)"
+    check pair_low "$(same "$(value seed_4_residual_low_mv "$dir/pair.txt")" -0.125)"
+    check pair_garbled "$(fails pair_figures 4 residual -1.375e-3 x)"
+    check pair_missing "$(fails pair_figures 4 residual -1.375e-3)"
+
+    # An ideal slicer through ngspice, with the deck's own stimulus and control script. It samples
+    # its input while the clock is low and decides while it is high. With 3 mV at its inputs and
+    # 0.6 mV either way from its held decision, its threshold is -3.6 mV after a one and -2.4 mV
+    # after a zero. With 6 mV either way they are -9 mV and +3 mV, outside both windows, so the
+    # whole search runs again each way.
+    local RUN=$dir VDD=0.7 memory=0.6e-3
+    spice_init "$dir"
+    deck() {
+        local name=$1 task=$5 previous=${6:-held}
+        echo "ideal slicer with memory, $name"
+        echo ".param vdd=$VDD"
+        stimulus "$previous"
+        cat <<NET
+Vpop pop 0 0.4
+Vpon pon 0 0.397
+Bin 0 in i = 1m * (v(sip) - v(sin) - v(in)) * u($HALF - v(ckr))
+Cin in 0 1f
+Rin in 0 1g
+Bdec dec 0 v = $VDD * (0.5 + 0.5 * tanh((v(in) + $memory * (2 * v(held) / $VDD - 1)) / 10u))
+Bout 0 d0p i = 1m * (v(dec) - v(d0p)) * u(v(ckr) - $HALF)
+Cout d0p 0 1f
+Rout d0p 0 1g
+Bheld 0 held i = 1m * (v(d0p) - v(held)) * u($HALF - v(ckr))
+Cheld held 0 1f
+Rheld held 0 1g
+NET
+        control "$name" "$task" "$previous"
+    }
+    local pair
+    pair=$(both_ways ideal "" 0 $RESIDUAL_LIMIT $RESIDUAL_HALVINGS $RESIDUAL_COARSE_HALVINGS) || pair="failed failed"
+    check ideal_after_one "$(near "${pair% *}" -3.6e-3 0.13e-3)"
+    check ideal_after_zero "$(near "${pair#* }" -2.4e-3 0.13e-3)"
+    check ideal_windows "$(same "$(cd "$dir" && echo ideal_*.sp)" "ideal_coarse.sp ideal_high.sp ideal_low.sp")"
+    pair_figures 1 residual ${pair% *} ${pair#* } > "$dir/ideal.txt" || true
+    check ideal_memory "$(near "$(value seed_1_residual_memory_mv "$dir/ideal.txt" 2> /dev/null)" -1.2 0.26)"
+    check ideal_worse "$(near "$(value seed_1_residual_mv "$dir/ideal.txt" 2> /dev/null)" -3.6 0.13)"
+    memory=6e-3
+    pair=$(both_ways wide "" 0 $RESIDUAL_LIMIT $RESIDUAL_HALVINGS $RESIDUAL_COARSE_HALVINGS 2> "$dir/wide.err") \
+        || pair="failed failed"
+    check wide_after_one "$(near "${pair% *}" -9e-3 0.13e-3)"
+    check wide_after_zero "$(near "${pair#* }" 3e-3 0.13e-3)"
+    check wide_whole_search "$(same "$(cd "$dir" && echo wide_*.sp)" "wide_coarse.sp wide_high.sp wide_high_whole.sp wide_low.sp wide_low_whole.sp")"
+    # A search step follows the slicer's own first decision, which starts from the held zero. With
+    # 6 mV either way the 3 mV input cannot overturn it, and with 0.6 mV it can.
+    for memory in 6e-3 0.6e-3; do
+        deck sticky_$memory "" 0 0 decision 0 > "$dir/sticky_$memory.sp"
+        ( simulate sticky_$memory ) > /dev/null 2>&1 || true
+        echo "$(value decision_prior_v "$dir/sticky_$memory.log" 2> /dev/null) $(decision "$dir/sticky_$memory.log" $HALF 2> /dev/null)"
+    done > "$dir/sticky.txt"
+    check search_step_sticks "$(same "$(sed -n 1p "$dir/sticky.txt")" "0 0")"
+    check search_step_follows "$(same "$(sed -n 2p "$dir/sticky.txt" | awk '{ print ($1 > 0.69), $2 }')" "1 1")"
+    printf 'x\n' > "$dir/ideal_high.log"
+    check ideal_garbled_log "$(same "$(outcome bisection ideal_high "$dir/ideal_high.log" -0.032 0.032 8)" 1)"
+    check ideal_missing_log "$(same "$(outcome forced ideal_high "$dir/ideal_none.log" -3.6e-3 0.05)" 1)"
 
     printf 'decision_level_v = 0.69\n' > "$dir/high.log"
     printf 'decision_level_v = 1.2e-05\n' > "$dir/low.log"
@@ -170,39 +328,6 @@ self_test() {
     return $status
 }
 
-if [[ ${1:-} == --self-test ]]; then
-    self_test
-    exit
-fi
-
-# SETUP
-OUT=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
-bench_inputs
-MISMATCH=$ROOT/build/bin/mismatch
-[[ -x $MISMATCH ]] || fail "$MISMATCH is missing, run make first"
-[[ -f $ROOT/benches/ngspice.sh && -f $ROOT/circuits/slicer.sp ]] || fail "run from the project root"
-mkdir -p "$OUT"
-OUT=$(cd "$OUT" && pwd)
-RUN=$OUT/run
-rm -rf "$RUN"
-mkdir -p "$RUN"
-spice_init "$RUN"
-export SPICE_USERINIT_DIR=$RUN
-HALF=$(calc "$VDD / 2")
-START=$(date +%s)
-
-SEEDS=${SLICER_SEEDS:-32}
-SIGMA=0.015
-CELLS="slicer s2d postamp dc_loop"
-OFFSET_LIMIT=0.128
-OFFSET_HALVINGS=7
-RESIDUAL_LIMIT=0.032
-RESIDUAL_HALVINGS=8
-CLOCK_DELAY=10e-12
-STOP=150e-12
-MAX_STEP=2e-12
-PARALLEL=2
-
 # DECK
 # The front end as wired in the lane at 100 uA DC with the DC loop closed, and no trace, which
 # is transparent at DC. Slicer d0 is measured through a differential source in series with its
@@ -212,7 +337,7 @@ PARALLEL=2
 # came out up to 0.3 mV apart at the slicer from one deck to the next, and at 1e-4 some failed to
 # converge at ff.
 circuit() {
-    local code=$1 mute=$2 magnitude=${1#-} bit level
+    local code=$1 mute=$2 previous=$3 magnitude=${1#-} bit level
     cat <<NET
 Vlane vdd 0 {vdd}
 Iref 0 iref dc 20e-6
@@ -235,9 +360,7 @@ Xe0 pop pon lo vdd 0 slicer_load
 Xe1 pop pon lo vdd 0 slicer_load
 
 * SLICER UNDER TEST
-Vxp sip pop dc 0
-Vxn pon sin dc 0
-Vck ckr 0 pulse(0 {vdd} $CLOCK_DELAY 15p 15p 1n 2n)
+$(stimulus "$previous")
 Rck ckr ckg 50
 Nn4 ck1 ckg 0 0 nmos_lvt nfin=4 adej={4*7.29e-16} asej={4*7.29e-16} pdej={4*5.4e-8} psej={4*5.4e-8}
 Np4 ck1 ckg vdd vdd pmos_lvt nfin=4 adej={4*7.29e-16} asej={4*7.29e-16} pdej={4*5.4e-8} psej={4*5.4e-8}
@@ -253,19 +376,52 @@ NET
     done
     (( code > 0 )) && level=$VDD || level=0
     echo "Vt5 t5 0 $level"
-    # The held decision is set low by a small current that ends 5 ps in, so that every
-    # decision starts from the same state.
+    # The held decision is set low by a small current that ends 5 ps in, so that every run
+    # starts from the same state. A bisection's previous bit then overrides it.
     echo "Bh xd0.sp 0 i = (time < 5p) ? 5u : 0"
     echo "Bl 0 xd0.sn i = (time < 5p) ? 5u : 0"
 }
 
-# One decision of the slicer under test, held in the vector level. On seed 26 at ss, steps of up
-# to 2 ps put the threshold 0.14 mV from 1 ps and 3 ps put it 0.98 mV away. The output
-# is read 140 ps after the clock edge, because at ss a small input takes over 60 ps to overturn
-# the held state, and an earlier read took the held state for the decision.
+# True for a previous bit of held, a single decision from the held state. Otherwise the run
+# decides twice, the first time on the measured input plus the previous bit (in V), which may be 0.
+single() {
+    [[ $1 == held ]] && return 0
+    [[ $1 =~ $NUMBER ]] || fail "bad previous bit: $1"
+    return 1
+}
+
+# Series sources of the measured input and the clock: previous. A single decision has one clock
+# edge, and two decisions have two a period apart, with the previous bit added before the second.
+stimulus() {
+    local previous=$1 bit ramp
+    if single "$previous"; then
+        echo "Vbp xp pop dc 0"
+        echo "Vbn xn sin dc 0"
+        echo "Vck ckr 0 pulse(0 {vdd} $CLOCK_DELAY 15p 15p 1n 2n)"
+    else
+        bit=$(calc "$previous / 2")
+        ramp=$(calc "$EDGE - 40e-12")
+        echo "Vbp xp pop pwl(0 $bit $(calc "$ramp - 20e-12") $bit $ramp 0)"
+        echo "Vbn xn sin pwl(0 $bit $(calc "$ramp - 20e-12") $bit $ramp 0)"
+        echo "Vck ckr 0 pwl(0 0 $CLOCK_DELAY 0 $(calc "$CLOCK_DELAY + 15e-12") {vdd} $(calc "$CLOCK_DELAY + $PERIOD / 2") {vdd}" \
+            "$(calc "$CLOCK_DELAY + $PERIOD / 2 + 15e-12") 0 $EDGE 0 $(calc "$EDGE + 15e-12") {vdd})"
+    fi
+    echo "Vxp sip xp dc 0"
+    echo "Vxn pon xn dc 0"
+}
+
+# One decision of the slicer under test, held in the vector level, and with prior the previous
+# one in the vector prior: stop [prior]. On seed 26 at ss, steps of up to 2 ps put the threshold
+# 0.14 mV from 1 ps and 3 ps put it 0.98 mV away. The output is read 140 ps after the clock
+# edge, because at ss a small input takes over 60 ps to overturn the held state, and an earlier
+# read took the held state for the decision.
 decide() {
+    echo "  tran 1p $1 0 $MAX_STEP"
+    if [[ ${2:-} == prior ]]; then
+        echo "  meas tran prior_v find v(d0p) at=$PRIOR_AT"
+        echo "  let prior = prior_v"
+    fi
     cat <<STEP
-  tran 1p $STOP 0 $MAX_STEP
   let level = v(d0p)[length(time) - 1]
   let reached = time[length(time) - 1]
   if reached lt tend
@@ -275,17 +431,20 @@ decide() {
 STEP
 }
 
-# Bisection of the series source that splits the decisions: name limit halvings
+# Bisection of the series source that splits the decisions: name from to halvings previous
 bisect() {
+    local step
+    if single "$5"; then step=$(decide "$STOP"); else step=$(decide "$PAIR_STOP" prior); fi
     cat <<STEP
-let lower = -$2
-let upper = $2
-repeat $3
+let lower = $2
+let upper = $3
+repeat $4
   let middle = (lower + upper)/2
   let share = middle/2
   alter vxp dc = share
   alter vxn dc = share
-$(decide)
+$step
+  echo "$1_halving \$&middle \$&prior \$&level"
   if level gt $HALF
     let upper = middle
   else
@@ -297,24 +456,31 @@ echo "$1_upper_v = \$&upper"
 STEP
 }
 
-# Deck of one run: name cells code mute task, where task is op, decision or a bisection
-# "name limit halvings". Vectors used across analyses are made before the first one, in the
-# constants plot, since destroy all removes the others.
+# Deck of one run: name cells code mute task [previous], where task is op, decision or a
+# bisection "name from to halvings" after a previous bit. Vectors used across analyses are made
+# before the first one, in the constants plot, since destroy all removes the others.
 deck() {
-    local name=$1 cells=$2 code=$3 mute=$4 task=$5
+    local name=$1 cells=$2 code=$3 mute=$4 task=$5 previous=${6:-held}
+    single "$previous" || true
     echo "GIRTA slicer mismatch, $name"
     echo ".include $HEADER"
     echo ".include $cells"
     slicer_load "$cells"
     echo ".options reltol=3e-4"
     echo
-    circuit "$code" "$mute"
+    circuit "$code" "$mute" "$previous"
     if [[ $task != op ]]; then
         echo ".include $RUN/base.inc"
         code_nodesets "$code"
         mute_nodesets "$mute"
     fi
     echo
+    control "$name" "$task" "$previous"
+}
+
+# Control script of a deck: name task previous
+control() {
+    local name=$1 task=$2 previous=$3
     echo ".control"
     case $task in
     op)
@@ -322,16 +488,17 @@ deck() {
         echo "print all > $name.txt"
         ;;
     decision)
-        for vector in level reached; do echo "let $vector = 0"; done
+        for vector in level reached prior; do echo "let $vector = 0"; done
         echo "let tend = 1"
-        decide
+        if single "$previous"; then decide "$STOP"; else decide "$PAIR_STOP" prior; fi
+        echo "echo \"decision_prior_v = \$&prior\""
         echo "echo \"decision_level_v = \$&level\""
         echo "echo \"tran_end_s = \$&tend\""
         ;;
     *)
         echo "let tend = 1"
-        for vector in level reached lower upper middle share; do echo "let $vector = 0"; done
-        bisect $task
+        for vector in level reached lower upper middle share prior; do echo "let $vector = 0"; done
+        bisect $task "$previous"
         echo "echo \"tran_end_s = \$&tend\""
         ;;
     esac
@@ -340,18 +507,56 @@ deck() {
     echo ".end"
 }
 
-# Runs a deck in the run folder; fails on any error, and on a control script that did not end
-simulate() {
-    local name=$1
-    spice_run "$RUN" "$name" || fail "$name failed"
-    grep -q "^slicer_end $name" "$RUN/$name.log" || fail "$name stopped before the end of its script, see $RUN/$name.log"
-}
-
-# Checks that no decision of a run stopped short
+# Checks that no decision of a run stopped short: log stop
 finished() {
     local tend
     tend=$(value tran_end_s "$1")
-    awk -v l="$tend" -v s="$STOP" 'BEGIN { exit !(l >= s * 0.999) }' || fail "a decision in $1 stopped at $tend s, short of $STOP s"
+    awk -v l="$tend" -v s="$2" 'BEGIN { exit !(l >= s * 0.999) }' || fail "a decision in $1 stopped at $tend s, short of $2 s"
+}
+
+# Threshold after a previous bit, or from the held state: name cells code from to halvings
+# previous. Returns 3 when it ends at the limit of its search.
+threshold() {
+    local name=$1 cells=$2 code=$3 from=$4 to=$5 halvings=$6 previous=$7 found stop=$PAIR_STOP
+    if single "$previous"; then stop=$STOP; fi
+    deck $name "$cells" "$code" 0 "$name $from $to $halvings" "$previous" > "$RUN/$name.sp"
+    simulate $name
+    finished "$RUN/$name.log" "$stop"
+    found=$(bisection $name "$RUN/$name.log" "$from" "$to" "$halvings") || return $?
+    if ! single "$previous" && awk -v p="$previous" 'BEGIN { exit !(p != 0) }'; then
+        forced $name "$RUN/$name.log" "$found" "$previous"
+    fi
+    echo "$found"
+}
+
+# Threshold over a window, or over the whole search when it ends at the window's edge: name
+# cells code center half halvings limit whole previous
+windowed() {
+    local name=$1 cells=$2 code=$3 center=$4 half=$5 halvings=$6 limit=$7 whole=$8 previous=$9 found status=0
+    found=$(threshold $name "$cells" "$code" "$(calc "$center - $half")" "$(calc "$center + $half")" \
+        $halvings $previous) || status=$?
+    if (( status == 3 )); then
+        found=$(threshold ${name}_whole "$cells" "$code" -$limit $limit $whole $previous) || status=$?
+    fi
+    (( status == 0 || status == 3 )) || exit 1
+    [[ -n $found ]] || fail "$name ends at its search limit"
+    echo "$found"
+}
+
+# Thresholds after a one and after a zero: name cells code limit halvings coarse. The search from
+# the held state, cheaper by half, finds a bracket in coarse halvings. The threshold after a one
+# is then bisected over twice that bracket and the one after a zero over the bracket around it,
+# both to the bracket that halvings over the whole search would leave.
+both_ways() {
+    local name=$1 cells=$2 code=$3 limit=$4 halvings=$5 coarse=$6 center bracket high low
+    center=$(threshold ${name}_coarse "$cells" "$code" -$limit $limit $coarse held) \
+        || fail "no threshold of $name from the held state"
+    bracket=$(calc "2 * $limit / 2 ^ $coarse")
+    high=$(windowed ${name}_high "$cells" "$code" "$center" "$bracket" $(( halvings - coarse + 1 )) \
+        $limit $halvings $PREVIOUS) || exit 1
+    low=$(windowed ${name}_low "$cells" "$code" "$high" "$(calc "$bracket / 2")" $(( halvings - coarse )) \
+        $limit $halvings -$PREVIOUS) || exit 1
+    echo "$high $low"
 }
 
 # NODESETS
@@ -378,6 +583,21 @@ mute_nodesets() {
         echo ".nodeset v(xs2d.muteb)=$VDD v(xs2d.gin)=$TOUT"
     fi
 }
+
+if [[ ${1:-} == --self-test ]]; then
+    self_test
+    exit
+fi
+
+# SETUP
+OUT=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
+bench_inputs
+mismatch_tool
+[[ -f $ROOT/benches/ngspice.sh && -f $ROOT/circuits/slicer.sp ]] || fail "run from the project root"
+run_folder "$OUT" || fail "no run folder in $OUT"
+export SPICE_USERINIT_DIR=$RUN
+HALF=$(calc "$VDD / 2")
+START=$(date +%s)
 
 # 1. NOMINAL OPERATING POINT AND DECODER TABLE
 deck nominal "$NETLIST" 0 0 op > "$RUN/nominal.sp"
@@ -412,25 +632,25 @@ awk '$1 ~ /^xc[0-3]\.(t5b|[gh][12][0-4]|s[12][0-4])$/ && $2 == "=" { print }' "$
 
 # 2. SEEDS
 # Per seed: the offset with mute released at code 0, the calibration's search with mute
-# asserted, one run a step, and the residual with mute released at the code found.
-# The logic counts 64 samples a step. With a DC input and no noise every sample is the same,
-# so one decision stands for the step.
+# asserted, one run a step, and the residual with mute released at the code found. The offset
+# and the residual are each bisected after a one and after a zero. The logic counts 64 samples
+# a step. With a DC input and no noise every sample is the same, so one decision stands for the
+# step. It follows the slicer's own decision on the same input a clock period earlier, as the
+# samples of a step do.
+
 run_seed() {
-    local seed=$1 name=seed_$1 cells offset step code=0 decided residual saturated
+    local seed=$1 name=seed_$1 cells offsets step code=0 decided residuals saturated
     cells=$RUN/$name.cells
     "$MISMATCH" --netlist "$NETLIST" --seed "$seed" --sigma $SIGMA --cells "$CELLS" \
         --out "$cells" --list "$RUN/$name.devices" > "$RUN/$name.mismatch" \
         || fail "mismatch failed on seed $seed"
 
-    deck ${name}_offset "$cells" 0 0 "offset $OFFSET_LIMIT $OFFSET_HALVINGS" > "$RUN/${name}_offset.sp"
-    simulate ${name}_offset
-    finished "$RUN/${name}_offset.log"
-    offset=$(bisection offset "$RUN/${name}_offset.log" $OFFSET_LIMIT $OFFSET_HALVINGS)
+    offsets=$(both_ways ${name}_offset "$cells" 0 $OFFSET_LIMIT $OFFSET_HALVINGS $OFFSET_COARSE_HALVINGS) || exit 1
 
     for step in 0 1 2 3 4 5; do
-        deck ${name}_search$step "$cells" "$code" "$VDD" decision > "$RUN/${name}_search$step.sp"
+        deck ${name}_search$step "$cells" "$code" "$VDD" decision 0 > "$RUN/${name}_search$step.sp"
         simulate ${name}_search$step
-        finished "$RUN/${name}_search$step.log"
+        finished "$RUN/${name}_search$step.log" "$PAIR_STOP"
         decided=$(decision "$RUN/${name}_search$step.log" "$HALF")
         echo "search $step $code $decided" >> "$RUN/$name.search"
         code=$(search_next $step "$code" "$decided")
@@ -438,15 +658,13 @@ run_seed() {
     saturated=${code#* }
     code=${code% *}
 
-    deck ${name}_residual "$cells" "$code" 0 "residual $RESIDUAL_LIMIT $RESIDUAL_HALVINGS" > "$RUN/${name}_residual.sp"
-    simulate ${name}_residual
-    finished "$RUN/${name}_residual.log"
-    residual=$(bisection residual "$RUN/${name}_residual.log" $RESIDUAL_LIMIT $RESIDUAL_HALVINGS)
+    residuals=$(both_ways ${name}_residual "$cells" "$code" $RESIDUAL_LIMIT $RESIDUAL_HALVINGS $RESIDUAL_COARSE_HALVINGS) \
+        || exit 1
     {
-        awk -v v="$offset" -v n="$seed" 'BEGIN { printf "seed_%d_offset_mv = %.3f\n", n, v * 1e3 }'
+        pair_figures "$seed" offset ${offsets% *} ${offsets#* }
         echo "seed_${seed}_trim = $code"
         echo "seed_${seed}_saturated = $saturated"
-        awk -v v="$residual" -v n="$seed" 'BEGIN { printf "seed_%d_residual_mv = %.3f\n", n, v * 1e3 }'
+        pair_figures "$seed" residual ${residuals% *} ${residuals#* }
     } > "$RUN/$name.txt"
 }
 
@@ -463,6 +681,9 @@ column() {
     for ((seed = 1; seed <= SEEDS; seed++)); do value "seed_${seed}_$figure" "$OUT/seeds.txt"; done
 }
 residual=$(column residual_mv | worst_abs) || fail "no worst residual"
+memory=$(column residual_memory_mv | worst_abs) || fail "no worst memory"
+memory_mean=$(column residual_memory_mv | awk '{ s += $1; n++ } END { if (n) printf "%.6g\n", s / n; else exit 1 }') \
+    || fail "no mean memory"
 worst_offset=$(column offset_mv | worst_abs) || fail "no worst offset"
 offset_sigma=$(column offset_mv | spread) || fail "no offset sigma"
 saturated=$(column saturated | awk '{ s += $1 } END { print s + 0 }')
@@ -471,6 +692,8 @@ awk -v v="$offset_sigma" 'BEGIN { printf "offset_sigma_mv = %.2f\n", v }'
 awk -v v="$worst_offset" 'BEGIN { printf "offset_worst_mv = %.2f\n", v }'
 echo "saturated_trims = $saturated"
 awk -v v="$residual" 'BEGIN { printf "residual_mv = %.3f\n", v }'
+awk -v v="$memory" 'BEGIN { printf "memory_mv = %.3f\n", v }'
+awk -v v="$memory_mean" 'BEGIN { printf "memory_mean_mv = %.3f\n", v }'
 echo "seeds = $SEEDS"
 cat "$RUN"/*.cpu | awk '{ s += $1 + $2 } END { printf "slicer_cpu_s = %.0f\n", s }'
 echo "slicer_wall_s = $(( $(date +%s) - START ))"

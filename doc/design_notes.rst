@@ -276,7 +276,16 @@ Sampler
   threshold without mismatch at ss was +12.5 mV held low and -60.5 mV held high, because a small
   input takes over 60 ps to overturn the held state at ss. The bench reads 140 ps after the edge.
 - **Slicer memory of about 1.2 mV at ss.** Without mismatch at ss the residual after trim is
-  -0.125 mV with the held decision low and -1.375 mV held high. The bench holds it low.
+  -0.125 mV with the held decision low and -1.375 mV held high, where the bench then held it low.
+  The bench now sets the previous decision by data at the lane's 160 ps clock period. Each
+  offset and residual is bisected after a 50 mV one and after a 50 mV zero, the worse of the two
+  is kept, and memory_mv is the largest difference over the seeds. Each search step follows the
+  slicer's own decision on the same input, as the calibration's samples do. At that period a
+  threshold can sit several mV from that of a single decision from rest (seed 24's offset at ff,
+  -11 mV after a one against 0 to -8 mV from rest), so the rest state is used only to narrow the
+  search. Over the 32 seeds the memory is 0.125 to 0.625 mV at tt and 0.125 to 0.375 mV at ff,
+  always higher after a one, and the residual is 11.125 and 12.125 mV. A corner takes about
+  360 s on two cores, against 162 to 178 s before.
 - **Slicer bench too slow.** Each decision solved the operating point again, about 750 Newton
   iterations at a code other than 0 against 145. The bench runs one deck per trim code, with the
   decoder nodes set from a table, reduces the three idle slicers to their input side (the same

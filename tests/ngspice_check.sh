@@ -37,3 +37,26 @@ spice_init "$dir/init"
 check spice_init_one_thread "$(grep -c '^set num_threads=1$' "$dir/init/.spiceinit")" 1
 check spice_init_models "$(grep -c '^osdi .*bsimcmg.osdi$' "$dir/init/.spiceinit")" 1
 check spice_init_missing_folder_fails "$(spice_init "$dir/absent" 2> /dev/null && echo pass || echo fail)" fail
+
+# calc, and the self-test helpers as the benches use them
+check calc_known "$(calc "3 / 8 + 1e-3")" 3.760000e-01
+check helper_check_sets_status "$(bash -c 'source benches/ngspice.sh; status=0; check x fail > /dev/null; echo $status')" 1
+check helper_same "$(same 2.5 2.5) $(same 2.5 2.50)" "pass fail"
+check helper_near "$(near 1.0 1.05 0.1) $(near 1.0 1.2 0.1)" "pass fail"
+check helper_fails "$(fails false) $(fails true)" "pass fail"
+
+# run_folder: an absolute output folder and an emptied run folder with the settings
+mkdir -p "$dir/out/run"
+touch "$dir/out/run/stale.log"
+( cd "$dir" && run_folder out && echo "$OUT $RUN" ) > "$dir/folders.txt"
+check run_folder_absolute "$(cat "$dir/folders.txt")" "$dir/out $dir/out/run"
+check run_folder_emptied "$(ls "$dir/out/run" | wc -l) $(grep -c '^set num_threads=1$' "$dir/out/run/.spiceinit")" "0 1"
+
+# simulate: the bench's own end line is needed, and a missing one stops the bench
+printf 'ended\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho "demo_end ended"\n.endc\n.end\n' > "$dir/ended.sp"
+printf 'not ended\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho "other_end unended"\n.endc\n.end\n' > "$dir/unended.sp"
+ran() { ( RUN=$dir BENCH=demo; fail() { exit 1; }; simulate "$1" ) > /dev/null 2>&1 && echo pass || echo fail; }
+check simulate_end_line "$(ran ended)" pass
+check simulate_no_end_line_fails "$(ran unended)" fail
+check simulate_missing_deck_fails "$(ran absent)" fail
+check mismatch_tool_missing_fails "$( ( ROOT=$dir; fail() { exit 1; }; mismatch_tool ) 2> /dev/null && echo pass || echo fail)" fail
