@@ -228,8 +228,7 @@ Review of the corners landing
 -----------------------------
 
 A review of the lane on a mismatched die at every corner found where a cold start breaks, and a
-second reader checked the plan's answer (WR1 to WR5). LR12, LR14 and WR5 (the lock detector's
-phase probe and the stretch figures' conditions) are later work and are not in this table.
+second reader checked the plan's answer (WR1 to WR5).
 
 .. list-table::
    :header-rows: 1
@@ -264,6 +263,19 @@ phase probe and the stretch figures' conditions) are later work and are not in t
        reference a 14-high stack. At ff and 1 mA, +45 and -45 mV on one tail device give 0.420 and
        0.259 MHz, peaking 0.65 and 0.48 dB, and a 3-sigma shift of the whole stack 0.486 and 0.299
        MHz (operating points and AC of the dcloop deck run by hand outside CI, schematic)
+   * - LR12
+     - The lock detector's vote balance is the same at the crossings as at the eye centre. With
+       the CDR frozen at tt and the data moved in 2.5 ps steps, data sampled on the crossings left
+       LOCK with locked set and then failed PRBS, and READY was never left when lock was lost
+     - fixed
+     - The window rule only opens a phase probe. With the votes held and the stored frequency
+       still moving the phase, the edge code walks 8 codes each way for an 8-word window, and lock
+       needs 12 of 16 votes late at +8 and early at -8. Four failed windows in READY set fail 5
+       (lock lost) and STATUS bit 11. Logic cases probe_frozen_on_crossings (fail 3),
+       probe_frozen_at_eye_centre (READY), probe_opposite_offsets_crossings, probe_moves_edge_code,
+       probe_offset_6, lock_lost_cdr_frozen and lock_lost_data_stop. The model's frozen-code sweep
+       at tt reaches READY at the eye centre and fails LOCK on the crossings. The CDR vote swap
+       now fails the logic bench at LOCK (fail 3)
    * - LR13
      - Wake-up was met by construction, the CALIBRATE time-out could not fire and the BALANCE
        fail path had no case
@@ -274,6 +286,16 @@ phase probe and the stretch figures' conditions) are later work and are not in t
        every time-out has a logic case (CAL_SETTLE 20 for CALIBRATE, an offset of 90 mV for
        BALANCE). The planted DC-loop slip is not caught on wakeup, because mid mode removes what a
        slow fast mode leaves (pending, dcloop_fast_tail_slip)
+   * - LR14
+     - ber_50uapp was one noise draw, and the jitter tolerance printed neither its swing, its ppm
+       nor that the receiver clock is ideal
+     - fixed
+     - The model bench takes ber_50uapp as the worst of noise seeds 1 to 10 and prints the best
+       beside it, and names what the estimate leaves out (code dither, the DC error at READY,
+       receiver clock jitter, slicer noise). jitter_tolerance runs at 0, +200 and -200 ppm and is
+       judged on the worst, and prints the swing, the bit count, the noise, the RJ and that the
+       receiver clock is ideal. Both run on the DC-loop seed with the largest DC error at READY
+       in the same run's cold starts. Checks in tests/model_stretch_check.sh
    * - LR15
      - CI took 79 minutes, with the doubled-wire lanes started last and dcloop spending 60% of
        each run on transients that no row reads
@@ -281,8 +303,9 @@ phase probe and the stretch figures' conditions) are later work and are not in t
      - The locked rows list the longest runs first. dcloop keeps its rows and the mid-mode
        cutoff, with the settle at a 50 ps step limit (52.296 against 52.295 ns at 10 ps at tt),
        and its start-from-reset transients moved to the row-less dcloop_wake (make checks). The
-       README gives the CI time and each bench's share. The interpolator table still runs at 1 ps
-       (pending, char_pi_share)
+       README gives the CI time, each bench's share and what sets the faults stage. The
+       characterisation's interpolator table at 2 ps moved the lane's code at ss with doubled wire
+       loads from 58 to 57 on the tables of 4e20a2e, so it stays at 1 ps (pending, char_pi_share)
    * - WR1
      - The first answer to LR10 named a mid bandwidth that no block, port or model had
      - fixed
@@ -303,6 +326,14 @@ phase probe and the stretch figures' conditions) are later work and are not in t
        1 mA, so the slip stays a listed miss (doc/design_notes.rst)
    * - WR4
      - wakeup and BER took the fast-to-normal step from seed 1 alone
-     - partly fixed
-     - wakeup and wake_dc_error take the worst of 32 seeds' steps. BER at the worst seed is not
-       done yet (pending, ber_worst_seed)
+     - fixed
+     - wakeup and wake_dc_error take the worst of 32 seeds' steps, and ber_50uapp and
+       jitter_tolerance run on the seed with the largest DC error at READY
+   * - WR5
+     - A lock rule on disagreements passes a 32-word window on noise-set crossing samples about 8%
+       of the time, and residual offsets of opposite sign on d0 and d1 give no disagreements at
+       all
+     - fixed
+     - The phase probe of LR12 decides lock. Case probe_opposite_offsets_crossings holds +10 and
+       -10 mV on d0 and d1 by trim override with the code frozen on the crossings, and every probe
+       fails

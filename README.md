@@ -165,16 +165,18 @@ make, FFTW 3 (Debian's libfftw3-dev), Verilator 5, Icarus Verilog and the sign-o
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed stands in `signoff/pending`.
 
-Two commands do the work. Neither installs FFTW 3, so on a fresh machine of this kind
-libfftw3-dev must be installed first (`apt-get install libfftw3-dev`), as `bash .ci/run` does.
+Two commands do the work. Both first install the Debian packages that the build uses,
+libfftw3-dev among them, through `.ci/packages`, which `bash .ci/run` also calls. They skip the
+install when every package is present, and tell a user who is not root which `apt-get install`
+to run. The same script checks that ngspice, signoff, Verilator, Icarus and the kit's OSDI model
+are there.
 
 | Command | What it does |
 |---|---|
 | `make lane` | builds the measurement programs, the Verilated logic and the link model, and runs the main job, the transistor lane at typical (`signoff sim signoff/girta.toml lane --corner tt`, which runs the lane with nominal and with doubled wire loads) |
 | `make check` | the test command: builds, runs the unit tests, then `signoff run signoff/girta.toml` whole |
 
-`bash .ci/run` installs the Debian packages that the build uses, runs `make check` and prints
-`signoff/pending`. Other targets, outside CI: `make checks` (headroom at ss and ff, the DC loop's
+`bash .ci/run` runs `.ci/packages` and `make check` and prints `signoff/pending`. Other targets, outside CI: `make checks` (headroom at ss and ff, the DC loop's
 start from reset through every mode at tt, ss and ff, mute, code steps, sampler and slicer trim
 benches), `make phase` (the model bench at tt, then the logic's
 code with the data 40 ps later), `make input-sweep` (the input node at ss: pad and wire at 1, 2
