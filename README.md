@@ -15,8 +15,9 @@ interpolators.
 
 The logic, girta_logic in `rtl/`, takes the sixteen streams on clk_hs and wakes the lane by
 itself: preset, fast settle and mid mode of the DC loop, slicer offset calibration with the s2d
-muted, a balance check over two windows, lock of a bang-bang CDR that steers both interpolators in Gray code, and a PRBS31
-check. A bit-by-bit C++ link model in `model/` wraps the Verilated logic. It takes its tables
+muted, a balance check over two windows, lock of a bang-bang CDR that steers both interpolators
+in Gray code, confirmed by a probe that moves the edge interpolator 8 codes each way and watches
+the votes follow, and a PRBS31 check. A loss of lock in READY is flagged in STATUS and fail. A bit-by-bit C++ link model in `model/` wraps the Verilated logic. It takes its tables
 from block simulations at the same corner in the same bench run (`benches/char.sh`). The
 transistor lane at every corner runs on the interpolator code and the four trims that the logic
 found on the model, and the lane bench compares its eye and margin with the model's.
@@ -41,35 +42,35 @@ found on the model, and the lane bench compares its eye and margin with the mode
 ## Results
 
 All figures below come from one whole sign-off run, `bash .ci/run` on a clean clone of commit
-4e20a2e with ../shared beside it, CI=true and an empty HOME (2026-12-21, 8 cores). Its run folder
+6061d9a with ../shared beside it, CI=true and an empty HOME (2026-12-22, 8 cores). Its run folder
 was build/signoff/girta in that clone, not kept. "Transistors" means the schematic netlists of
 every block on the kit's models, with estimated wire loads and junction areas. There is no
 layout, and no figure comes from an extracted layout. "Model" means the link model on tables that
 the same bench characterised at that corner. The transistor lane at every corner, with nominal and
 with doubled wire loads, ran with mismatch (one fixed die, seed 1, delvtrand on every FinFET of
 the slicers, s2d, postamp and DC loop) on the interpolator code and the four trims that
-girta_logic found on the model of that same die: code 5, 4 and 7 at tt, ss and ff with trims 0,
--7, -1 and 12 (d0, d1, e0, e1; d1 -8 at ff), and with doubled loads codes 4, 12 and 26 with the
-same trims except 0, -6, 0 and 13 at ss. The codes differ from the 60, 58 and 59 of the run on
-7a1378c, before the MID step, while the eye moved by 1.3 mV or less and the margin by 3.5 ps or
-less.
+girta_logic found on the model of that same die: code 61 at tt, ss and ff with trims 0, -7, -1
+and 12 (d0, d1, e0, e1; e0 -2 at ff), and with doubled loads codes 59, 60 and 60 with trims 0, -7,
+-1 and 11 at tt, 0, -6, 0 and 13 at ss and 0, -7, -2 and 12 at ff. The codes differ from the 5, 4
+and 7 of the run on 4e20a2e, before the lock probe, which now ends LOCK, while the eye moved by
+1.1 mV or less and the margin by 3.7 ps or less (both at ss with doubled wire loads).
 
 | Row | Limit | Figure (tt, ss, ff) | Source | Status |
 |---|---|---|---|---|
 | prbs7_typical, prbs7_typical_bits | 0 errors, at least 254 bits | 0 errors in 264 bits at tt | transistors with mismatch, lane bench | met |
 | prbs7_corners, prbs7_bits | 0 errors, at least 254 bits | 0, 0, 0 errors in 264 bits each | transistors with mismatch, lane bench | met |
-| energy | at most 1.6 pJ/bit | 0.866 at tt | transistors, lane bench | met |
-| eye_agreement | at most 20% | 2.60, 2.06, 3.27% | model against transistors | met |
-| margin_agreement | at most 20% | 1.67, 3.27, 0.63% | model against transistors | met |
-| eye_height (stretch) | reported | 105.0, 89.8, 98.0 mV (model 107.7, 91.7, 101.2) | transistors, lane bench | reported |
-| sampling_margin (stretch) | reported | 34.0, 32.5, 32.8 ps (model 33.4, 31.5, 33.0) | transistors, lane bench | reported |
-| wakeup | at most 2000 ns | 1262, 1262, 1262 ns | model, worst of 2048 cold starts a corner: +200 and -200 ppm, 100 uA and 1 mA, 16 PRBS31 phases, 32 DC-loop seeds | met |
+| energy | at most 1.6 pJ/bit | 0.866 at tt, without the bench's quadrature clock buffers (0.149 pJ/bit apart, quadclk_energy_pj) | transistors, lane bench | met |
+| eye_agreement | at most 20% | 2.64, 2.51, 3.27% | model against transistors | met |
+| margin_agreement | at most 20% | 5.79, 4.66, 0.63% | model against transistors | met |
+| eye_height (stretch) | reported | 105.1, 88.9, 98.0 mV (model 107.8, 91.2, 101.2) | transistors, lane bench | reported |
+| sampling_margin (stretch) | reported | 33.4, 32.3, 32.8 ps (model 35.3, 33.8, 33.0) | transistors, lane bench | reported |
+| wakeup | at most 2000 ns | 1536, 1459, 1460 ns, the lock probe included (at most 81 ns a probe) | model, worst of 2048 cold starts a corner: +200 and -200 ppm, 100 uA and 1 mA, 16 PRBS31 phases, 32 DC-loop seeds | met |
 | wake_dc_error (own row) | at most 5 mV | 3.84, 4.88, 3.85 mV | model, DC error at the slicer input at the CDR step, worst of the same 2048 cold starts | met |
 | wake_mode_error_100ua, wake_mode_error_1ma (own rows) | at most 5 mV | 2.33, 3.55, 1.81 mV; 0.91, 1.33, 0.80 mV | transistors, dcseeds bench: the worst of 32 seeds through preset, fast, mid and normal mode, DC input | met |
 | dc_offset_seeds (own, stretch) | at most 10 mV | 12.7, 11.3, 14.3 mV | transistors, dcseeds bench, offset at 0 uA with the DC loop, TIA and replica mismatched | missed |
-| jitter_tolerance (stretch) | at least 0.2 UIpp | 1.09, 1.10, 1.04 UIpp at 5 MHz, 10^6 bits | model estimate, 4.0, 3.4, 4.3 mV rms noise and 0.5 ps rms RJ | met |
-| ber_50uapp (stretch) | at most -12 | -9.6, -9.6, -7.9 | model estimate, same noise and RJ, the die's offsets | missed |
-| logic_bench, logic_cases | 0 failures, at least 5 cases | 0 failures in 22 cases | Verilator logic around the model, synthetic tables | met |
+| jitter_tolerance (stretch) | at least 0.2 UIpp | 1.07, 1.13, 0.99 UIpp, the worst of 0, +200 and -200 ppm (worst at 0, 0 and -200 ppm) | model estimate: SJ at 5 MHz, no error in 10^6 bits, 100 uApp at 100 uA, 4.0, 3.4, 4.3 mV rms noise, 0.5 ps rms RJ, receiver clock ideal, DC-loop seeds 12, 32 and 16 | met |
+| ber_50uapp (stretch) | at most -12 | -9.60, -9.53, -7.50, the worst of noise seeds 1 to 10 (best -9.91, -9.97, -8.03) | model estimate: the same noise and RJ, the die's offsets, DC-loop seeds 12, 32 and 16; it leaves out code dither, the DC error at READY, receiver clock jitter and slicer noise | missed |
+| logic_bench, logic_cases | 0 failures, at least 5 cases | 0 failures in 29 cases | Verilator logic around the model, synthetic tables | met |
 | logic_reset | 0 bits | 0 unknown output bits | Icarus | met |
 | transimpedance | at least 58 dBOhm | 58.86 at ss | schematic, frontend bench | met |
 | bandwidth | at least 7.5 GHz | 9.50 at ss | schematic, frontend bench | met |
@@ -81,7 +82,7 @@ less.
 | dc_offset | at most 10 mV | 1.08, 1.10, 1.47 | transistors, dcloop bench | met |
 | dc_cutoff | at most 1 MHz | 0.27, 0.16, 0.38 | transistors, dcloop bench | met |
 | dc_fast_settle | at most 100 ns | 52.3, 78.0, 28.4 | transistors, dcloop bench | met |
-| slicer_offset | at most 12 mV | 11.9, 9.6, 12.1 | transistors, slicer bench, 32 fixed seeds | missed at ff (pending) |
+| slicer_offset | at most 12 mV | 11.1, 9.9, 12.1, the worse of the previous decision high and low | transistors, slicer bench, 32 fixed seeds | missed at ff (pending) |
 | slicer_seeds | at least 32 seeds | 32 at each corner | slicer bench | met |
 | pi_inl | at most 15 deg | 7.00, 6.06, 9.46 | transistors, pi bench | met |
 | pi_dnl | at most 1 LSB | 0.58, 0.48, 0.92 | transistors, pi bench | met |
@@ -90,7 +91,7 @@ less.
 | wire2x_dc_fast_settle (stretch) | at most 100 ns | 52.4, 78.0, 28.5 | transistors, dcloop bench, cwire 0.3 fF | met |
 | wire2x_pi_inl (stretch) | at most 15 deg | 6.81, 5.82, 9.24 | transistors, pi bench, cwire 0.3 fF | met |
 | wire2x_errors (stretch) | 0 errors | 0, 0, 0 | transistors with mismatch, lane bench, cwire 0.3 fF | met |
-| wire2x_eye_height, wire2x_sampling_margin (stretch) | reported | 105.2, 89.9, 98.3 mV; 33.2, 35.3, 32.6 ps | transistors, lane bench, cwire 0.3 fF | reported |
+| wire2x_eye_height, wire2x_sampling_margin (stretch) | reported | 105.2, 88.8, 98.3 mV; 33.2, 31.6, 32.6 ps | transistors, lane bench, cwire 0.3 fF | reported |
 | wire2x_energy (stretch) | at most 1.6 pJ/bit | 0.869 at tt | transistors, lane bench, cwire 0.3 fF | met |
 
 The DC loop's OTA is a PMOS-input stage, a 450-fin pair over 32-high NMOS load stacks, with a tail
@@ -103,14 +104,15 @@ fast mode leaves 11.0 to 12.0 mV at the postamp, mid mode 2.2 to 2.5 mV, and 0.8
 at the CDR step (dcseeds bench). The front end's peaking is 4.5, 2.1 and 6.1 dB at tt, ss and ff
 (frontend peaking_db), and the DC loop's 0.55, 0.41 and 0.62 dB (dcloop peaking_db).
 
-Four planted faults are caught: the CDR's swapped early and late votes fails the logic bench,
-a TIA booster resistor written as 30k for 30 ohm fails bandwidth at ss, and the swapped
-interpolator decoder lines (c1b and c3b) fail pi_inl at their block and now also wakeup. With the
-broken table the worst of the 2048 cold starts takes 1516 and 1562 ns at tt and ss, and at ff one
-fails its PRBS step. The DC loop's fast tail written with 2 fins for 8 is a listed miss in
-`signoff/pending`: mid mode removes what the slower fast mode leaves, so wakeup stays 1262 ns at
-tt and ss, and at ff one seed's operating point in the characterisation did not converge on the
-patched circuit, so that corner gave no figure.
+Four planted faults are caught. The CDR's swapped early and late votes now fails the logic bench
+at LOCK (fail 3 in 18 of 29 cases), because the probe sees the votes turn the wrong way. A TIA
+booster resistor written as 30k for 30 ohm fails bandwidth at ss. The swapped interpolator
+decoder lines (c1b and c3b) fail pi_inl at their block and wakeup: with the broken table 128, 17
+and 90 of the 2048 cold starts never reach READY at tt, ss and ff. The DC loop's fast tail
+written with 2 fins for 8 is a listed miss in `signoff/pending`: mid mode removes what the slower
+fast mode leaves, so wakeup stays 1536 and 1459 ns at tt and ss, as on the healthy circuit, and
+at ff one seed's operating point in the characterisation did not converge on the patched
+circuit, so that corner gave no figure.
 
 The model bench also prints the RGC TIA's gain, poles and input noise by the equations of "A
 3.125-Gb/s inductorless transimpedance amplifier for optical communication in 0.35 um CMOS"
@@ -120,42 +122,55 @@ dominant-pole form leaving out the input pole, and Eq. (6) leaving out M1's chan
 the input capacitance (4.65 pA/rtHz at tt, which the comparison computes and prints).
 
 The verdict of that run is SIGNOFF OPEN: spec 24 of 28 items (slicer_offset at ff and the three
-flow rows fail) and faults 4 of 5 (the DC-loop slip is the miss). Every item that failed stands in `signoff/pending`, with the
+flow rows fail) and faults 4 of 5 (the DC-loop slip is the miss), with 505 unit tests passed. Every item that failed stands in `signoff/pending`, with the
 parts of the specification that are not built yet (flow, wake-up firmware, datasheet) and the
 design items found on the way.
 
 ## Run time
 
-The whole CI run on 4e20a2e took 1812 s, just over 30 minutes, on 8 cores (spec check 1066 s, faults
-684 s, build, packages and unit tests about 62 s), under the 60 minutes that we hold it to
-and the 120-minute limit, and 12 s over the 30 minutes that the specification aims at (pending,
-ci_run_time). The run on 7a1378c took 35 minutes. Since then the DC loop's transients that no row
-reads moved to the row-less dcloop_wake bench (dcloop runs took 46 to 85 s against 366 to 523 s),
-the characterisation inside every model and lane run gained the mid-mode and 1 mA cutoffs and the
-32 seeds' operating points (about 100 CPU s), the model bench runs 2048 cold starts a corner in
-one process (about 22 s), the dcseeds bench joined with three runs, and the faults stage gained
-the DC-loop slip's three model runs.
+The whole CI run on 6061d9a took 1899 s, 31.7 minutes, on 8 cores (spec check 1176 s, faults
+670 s, build, packages and unit tests about 58 s). That is under the 50 minutes that we hold it
+to and the 120-minute limit, and 1.7 minutes over the 30 minutes that the specification aims at
+(pending, ci_run_time). The run on 4e20a2e took 1812 s. Since then the slicer bench takes each
+offset after a one and after a zero (425 to 448 s a run against 162 to 178 s), and its runs,
+which start when the first lane, model and dcloop runs free their slots, now end 285 s after the
+last lane. Jitter tolerance at three ppm took 9 to 15 s of each model run, and the BER over ten
+seeds 0.3 s.
 
-The floor is one lane run plus the faults stage. Each bench's wall time in the run on 4e20a2e,
-from its run folder's creation to its last file, added over its runs:
+The floor is one lane run plus the faults stage, 891 + 670 s, with about 60 s of build and unit
+tests. Each bench's wall time in the run on 6061d9a, from its command log's creation to its last
+file, added over its runs:
 
 | Bench | Runs | Wall time, each | Share of the added time |
 |---|---|---|---|
-| lane (mismatched netlist, characterisation, model and transistor lane) | 6 | 877 to 991 s | 68% |
-| model (characterisation and 2048 cold starts) | 3 | 262 to 345 s | 10% |
-| pi | 6 | 99 to 120 s | 8% |
-| slicer (32 seeds) | 3 | 162 to 178 s | 6% |
-| dcloop | 6 | 46 to 85 s | 4% |
-| dcseeds (32 seeds and the worst seed's wake-up) | 3 | 69 to 78 s | 3% |
-| frontend, channel, logic | 6 | 1 to 11 s | under 1% |
-| faults (model at three corners for two faults, pi at three, frontend at ss, logic) | 6 | 684 s in all | apart |
+| lane (mismatched netlist, characterisation, model and transistor lane) | 6 | 742 to 891 s | 59% |
+| slicer (32 seeds, previous decision both ways) | 3 | 425 to 448 s | 16% |
+| model (characterisation, 2048 cold starts, jitter tolerance at three ppm, BER over ten seeds) | 3 | 222 to 298 s | 9% |
+| pi | 6 | 105 to 131 s | 8% |
+| dcloop | 6 | 41 to 73 s | 4% |
+| dcseeds (32 seeds and the worst seed's wake-up) | 3 | 89 to 96 s | 3% |
+| frontend, channel, logic | 6 | 0 to 12 s | under 1% |
 
-The lane transient runs with a 2 ps step limit and KLU, at 2.1, 2.1 and 2.2 CPU seconds a
-simulated bit at tt, ss and ff over 301.5 bits (2.1, 1.9 and 2.3 with doubled wire loads). On
+The faults stage starts when the spec check ends. It runs the five faults side by side, and each
+fault's runs one after another, so the decoder swap's three model runs (224, 211 and 234 s at tt,
+ss and ff) set its 670 s:
+
+| Fault | Bench and corners, in run order | Wall time | Path |
+|---|---|---|---|
+| pi_decoder_swap | model at tt, ss, ff | 224, 211, 234 s | 670 s |
+| dcloop_fast_tail_slip | model at tt, ss, ff (ff stops in the characterisation) | 231, 231, 89 s | 551 s |
+| pi_decoder_swap_block | pi at ss, tt, ff | 86, 89, 92 s | 267 s |
+| cdr_vote_swap | build, then the logic bench | 13, 3 s | 16 s |
+| frontend_unit_slip | frontend at ss | 7 s | 7 s |
+
+The lane transient runs with a 2 ps step limit and KLU, at 1.70, 1.58 and 1.76 CPU seconds a
+simulated bit at tt, ss and ff over 301.5 bits (1.63, 1.45 and 1.78 with doubled wire loads). On
 the circuits of an earlier study the eye moved by 0.44 mV and the margin by 0.08 ps between this
 setting and a 1 ps step with Sparse at tt (doc/lane_speed.rst). The characterisation behind the
-model takes 281 to 310 CPU seconds a corner, about 40% of it the 64-code interpolator table and
-about a third the DC-loop seeds.
+model takes 216 to 251 CPU seconds a corner, about 40% of it the 64-code interpolator table at a
+1 ps step. A 2 ps step took 52 against 88 CPU s, but on the tables of the six lane runs of
+4e20a2e it moved the code at ss with doubled wire loads from 58 to 57, so the table stays at 1 ps
+(doc/design_notes.rst, pending char_pi_share).
 
 ## Set-up and commands
 
