@@ -314,51 +314,57 @@ Figure                          +200 ppm      -200 ppm
 step_preset_ns                  1.28          1.28
 step_fast_ns                    42.24         42.24
 step_mid_ns                     202.24        202.24
-step_calibrate_ns               922.88        922.88
-step_balance_ns                 1016.32       1016.32
-step_lock_ns                    1041.92       1041.92
-step_prbs_ns                    1084.16       1125.12
-wakeup_ns                       1167.36       1208.32
-dc_error_cdr_mv                 -0.20         -0.30
-code_turns in 3 us after READY  3.73          -3.75
+step_calibrate_ns               935.68        935.68
+step_balance_ns                 1029.12       1029.12
+step_lock_ns                    1054.72       1054.72
+step_probe_ns                   1096.96       1137.92
+step_prbs_ns                    1173.76       1217.28
+wakeup_ns                       1256.96       1300.48
+probe_ns                        76.8          79.36
+dc_error_cdr_mv                 -0.71         -0.77
+code_turns in 3 us after READY  3.75          -3.73
 PRBS31 errors in those 3 us     0             0
 ==============================  ============  ============
 
 The lane run (t0 0.8 ns, 100 uApp, span 3.0 to 24.1 ns) gives code 9, eye_mv 112.6 and margin_ps
-39.2. jtol gives 1.19, 1.20 and 1.20 UIpp at 0, +200 and -200 ppm (5 MHz, 10^6 bits), and ber
-at 50 uApp gives ber_log10 = -42.3 at its worst seed (1) and -47.1 at its best (6), all with 2 mV
+39.2. jtol gives 1.19, 1.19 and 1.21 UIpp at 0, +200 and -200 ppm (5 MHz, 10^6 bits), and ber
+at 50 uApp gives ber_log10 = -42.3 at its worst seed (4) and -47.1 at its best (7), all with 2 mV
 of noise and 0.5 ps of RJ. The coldstart mode over its 128 cases (two seeds) gives
-wakeup_ns 1290.24, cdr_error_mv 4.88 and ready_error_mv 3.39, and recovers E = 100.0 uA and
-t_d = 5.00 ns from the synthetic settles.
+wakeup_ns 1422.08, cdr_error_mv 4.94, ready_error_mv 3.32 and probe_max_ns 79.36, and recovers
+E = 100.0 uA and t_d = 5.00 ns from the synthetic settles. These figures come from
+build/bin/girta_model on 50937ac, run by hand.
 
 Runs at the corners
 -------------------
 
-From the whole sign-off run on commit 78177ad, model on the tables that each bench characterised
+From the whole sign-off run on commit 6061d9a, model on the tables that each bench characterised
 at its corner from the mismatched die (seed 1), beside the transistor lane on the same die, code
-and trims:
+and trims. The wake-up, jitter tolerance and BER figures are the model bench's, the eye and
+margin the lane bench's:
 
 ================================  ==========  ==========  ==========
 Figure                            tt          ss          ff
 ================================  ==========  ==========  ==========
-noise_vrms at the postamp         4.03 mV     3.37 mV     4.34 mV
-tau_fast, tau_normal              9.9 ns,     21.8 ns,    4.6 ns,
-                                  1.05 us     1.82 us     0.72 us
+noise_vrms at the postamp         4.02 mV     3.37 mV     4.33 mV
+tau_fast, tau_mid, tau_normal     9.0 ns,     20.1 ns,    4.2 ns,
+at 100 uA                         358 ns,     583 ns,     271 ns,
+                                  1.52 us     2.36 us     1.17 us
 aperture                          5.87 ps     8.31 ps     4.20 ps
-offset_data, offset_mute          0.15,       0.18,       -0.37,
+offset_data, offset_mute          0.12,       -0.08,      -0.34,
                                   2.30 mV     2.33 mV     2.27 mV
-wakeup_ns, worst of 16 starts     477         477         477
-code found at 0 ppm               60          58          59
+wakeup_ns, worst of 2048 starts   1536        1459        1460
+probe_max_ns                      80.6        79.4        80.6
+code found at 0 ppm               61          61          61
 trims d0, d1, e0, e1              0 -7 -1 12  0 -7 -1 12  0 -7 -2 12
-eye_mv, model                     107.7       91.7        99.5
-eye_mv, transistors               105.0       89.8        96.7
-margin_ps, model                  33.4        31.4        29.1
-margin_ps, transistors            34.0        32.4        29.3
-jtol_uipp at 5 MHz (estimate)     1.09        1.16        1.05
-ber_log10 at 50 uApp (estimate)   -9.6        -9.8        -7.3
+eye_mv, model                     107.8       91.2        101.2
+eye_mv, transistors               105.1       88.9        98.0
+margin_ps, model                  35.3        33.8        33.0
+margin_ps, transistors            33.4        32.3        32.8
+jtol_uipp at 5 MHz (estimate)     1.07        1.13        0.99
+ber_log10 at 50 uApp (estimate)   -9.60       -9.53       -7.50
 ================================  ==========  ==========  ==========
 
-The trims follow the die's slicer offsets. The 2.2 mV between offset_data and offset_mute is
+The trims follow the die's slicer offsets. The 2.2 to 2.6 mV between offset_data and offset_mute is
 mostly the DC loop's OTA offset on this die, which calibration cannot see and which the BER
 estimate carries. With the NMOS-input OTA on f12afc7 it was 4 mV and the BER estimate read
 -10.2, -10.8 and -8.0. Why the estimate fell with the smaller offset was not looked into.
