@@ -398,9 +398,10 @@ Logic
 - **The code walked with no data.** With the data held constant from the lock step, the CDR's
   integral, left at 512 by the last votes in the pipeline, moved the code four times in 600
   words. A word without a vote now leaves the phase alone (case no_transitions_in_lock).
-- **Lock under swapped votes.** With the early and late votes swapped the lock detector still
-  reports lock, at the wrong phase, and only the PRBS step fails the lane. Not fixed; the logic
-  bench catches the fault through the PRBS step.
+- **Lock under swapped votes.** With the early and late votes swapped the lock detector reported
+  lock at the wrong phase, and only the PRBS step failed the lane. The vote window could not tell
+  the crossings from the eye centre. Lock is now confirmed by the phase probe, which sees the
+  votes turn the wrong way, so the fault fails LOCK (fail 3).
 
 - **One balanced window passed a loop still pulling in.** With FAST at 5 words and MID at 1,
   about 70 uA short, one window passed 130 ns into BALANCE and the lane went on to READY. BALANCE
