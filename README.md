@@ -42,8 +42,9 @@ found on the model, and the lane bench compares its eye and margin with the mode
 ## Results
 
 All figures below come from one whole sign-off run, `bash .ci/run` on a clean clone of commit
-6061d9a with ../shared beside it, CI=true and an empty HOME (2026-12-22, 8 cores). Its run folder
-was build/signoff/girta in that clone, not kept. "Transistors" means the schematic netlists of
+e721509 with ../shared beside it, CI=true and an empty HOME (2026-12-22, 8 cores). Its run folder
+was build/signoff/girta in that clone, not kept. The whole run on 6061d9a, whose code is the
+same, gave identical figures. "Transistors" means the schematic netlists of
 every block on the kit's models, with estimated wire loads and junction areas. There is no
 layout, and no figure comes from an extracted layout. "Model" means the link model on tables that
 the same bench characterised at that corner. The transistor lane at every corner, with nominal and
@@ -128,8 +129,8 @@ design items found on the way.
 
 ## Run time
 
-The whole CI run on 6061d9a took 1899 s, 31.7 minutes, on 8 cores (spec check 1176 s, faults
-670 s, build, packages and unit tests about 58 s). That is under the 50 minutes that we hold it
+The whole CI run on e721509 took 1912 s, 31.9 minutes, on 8 cores (spec check 1176 s, faults
+679 s, build, packages and unit tests about 57 s), and the one on 6061d9a 1899 s (faults 670 s). That is under the 50 minutes that we hold it
 to and the 120-minute limit, and 1.7 minutes over the 30 minutes that the specification aims at
 (pending, ci_run_time). The run on 4e20a2e took 1812 s. Since then the slicer bench takes each
 offset after a one and after a zero (425 to 448 s a run against 162 to 178 s), and its runs,
@@ -137,8 +138,8 @@ which start when the first lane, model and dcloop runs free their slots, now end
 last lane. Jitter tolerance at three ppm took 9 to 15 s of each model run, and the BER over ten
 seeds 0.3 s.
 
-The floor is one lane run plus the faults stage, 891 + 670 s, with about 60 s of build and unit
-tests. Each bench's wall time in the run on 6061d9a, from its command log's creation to its last
+The floor is one lane run plus the faults stage, 891 + 670 s in the run on 6061d9a, with about
+60 s of build and unit tests. Each bench's wall time in that run, from its command log's creation to its last
 file, added over its runs:
 
 | Bench | Runs | Wall time, each | Share of the added time |
