@@ -123,6 +123,16 @@ struct StepErrors {
     double ready = 0.0;
 };
 
+// The code and the four signed trims, d0 d1 e0 e1
+void print_code_and_trims(int code, const std::array<int, 4>& trim)
+{
+    print("code", code);
+    print("trim_d0", trim[0]);
+    print("trim_d1", trim[1]);
+    print("trim_e0", trim[2]);
+    print("trim_e1", trim[3]);
+}
+
 // Prints a wake's figures and returns its DC errors at the CDR, PRBS and READY steps
 StepErrors print_wake(const WakeResult& result, double noise, double rj)
 {
@@ -139,10 +149,9 @@ StepErrors print_wake(const WakeResult& result, double noise, double rj)
                 return result.entry.at(state) < 0.0 ? result.stop_error : result.entry_error.at(state);
         throw std::logic_error(std::string("no wake-up step named ") + step);
     };
-    // From the last probe's first edge step to PRBS, so a failed probe counts only in the step times
-    const double prbs = result.entry[7];
+    // The last probe alone, so a failed probe counts only in the step times
     print("step_probe_ns", result.probe < 0.0 ? -1.0 : result.probe * 1e9);
-    print("probe_ns", result.probe < 0.0 || prbs < result.probe ? -1.0 : (prbs - result.probe) * 1e9);
+    print("probe_ns", result.probe_time() < 0.0 ? -1.0 : result.probe_time() * 1e9);
     print("probes", double(result.probes));
 
     const StepErrors errors{error_at("step_lock_ns"), error_at("step_prbs_ns"), error_at("step_ready_ns")};
@@ -150,11 +159,7 @@ StepErrors print_wake(const WakeResult& result, double noise, double rj)
     print("dc_error_prbs_mv", errors.prbs * 1e3);
     print("dc_error_ready_mv", errors.ready * 1e3);
 
-    print("code", result.code);
-    print("trim_d0", result.trim[0]);
-    print("trim_d1", result.trim[1]);
-    print("trim_e0", result.trim[2]);
-    print("trim_e1", result.trim[3]);
+    print_code_and_trims(result.code, result.trim);
     print("fail", result.fail);
     print("noise_mv", noise * 1e3);
     print("rj_ps", rj * 1e12);
@@ -413,7 +418,7 @@ int cold_starts(const Options& options)
                     if (result.ready && result.probe < 0.0)
                         throw std::runtime_error("case " + std::to_string(count) + " reached READY without a lock probe");
                     if (result.ready)
-                        probe.offer(result.entry[7] - result.probe, start);
+                        probe.offer(result.probe_time(), start);
                     not_ready += result.ready ? 0 : 1;
                     ++count;
                 }
@@ -502,11 +507,7 @@ int lane(const Options& options)
     const measure::TimingMargin margin = measure::timing_margin(
         measure::crossings(time, value, 0.0, measure::Slope::either, instants.front(), instants.back()), instants);
 
-    print("code", result.code);
-    print("trim_d0", result.trim[0]);
-    print("trim_d1", result.trim[1]);
-    print("trim_e0", result.trim[2]);
-    print("trim_e1", result.trim[3]);
+    print_code_and_trims(result.code, result.trim);
     print("eye_mv", std::max(0.0, eye.height) * 1e3);
     print("margin_ps", margin.margin * 1e12);
     print("wakeup_ns", result.wakeup * 1e9);
@@ -795,11 +796,7 @@ int ber(const Options& options)
     print("pp_ua", options.number("pp", 50e-6) * 1e6);
     print("mean_ua", options.number("mean", 100e-6) * 1e6);
     print("eye_mv", worst.eye * 1e3);
-    print("code", worst.code);
-    print("trim_d0", worst.trim[0]);
-    print("trim_d1", worst.trim[1]);
-    print("trim_e0", worst.trim[2]);
-    print("trim_e1", worst.trim[3]);
+    print_code_and_trims(worst.code, worst.trim);
     print("noise_mv", setup.tables.noise_vrms * (rx.noise ? 1.0 : 0.0) * 1e3);
     print("rj_ps", options.number("rj-ps", default_rj * 1e12));
     print("dc_seed", rx.dc_seed);

@@ -10,8 +10,7 @@ namespace {
 
 constexpr int reset_cycles = 8;
 constexpr int settle_cycles = 16;
-constexpr int probe_config = 0x18;
-constexpr int probe_offset_reset = 8;  // PROBE_CONFIG[3:0]
+constexpr int probe_config = 0x18;  // offset in [3:0]
 
 }  // namespace
 
@@ -117,27 +116,32 @@ WakeResult Session::wake(int control, const std::vector<std::pair<int, int>>& wr
         step();
 
     // REGISTERS, THEN START
-    // The watches allow the probe the offset that the writes leave in PROBE_CONFIG.
-    int probe_limit = probe_offset_reset;
-    for (const auto& write : writes) {
+    for (const auto& write : writes)
         logic_.write(write.first, write.second);
-        if (write.first == probe_config)
-            probe_limit = write.second & 15;
-    }
     logic_.write(0x00, control);
     while (!logic_.idle())
         step();
     result.start = time();
-    watch_.probe_limit = probe_limit;
-    hold_watch_.probe_limit = probe_limit;
+    watch_.probe_limit = 0;
+    hold_watch_.probe_limit = 0;
     watch_.clear();
     last_probe_ = -1.0;
+
+    // The watches allow the probe the offset held in PROBE_CONFIG. It is read after the start, so
+    // that the read does not move the start, and lands long before LOCK.
+    logic_.read(probe_config);
+    bool limit_read = false;
 
     // RUN
     int state = logic_.outputs().state;
     result.entry.at(static_cast<std::size_t>(state)) = 0.0;
     while (time() - result.start < limit) {
         step();
+        if (!limit_read && logic_.read_ready()) {
+            watch_.probe_limit = logic_.last_read() & 15;
+            hold_watch_.probe_limit = watch_.probe_limit;
+            limit_read = true;
+        }
         const LogicOutputs& out = logic_.outputs();
         if (out.state != state) {
             state = out.state;
@@ -160,7 +164,10 @@ WakeResult Session::wake(int control, const std::vector<std::pair<int, int>>& wr
 
     result.stop_error = link_.dc_error();
 
-    // The logic's own count, read back through the register port
+    // The logic's own count, read back through the register port once the PROBE_CONFIG read is
+    // done, which only a wake of a few words can leave pending
+    while (!logic_.idle())
+        step();
     logic_.read(0x16);
     while (!logic_.read_ready())
         step();

@@ -150,6 +150,9 @@ struct WakeResult {
     double probe = -1.0;          // s from start to the last lock probe's first edge step, -1 for none
     long probes = 0;
     int wake_words = 0;           // the logic's own WAKE_WORDS
+
+    // s from the last probe's first edge step to the entry to PRBS (state 7), -1 for none
+    double probe_time() const { return probe < 0.0 || entry[7] < probe ? -1.0 : entry[7] - probe; }
 };
 
 // Link and logic stepped together, one clk_hs cycle at a time

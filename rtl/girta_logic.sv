@@ -26,7 +26,6 @@ module girta_logic (
     output logic        clk_word
 );
 
-  localparam logic [3:0] LOCK  = 4'd6;
   localparam logic [3:0] READY = 4'd8;
 
   logic               word_phase;
@@ -89,6 +88,8 @@ module girta_logic (
   logic [15:0]        wake_words;
   logic               locked;
   logic               lock_lost;
+  logic               lock_probe;
+  logic               lock_watch;
   logic               hold_votes;
   logic signed [4:0]  edge_target;
   logic signed [4:0]  edge_offset;
@@ -144,7 +145,7 @@ module girta_logic (
       .prbs7_clean, .prbs31_clean, .state, .fail,
       .dc_preset(sequence_preset), .dc_fast(sequence_fast), .dc_mid(sequence_mid),
       .mute(sequence_mute),
-      .cal_start, .cdr_enable, .sequence_start, .prbs_pass, .wake_words
+      .cal_start, .cdr_enable, .lock_probe, .lock_watch, .sequence_start, .prbs_pass, .wake_words
   );
 
   girta_calibration calibration (
@@ -167,8 +168,8 @@ module girta_logic (
   );
 
   girta_lock_detector lock_detector (
-      .clk_word, .reset_n, .enable(cdr_enable), .probe_enable(state == LOCK && fail == 3'd0),
-      .watch_enable(state == READY && fail == 3'd0), .early_count, .late_count, .disagree_count,
+      .clk_word, .reset_n, .enable(cdr_enable), .probe_enable(lock_probe),
+      .watch_enable(lock_watch), .early_count, .late_count, .disagree_count,
       .window_words(lock_window), .threshold(lock_threshold), .probe_offset, .probe_fraction,
       .probe_window, .loss_windows, .edge_offset, .edge_target, .hold_votes, .locked, .lock_lost,
       .probe_step, .probe_passed, .probe_count, .up_early, .up_late, .down_early, .down_late

@@ -29,6 +29,8 @@ module girta_sequencer (
     output logic        mute,
     output logic        cal_start,
     output logic        cdr_enable,
+    output logic        lock_probe,     // LOCK, no failure
+    output logic        lock_watch,     // READY, no failure
     output logic        sequence_start,
     output logic        prbs_pass,
     output logic [15:0] wake_words
@@ -81,6 +83,8 @@ module girta_sequencer (
   endfunction
 
   assign sequence_start = start && !start_last;
+  assign lock_probe     = state == LOCK && fail == FAIL_NONE;
+  assign lock_watch     = state == READY && fail == FAIL_NONE;
   assign prbs_clean     = prbs7_select ? prbs7_clean : prbs31_clean;
   assign prbs_pass      = prbs_run >= ((prbs_words == 16'd0) ? 16'd1 : prbs_words);
 

@@ -146,17 +146,12 @@ int evaluate(const Options& options)
     const double energy = measure::energy_per_bit_pj(wave.time, measure::supply_current(wave, lane_supplies), vdd,
                                                      start, stop, alignment.bits);
 
-    // The clock sources' supplies are a figure of their own, so none may also be a lane supply.
+    // The clock sources' supplies are a figure of their own, so none may also be a lane supply,
+    // which the sum of both lists refuses as a name given twice.
     double clock_energy = 0.0;
     if (options.has("clock-supply")) {
         const std::string clock_supplies = options.text("clock-supply");
-        std::istringstream clock_names(clock_supplies);
-        for (std::string name; clock_names >> name;) {
-            std::istringstream lane_names(lane_supplies);
-            for (std::string lane; lane_names >> lane;)
-                if (lane == name)
-                    throw std::runtime_error(name + " is named in both --supply and --clock-supply");
-        }
+        measure::supply_current(wave, lane_supplies + " " + clock_supplies);
         clock_energy = measure::energy_per_bit_pj(wave.time, measure::supply_current(wave, clock_supplies), vdd,
                                                   start, stop, alignment.bits);
     }
