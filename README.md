@@ -41,10 +41,10 @@ found on the model, and the lane bench compares its eye and margin with the mode
 
 ## Results
 
-All figures below come from one whole sign-off run, `bash .ci/run` on a clean clone of commit
-e721509 with ../shared beside it, CI=true and an empty HOME (2026-12-22, 8 cores). Its run folder
-was build/signoff/girta in that clone, not kept. The whole run on 6061d9a, whose code is the
-same, gave identical figures. "Transistors" means the schematic netlists of
+All figures below come from one whole sign-off run, `bash .ci/run` on a fresh clone of commit
+5951721 with ../shared beside it and an empty HOME (2026-12-22, 8 cores). Its run folder was
+build/signoff/girta in that clone, not kept. The whole runs on 6061d9a and e721509 gave identical
+figures. "Transistors" means the schematic netlists of
 every block on the kit's models, with estimated wire loads and junction areas. There is no
 layout, and no figure comes from an extracted layout. "Model" means the link model on tables that
 the same bench characterised at that corner. The transistor lane at every corner, with nominal and
@@ -129,46 +129,50 @@ design items found on the way.
 
 ## Run time
 
-The whole CI run on e721509 took 1912 s, 31.9 minutes, on 8 cores (spec check 1176 s, faults
-679 s, build, packages and unit tests about 57 s), and the one on 6061d9a 1899 s (faults 670 s). That is under the 50 minutes that we hold it
-to and the 120-minute limit, and 1.7 minutes over the 30 minutes that the specification aims at
-(pending, ci_run_time). The run on 4e20a2e took 1812 s. Since then the slicer bench takes each
-offset after a one and after a zero (425 to 448 s a run against 162 to 178 s), and its runs,
-which start when the first lane, model and dcloop runs free their slots, now end 285 s after the
-last lane. Jitter tolerance at three ppm took 9 to 15 s of each model run, and the BER over ten
-seeds 0.3 s.
+The whole CI run on 5951721 took 2418 s, 40.3 minutes, on 8 cores (spec check 1480 s, faults
+878 s, build, packages and unit tests about 60 s). That is under the 50 minutes that we hold it
+to and the 120-minute limit, and 10.3 minutes over the 30 minutes that the specification aims at
+(pending, ci_run_time). The host ran slower during that run than during the two before it, with
+the same work and identical figures: the lane took 1.93 to 2.35 CPU seconds a simulated bit
+against 1.45 to 1.78, and the decoder swap's model runs 282 to 297 s against 211 to 234 s. The
+runs on 6061d9a and e721509 took 1899 and 1912 s (spec check 1176 s, faults 670 and 679 s).
+Against the run on 4e20a2e (1812 s) the slicer bench now takes each offset after a one and after
+a zero, and its runs, which start when the first lane, model and dcloop runs free their slots,
+end after the last lane (285 s after it on 6061d9a, 350 s on 5951721). Jitter tolerance at three
+ppm takes 10 to 18 s of each model run, and the BER over ten seeds 0.3 s.
 
-The floor is one lane run plus the faults stage, 891 + 670 s in the run on 6061d9a, with about
-60 s of build and unit tests. Each bench's wall time in that run, from its command log's creation to its last
-file, added over its runs:
+The floor is one lane run plus the faults stage, 1130 + 878 s on 5951721 and 891 + 670 s on
+6061d9a, with about 60 s of build and unit tests. Each bench's wall time in the run on 5951721,
+from its command log's creation to its last file, added over its runs:
 
 | Bench | Runs | Wall time, each | Share of the added time |
 |---|---|---|---|
-| lane (mismatched netlist, characterisation, model and transistor lane) | 6 | 742 to 891 s | 59% |
-| slicer (32 seeds, previous decision both ways) | 3 | 425 to 448 s | 16% |
-| model (characterisation, 2048 cold starts, jitter tolerance at three ppm, BER over ten seeds) | 3 | 222 to 298 s | 9% |
-| pi | 6 | 105 to 131 s | 8% |
-| dcloop | 6 | 41 to 73 s | 4% |
-| dcseeds (32 seeds and the worst seed's wake-up) | 3 | 89 to 96 s | 3% |
-| frontend, channel, logic | 6 | 0 to 12 s | under 1% |
+| lane (mismatched netlist, characterisation, model and transistor lane) | 6 | 930 to 1130 s | 59% |
+| slicer (32 seeds, previous decision both ways) | 3 | 550 to 584 s | 16% |
+| model (characterisation, 2048 cold starts, jitter tolerance at three ppm, BER over ten seeds) | 3 | 267 to 393 s | 9% |
+| pi | 6 | 145 to 176 s | 9% |
+| dcseeds (32 seeds and the worst seed's wake-up) | 3 | 113 to 130 s | 3% |
+| dcloop | 6 | 44 to 80 s | 3% |
+| frontend, channel, logic | 6 | 0 to 20 s | under 1% |
 
 The faults stage starts when the spec check ends. It runs the five faults side by side, and each
-fault's runs one after another, so the decoder swap's three model runs (224, 211 and 234 s at tt,
-ss and ff) set its 670 s:
+fault's runs one after another, so the decoder swap's three model runs (295, 282 and 297 s at tt,
+ss and ff) set its 878 s:
 
 | Fault | Bench and corners, in run order | Wall time | Path |
 |---|---|---|---|
-| pi_decoder_swap | model at tt, ss, ff | 224, 211, 234 s | 670 s |
-| dcloop_fast_tail_slip | model at tt, ss, ff (ff stops in the characterisation) | 231, 231, 89 s | 551 s |
-| pi_decoder_swap_block | pi at ss, tt, ff | 86, 89, 92 s | 267 s |
-| cdr_vote_swap | build, then the logic bench | 13, 3 s | 16 s |
-| frontend_unit_slip | frontend at ss | 7 s | 7 s |
+| pi_decoder_swap | model at tt, ss, ff | 295, 282, 297 s | 875 s |
+| dcloop_fast_tail_slip | model at tt, ss, ff (ff stops in the characterisation) | 301, 325, 109 s | 735 s |
+| pi_decoder_swap_block | pi at tt, ss, ff | 115, 130, 134 s | 379 s |
+| cdr_vote_swap | build, then the logic bench | 17, 5 s | 22 s |
+| frontend_unit_slip | frontend at ss | 9 s | 9 s |
 
 The lane transient runs with a 2 ps step limit and KLU, at 1.70, 1.58 and 1.76 CPU seconds a
-simulated bit at tt, ss and ff over 301.5 bits (1.63, 1.45 and 1.78 with doubled wire loads). On
+simulated bit at tt, ss and ff over 301.5 bits on 6061d9a (1.63, 1.45 and 1.78 with doubled wire
+loads), and 2.30, 2.13 and 2.34 on 5951721. On
 the circuits of an earlier study the eye moved by 0.44 mV and the margin by 0.08 ps between this
 setting and a 1 ps step with Sparse at tt (doc/lane_speed.rst). The characterisation behind the
-model takes 216 to 251 CPU seconds a corner, about 40% of it the 64-code interpolator table at a
+model takes 216 to 251 CPU seconds a corner on 6061d9a (255 to 331 on 5951721), about 40% of it the 64-code interpolator table at a
 1 ps step. A 2 ps step took 52 against 88 CPU s, but on the tables of the six lane runs of
 4e20a2e it moved the code at ss with doubled wire loads from 58 to 57, so the table stays at 1 ps
 (doc/design_notes.rst, pending char_pi_share).
