@@ -2,6 +2,7 @@
 
 #include <cctype>
 #include <cmath>
+#include <functional>
 #include <map>
 #include <sstream>
 #include <stdexcept>
@@ -150,8 +151,14 @@ std::string apply_mismatch(const std::string& netlist, std::uint64_t seed, doubl
         if (!bodies.count(cell.cell))
             throw std::runtime_error("cell " + cell.cell + " is not in the netlist");
 
-    // One copy of a body with delvtrand on each FinFET
-    auto mismatched = [&](const std::string& cell, const std::string& name) {
+    // One copy of a body with delvtrand on each FinFET, keyed by the instance path. An instance
+    // of a subcircuit defined in the netlist gets its own mismatched copy, named after the path,
+    // since one shared definition would give every instance the same draws.
+    std::string nested;
+    std::function<std::string(const std::string&, const std::string&, const std::string&, int)> mismatched;
+    mismatched = [&](const std::string& cell, const std::string& name, const std::string& path, int depth) {
+        if (depth > 8)
+            throw std::runtime_error("subcircuits nest more than 8 deep under " + path);
         const auto [from, to] = bodies.at(cell);
         std::string out;
         for (std::size_t k = from; k <= to; ++k) {
@@ -164,7 +171,7 @@ std::string apply_mismatch(const std::string& netlist, std::uint64_t seed, doubl
             } else if (k == to) {
                 line = ".ends " + name;
             } else if (!w.empty() && (w[0][0] == 'N' || w[0][0] == 'n')) {
-                const std::string where = name + "." + lower(w[0]);
+                const std::string where = path + "." + lower(w[0]);
                 const int fins = fins_of(line, where);
                 const double shift = sigma / std::sqrt(static_cast<double>(fins)) * fixed_gaussian(seed, where);
                 char value[40];
@@ -175,6 +182,26 @@ std::string apply_mismatch(const std::string& netlist, std::uint64_t seed, doubl
                 else
                     line.insert(comment, std::string(value).substr(1) + " ");
                 devices.push_back({name, lower(w[0]), fins, shift});
+            } else if (!w.empty() && (w[0][0] == 'X' || w[0][0] == 'x')) {
+                const std::string where = path + "." + lower(w[0]);
+                const auto comment = line.find('$');
+                const auto x = words(line.substr(0, comment));
+                std::size_t at = x.size();
+                while (at > 1 && (x[at - 1].find('=') != std::string::npos || lower(x[at - 1]) == "params:"))
+                    --at;
+                if (at < 3)
+                    throw std::runtime_error(where + " names no subcircuit");
+                const std::string child = lower(x[at - 1]);
+                if (!bodies.count(child))
+                    throw std::runtime_error(where + " uses subcircuit " + child + ", which is not in the netlist");
+                const std::string copy = name + "__" + lower(x[0]);
+                nested += mismatched(child, copy, where, depth + 1);
+                std::string rebuilt;
+                for (std::size_t i = 0; i < x.size(); ++i)
+                    rebuilt += (i ? " " : "") + (i == at - 1 ? copy : x[i]);
+                if (comment != std::string::npos)
+                    rebuilt += " " + line.substr(comment);
+                line = rebuilt;
             }
             out += line + "\n";
         }
@@ -187,7 +214,7 @@ std::string apply_mismatch(const std::string& netlist, std::uint64_t seed, doubl
         for (const auto& [name, range] : bodies) {
             if (k != range.first || !wanted.count(name) || !wanted.at(name)->copies.empty())
                 continue;
-            out += mismatched(name, name);
+            out += mismatched(name, name, name, 0);
             k = range.second;
             replaced = true;
             break;
@@ -197,8 +224,8 @@ std::string apply_mismatch(const std::string& netlist, std::uint64_t seed, doubl
     }
     for (const auto& cell : cells)
         for (const auto& copy : cell.copies)
-            out += mismatched(cell.cell, copy);
-    return out;
+            out += mismatched(cell.cell, copy, copy, 0);
+    return out + nested;
 }
 
 }  // namespace measure

@@ -27,8 +27,11 @@ struct MismatchDevice {
 std::vector<MismatchCell> parse_mismatch_cells(const std::string& text);
 
 // The netlist with delvtrand on every FinFET of the named cells: sigma / sqrt(nfin) times a
-// fixed draw keyed by seed, subcircuit and device. Copies follow the netlist's last line.
-// Throws on a missing cell, a FinFET without a whole nfin, or one that already has delvtrand.
+// fixed draw keyed by seed, subcircuit and device. An instance inside a named cell of a
+// subcircuit that the netlist defines gets its own mismatched copy, CELL__XNAME, keyed by the
+// instance path (cell.xname.device). Copies follow the netlist's last line. Throws on a missing
+// cell, an instance of a subcircuit the netlist lacks, a FinFET without a whole nfin, or one
+// that already has delvtrand.
 std::string apply_mismatch(const std::string& netlist, std::uint64_t seed, double sigma,
                            const std::vector<MismatchCell>& cells, std::vector<MismatchDevice>& devices);
 

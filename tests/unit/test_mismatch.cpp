@@ -68,8 +68,40 @@ int main()
     check("sigma_four_fins", std::fabs(std::sqrt(four / n4) / 0.0075 - 1) < 0.06);
     check("sigma_one_fin", std::fabs(std::sqrt(one / n1) / 0.015 - 1) < 0.06);
 
-    // BAD INPUTS
     std::vector<measure::MismatchDevice> none;
+
+    // NESTED SUBCIRCUITS
+    // Two instances of one stack inside a mismatched cell, one of them nesting a pair
+    const char* stacked = ".subckt pair d g s\n"
+                          "N1 d g m s nmos_lvt nfin=4\n"
+                          "N2 m g s s nmos_lvt nfin=1\n"
+                          ".ends pair\n"
+                          ".subckt stack d g s\n"
+                          "Xp d g m pair\n"
+                          "N3 m g s s nmos_lvt nfin=9\n"
+                          ".ends stack\n"
+                          ".subckt loop a b vss\n"
+                          "Xla a a vss stack $ diode\n"
+                          "Xlb b a vss stack m=1\n"
+                          "N4 a b vss vss nmos_lvt nfin=16\n"
+                          ".ends loop\n";
+    std::vector<measure::MismatchDevice> tree;
+    const auto nest = measure::apply_mismatch(stacked, 11, 0.015, measure::parse_mismatch_cells("loop"), tree);
+    check("nested_count", tree.size() == 7);
+    check("nested_top_key", unit::near(shift_of(tree, "loop", "n4"), 0.015 / 4 * measure::fixed_gaussian(11, "loop.n4"), 1e-15));
+    check("nested_path_key", unit::near(shift_of(tree, "loop__xla", "n3"), 0.015 / 3 * measure::fixed_gaussian(11, "loop.xla.n3"), 1e-15));
+    check("nested_two_deep", unit::near(shift_of(tree, "loop__xlb__xp", "n1"), 0.015 / 2 * measure::fixed_gaussian(11, "loop.xlb.xp.n1"), 1e-15));
+    check("nested_instances_differ", shift_of(tree, "loop__xla", "n3") != shift_of(tree, "loop__xlb", "n3"));
+    check("nested_line_renamed", nest.find("Xla a a vss loop__xla $ diode\n") != std::string::npos);
+    check("nested_params_kept", nest.find("Xlb b a vss loop__xlb m=1\n") != std::string::npos);
+    check("nested_copy_written", nest.find(".subckt loop__xlb__xp d g s\n") != std::string::npos && nest.find(".ends loop__xla\n") != std::string::npos);
+    check("nested_inner_renamed", nest.find("Xp d g m loop__xla__xp\n") != std::string::npos);
+    check("nested_original_kept", nest.find(".subckt stack d g s\nXp d g m pair\nN3 m g s s nmos_lvt nfin=9\n.ends stack\n") != std::string::npos);
+    check("nested_undefined", unit::throws_with([&] { measure::apply_mismatch(".subckt x a\nX1 a a nokit\n.ends\n", 1, 0.015, measure::parse_mismatch_cells("x"), none); }, "not in the netlist"));
+    check("nested_no_name", unit::throws_with([&] { measure::apply_mismatch(".subckt x a\nX1 a\n.ends\n", 1, 0.015, measure::parse_mismatch_cells("x"), none); }, "names no subcircuit"));
+    check("nested_loop", unit::throws_with([&] { measure::apply_mismatch(".subckt x a\nX1 a x\n.ends\n", 1, 0.015, measure::parse_mismatch_cells("x"), none); }, "nest more than"));
+
+    // BAD INPUTS
     check("missing_cell", unit::throws_with([&] { measure::apply_mismatch(cell, 1, 0.015, measure::parse_mismatch_cells("nokit"), none); }, "not in the netlist"));
     check("no_nfin", unit::throws_with([&] { measure::apply_mismatch(".subckt x a\nN1 a a a a nmos_lvt\n.ends\n", 1, 0.015, measure::parse_mismatch_cells("x"), none); }, "no nfin"));
     check("garbled_nfin", unit::throws_with([&] { measure::apply_mismatch(".subckt x a\nN1 a a a a nmos_lvt nfin=4x\n.ends\n", 1, 0.015, measure::parse_mismatch_cells("x"), none); }, "whole nfin"));
