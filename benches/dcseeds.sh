@@ -26,6 +26,60 @@ lowest() {
         END { if (bad || !n) exit 1; print seed, kept }'
 }
 
+# Mean and sample sigma, from two rows or more: stdin rows "seed value"
+mean_sigma() {
+    awk -v number="$NUMBER" '
+        NF != 2 || $1 !~ /^[1-9][0-9]*$/ || $2 !~ number { print "dcseeds: garbled row " $0 > "/dev/stderr"; bad = 1; exit }
+        { x[++n] = $2; sum += $2 }
+        END {
+            if (bad) exit 1
+            if (n < 2) { print "dcseeds: " n + 0 " rows, too few for a sigma" > "/dev/stderr"; exit 1 }
+            mean = sum / n
+            for (k = 1; k <= n; k++) squares += (x[k] - mean) ^ 2
+            printf "%.9e %.9e\n", mean, sqrt(squares / (n - 1)) }'
+}
+
+# A level in sigmas, signed: level sigma
+in_sigma() {
+    [[ $1 =~ $NUMBER && $2 =~ $NUMBER ]] || { echo "dcseeds: no margin from '$1' over '$2'" >&2; return 1; }
+    awk -v level="$1" -v sigma="$2" 'BEGIN {
+        if (sigma <= 0) { print "dcseeds: sigma " sigma " is not positive" > "/dev/stderr"; exit 1 }
+        printf "%.2f\n", level / sigma }'
+}
+
+# Sink at 0 uA over the seeds, with the nominal die's against their sigma: nominal sink in A,
+# stdin rows "seed sink" in A
+sink_figures() {
+    local nominal=$1 rows spread low margin nominal_margin
+    rows=$(cat)
+    spread=$(mean_sigma <<< "$rows") || return 1
+    low=$(lowest <<< "$rows") || return 1
+    margin=$(in_sigma "${spread% *}" "${spread#* }") || return 1
+    nominal_margin=$(in_sigma "$nominal" "${spread#* }") || return 1
+    awk '{ printf "seed_%s_sink_0ua_ua = %.3f\n", $1, $2 * 1e6 }' <<< "$rows"
+    awk -v m="${spread% *}" -v s="${spread#* }" -v l="${low#* }" -v n="$nominal" 'BEGIN {
+        printf "sink_0ua_mean_ua = %.3f\nsink_0ua_sigma_ua = %.3f\n", m * 1e6, s * 1e6
+        printf "sink_0ua_lowest_ua = %.3f\nsink_0ua_nominal_ua = %.3f\n", l * 1e6, n * 1e6 }'
+    echo "sink_0ua_lowest_seed = ${low% *}"
+    awk '$2 < 1e-6 { n++ } END { print "sink_cutoff_seeds = " n + 0 }' <<< "$rows"
+    echo "sink_0ua_margin_sigma = $margin"
+    echo "sink_0ua_nominal_margin_sigma = $nominal_margin"
+}
+
+# Mid mode's balance less normal mode's over the seeds at one current: current, stdin rows
+# "seed step" in mV
+mid_less_normal_figures() {
+    local current=$1 rows spread worst
+    [[ $current == 100ua || $current == 1ma ]] || { echo "dcseeds: no current $current" >&2; return 1; }
+    rows=$(cat)
+    spread=$(mean_sigma <<< "$rows") || return 1
+    worst=$(worst_abs <<< "$rows") || return 1
+    awk -v m="${spread% *}" -v s="${spread#* }" -v w="${worst#* }" -v name="mid_less_normal_$current" 'BEGIN {
+        printf "%s_mean_mv = %.3f\n%s_sigma_mv = %.3f\n", name, m, name, s
+        printf "%s_worst_mv = %.3f\n%s_worst_signed_mv = %.3f\n", name, w < 0 ? -w : w, name, w }'
+    echo "mid_less_normal_${current}_worst_seed = ${worst% *}"
+}
+
 # A column of a wrdata file interpolated at a time inside the run: file column time
 sample_at() {
     local file=$1 column=$2 at=$3
@@ -46,7 +100,7 @@ sample_at() {
 
 # SELF-TEST
 self_test() {
-    local dir status=0
+    local dir spread status=0
     dir=$(mktemp -d)
     trap 'rm -rf "$dir"' RETURN
 
@@ -62,6 +116,61 @@ self_test() {
     check lowest_first "$(same "$(printf '2 0.5e-6\n1 12.5e-6\n' | lowest)" "2 0.5e-6")"
     check lowest_negative "$(same "$(printf '1 -1e-9\n2 3e-6\n' | lowest)" "1 -1e-9")"
     check lowest_garbled "$(fails lowest <<< $'1 3e-6\n2 x')"
+
+    # 6, 10 and 14: mean 10, sample sigma 4 (3.27 over n)
+    spread=$(printf '1 6e-6\n2 10e-6\n3 14e-6\n' | mean_sigma)
+    check spread_mean "$(near "${spread% *}" 10e-6 1e-12)"
+    check spread_sigma "$(near "${spread#* }" 4e-6 1e-12)"
+    spread=$(printf '3 -6\n1 -14\n2 -10\n' | mean_sigma)
+    check spread_negative_mean "$(near "${spread% *}" -10 1e-9)"
+    check spread_negative_sigma "$(near "${spread#* }" 4 1e-9)"
+    check spread_garbled "$(fails mean_sigma <<< $'1 6\n2 1x0')"
+    check spread_bad_seed "$(fails mean_sigma <<< $'1 6\n2.5 3')"
+    check spread_one_row "$(fails mean_sigma <<< '1 6')"
+    check spread_empty "$(fails mean_sigma < /dev/null)"
+
+    check margin_known "$(same "$(in_sigma 10.8e-6 3.6e-6)" 3.00)"
+    check margin_negative "$(same "$(in_sigma -6 2)" -3.00)"
+    check margin_zero_sigma "$(fails in_sigma 5 0)"
+    check margin_negative_sigma "$(fails in_sigma 5 -2)"
+    check margin_garbled "$(fails in_sigma 5x 2)"
+    check margin_no_sigma "$(fails in_sigma 5 '')"
+
+    # 0.5, 4.5, 4.5 and 4.5 uA: mean 3.5, sigma 2 (1.73 over n), nominal 7 uA
+    printf '1 0.5e-6\n2 4.5e-6\n3 4.5e-6\n4 4.5e-6\n' | sink_figures 7e-6 > "$dir/sink.txt"
+    check sink_seed "$(same "$(value seed_1_sink_0ua_ua "$dir/sink.txt")" 0.500)"
+    check sink_mean "$(same "$(value sink_0ua_mean_ua "$dir/sink.txt")" 3.500)"
+    check sink_sigma "$(same "$(value sink_0ua_sigma_ua "$dir/sink.txt")" 2.000)"
+    check sink_margin "$(same "$(value sink_0ua_margin_sigma "$dir/sink.txt")" 1.75)"
+    check sink_nominal "$(same "$(value sink_0ua_nominal_ua "$dir/sink.txt")" 7.000)"
+    check sink_nominal_margin "$(same "$(value sink_0ua_nominal_margin_sigma "$dir/sink.txt")" 3.50)"
+    check sink_lowest_first "$(same "$(value sink_0ua_lowest_seed "$dir/sink.txt")" 1)"
+    check sink_lowest_value "$(same "$(value sink_0ua_lowest_ua "$dir/sink.txt")" 0.500)"
+    printf '1 4.5e-6\n2 4.5e-6\n3 4.5e-6\n4 0.5e-6\n' | sink_figures 7e-6 > "$dir/sink.txt"
+    check sink_lowest_last "$(same "$(value sink_0ua_lowest_seed "$dir/sink.txt")" 4)"
+    check sink_one_cutoff "$(same "$(value sink_cutoff_seeds "$dir/sink.txt")" 1)"
+    printf '1 0.9e-6\n2 1.0e-6\n3 1.1e-6\n4 -0.2e-6\n' | sink_figures 7e-6 > "$dir/sink.txt"
+    check sink_cutoff_edge "$(same "$(value sink_cutoff_seeds "$dir/sink.txt")" 2)"
+    check sink_negative "$(same "$(value seed_4_sink_0ua_ua "$dir/sink.txt")" -0.200)"
+    check sink_garbled_nominal "$(fails sink_figures 7e-x6 <<< $'1 1e-6\n2 2e-6')"
+    check sink_no_nominal "$(fails sink_figures '' <<< $'1 1e-6\n2 2e-6')"
+    check sink_garbled_row "$(fails sink_figures 7e-6 <<< $'1 1e-6\n2 2e-6 3')"
+    check sink_one_seed "$(fails sink_figures 7e-6 <<< '1 1e-6')"
+
+    # -3.5, 0.5, 0.5 and 0.5 mV: mean -0.5, sigma 2, worst -3.5 on seed 1; then negated and last
+    printf '1 -3.5\n2 0.5\n3 0.5\n4 0.5\n' | mid_less_normal_figures 100ua > "$dir/mid.txt"
+    check mid_mean "$(same "$(value mid_less_normal_100ua_mean_mv "$dir/mid.txt")" -0.500)"
+    check mid_sigma "$(same "$(value mid_less_normal_100ua_sigma_mv "$dir/mid.txt")" 2.000)"
+    check mid_worst "$(same "$(value mid_less_normal_100ua_worst_mv "$dir/mid.txt")" 3.500)"
+    check mid_worst_signed "$(same "$(value mid_less_normal_100ua_worst_signed_mv "$dir/mid.txt")" -3.500)"
+    check mid_worst_first "$(same "$(value mid_less_normal_100ua_worst_seed "$dir/mid.txt")" 1)"
+    printf '1 -0.5\n2 -0.5\n3 -0.5\n4 3.5\n' | mid_less_normal_figures 1ma > "$dir/mid.txt"
+    check mid_mean_positive "$(same "$(value mid_less_normal_1ma_mean_mv "$dir/mid.txt")" 0.500)"
+    check mid_worst_positive "$(same "$(value mid_less_normal_1ma_worst_signed_mv "$dir/mid.txt")" 3.500)"
+    check mid_worst_last "$(same "$(value mid_less_normal_1ma_worst_seed "$dir/mid.txt")" 4)"
+    check mid_bad_current "$(fails mid_less_normal_figures 10ua <<< $'1 1\n2 2')"
+    check mid_garbled "$(fails mid_less_normal_figures 1ma <<< $'1 1\n2 -')"
+    check mid_empty "$(fails mid_less_normal_figures 1ma < /dev/null)"
 
     # out = 1 mV + 1 mV/ns from 0 to 10 ns, sink = 100 uA falling 1 uA/ns
     awk 'BEGIN { print " time out sink"; for (k = 0; k <= 100; k++) { t = k * 1e-10; printf " %.8e %.8e %.8e\n", t, 1e-3 + t * 1e6, 1e-4 - t * 1e3 } }' > "$dir/wave.txt"
@@ -124,11 +233,10 @@ column() {
     done
 }
 
-for figure in fast_100ua mid_100ua fast_1ma mid_1ma; do
-    for unit in a mv; do
-        column ${figure}_$unit > "$RUN/column.txt" || fail "a seed's $figure step is missing from $BALANCE"
-        awk -v name="${figure}_$unit" '{ print "seed_" $1 "_" name " = " $2 }' "$RUN/column.txt"
-    done
+for figure in fast_100ua_a fast_100ua_mv mid_100ua_a mid_100ua_mv mid_less_normal_100ua_mv \
+    fast_1ma_a fast_1ma_mv mid_1ma_a mid_1ma_mv mid_less_normal_1ma_mv; do
+    column $figure > "$RUN/column.txt" || fail "a seed's $figure is missing from $BALANCE"
+    awk -v name="$figure" '{ print "seed_" $1 "_" name " = " $2 }' "$RUN/column.txt"
 done > "$OUT/steps.txt"
 
 # 2. WORST SEEDS
@@ -146,21 +254,23 @@ for current in 100ua 1ma; do
     done
 done > "$RUN/worst.txt"
 
-# 3. OFFSET AND SINK AT 0 UA
+# 3. MID LESS NORMAL
+for current in 100ua 1ma; do
+    column mid_less_normal_${current}_mv | mid_less_normal_figures $current || fail "no mid-mode spread at $current"
+done >> "$RUN/worst.txt"
+
+# 4. OFFSET AND SINK AT 0 UA
 # A sink under 1 uA counts as cut off. In weak inversion its transconductance is then under a
 # tenth of the nominal die's, whose sink carries about 11 uA at 0 uA.
 offset=$(column normal_0ua_out_v | worst_abs) || fail "no worst offset at 0 uA"
-sink=$(column normal_0ua_sink_a | lowest) || fail "no lowest sink at 0 uA"
-cutoff=$(column normal_0ua_sink_a | awk '$2 < 1e-6 { n++ } END { print n + 0 }')
+nominal=$(value nominal_normal_0ua_sink_a "$BALANCE") || fail "no nominal sink at 0 uA in $BALANCE"
 {
     awk -v v="${offset#* }" 'BEGIN { printf "offset_0ua_mv = %.3f\noffset_0ua_signed_mv = %.3f\n", (v < 0 ? -v : v) * 1e3, v * 1e3 }'
     echo "offset_0ua_seed = ${offset% *}"
-    awk -v v="${sink#* }" 'BEGIN { printf "sink_0ua_lowest_ua = %.3f\n", v * 1e6 }'
-    echo "sink_0ua_lowest_seed = ${sink% *}"
-    echo "sink_cutoff_seeds = $cutoff"
+    column normal_0ua_sink_a | sink_figures "$nominal" || fail "no sink spread at 0 uA"
 } >> "$RUN/worst.txt"
 
-# 4. WAKE-UP AT THE WORST SEED
+# 5. WAKE-UP AT THE WORST SEED
 # From the operating point with preset high, through preset, fast and mid mode into normal
 # mode, at the average photocurrent alone, since the pattern's share comes from the model.
 wake_deck() {

@@ -34,7 +34,8 @@ balance_at() {
 }
 
 # Figures of one seed from its four sweeps: seed folder. Prints each balance, then each mode's
-# step against normal mode at the same average current (sink in A, postamp output in mV).
+# step against normal mode at the same average current (sink in A, postamp output in mV). Mid
+# mode's step in mV is printed twice, the second time as mid_less_normal.
 seed_figures() {
     local seed=$1 folder=$2 mode current point normal here
     [[ $seed =~ ^[1-9][0-9]*$ ]] || fail "bad seed: $seed"
@@ -50,11 +51,21 @@ seed_figures() {
             here=$(balance_at "$folder/seed_${seed}_$mode.txt" $point) || return 1
             echo "seed_${seed}_${mode}_${current}_out_v = ${here% *}"
             echo "seed_${seed}_${mode}_${current}_sink_a = ${here#* }"
-            awk -v a="$here" -v b="$normal" -v name="seed_${seed}_${mode}_${current}" 'BEGIN {
+            awk -v a="$here" -v b="$normal" -v name="seed_${seed}_${mode}_${current}" -v mode="$mode" \
+                -v clear="seed_${seed}_mid_less_normal_${current}_mv" 'BEGIN {
                 split(a, x, " "); split(b, y, " ")
-                printf "%s_a = %.6e\n%s_mv = %.6f\n", name, x[2] - y[2], name, (x[1] - y[1]) * 1e3 }'
+                printf "%s_a = %.6e\n%s_mv = %.6f\n", name, x[2] - y[2], name, (x[1] - y[1]) * 1e3
+                if (mode == "mid") printf "%s = %.6f\n", clear, (x[1] - y[1]) * 1e3 }'
         done
     done
+}
+
+# Postamp output and sink current of the nominal die at 0 uA: folder
+nominal_figures() {
+    local folder=$1 zero
+    zero=$(balance_at "$folder/nominal_sweep_zero.txt" 0) || return 1
+    echo "nominal_normal_0ua_out_v = ${zero% *}"
+    echo "nominal_normal_0ua_sink_a = ${zero#* }"
 }
 
 # SELF-TEST
@@ -73,7 +84,7 @@ self_test() {
 
     sweep -1.0e-3 10e-6 -0.2e-3 1.010e-3 > "$dir/seed_3_normal.txt"
     sweep 4.0e-3 12e-6 2.5e-3 1.0125e-3 > "$dir/seed_3_fast.txt"
-    sweep -1.0e-3 10e-6 -0.2e-3 1.010e-3 > "$dir/seed_3_mid.txt"
+    sweep -2.3e-3 10e-6 0.2e-3 1.010e-3 > "$dir/seed_3_mid.txt"
     printf ' i-sweep out sink\n 1.0e-04 -0.99e-03 1.1e-04\n 0.0e+00 -1.5e-03 9e-06\n' > "$dir/seed_3_zero.txt"
     check balance_first "$(same "$(balance_at "$dir/seed_3_normal.txt" 0)" "-1.000000000e-03 1.000000000e-05")"
     check balance_point "$(same "$(balance_at "$dir/seed_3_fast.txt" 1e-4)" "4.010000000e-03 1.120000000e-04")"
@@ -96,6 +107,30 @@ self_test() {
     check step_mid_zero "$(same "$(value seed_3_mid_1ma_a "$dir/figures.txt")" 0.000000e+00)"
     check offset_0ua "$(same "$(value seed_3_normal_0ua_out_v "$dir/figures.txt")" -1.500000000e-03)"
     check sink_0ua "$(same "$(value seed_3_normal_0ua_sink_a "$dir/figures.txt")" 9.000000000e-06)"
+
+    # Mid mode balances 1.3 mV under normal mode at 100 uA and 0.4 mV over it at 1 mA
+    check mid_less_normal_100ua "$(same "$(value seed_3_mid_less_normal_100ua_mv "$dir/figures.txt")" -1.300000)"
+    check mid_less_normal_1ma "$(same "$(value seed_3_mid_less_normal_1ma_mv "$dir/figures.txt")" 0.400000)"
+    check mid_step_old_name "$(same "$(value seed_3_mid_100ua_mv "$dir/figures.txt")" -1.300000)"
+    mkdir "$dir/mid_swapped"
+    cp "$dir/seed_3_fast.txt" "$dir/seed_3_zero.txt" "$dir/mid_swapped"
+    cp "$dir/seed_3_mid.txt" "$dir/mid_swapped/seed_3_normal.txt"
+    cp "$dir/seed_3_normal.txt" "$dir/mid_swapped/seed_3_mid.txt"
+    seed_figures 3 "$dir/mid_swapped" > "$dir/mid_swapped.txt"
+    check mid_less_normal_swapped_100ua "$(same "$(value seed_3_mid_less_normal_100ua_mv "$dir/mid_swapped.txt")" 1.300000)"
+    check mid_less_normal_swapped_1ma "$(same "$(value seed_3_mid_less_normal_1ma_mv "$dir/mid_swapped.txt")" -0.400000)"
+
+    # Nominal die at 0 uA: 0.4 mV and 10.8 uA
+    printf ' i-sweep out sink\n 1.0e-04 2.1e-03 1.1e-04\n 0.0e+00 0.4e-03 10.8e-06\n' > "$dir/nominal_sweep_zero.txt"
+    nominal_figures "$dir" > "$dir/nominal.txt"
+    check nominal_out "$(same "$(value nominal_normal_0ua_out_v "$dir/nominal.txt")" 4.000000000e-04)"
+    check nominal_sink "$(same "$(value nominal_normal_0ua_sink_a "$dir/nominal.txt")" 1.080000000e-05)"
+    check nominal_no_file "$(fails nominal_figures "$dir/mid_swapped")"
+    sed -i '3s/10.8e-06/10.8e-0x/' "$dir/nominal_sweep_zero.txt"
+    check nominal_garbled "$(fails nominal_figures "$dir")"
+    printf ' i-sweep out sink\n 1.0e-04 2.1e-03 1.1e-04\n' > "$dir/nominal_sweep_zero.txt"
+    check nominal_no_zero "$(fails nominal_figures "$dir")"
+
     # Normal and fast swapped, so every step changes sign
     mv "$dir/seed_3_normal.txt" "$dir/seed_3_keep.txt"
     cp "$dir/seed_3_fast.txt" "$dir/seed_3_normal.txt"
@@ -137,7 +172,7 @@ START=$(date +%s)
 # the postamp in fast mode at ff). Rhold pins it to that level at 100 uA through 1 kohm in mid
 # and fast mode, since a 1 ohm pin left seed 16's mid-mode balance unsolved at ff.
 deck() {
-    local name=$1 cells=$2 nodeset=${3:-} mode
+    local name=$1 cells=$2 nodeset=${3:-} modes=${4:-normal mid fast zero} mode
     cat <<NET
 GIRTA DC loop balance by mode, $name
 .include $HEADER
@@ -164,7 +199,7 @@ NET
     else
         echo "set wr_singlescale"
         echo "set wr_vecnames"
-        for mode in normal mid fast zero; do
+        for mode in $modes; do
             case $mode in
             mid) printf 'alter vhold dc = level\nalter rhold = 1k\nalter vmid dc = %s\n' "$VDD" ;;
             fast) printf 'alter vmid dc = 0\nalter vfast dc = %s\n' "$VDD" ;;
@@ -196,6 +231,11 @@ awk '$2 == "=" && $1 !~ /#/ && $3 ~ /^[-+0-9.eE]+$/ && $1 !~ /^(fast|mid|preset|
         printf ".nodeset v(%s)=%s\n", $1, $3 }' "$RUN/nominal_op.txt" > "$RUN/nodeset.inc"
 (( $(wc -l < "$RUN/nodeset.inc") > 100 )) || fail "no operating point in $RUN/nominal_op.txt"
 
+# The nominal die's sink at 0 uA is swept from 100 uA as every seed's is.
+deck nominal_sweep "$NETLIST" "$RUN/nodeset.inc" zero > "$RUN/nominal_sweep.sp"
+simulate nominal_sweep
+nominal_figures "$RUN" > "$RUN/nominal.txt" || fail "the nominal sweep left no figures"
+
 # SEEDS
 run_seed() {
     local seed=$1 name=seed_$1
@@ -212,6 +252,7 @@ each_seed $SEEDS $PARALLEL "$RUN"
 # TABLES
 {
     echo "seeds = $SEEDS"
+    cat "$RUN/nominal.txt"
     for ((seed = 1; seed <= SEEDS; seed++)); do
         [[ -s $RUN/seed_$seed.txt ]] || fail "seed $seed left no figures"
         cat "$RUN/seed_$seed.txt"
