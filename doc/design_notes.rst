@@ -237,8 +237,17 @@ Front end
   pinned to its normal-mode level through 1 kOhm in mid and fast mode (a 1 Ohm pin left a seed's
   mid-mode balance unsolved at ff).
 - **Replica margin at 0 uA.** With the TIA and replica mismatched, 1 or 2 of 32 seeds cut the sink
-  off at 0 uA (under 1 uA), and the postamp offset reaches 11.3 to 14.3 mV. Not fixed (pending,
-  dc_offset_mismatch_0ua).
+  off at 0 uA (under 1 uA), and the postamp offset reaches 11.3 to 14.3 mV. The nominal die's sink
+  at 0 uA is 10.8, 9.2 and 14.3 uA at tt, ss and ff against 8.9, 8.3 and 10.2 uA sample sigma over
+  the seeds, a margin of 1.2, 1.1 and 1.4 sigma where three is needed (the seeds' mean gives 1.5,
+  1.4 and 1.7). A cut-off seed reads about 0 where its balance would need a negative sink, so the
+  sigma reads low and the margin high. Schematic, ``signoff sim signoff/girta.toml dcseeds`` at tt,
+  ss and ff on aa0eaaf. Not fixed (pending, dc_offset_mismatch_0ua).
+- **Mid mode off normal mode on the seeds (RP3).** Over the 32 seeds the postamp's balance in mid
+  mode less that in normal mode has a sigma of 1.15, 1.12 and 1.25 mV at tt, ss and ff, the same
+  to 0.01 mV at 100 uA and 1 mA, and a mean of 0.3 mV or less. The worst is -2.23 mV (seed 31),
+  -2.28 mV (seed 19, 1 mA) and -2.49 mV (seed 31). The wake-up rows still meet 5 mV at the CDR
+  step. Schematic, the same runs. Open.
 
 Sampler
 -------
