@@ -222,6 +222,10 @@ the OTA's load stack (Nlb32) at ss, the s2d tail Ntd at ff and at ff with passiv
 tail Nt1 at ss cold, the OTA load Nla32 at ff hot and the bias mirror Npc at ss with passives
 low.
 
+The bias mirror has since gone to 11 fins. On commit b1baabf every bias FinFET keeps 58.1 mV or
+more at tt, ss, ff and the four crossings (schematic, ``signoff sim headroom`` at each, run
+folders build/me/after), with Npc at 58.1 mV at ss with passives low where it had 41.2 mV.
+
 Failures
 --------
 

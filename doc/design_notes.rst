@@ -90,6 +90,35 @@ Front end
   a ratio of 1.06 to 1.20 at ss and the typical current moved by 50% or more. Not fixed: the TIA
   alone loses 5.1 dB from rfactor 1.15 to 0.85, since its gain goes as R1 times gm3 R3 and gm3 is
   fixed by node 2's drop. A replica that sets the TIA output at a drop tracking 1/R was not tried.
+- **Npc headroom of 41.2 mV at ss with passives low.** nb_cml carries its largest current there
+  (22 uA), and the 8-fin CML mirror left Npc 41.2 mV and Ncs 65.4 mV above VDSAT (schematic,
+  commit 5a79b51, ``signoff sim signoff/girta.toml headroom --corner ss --at rfactor=0.85 --at
+  cfactor=0.9``). Npcd and Npc now have 11 fins. The wider diode has a smaller VSG, which raised
+  the mirrored current by 1.1 to 2.2% over the seven conditions, so Rcs went from 9.0 to 9.2 kOhm
+  to give it back. 10 fins leave Npc 51 mV, and 12 fins move the current by up to 2.7%, which no
+  single Rcs brings within 0.8% everywhere. On b1baabf (schematic, headroom bench at each
+  condition, run folders build/me/before and build/me/after) every bias FinFET keeps 58.1 mV or
+  more, and nb_tia and nb_ota do not move. The nb_cml current and the headroom of Npc and Ncs
+  (before, after) are:
+
+  =================  ==================  =================  ======  ==========  ==========
+  Condition          nb_cml before (uA)  nb_cml after (uA)  Change  Npc (mV)    Ncs (mV)
+  =================  ==================  =================  ======  ==========  ==========
+  tt                 17.764              17.685             -0.44%  184, 196    156, 174
+  ss                 17.951              17.967             +0.09%  82, 98      77, 100
+  ff                 18.791              18.755             -0.20%  256, 266    220, 236
+  ss cold            15.713              15.616             -0.61%  129, 142    95, 113
+  ff hot, 0.665 V    20.940              20.930             -0.05%  154, 165    141, 161
+  ss, passives low   22.063              22.215             +0.69%  41.2, 58.1  65.4, 90.5
+  ff, passives high  14.971              14.957             -0.09%  281, 289    226, 240
+  =================  ==================  =================  ======  ==========  ==========
+
+  The currents are the diodes' drain currents from the headroom decks with an echo added. A scratch
+  deck of the bias alone sometimes ended dynamic gmin stepping on a point where a mirror and its
+  diode disagreed by 1 to 2 uA, so every current was read where the two agree within 0.01 nA. At
+  ss the frontend bench gives 58.87 dBOhm, 9.50 GHz and 20.65 pA/rtHz (58.86, 9.50 and 20.65
+  before), dcloop an offset of 1.10 mV and a fast settle of 78.3 ns (78.0 before), and pi at tt
+  7.02 deg and 0.584 LSB (7.00 and 0.584 before).
 - **Loop peaking of 1.59 dB at ff.** The averaging filter's 1.6 MHz pole sat only three to five
   times above the normal-mode crossover, so the high-pass response peaked near 1.5 MHz. Rsb went
   from 990 to 290 kOhm, which puts the pole at 5.3 MHz (490 kOhm gave 0.94 dB at ff, 190 kOhm
