@@ -124,6 +124,71 @@ spread() {
         }'
 }
 
+# Mean of a column of numbers on stdin
+mean() {
+    awk -v number="$NUMBER" '
+        $1 !~ number || NF != 1 { print "slicer: garbled value " $0 > "/dev/stderr"; bad = 1; exit }
+        { s += $1; n++ }
+        END { if (bad || !n) exit 1; printf "%.6g\n", s / n }'
+}
+
+# Seed and signed value of the largest magnitude, the first on a tie: stdin rows "seed value"
+worst_seed() {
+    awk -v number="$NUMBER" '
+        NF != 2 || $1 !~ /^[1-9][0-9]*$/ || $2 !~ number { print "slicer: garbled row " $0 > "/dev/stderr"; bad = 1; exit }
+        { v = $2 < 0 ? -$2 : $2; if (!n++ || v > top) { top = v; seed = $1; signed = $2 } }
+        END { if (bad || !n) exit 1; print seed, signed }'
+}
+
+# LOOP OFFSET
+# The previous bit of the kept residual, the worse of the two: high low
+kept_previous() {
+    local kept
+    kept=$(worse "$1" "$2") || exit 1
+    [[ $kept == "$1" ]] && echo $PREVIOUS || echo -$PREVIOUS
+}
+
+# Offset that the DC loop holds at the TIA output, v(tout) less v(ref) in volts: log
+loop_offset() {
+    local tout ref
+    tout=$(value loop_tout_v "$1") || exit 1
+    ref=$(value loop_ref_v "$1") || exit 1
+    calc "$tout - $ref"
+}
+
+# Loop figures of one seed in mV: seed released muted offset. The loop's share is the threshold
+# with mute released less the one with mute asserted, both at the code found after the same
+# previous bit.
+loop_figures() {
+    local seed=$1 released=$2 muted=$3 offset=$4
+    [[ $seed =~ ^[1-9][0-9]*$ ]] || fail "bad seed $seed"
+    [[ $released =~ $NUMBER && $muted =~ $NUMBER && $offset =~ $NUMBER ]] \
+        || fail "bad loop figures of seed $seed: $released $muted $offset"
+    awk -v name="seed_$seed" -v r="$released" -v m="$muted" -v o="$offset" 'BEGIN {
+        printf "%s_muted_mv = %.3f\n%s_loop_share_mv = %.3f\n", name, m * 1e3, name, (r - m) * 1e3
+        printf "%s_loop_offset_mv = %.3f\n", name, o * 1e3 }'
+}
+
+# Checks that no mismatched cell instantiates a subcircuit, whose FinFETs the mismatch tool
+# would leave without delvtrand: netlist cells
+flat_cells() {
+    local netlist=$1 cell status
+    [[ -s $netlist ]] || fail "$netlist is missing or empty"
+    for cell in $2; do
+        status=0
+        awk -v cell="$cell" '
+            tolower($1) == ".subckt" && tolower($2) == cell { inside = 1; found = 1; next }
+            inside && tolower($1) == ".ends" { inside = 0 }
+            inside && $1 ~ /^[Xx]/ { nested = 1 }
+            END { exit found ? 2 * nested : 1 }' "$netlist" || status=$?
+        case $status in
+        0) ;;
+        1) fail "cell $cell is not in $netlist" ;;
+        *) fail "cell $cell in $netlist instantiates a subcircuit, whose FinFETs would get no mismatch" ;;
+        esac
+    done
+}
+
 # IDLE SLICERS
 # With its clock low and its trim at code 0 a slicer loads its inputs only through the input pair,
 # the tail, the trim pair and the precharge of p and q, so the idle three keep just these, cut from
@@ -146,13 +211,15 @@ slicer_load() {
 # SEARCH AND CLOCK
 SEEDS=${SLICER_SEEDS:-32}
 SIGMA=0.015
-CELLS="slicer s2d postamp dc_loop"
+CELLS="slicer s2d postamp dc_loop tia_rgc tia_replica"
 OFFSET_LIMIT=0.128
 OFFSET_HALVINGS=7
 OFFSET_COARSE_HALVINGS=5
 RESIDUAL_LIMIT=0.032
 RESIDUAL_HALVINGS=8
 RESIDUAL_COARSE_HALVINGS=3
+MUTED_WINDOW=0.002
+MUTED_HALVINGS=4
 CLOCK_DELAY=10e-12
 STOP=150e-12
 MAX_STEP=2e-12
@@ -238,17 +305,21 @@ self_test() {
     # its input while the clock is low and decides while it is high. With 3 mV at its inputs and
     # 0.6 mV either way from its held decision, its threshold is -3.6 mV after a one and -2.4 mV
     # after a zero. With 6 mV either way they are -9 mV and +3 mV, outside both windows, so the
-    # whole search runs again each way.
-    local RUN=$dir VDD=0.7 memory=0.6e-3
+    # whole search runs again each way. Mute sets the input to its own value, and tout and ref are
+    # fixed at 7.1 mV apart.
+    local RUN=$dir VDD=0.7 memory=0.6e-3 silent_input=0.5e-3
     spice_init "$dir"
     deck() {
-        local name=$1 task=$5 previous=${6:-held}
+        local name=$1 mute=$4 task=$5 previous=${6:-held} input=3e-3
+        [[ $mute == 0 ]] || input=$silent_input
         echo "ideal slicer with memory, $name"
         echo ".param vdd=$VDD"
         stimulus "$previous"
         cat <<NET
 Vpop pop 0 0.4
-Vpon pon 0 0.397
+Vpon pon 0 $(calc "0.4 - $input")
+Vtout tout 0 0.4121
+Vref ref 0 0.405
 Bin 0 in i = 1m * (v(sip) - v(sin) - v(in)) * u($HALF - v(ckr))
 Cin in 0 1f
 Rin in 0 1g
@@ -285,6 +356,28 @@ NET
     done > "$dir/sticky.txt"
     check search_step_sticks "$(same "$(sed -n 1p "$dir/sticky.txt")" "0 0")"
     check search_step_follows "$(same "$(sed -n 2p "$dir/sticky.txt" | awk '{ print ($1 > 0.69), $2 }')" "1 1")"
+
+    # Mute asserted, 0.5 mV at the inputs: -1.1 mV after a one, inside the window, so the share of
+    # the -3.6 mV residual is -2.5 mV. At -2.5 mV after a zero it is +3.1 mV, outside the window,
+    # and the share of the -2.4 mV residual is -5.5 mV.
+    memory=0.6e-3
+    local silent
+    silent=$(muted silent "" 0 $PREVIOUS) || silent=failed
+    check muted_after_one "$(near "$silent" -1.1e-3 0.13e-3)"
+    loop_figures 1 -3.6e-3 "$silent" 0 > "$dir/silent.txt" || true
+    check muted_share "$(near "$(value seed_1_loop_share_mv "$dir/silent.txt" 2> /dev/null)" -2.5 0.13)"
+    check muted_window "$(same "$(cd "$dir" && echo silent*.sp)" "silent.sp")"
+    silent_input=-2.5e-3
+    silent=$(muted silent_wide "" 0 -$PREVIOUS 2> "$dir/silent_wide.err") || silent=failed
+    check muted_after_zero "$(near "$silent" 3.1e-3 0.13e-3)"
+    loop_figures 1 -2.4e-3 "$silent" 0 > "$dir/silent_wide.txt" || true
+    check muted_wide_share "$(near "$(value seed_1_loop_share_mv "$dir/silent_wide.txt" 2> /dev/null)" -5.5 0.26)"
+    check muted_whole_search "$(same "$(cd "$dir" && echo silent_wide*.sp)" "silent_wide.sp silent_wide_whole.sp")"
+
+    deck loop "" 0 0 loop > "$dir/loop.sp"
+    ( simulate loop ) > /dev/null 2>&1 || true
+    check loop_deck "$(near "$(loop_offset "$dir/loop.log" 2> /dev/null)" 7.1e-3 1e-6)"
+
     printf 'x\n' > "$dir/ideal_high.log"
     check ideal_garbled_log "$(same "$(outcome bisection ideal_high "$dir/ideal_high.log" -0.032 0.032 8)" 1)"
     check ideal_missing_log "$(same "$(outcome forced ideal_high "$dir/ideal_none.log" -3.6e-3 0.05)" 1)"
@@ -317,6 +410,53 @@ NET
     check spread_known "$(near "$(printf '2\n4\n4\n4\n5\n5\n7\n9\n' | spread)" "$(calc "sqrt(32 / 7)")" 1e-5)"
     check spread_one "$(fails spread <<< 3)"
     check spread_garbled "$(fails spread <<< $'3\nx')"
+    check mean_known "$(near "$(printf '2\n-4\n8.5\n' | mean)" 2.16667 1e-5)"
+    check mean_garbled "$(fails mean <<< $'3\n4.x')"
+    check mean_empty "$(fails mean < /dev/null)"
+
+    check worst_seed_negative_last "$(same "$(printf '1 3.5\n2 -7.25\n3 1\n' | worst_seed)" "2 -7.25")"
+    check worst_seed_negative_first "$(same "$(printf '2 -7.25\n1 3.5\n3 1\n' | worst_seed)" "2 -7.25")"
+    check worst_seed_positive_last "$(same "$(printf '4 -4\n9 6.5\n' | worst_seed)" "9 6.5")"
+    check worst_seed_positive_first "$(same "$(printf '9 6.5\n4 -4\n' | worst_seed)" "9 6.5")"
+    check worst_seed_tie_first "$(same "$(printf '5 -2\n6 2\n' | worst_seed)" "5 -2")"
+    check worst_seed_garbled "$(fails worst_seed <<< $'1 3\n2 4.x')"
+    check worst_seed_no_seed "$(fails worst_seed <<< $'1 3\n4.5')"
+    check worst_seed_empty "$(fails worst_seed < /dev/null)"
+
+    # LOOP OFFSET
+    check kept_after_one "$(same "$(kept_previous -4.5e-3 -3e-3)" $PREVIOUS)"
+    check kept_after_zero "$(same "$(kept_previous -3e-3 -4.5e-3)" -$PREVIOUS)"
+    check kept_after_zero_positive "$(same "$(kept_previous 1e-3 -2e-3)" -$PREVIOUS)"
+    check kept_tie "$(same "$(kept_previous 2e-3 -2e-3)" $PREVIOUS)"
+    check kept_garbled "$(fails kept_previous 2e-3 x)"
+
+    printf 'loop_tout_v = 0.4121\nloop_ref_v = 0.405\n' > "$dir/loop_good.log"
+    printf 'loop_tout_v = 0.405\nloop_ref_v = 0.4121\n' > "$dir/loop_swapped.log"
+    printf 'loop_tout_v = 0.4121\n' > "$dir/loop_no_ref.log"
+    printf 'loop_tout_v = 0.41x\nloop_ref_v = 0.405\n' > "$dir/loop_garbled.log"
+    check loop_offset_known "$(near "$(loop_offset "$dir/loop_good.log")" 7.1e-3 1e-9)"
+    check loop_offset_swapped "$(near "$(loop_offset "$dir/loop_swapped.log")" -7.1e-3 1e-9)"
+    check loop_offset_no_ref "$(fails loop_offset "$dir/loop_no_ref.log")"
+    check loop_offset_garbled "$(fails loop_offset "$dir/loop_garbled.log")"
+    check loop_offset_no_file "$(fails loop_offset "$dir/none.log")"
+
+    loop_figures 3 -11.875e-3 -0.625e-3 6.53e-3 > "$dir/loop.txt"
+    check loop_share "$(same "$(value seed_3_loop_share_mv "$dir/loop.txt")" -11.250)"
+    check loop_muted "$(same "$(value seed_3_muted_mv "$dir/loop.txt")" -0.625)"
+    check loop_offset_mv "$(same "$(value seed_3_loop_offset_mv "$dir/loop.txt")" 6.530)"
+    loop_figures 3 -0.625e-3 -11.875e-3 6.53e-3 > "$dir/loop_swapped.txt"
+    check loop_share_swapped "$(same "$(value seed_3_loop_share_mv "$dir/loop_swapped.txt")" 11.250)"
+    check loop_figures_garbled "$(fails loop_figures 3 -11.875e-3 -0.6x-3 6.53e-3)"
+    check loop_figures_missing "$(fails loop_figures 3 -11.875e-3 -0.625e-3)"
+    check loop_figures_bad_seed "$(fails loop_figures 0 -11.875e-3 -0.625e-3 6.53e-3)"
+
+    printf '.subckt a x vdd vss\nN1 x x vss vss nmos_lvt nfin=2\n.ends a\n.subckt b x vdd vss\nXa x vdd vss a\n.ends b\n' > "$dir/nested.sp"
+    check flat_cell "$(same "$(outcome flat_cells "$dir/nested.sp" a)" 0)"
+    check flat_nested "$(fails flat_cells "$dir/nested.sp" "a b")"
+    check flat_missing "$(fails flat_cells "$dir/nested.sp" "a c")"
+    check flat_no_file "$(fails flat_cells "$dir/none.sp" a)"
+    cat "$ROOT"/circuits/{slicer,s2d,postamp,dc_loop,tia_rgc,tia_replica}.sp > "$dir/cells.sp"
+    check flat_project "$(same "$(outcome flat_cells "$dir/cells.sp" "$CELLS")" 0)"
 
     slicer_load "$ROOT/circuits/slicer.sp" > "$dir/load.inc"
     check load_devices "$(same "$(grep -c '^N' "$dir/load.inc")" 7)"
@@ -332,7 +472,7 @@ NET
 # The front end as wired in the lane at 100 uA DC with the DC loop closed, and no trace, which
 # is transparent at DC. Slicer d0 is measured through a differential source in series with its
 # inputs, and the other three load the postamp with their clocks low. Every FinFET of the
-# slicers, the s2d, the postamp and the DC loop carries the seed's delvtrand.
+# slicers, the s2d, the postamp, the DC loop, the TIA and its replica carries the seed's delvtrand.
 # Decks run at reltol 3e-4. At the default the operating point of the DC loop's weak-inversion OTA
 # came out up to 0.3 mV apart at the slicer from one deck to the next, and at 1e-4 some failed to
 # converge at ff.
@@ -456,8 +596,8 @@ echo "$1_upper_v = \$&upper"
 STEP
 }
 
-# Deck of one run: name cells code mute task [previous], where task is op, decision or a
-# bisection "name from to halvings" after a previous bit. Vectors used across analyses are made
+# Deck of one run: name cells code mute task [previous], where task is op, loop (the operating
+# point's tout and ref), decision or a bisection "name from to halvings" after a previous bit. Vectors used across analyses are made
 # before the first one, in the constants plot, since destroy all removes the others.
 deck() {
     local name=$1 cells=$2 code=$3 mute=$4 task=$5 previous=${6:-held}
@@ -487,6 +627,13 @@ control() {
         echo "op"
         echo "print all > $name.txt"
         ;;
+    loop)
+        echo "op"
+        echo "let tout_v = v(tout)"
+        echo "let ref_v = v(ref)"
+        echo "echo \"loop_tout_v = \$&tout_v\""
+        echo "echo \"loop_ref_v = \$&ref_v\""
+        ;;
     decision)
         for vector in level reached prior; do echo "let $vector = 0"; done
         echo "let tend = 1"
@@ -514,12 +661,12 @@ finished() {
     awk -v l="$tend" -v s="$2" 'BEGIN { exit !(l >= s * 0.999) }' || fail "a decision in $1 stopped at $tend s, short of $2 s"
 }
 
-# Threshold after a previous bit, or from the held state: name cells code from to halvings
+# Threshold after a previous bit, or from the held state: name cells code mute from to halvings
 # previous. Returns 3 when it ends at the limit of its search.
 threshold() {
-    local name=$1 cells=$2 code=$3 from=$4 to=$5 halvings=$6 previous=$7 found stop=$PAIR_STOP
+    local name=$1 cells=$2 code=$3 mute=$4 from=$5 to=$6 halvings=$7 previous=$8 found stop=$PAIR_STOP
     if single "$previous"; then stop=$STOP; fi
-    deck $name "$cells" "$code" 0 "$name $from $to $halvings" "$previous" > "$RUN/$name.sp"
+    deck $name "$cells" "$code" "$mute" "$name $from $to $halvings" "$previous" > "$RUN/$name.sp"
     simulate $name
     finished "$RUN/$name.log" "$stop"
     found=$(bisection $name "$RUN/$name.log" "$from" "$to" "$halvings") || return $?
@@ -530,13 +677,13 @@ threshold() {
 }
 
 # Threshold over a window, or over the whole search when it ends at the window's edge: name
-# cells code center half halvings limit whole previous
+# cells code mute center half halvings limit whole previous
 windowed() {
-    local name=$1 cells=$2 code=$3 center=$4 half=$5 halvings=$6 limit=$7 whole=$8 previous=$9 found status=0
-    found=$(threshold $name "$cells" "$code" "$(calc "$center - $half")" "$(calc "$center + $half")" \
+    local name=$1 cells=$2 code=$3 mute=$4 center=$5 half=$6 halvings=$7 limit=$8 whole=$9 previous=${10} found status=0
+    found=$(threshold $name "$cells" "$code" "$mute" "$(calc "$center - $half")" "$(calc "$center + $half")" \
         $halvings $previous) || status=$?
     if (( status == 3 )); then
-        found=$(threshold ${name}_whole "$cells" "$code" -$limit $limit $whole $previous) || status=$?
+        found=$(threshold ${name}_whole "$cells" "$code" "$mute" -$limit $limit $whole $previous) || status=$?
     fi
     (( status == 0 || status == 3 )) || exit 1
     [[ -n $found ]] || fail "$name ends at its search limit"
@@ -549,14 +696,21 @@ windowed() {
 # both to the bracket that halvings over the whole search would leave.
 both_ways() {
     local name=$1 cells=$2 code=$3 limit=$4 halvings=$5 coarse=$6 center bracket high low
-    center=$(threshold ${name}_coarse "$cells" "$code" -$limit $limit $coarse held) \
+    center=$(threshold ${name}_coarse "$cells" "$code" 0 -$limit $limit $coarse held) \
         || fail "no threshold of $name from the held state"
     bracket=$(calc "2 * $limit / 2 ^ $coarse")
-    high=$(windowed ${name}_high "$cells" "$code" "$center" "$bracket" $(( halvings - coarse + 1 )) \
+    high=$(windowed ${name}_high "$cells" "$code" 0 "$center" "$bracket" $(( halvings - coarse + 1 )) \
         $limit $halvings $PREVIOUS) || exit 1
-    low=$(windowed ${name}_low "$cells" "$code" "$high" "$(calc "$bracket / 2")" $(( halvings - coarse )) \
+    low=$(windowed ${name}_low "$cells" "$code" 0 "$high" "$(calc "$bracket / 2")" $(( halvings - coarse )) \
         $limit $halvings -$PREVIOUS) || exit 1
     echo "$high $low"
+}
+
+# Threshold with mute asserted after a previous bit: name cells code previous. The search left it
+# within about one trim step of zero, so a window of twice that is bisected to the residual's
+# bracket, and the whole residual search runs only when it ends at the window's edge.
+muted() {
+    windowed $1 "$2" "$3" "$VDD" 0 $MUTED_WINDOW $MUTED_HALVINGS $RESIDUAL_LIMIT $RESIDUAL_HALVINGS $4
 }
 
 # NODESETS
@@ -594,6 +748,7 @@ OUT=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
 bench_inputs
 mismatch_tool
 [[ -f $ROOT/benches/ngspice.sh && -f $ROOT/circuits/slicer.sp ]] || fail "run from the project root"
+flat_cells "$NETLIST" "$CELLS"
 run_folder "$OUT" || fail "no run folder in $OUT"
 export SPICE_USERINIT_DIR=$RUN
 HALF=$(calc "$VDD / 2")
@@ -633,13 +788,15 @@ awk '$1 ~ /^xc[0-3]\.(t5b|[gh][12][0-4]|s[12][0-4])$/ && $2 == "=" { print }' "$
 # 2. SEEDS
 # Per seed: the offset with mute released at code 0, the calibration's search with mute
 # asserted, one run a step, and the residual with mute released at the code found. The offset
-# and the residual are each bisected after a one and after a zero. The logic counts 64 samples
+# and the residual are each bisected after a one and after a zero. At the code found the
+# threshold with mute asserted gives the DC loop's share of the residual, and an operating point
+# with mute released gives the loop's offset at the TIA output. The logic counts 64 samples
 # a step. With a DC input and no noise every sample is the same, so one decision stands for the
 # step. It follows the slicer's own decision on the same input a clock period earlier, as the
 # samples of a step do.
 
 run_seed() {
-    local seed=$1 name=seed_$1 cells offsets step code=0 decided residuals saturated
+    local seed=$1 name=seed_$1 cells offsets step code=0 decided residuals saturated previous released silent offset
     cells=$RUN/$name.cells
     "$MISMATCH" --netlist "$NETLIST" --seed "$seed" --sigma $SIGMA --cells "$CELLS" \
         --out "$cells" --list "$RUN/$name.devices" > "$RUN/$name.mismatch" \
@@ -660,11 +817,22 @@ run_seed() {
 
     residuals=$(both_ways ${name}_residual "$cells" "$code" $RESIDUAL_LIMIT $RESIDUAL_HALVINGS $RESIDUAL_COARSE_HALVINGS) \
         || exit 1
+
+    # The threshold with mute asserted is taken only after the kept residual's previous bit. The
+    # slicer's memory moves both thresholds alike, so it cancels in the share, and the other bit
+    # would cost a second bisection for the same figure.
+    released=$(worse ${residuals% *} ${residuals#* }) || exit 1
+    previous=$(kept_previous ${residuals% *} ${residuals#* }) || exit 1
+    silent=$(muted ${name}_muted "$cells" "$code" "$previous") || exit 1
+    deck ${name}_loop "$cells" "$code" 0 loop > "$RUN/${name}_loop.sp"
+    simulate ${name}_loop
+    offset=$(loop_offset "$RUN/${name}_loop.log") || exit 1
     {
         pair_figures "$seed" offset ${offsets% *} ${offsets#* }
         echo "seed_${seed}_trim = $code"
         echo "seed_${seed}_saturated = $saturated"
         pair_figures "$seed" residual ${residuals% *} ${residuals#* }
+        loop_figures "$seed" "$released" "$silent" "$offset"
     } > "$RUN/$name.txt"
 }
 
@@ -680,10 +848,18 @@ column() {
     local figure=$1
     for ((seed = 1; seed <= SEEDS; seed++)); do value "seed_${seed}_$figure" "$OUT/seeds.txt"; done
 }
+rows() {
+    local figure=$1
+    for ((seed = 1; seed <= SEEDS; seed++)); do echo "$seed $(value "seed_${seed}_$figure" "$OUT/seeds.txt")"; done
+}
 residual=$(column residual_mv | worst_abs) || fail "no worst residual"
+residual_seed=$(rows residual_mv | worst_seed) || fail "no worst residual"
 memory=$(column residual_memory_mv | worst_abs) || fail "no worst memory"
-memory_mean=$(column residual_memory_mv | awk '{ s += $1; n++ } END { if (n) printf "%.6g\n", s / n; else exit 1 }') \
-    || fail "no mean memory"
+memory_mean=$(column residual_memory_mv | mean) || fail "no mean memory"
+share=$(rows loop_share_mv | worst_seed) || fail "no worst loop share"
+loop_worst=$(rows loop_offset_mv | worst_seed) || fail "no worst loop offset"
+loop_mean=$(column loop_offset_mv | mean) || fail "no mean loop offset"
+loop_sigma=$(column loop_offset_mv | spread) || fail "no loop offset sigma"
 worst_offset=$(column offset_mv | worst_abs) || fail "no worst offset"
 offset_sigma=$(column offset_mv | spread) || fail "no offset sigma"
 saturated=$(column saturated | awk '{ s += $1 } END { print s + 0 }')
@@ -694,6 +870,13 @@ echo "saturated_trims = $saturated"
 awk -v v="$residual" 'BEGIN { printf "residual_mv = %.3f\n", v }'
 awk -v v="$memory" 'BEGIN { printf "memory_mv = %.3f\n", v }'
 awk -v v="$memory_mean" 'BEGIN { printf "memory_mean_mv = %.3f\n", v }'
+echo "residual_worst_seed = ${residual_seed% *}"
+awk -v v="${share#* }" 'BEGIN { printf "loop_share_worst_mv = %.3f\n", v < 0 ? -v : v }'
+echo "loop_share_worst_seed = ${share% *}"
+awk -v v="$loop_mean" 'BEGIN { printf "loop_offset_mean_mv = %.3f\n", v }'
+awk -v v="$loop_sigma" 'BEGIN { printf "loop_offset_sigma_mv = %.3f\n", v }'
+awk -v v="${loop_worst#* }" 'BEGIN { printf "loop_offset_worst_mv = %.3f\n", v < 0 ? -v : v }'
+echo "loop_offset_worst_seed = ${loop_worst% *}"
 echo "seeds = $SEEDS"
 cat "$RUN"/*.cpu | awk '{ s += $1 + $2 } END { printf "slicer_cpu_s = %.0f\n", s }'
 echo "slicer_wall_s = $(( $(date +%s) - START ))"
