@@ -307,11 +307,11 @@ self_test() {
     # after a zero. With 6 mV either way they are -9 mV and +3 mV, outside both windows, so the
     # whole search runs again each way. Mute sets the input to its own value, and tout and ref are
     # fixed at 7.1 mV apart.
-    local RUN=$dir VDD=0.7 memory=0.6e-3 silent_input=0.5e-3
+    local RUN=$dir VDD=0.7 memory=0.6e-3 muted_input=0.5e-3
     spice_init "$dir"
     deck() {
         local name=$1 mute=$4 task=$5 previous=${6:-held} input=3e-3
-        [[ $mute == 0 ]] || input=$silent_input
+        [[ $mute == 0 ]] || input=$muted_input
         echo "ideal slicer with memory, $name"
         echo ".param vdd=$VDD"
         stimulus "$previous"
@@ -361,18 +361,18 @@ NET
     # the -3.6 mV residual is -2.5 mV. At -2.5 mV after a zero it is +3.1 mV, outside the window,
     # and the share of the -2.4 mV residual is -5.5 mV.
     memory=0.6e-3
-    local silent
-    silent=$(muted silent "" 0 $PREVIOUS) || silent=failed
-    check muted_after_one "$(near "$silent" -1.1e-3 0.13e-3)"
-    loop_figures 1 -3.6e-3 "$silent" 0 > "$dir/silent.txt" || true
-    check muted_share "$(near "$(value seed_1_loop_share_mv "$dir/silent.txt" 2> /dev/null)" -2.5 0.13)"
-    check muted_window "$(same "$(cd "$dir" && echo silent*.sp)" "silent.sp")"
-    silent_input=-2.5e-3
-    silent=$(muted silent_wide "" 0 -$PREVIOUS 2> "$dir/silent_wide.err") || silent=failed
-    check muted_after_zero "$(near "$silent" 3.1e-3 0.13e-3)"
-    loop_figures 1 -2.4e-3 "$silent" 0 > "$dir/silent_wide.txt" || true
-    check muted_wide_share "$(near "$(value seed_1_loop_share_mv "$dir/silent_wide.txt" 2> /dev/null)" -5.5 0.26)"
-    check muted_whole_search "$(same "$(cd "$dir" && echo silent_wide*.sp)" "silent_wide.sp silent_wide_whole.sp")"
+    local asserted
+    asserted=$(muted muted "" 0 $PREVIOUS) || asserted=failed
+    check muted_after_one "$(near "$asserted" -1.1e-3 0.13e-3)"
+    loop_figures 1 -3.6e-3 "$asserted" 0 > "$dir/muted.txt" || true
+    check muted_share "$(near "$(value seed_1_loop_share_mv "$dir/muted.txt" 2> /dev/null)" -2.5 0.13)"
+    check muted_window "$(same "$(cd "$dir" && echo muted*.sp)" "muted.sp")"
+    muted_input=-2.5e-3
+    asserted=$(muted muted_wide "" 0 -$PREVIOUS 2> "$dir/muted_wide.err") || asserted=failed
+    check muted_after_zero "$(near "$asserted" 3.1e-3 0.13e-3)"
+    loop_figures 1 -2.4e-3 "$asserted" 0 > "$dir/muted_wide.txt" || true
+    check muted_wide_share "$(near "$(value seed_1_loop_share_mv "$dir/muted_wide.txt" 2> /dev/null)" -5.5 0.26)"
+    check muted_whole_search "$(same "$(cd "$dir" && echo muted_wide*.sp)" "muted_wide.sp muted_wide_whole.sp")"
 
     deck loop "" 0 0 loop > "$dir/loop.sp"
     ( simulate loop ) > /dev/null 2>&1 || true
@@ -596,9 +596,10 @@ echo "$1_upper_v = \$&upper"
 STEP
 }
 
-# Deck of one run: name cells code mute task [previous], where task is op, loop (the operating
-# point's tout and ref), decision or a bisection "name from to halvings" after a previous bit. Vectors used across analyses are made
-# before the first one, in the constants plot, since destroy all removes the others.
+# Deck of one run: name cells code mute task [previous], where task is op, loop (tout and ref at
+# the operating point), decision or a bisection "name from to halvings" after a previous bit.
+# Vectors used across analyses are made before the first one, in the constants plot, since
+# destroy all removes the others.
 deck() {
     local name=$1 cells=$2 code=$3 mute=$4 task=$5 previous=${6:-held}
     single "$previous" || true
@@ -706,9 +707,9 @@ both_ways() {
     echo "$high $low"
 }
 
-# Threshold with mute asserted after a previous bit: name cells code previous. The search left it
-# within about one trim step of zero, so a window of twice that is bisected to the residual's
-# bracket, and the whole residual search runs only when it ends at the window's edge.
+# Threshold with mute asserted after a previous bit: name cells code previous. The search leaves
+# it within about a trim step and the memory of zero, so 2 mV either side of zero is bisected to
+# the residual's bracket, and the whole residual search runs only when it ends at the window's edge.
 muted() {
     windowed $1 "$2" "$3" "$VDD" 0 $MUTED_WINDOW $MUTED_HALVINGS $RESIDUAL_LIMIT $RESIDUAL_HALVINGS $4
 }
@@ -796,7 +797,7 @@ awk '$1 ~ /^xc[0-3]\.(t5b|[gh][12][0-4]|s[12][0-4])$/ && $2 == "=" { print }' "$
 # samples of a step do.
 
 run_seed() {
-    local seed=$1 name=seed_$1 cells offsets step code=0 decided residuals saturated previous released silent offset
+    local seed=$1 name=seed_$1 cells offsets step code=0 decided residuals saturated previous released asserted offset
     cells=$RUN/$name.cells
     "$MISMATCH" --netlist "$NETLIST" --seed "$seed" --sigma $SIGMA --cells "$CELLS" \
         --out "$cells" --list "$RUN/$name.devices" > "$RUN/$name.mismatch" \
@@ -823,7 +824,7 @@ run_seed() {
     # would cost a second bisection for the same figure.
     released=$(worse ${residuals% *} ${residuals#* }) || exit 1
     previous=$(kept_previous ${residuals% *} ${residuals#* }) || exit 1
-    silent=$(muted ${name}_muted "$cells" "$code" "$previous") || exit 1
+    asserted=$(muted ${name}_muted "$cells" "$code" "$previous") || exit 1
     deck ${name}_loop "$cells" "$code" 0 loop > "$RUN/${name}_loop.sp"
     simulate ${name}_loop
     offset=$(loop_offset "$RUN/${name}_loop.log") || exit 1
@@ -832,7 +833,7 @@ run_seed() {
         echo "seed_${seed}_trim = $code"
         echo "seed_${seed}_saturated = $saturated"
         pair_figures "$seed" residual ${residuals% *} ${residuals#* }
-        loop_figures "$seed" "$released" "$silent" "$offset"
+        loop_figures "$seed" "$released" "$asserted" "$offset"
     } > "$RUN/$name.txt"
 }
 

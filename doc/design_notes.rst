@@ -306,6 +306,24 @@ Sampler
   Attempt 4 mends the cause in the DC loop instead: the PMOS-input OTA above, at 1.94 mV sigma
   against 4.4 mV, brings the slicer bench to 10.9, 9.1 and 11.1 mV at tt, ss and ff (commit
   78177ad, slicer bench run by hand at each corner), within the 12 mV row.
+- **slicer_offset at ff, the DC loop's share.** The bench now bisects each seed's threshold with
+  mute asserted at the code found, after the kept residual's previous bit, and prints the
+  threshold with mute released less it as the loop's share, with v(tout) - v(ref) at the
+  operating point. At ff the worst residual is 12.125 mV on seed 21, of which 12.0 mV is the
+  loop's share, and the loop holds tout 6.53 mV off ref there. Over the 32 seeds tout sits
+  0.77 mV mean and 2.50 mV sigma off ref against the 2 mV budget. At tt the figures are
+  11.125 mV, 11.0 mV on seed 21, and 0.62 and 2.44 mV (worst 6.19 mV on seed 2). The offset is
+  the loop OTA's own and must be cut in the DC loop, because the calibration runs with mute on
+  and cannot see it. Schematic figures of the slicer bench on commit cd2f3f5 (``signoff sim
+  signoff/girta.toml slicer --corner ff``, and ``--corner tt``).
+
+  - Mismatch on the TIA and the replica, now in the set, moves the loop's offset by 0.02 mV at
+    most and two residuals at ff by one 0.25 mV bracket, since the loop takes up their errors
+    (a copy of the bench without them, by hand).
+  - Taken after the other previous bit, the share at ff moves by 0.17 mV rms and 0.375 mV at
+    most, so the memory cancels to the bisection's bracket and one bit is enough (a copy of the
+    bench that takes both, by hand).
+  - The added runs take 14% of the bench's CPU time (136 to 158 of 943 to 1122 CPU s a corner).
 
 Clock path
 ----------
