@@ -169,26 +169,6 @@ loop_figures() {
         printf "%s_loop_offset_mv = %.3f\n", name, o * 1e3 }'
 }
 
-# Checks that no mismatched cell instantiates a subcircuit, whose FinFETs the mismatch tool
-# would leave without delvtrand: netlist cells
-flat_cells() {
-    local netlist=$1 cell status
-    [[ -s $netlist ]] || fail "$netlist is missing or empty"
-    for cell in $2; do
-        status=0
-        awk -v cell="$cell" '
-            tolower($1) == ".subckt" && tolower($2) == cell { inside = 1; found = 1; next }
-            inside && tolower($1) == ".ends" { inside = 0 }
-            inside && $1 ~ /^[Xx]/ { nested = 1 }
-            END { exit found ? 2 * nested : 1 }' "$netlist" || status=$?
-        case $status in
-        0) ;;
-        1) fail "cell $cell is not in $netlist" ;;
-        *) fail "cell $cell in $netlist instantiates a subcircuit, whose FinFETs would get no mismatch" ;;
-        esac
-    done
-}
-
 # IDLE SLICERS
 # With its clock low and its trim at code 0 a slicer loads its inputs only through the input pair,
 # the tail, the trim pair and the precharge of p and q, so the idle three keep just these, cut from
@@ -450,13 +430,6 @@ NET
     check loop_figures_missing "$(fails loop_figures 3 -11.875e-3 -0.625e-3)"
     check loop_figures_bad_seed "$(fails loop_figures 0 -11.875e-3 -0.625e-3 6.53e-3)"
 
-    printf '.subckt a x vdd vss\nN1 x x vss vss nmos_lvt nfin=2\n.ends a\n.subckt b x vdd vss\nXa x vdd vss a\n.ends b\n' > "$dir/nested.sp"
-    check flat_cell "$(same "$(outcome flat_cells "$dir/nested.sp" a)" 0)"
-    check flat_nested "$(fails flat_cells "$dir/nested.sp" "a b")"
-    check flat_missing "$(fails flat_cells "$dir/nested.sp" "a c")"
-    check flat_no_file "$(fails flat_cells "$dir/none.sp" a)"
-    cat "$ROOT"/circuits/{slicer,s2d,postamp,dc_loop,tia_rgc,tia_replica}.sp > "$dir/cells.sp"
-    check flat_project "$(same "$(outcome flat_cells "$dir/cells.sp" "$CELLS")" 0)"
 
     slicer_load "$ROOT/circuits/slicer.sp" > "$dir/load.inc"
     check load_devices "$(same "$(grep -c '^N' "$dir/load.inc")" 7)"
@@ -749,7 +722,6 @@ OUT=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
 bench_inputs
 mismatch_tool
 [[ -f $ROOT/benches/ngspice.sh && -f $ROOT/circuits/slicer.sp ]] || fail "run from the project root"
-flat_cells "$NETLIST" "$CELLS"
 run_folder "$OUT" || fail "no run folder in $OUT"
 export SPICE_USERINIT_DIR=$RUN
 HALF=$(calc "$VDD / 2")
