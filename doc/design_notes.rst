@@ -277,6 +277,66 @@ Front end
   to 0.01 mV at 100 uA and 1 mA, and a mean of 0.3 mV or less. The worst is -2.23 mV (seed 31),
   -2.28 mV (seed 19, 1 mA) and -2.49 mV (seed 31). The wake-up rows still meet 5 mV at the CDR
   step. Schematic, the same runs. Open.
+- **s2d tail headroom of 11.6 mV at ff with passives high (a crossing).** The TIA output sits at
+  0.37 V there (0.46 to 0.54 V at the other six conditions), because its gain-stage resistor is
+  15% high. The 160-fin pair needed 0.28 V of VGS, so sd fell to 94 mV, and the 400-fin tail
+  (VDSAT 82 mV) left saturation and carried 688 uA. Both now run at a lower density. The pair is
+  480 fins at about 1 uA/fin, which takes 35 to 50 mV less VGS, and the tail is 1600 fins on a
+  gate chain at 0.6 uA/fin, where VDSAT is 69 mV. The wide pair has 1.5 times the gm, so the loads
+  went from 250 to 166 ohm to hold the gain. The DC error at the slicers scales with that gain
+  (wake_dc_error 4.88 mV at ss against its 5 mV row), and the transimpedance row at ss had only
+  0.86 dB to spare, so the gain could move neither way. Cnt went from 2 to 6 fF with Nd1's
+  gate-drain capacitance.
+
+  Attempts, headroom bench at ff with passives high (Ntd at 1 mA) and frontend bench at ss, on
+  scratch copies of circuits/s2d.sp over 5a79b51 (schematic, ``signoff sim signoff/girta.toml
+  headroom --corner ff --at rfactor=1.15 --at cfactor=1.1`` and ``frontend --corner ss``):
+
+  - 1600-fin tail on a 16-fin diode, 160-fin pair: 22.3 mV.
+  - 320-fin pair, 400-fin tail: 35.4 mV.
+  - 320-fin pair, 1600-fin tail, 250 ohm: 46.7 mV (61.46 dBOhm, 9.19 GHz, 19.92 pA/rtHz).
+  - 480-fin pair, 1600-fin tail, 250 ohm: 59.4 mV, but 62.48 dBOhm, 3.6 dB above the old gain,
+    which would have taken the DC error at the slicers with it.
+  - 400-fin pair, 1600-fin tail: the operating point failed at ff with passives high (gmin and
+    source stepping both failed), so that size was dropped.
+  - 320-fin pair, 1600-fin tail at two thirds of the current (24-fin diode), 240 ohm: 61.4 mV,
+    58.80 dBOhm, 9.24 GHz, 20.54 pA/rtHz. Not taken, because its pair offset is 1.19 mV sigma
+    against 0.97 mV for 480 fins, and its noise is higher.
+  - 480-fin pair, 1600-fin tail, 164 ohm: 59.9 mV, 58.90 dBOhm, 9.12 GHz, 20.18 pA/rtHz. On the
+    model bench's mismatched die the transimpedance at 100 MHz came out 0.39 dB (tt) and 0.25 dB
+    (ss) below the old circuit's, against -0.11 and +0.04 dB on the nominal schematic. Near weak
+    inversion the pair's gm follows the tail current, and a 15 mV shift of the 1-fin mirror Nbs1
+    moved the transimpedance at tt by 0.79 dB (0.58 dB with the old pair).
+
+  Taken: the same pair and tail, the tail's gate chain four times wider (Nbs1 4 fins, Nbs2 and
+  Nbs3 8, Nbs4 64, 40 uA), where a one-sigma shift of Nbs1 (7.5 mV) moves the transimpedance by
+  0.41 dB, and 166 ohm loads. Commit c69d707 against 5a79b51, schematic, ``signoff sim
+  signoff/girta.toml BENCH --corner C``:
+
+  ====================================  ============================  ============================
+  Figure                                5a79b51                       c69d707
+  ====================================  ============================  ============================
+  Ntd headroom, tt / ss / ff (mV)       87.1, 82.2, 78.6              148.5, 155.3, 133.7
+  Ntd headroom, ss cold / ff hot (mV)   94.4, 76.4                    155.2, 141.4
+  Ntd headroom, ss low / ff high (mV)   108.0, 11.6                   187.4, 59.9
+  frontend at ss (dBOhm, GHz, pA/rtHz)  58.86, 9.50, 20.65            59.00, 9.15, 20.19
+  frontend at tt                        60.38, 10.82, 16.54           60.37, 10.45, 16.35
+  frontend at ff                        60.29, 11.77, 15.36           60.18, 11.36, 15.22
+  mute residue at tt (mVpp)             2.3e-5                        2.5e-5
+  dcloop at ss: offset, cutoff, settle  1.10 mV, 0.159 MHz, 77.98 ns  1.12 mV, 0.158 MHz, 78.34 ns
+  model at tt: wakeup, wake_dc_error    1536.0 ns, 3.84 mV            1460.5 ns, 3.77 mV
+  model at ss: wakeup, wake_dc_error    1459.2 ns, 4.88 mV            1460.5 ns, 4.87 mV
+  model at tt / ss: ber_eye_mv          53.78, 45.58                  52.76, 45.19
+  model at tt / ss: ber_50uapp          -9.60, -9.53                  -10.98, -11.02
+  model at tt / ss: jtol_uipp           1.070, 1.133                  1.039, 1.117
+  ====================================  ============================  ============================
+
+  Nd1 and Nd2 keep 211 mV or more at all seven conditions, and the chain 97 mV or more. The tail
+  carries 0.91 mA at tt (0.84 mA before), since its drain now sits well above VDSAT. The output
+  common mode rises by about 30 mV, which takes 30 mV from the postamp pair (123 mV or more left,
+  at ff hot) and gives it to the postamp tails. On the model's die the eye at 50 uApp is 1.9% (tt)
+  and 0.9% (ss) smaller, while the noise at the postamp output fell from 4.02 to 3.48 mV rms (tt) and
+  from 3.37 to 2.92 mV rms (ss), so the BER estimate gains more than a decade.
 
 Sampler
 -------
