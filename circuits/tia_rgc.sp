@@ -2,8 +2,10 @@
 
 * INPUT BIAS
 * A resistor, not a current source on nb, since it is the quieter of the two. The stack is
-* biased by its resistors alone, so nb is not used.
-Rs in vss {750*rfactor}
+* biased by its resistors alone, so nb is not used. 800 ohm where the replica's 3000 ohm scales
+* to 750: the TIA then draws about 20 uA less than the replica asks for, and the loop's sink carries
+* it at every input, so at 0 uA the sink stands three sigma of the mismatch seeds above cut-off.
+Rs in vss {800*rfactor}
 
 * BOOSTER
 * Wide and at low current density, so that the input sits low enough to give M1 50 mV of
