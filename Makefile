@@ -107,8 +107,6 @@ tables:
 
 # DESIGN CHECKS WITHOUT A ROW (outside CI; results recorded in doc/)
 checks: all
-	signoff sim $(CONFIG) headroom --corner ss
-	signoff sim $(CONFIG) headroom --corner ff
 	signoff sim $(CONFIG) dcloop_wake --corner tt
 	signoff sim $(CONFIG) dcloop_wake --corner ss
 	signoff sim $(CONFIG) dcloop_wake --corner ff

@@ -57,10 +57,10 @@ Cw9 x9 0 {cwire*cfactor}
 
 * Fast-mode mirror, 4 high
 .subckt dcl_fmir d g s b
-N1 x1 g s b nmos_lvt nfin=64 adej=4.666e-14 asej=4.666e-14 pdej=3.456e-06 psej=3.456e-06
-N2 x2 g x1 b nmos_lvt nfin=64 adej=4.666e-14 asej=4.666e-14 pdej=3.456e-06 psej=3.456e-06
-N3 x3 g x2 b nmos_lvt nfin=64 adej=4.666e-14 asej=4.666e-14 pdej=3.456e-06 psej=3.456e-06
-N4 d g x3 b nmos_lvt nfin=64 adej=4.666e-14 asej=4.666e-14 pdej=3.456e-06 psej=3.456e-06
+N1 x1 g s b nmos_lvt nfin=160 adej=1.166e-13 asej=1.166e-13 pdej=8.64e-06 psej=8.64e-06
+N2 x2 g x1 b nmos_lvt nfin=160 adej=1.166e-13 asej=1.166e-13 pdej=8.64e-06 psej=8.64e-06
+N3 x3 g x2 b nmos_lvt nfin=160 adej=1.166e-13 asej=1.166e-13 pdej=8.64e-06 psej=8.64e-06
+N4 d g x3 b nmos_lvt nfin=160 adej=1.166e-13 asej=1.166e-13 pdej=8.64e-06 psej=8.64e-06
 Cw1 x1 0 {cwire*cfactor}
 Cw2 x2 0 {cwire*cfactor}
 Cw3 x3 0 {cwire*cfactor}
@@ -210,8 +210,8 @@ Nsfb db faston o1 vss nmos_lvt nfin=32 adej=2.333e-14 asej=2.333e-14 pdej=1.728e
 Nsga gfn faston d1 vss nmos_lvt nfin=4 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Nsgd vss vss o1 vss nmos_lvt nfin=4 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07    $ matches Nsga's leakage on o1
 Npua gfn fastonb vss vss nmos_lvt nfin=2 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Npuc da faston vdd vdd pmos_lvt nfin=2 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07    $ up, so Nsfa is off with its gate 0.3 V under its source
-Npub db faston vdd vdd pmos_lvt nfin=2 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Npuc da fastonb vss vss nmos_lvt nfin=2 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Npub db fastonb vss vss nmos_lvt nfin=2 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 
 * OTA SECOND STAGE, INTEGRATOR
 * The load mirrors a replica of Npc biased at d1, so stage 2 balances with o1 at d1 at any
