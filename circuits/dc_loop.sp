@@ -157,7 +157,7 @@ Xlbu o1 d1 yb16 vss dcl_load
 * with it, on the devices that set the normal-mode balance. The units stay on and are steered
 * to ground outside mid mode, because a device switched off at its gate leaves a floating node
 * that the operating point cannot solve.
-Ntm tm pdiv vdd vdd pmos_lvt nfin=96 adej=6.998e-14 asej=6.998e-14 pdej=5.184e-06 psej=5.184e-06    $ three tail units
+Ntm tm pdiv vdd vdd pmos_lvt nfin=128 adej=9.331e-14 asej=9.331e-14 pdej=6.912e-06 psej=6.912e-06    $ four tail units
 Nmss s1 midonb tm vdd pmos_lvt nfin=4 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07    $ into s1 in mid mode
 Nmsd tm midonb vss vss nmos_lvt nfin=2 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07    $ to ground otherwise
 

@@ -13,6 +13,7 @@ namespace {
 constexpr double low_current = 100e-6;
 constexpr double high_current = 1e-3;
 constexpr double substep = 0.02;  // of the time constant
+constexpr double too_close = -2.0;  // fit_error: the loop's own spread is wider than measured
 
 std::string ns(double seconds) { return std::to_string(seconds * 1e9) + " ns"; }
 
@@ -30,16 +31,25 @@ DcLoop::DcLoop(const LoopTable& table) : table_(table)
     // from that first and the dead time from the 100 uA settle after it. A fast loop that peaks
     // settles sooner than its -3 dB time constant implies, which would need a negative dead
     // time. The fast time constants are then scaled down together until the dead time is zero.
-    limit_.error = fit_error(true);
-    limit_.dead_time = table_.settle_100ua - settle_from_zero(100e-6, limit_.error);
-    if (limit_.dead_time < 0.0) {
+    // A loop with no slew limit may still settle the two steps closer together than its -3 dB
+    // time constant gives, as the folded fast path does at ff; the fast time constants are then
+    // scaled down in the same way, and the rest of the settle is dead time.
+    const double measured = table_.settle_500ua - table_.settle_100ua;
+    const bool closer = measured > 0.0 && settle_from_zero(500e-6, 1.0) - settle_from_zero(100e-6, 1.0) > measured;
+    if (!closer) {
+        limit_.error = fit_error(true);
+        limit_.dead_time = table_.settle_100ua - settle_from_zero(100e-6, limit_.error);
+    }
+    if (closer || limit_.dead_time < 0.0) {
         // A scale too small makes even the tightest limit settle too soon, which fit_error marks
         // with a negative value, so that side counts as too small.
         double low = 0.02, high = 1.0;
         for (int i = 0; i < 60; ++i) {
             limit_.fast_scale = std::sqrt(low * high);
             const double error = fit_error(false);
-            if (error < 0.0 || table_.settle_100ua - settle_from_zero(100e-6, error) >= 0.0)
+            if (error == too_close)
+                high = limit_.fast_scale;
+            else if (error < 0.0 || table_.settle_100ua - settle_from_zero(100e-6, error) >= 0.0)
                 low = limit_.fast_scale;
             else
                 high = limit_.fast_scale;
@@ -58,16 +68,20 @@ DcLoop::DcLoop(const LoopTable& table) : table_(table)
 }
 
 // Slew limit that gives the measured spread of the two settles at the present fast scale. With
-// `strict` a spread out of reach throws, else a limit below the band returns -1.
+// `strict` a spread out of reach throws; else a limit below the band returns -1, and a spread
+// narrower than the unlimited loop's returns too_close.
 double DcLoop::fit_error(bool strict) const
 {
     const double measured = table_.settle_500ua - table_.settle_100ua;
     auto spread = [&](double error) { return settle_from_zero(500e-6, error) - settle_from_zero(100e-6, error); };
     double low = 2.0 * settle_band, high = 1.0;
-    if (spread(high) > measured)
+    if (spread(high) > measured) {
+        if (!strict && measured > 0.0)
+            return too_close;
         throw std::runtime_error("the settles from 0 to 100 and 500 uA (" + ns(table_.settle_100ua) + ", " +
                                  ns(table_.settle_500ua) + ") lie closer than the small-signal loop allows (" +
                                  ns(spread(high)) + "), so no slew limit fits them");
+    }
     if (spread(low) < measured) {
         if (!strict)
             return -1.0;

@@ -137,6 +137,24 @@ int main()
                                                       near(quicker.settle(100 * ua), 40 * ns, 0.05 * ns) &&
                                                       near(quicker.settle(500 * ua), 111.42 * ns, 0.05 * ns));
     }
+    {
+        // The fast corner's settles on the folded fast path, 2.0 ns apart where the unlimited
+        // first-order loop puts them 3.7 ns apart: the fast time constants shrink, the rest is
+        // dead time, and both settles are met. Swapped, they fail.
+        model::LoopTable table;
+        table.fast = {2.463811 * ns, 2.367405 * ns};
+        table.mid = {271.77 * ns, 113.31 * ns};
+        table.normal = {1071.62 * ns, 465.80 * ns};
+        table.settle_100ua = 17.27321 * ns;
+        table.settle_500ua = 19.26519 * ns;
+        const model::DcLoop loop(table);
+        std::printf("  fast corner: scale %.4f, dead time %.3f ns\n", loop.limit().fast_scale, loop.limit().dead_time / ns);
+        check("fit_closer_than_tau_scales", loop.limit().fast_scale < 0.7 && loop.limit().dead_time > 5 * ns);
+        check("fit_closer_than_tau_settles", near(loop.settle(100 * ua), 17.27321 * ns, 0.05 * ns) &&
+                                                 near(loop.settle(500 * ua), 19.26519 * ns, 0.05 * ns));
+        std::swap(table.settle_100ua, table.settle_500ua);
+        check("fit_closer_swapped_fails", throws_with([&] { model::DcLoop{table}; }, "no slew limit fits"));
+    }
 
     // TIME CONSTANT BY SINK CURRENT
     {
