@@ -204,11 +204,11 @@ rm -rf "$OUT/balance"
 START=$(date +%s)
 
 # WAKE-UP TIMING
-# Preset 41 ns, fast mode 160 ns and mid mode 733 ns (MID_WORDS, 573 words) as the sequencer's
+# Preset 41 ns, fast mode 160 ns and mid mode 912.64 ns (MID_WORDS, 713 words) as the sequencer's
 # defaults. Calibration mutes the s2d for 100 ns after mid mode, the CDR starts
 # 50 ns after calibration, and the PRBS check 300 ns after the CDR. At the worst seed at tt a step
 # limit of 100 ps moved every error by under 10 uV from 50 ps, at 60% of the time.
-MID=${DCSEEDS_MID_S:-733e-9}
+MID=${DCSEEDS_MID_S:-912.64e-9}
 MAX_STEP=${DCSEEDS_MAX_STEP_S:-100e-12}
 [[ $MID =~ $NUMBER && $MAX_STEP =~ $NUMBER ]] || fail "DCSEEDS_MID_S and DCSEEDS_MAX_STEP_S must be numbers of seconds"
 FAST_END=201e-9

@@ -214,7 +214,7 @@ Front end
   took 564 s beside these runs, where the new one took 724 s, about 28% slower. The transients
   still step at their 10 ps limit with about two Newton iterations a point, so the cost is the
   larger matrix, not a smaller step.
-- **Not fixed: fast settle of 198 ns at ss cold (a crossing).** At ss, 0 C the pair needs
+- **Fast settle of 198 ns at ss cold (a crossing), fixed later by the NMOS fast path (below).** At ss, 0 C the pair needs
   about 0.19 V of VSG to carry the fast tail's current from ref's 0.5 V, so s1 reaches 0.653 V
   under the 0.665 V supply and the tail is starved. The loop winds up while the TIA output sits
   188 mV low, overshoots to 1.19 mA on the 500 uA step and slews back at 0.9 mV/ns (4.5 uA into
@@ -271,12 +271,12 @@ Front end
   the seeds, a margin of 1.2, 1.1 and 1.4 sigma where three is needed (the seeds' mean gives 1.5,
   1.4 and 1.7). A cut-off seed reads about 0 where its balance would need a negative sink, so the
   sigma reads low and the margin high. Schematic, ``signoff sim signoff/girta.toml dcseeds`` at tt,
-  ss and ff on aa0eaaf. Not fixed (pending, dc_offset_mismatch_0ua).
+  ss and ff on aa0eaaf. Fixed later by the TIA's input resistor (below).
 - **Mid mode off normal mode on the seeds (RP3).** Over the 32 seeds the postamp's balance in mid
   mode less that in normal mode has a sigma of 1.15, 1.12 and 1.25 mV at tt, ss and ff, the same
   to 0.01 mV at 100 uA and 1 mA, and a mean of 0.3 mV or less. The worst is -2.23 mV (seed 31),
   -2.28 mV (seed 19, 1 mA) and -2.49 mV (seed 31). The wake-up rows still meet 5 mV at the CDR
-  step. Schematic, the same runs. Open.
+  step. Schematic, the same runs. Since cut to 0.6 to 0.7 mV sigma (below).
 - **s2d tail headroom of 11.6 mV at ff with passives high (a crossing).** The TIA output sits at
   0.37 V there (0.46 to 0.54 V at the other six conditions), because its gain-stage resistor is
   15% high. The 160-fin pair needed 0.28 V of VGS, so sd fell to 94 mV, and the 400-fin tail
@@ -337,6 +337,79 @@ Front end
   at ff hot) and gives it to the postamp tails. On the model's die the eye at 50 uApp is 1.9% (tt)
   and 0.9% (ss) smaller, while the noise at the postamp output fell from 4.02 to 3.48 mV rms (tt) and
   from 3.37 to 2.92 mV rms (ss), so the BER estimate gains more than a decade.
+
+DC loop, hand-written again
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+circuits/dc_loop.sp is written by hand again, each stack a small subcircuit in the same file
+(dcl_nbref, dcl_load, dcl_fmir), and char/dc_loop.py is gone (LR20). Figures below are from the
+schematic, ``signoff sim signoff/girta.toml BENCH --corner C`` on commits 0e7d670 to ec56deb and
+on scratch copies of circuits/dc_loop.sp over them (build/me), one ngspice thread a run.
+
+- **The loop's own offset at the slicers (LR16).** The loop holds the TIA output at ref plus the
+  OTA's offset, which the muted calibration cannot see. The first stage is now twice the fins at
+  twice the current: the same densities, so the same headroom, with the offset down by the root of
+  two. The pair went to 4800 fins a side, for the headroom below, and the loads to 20-high stacks
+  of 6-fin devices, two 10-high halves. Cc went from 5 to 10 pF to hold the crossover, and Rz from
+  700 to 1400 ohm, which took the fast settle at ss from 122 to 60 ns by moving the Miller zero.
+  Over the 32 seeds the loop's offset at the TIA output is now 1.73, 1.66 and 1.77 mV sigma at tt,
+  ss and ff (2.50 mV before, 2 mV in the plan), and the slicer bench's residual 7.25, 5.625 and
+  7.75 mV (slicer bench on 3dc40f6; 11.875, 9.625 and 12.125 mV before). Degeneration was not
+  used (RP3).
+- **ss cold starved the fast tail (LR18).** At 0 C the PMOS pair needs about 0.19 V of VSG for the
+  fast current, more than the 0.665 V supply leaves over the 0.5 V TIA output. Fast mode now runs
+  an 800-fin NMOS pair on a tail of its own, whose drains sit on PMOS diodes and are folded into o1
+  and d1 by half-scale mirrors. Wired to d1 and o1 directly, the NMOS pair fell into triode at ss
+  (d1 sits 0.2 V under the TIA output) and fast mode balanced 17 to 48 mV off. The fast settle is
+  27.2, 35.5, 22.5 and 48.5 ns at tt, ss, ff and ss cold (dcloop bench on 3dc40f6; 198.5 ns at ss
+  cold before), now a row there (dc_fast_settle_ss_cold).
+- **The fold's mirrors leaked onto d1 and o1.** Off, the 96-fin PMOS mirrors leaked into the
+  first stage's 0.15 uA sides, four times more in normal mode than in mid, and mid mode balanced
+  2.9 mV sigma off normal mode at the postamp (dcseeds at ss), 0.76 mV with the mirrors cut to one
+  fin. They now reach o1 and d1 through NMOS switches whose gates sit 0.3 V under their sources,
+  and mid less normal is 0.62, 0.72 and 0.67 mV sigma at tt, ss and ff (1.15 to 1.25 before, RP3).
+- **Fast-mode switches dropped 80 mV.** The NMOS mirror's 8-fin switches, sized for 11 to 20 uA,
+  carried 47 uA and took the mirror's output stack to 8 mV of headroom. They are 32 fins.
+- **Fast mirror size and d1.** The NMOS mirror sets d1 in fast mode, while the stage-2 replica
+  holds the normal-mode d1, so a small mirror leaves a systematic fast step: 4.2 mV mean over the
+  seeds at ss with 64-fin devices, 1.3 mV with 160. 96 and 128 fins failed: at 128 the mid-mode
+  operating point of the dcloop deck did not solve at ss cold and ff, and 224 fins slowed the
+  fast settle to 93 ns at ss cold. A pull-up on the mirror's drains, to put its switches at a
+  negative VGS, left the off stacks between vdd and ground and seed 6's operating point unsolved
+  at ff (dcseeds), so the drains are pulled down as before.
+- **Slew at 1 mA.** With Cc doubled, stage 2's 45 to 75 uA slewed sg too slowly for a wake-up at
+  1 mA, whose fast mode ended 508 uA short at ss (dcseeds). Stage 2 and its replica run at twice
+  the current (Npc 80, Nl 240, Nld 24 fins, Rrd 20 kOhm), and Npd is twice as wide to hold the
+  preset sink.
+- **Tail and reference headroom.** The 8-high tail stack's drain-end device had -11 mV at ss cold.
+  The tail is one 32-fin device (the same gate area), with a 128-fin diode of four units. In weak
+  inversion at the hot corners the diode's VSG falls under its VDSAT (-10 mV at ss, -20 mV at ff
+  hot as a plain diode), so Rdu and Rdl hold its drain 2.5 times as far from vdd as its gate;
+  three times starved the nb stack at ss cold (17.9 mV). In fast mode the tail is steered to
+  ground and the PMOS pair is off, since the fast mirror lifted d1 and left the pair in triode.
+- **The pair's headroom against the tail's over temperature.** At a fixed current the pair's VSG
+  falls about 0.11 V from 0 to 85 C, so s1 sits near the supply at ss cold (the tail's limit) and
+  near d1 at the hot corners (the pair's). A wider pair helps the tail and costs the pair, and
+  mid mode's extra current lifts s1 further. Attempts, headroom bench at ss, ss cold and ff hot:
+  pair 3600 fins with 32-high loads, pair 12.5 mV at ss and -15 at ff hot; 1800 fins, tail 33 mV in
+  mid mode at ss cold; 4800 fins with 16-high loads, the stage-2 replica diode 40 mV at ss; 4800
+  fins with 20-high loads, taken, 47.0 mV on the loads at ss (normal mode, 1 mA) and 27 mV at ff
+  hot. Load stacks of 24 high gave the pair 45.6 mV at ss. The shortfalls stand in pending
+  (headroom rows).
+- **Mid mode at five units.** The fast path balances apart from the normal loop, so its step is
+  the normal loop's offset as well as its own (4.6 to 5.4 mV sigma at the postamp, worst 12 to
+  14 mV), and mid mode must take it down. With three mid units the model's worst error at the CDR
+  step was 5.71 mV at ss; four units (tau_mid 396 ns at ss) gave 5.23 mV, and six would leave the
+  ss-cold tail under 50 mV. MID_WORDS went from 573 to 713 words (913 ns).
+- **Standing sink (LR19).** The TIA's input resistor is 800 ohm where the replica's 3000 ohm
+  scales to 750, so the sink carries about 20 uA more at every input. At 0 uA the nominal die's
+  sink is 35.5, 29.9 and 43.9 uA at tt, ss and ff against 9.2, 8.3 and 10.5 uA sigma over the
+  seeds, 3.9, 3.6 and 4.2 sigma, and no seed is cut off (dcseeds). The front end at ss gives
+  59.03 dBOhm, 9.15 GHz and 20.19 pA/rtHz, the sink 3.3% of the noise. The postamp offset at 0 uA
+  on the worst seed is 7.0, 5.7 and 7.9 mV (12.7, 11.3 and 14.3 before).
+- **Convergence.** Operating points of this loop are fragile at the slicer latches and at off
+  stacks: several variants above failed to solve at one corner (gmin and source stepping both
+  failing). Each variant taken was run at tt, ss, ff and ss cold on every deck that holds the loop.
 
 Sampler
 -------

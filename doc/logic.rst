@@ -110,7 +110,7 @@ Address Name            Bits     Reset   Meaning
 0x0D    ANALOG_MANUAL   2        0       mute under analog override
 0x0D    ANALOG_MANUAL   3        0       dc_mid under analog override
 0x0E    CAL_SETTLE      7:0      4       words discarded after a trim or mute change
-0x0F    MID_WORDS       15:0     573     length of MID (733 ns)
+0x0F    MID_WORDS       15:0     713     length of MID (913 ns)
 0x10    STATUS          3:0      0       state
 0x10    STATUS          6:4      0       fail
 0x10    STATUS          7        0       CDR locked: lock probe passed and no loss flagged
@@ -187,26 +187,29 @@ Step      Typical         Limit         What sets it
 ========= =============== ============= ===================================================
 PRESET    32 words, 41 ns 32 words      PRESET_WORDS
 FAST      125 w, 160 ns   125 words     FAST_WORDS, the 100 ns fast settle with margin
-MID       573 w, 733 ns   573 words     MID_WORDS, 1.2 mid time constants at ss
+MID       713 w, 913 ns   713 words     MID_WORDS, 2.3 mid time constants at ss
 CALIBRATE 73 w, 93 ns     160 words     6 steps of CAL_SETTLE + 8 words
 BALANCE   20 w, 26 ns     120 words     CAL_SETTLE + two 8-word windows
 LOCK      93 to 157 w     600 words     one to three 32-word windows, then the 60-word probe
 PRBS      65 w, 83 ns     400 words     PRBS_WORDS after the checker's sync
-Total     971 to 1035 w   2000 words    1243 to 1325 ns, start to READY
+Total     1111 to 1175 w  2140 words    1422 to 1504 ns, start to READY
 ========= =============== ============= ===================================================
 
-The fixed steps and all time-outs together take 2000 words (2.56 us), more than the 2 us wake-up
+The fixed steps and all time-outs together take 2140 words (2.74 us), more than the 2 us wake-up
 limit. The time-outs therefore do not bound a successful wake-up within the limit, and the limit is
 held by the measured wake-up, which MID dominates.
 
 Mid mode
 --------
 
-Fast mode leaves two errors behind. The loop balances on the fast mode's own mirror, whose mismatch
-stays as a step when fast mode ends, and the sink follows the low-frequency content of the pattern.
-MID runs the loop on the normal mode's devices at a time constant between the two, 607 ns at ss
-and 284 ns at ff for 100 uA (dcloop bench, schematic), and both errors decay before calibration.
-MID_WORDS is 1.2 of the ss time constant, 573 words. A slower mid mode on silicon needs MID_WORDS raised in proportion.
+Fast mode leaves two errors behind. The loop balances on the fast path's own pair and mirrors, so
+the normal loop's offset and the fast path's stay as a step when fast mode ends (4.6 to 5.4 mV
+sigma at the postamp over 32 seeds), and the sink follows the low-frequency content of the pattern.
+MID runs the loop on the normal mode's devices at a time constant between the two, 396 ns at ss
+and 212 ns at ff for 100 uA (dcloop bench, schematic), and both errors decay before calibration.
+MID_WORDS is 2.3 of the ss time constant, 713 words: at 573 words (1.8 time constants) the model's
+worst error at the CDR step was 5.23 mV at ss against its 5 mV row. A slower mid mode on silicon
+needs MID_WORDS raised in proportion.
 MID_WORDS = 0 gives a MID step of one word, as for the other fixed steps.
 
 Time-outs
