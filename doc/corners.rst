@@ -22,7 +22,8 @@ from commit f12afc7 (build/me/x, eight at a time), whose blocks they share with 
 ff columns are the corners themselves, from the whole sign-off run on the same commit, and the
 headroom and mute at ss and ff from ``signoff sim`` on that commit. A first pass on commit 650cb3d,
 before the repairs of the landed lane, is summarised at the end. The DC loop's mid mode and its
-stacked tail and fast mirror came later, and the crossings have not been rerun on that circuit.
+stacked tail and fast mirror came later; the hand-written loop's headroom and dcloop rows were rerun
+(below), the other rows were not.
 
 Running a crossing
 ------------------
@@ -43,8 +44,9 @@ A crossing is a locked corner with ``--at``::
 Results
 -------
 
-Limits are the rows of ``signoff/girta.limits.toml``. The headroom, the DC loop's peaking, the
-OTA gain and the front end's peaking have design aims from the architecture and no row. Figures
+Limits are the rows of ``signoff/girta.limits.toml``, and headroom has own rows at tt, ss, ff and
+ss cold in ``signoff/girta.toml``. The DC loop's peaking, the OTA gain and the front end's peaking
+have design aims from the architecture and no row. Figures
 that miss are in bold.
 
 .. list-table::
@@ -92,37 +94,37 @@ that miss are in bold.
      - **1.39**
      - **6.71**
    * - headroom_mv
-     - >= 50 (aim)
-     - 57.4
-     - 78.6
-     - **42.7**
-     - **34.5**
-     - **41.2**
-     - 59.9
+     - >= 50 (row)
+     - **36.0**
+     - 86.2
+     - 52.5
+     - **15.7**
+     - **34.6**
+     - **47.1**
    * - dcloop offset_mv
      - <= 10
-     - 1.11
+     - 0.68
+     - 1.05
+     - 0.37
      - 1.47
-     - 0.58
-     - 2.01
-     - 0.73
-     - 1.87
+     - 0.46
+     - 1.41
    * - dcloop cutoff_mhz
      - <= 1
-     - 0.16
-     - 0.41
-     - 0.21
+     - 0.17
+     - 0.35
+     - 0.20
      - 0.27
-     - 0.11
-     - 0.54
+     - 0.12
+     - 0.45
    * - dcloop settle_ns
      - <= 100
-     - 80.3
-     - 30.0
-     - **198.4**
-     - 36.1
-     - 80.2
-     - 24.2
+     - 35.5
+     - 22.5
+     - 48.5
+     - 26.1
+     - 29.9
+     - 32.0
    * - dcloop settle_100ua_ns
      - none
      - 55.9
@@ -148,7 +150,7 @@ that miss are in bold.
      - 0.22
      - **1.13**
    * - dcloop ota_gain
-     - >= 50 (aim)
+     - >= 50 (row)
      - 464
      - 401
      - 667
@@ -222,6 +224,29 @@ the OTA's load stack (Nlb32) at ss, the s2d tail Ntd at ff and at ff with passiv
 tail Nt1 at ss cold, the OTA load Nla32 at ff hot and the bias mirror Npc at ss with passives
 low.
 
+The DC loop is now hand-written with an NMOS fast path, and its headroom bench checks every
+FinFET that carries bias in each loop mode (normal, mid and fast) at 0 and 1 mA. The headroom and
+dcloop rows above are from that circuit: commit 2460c4b (ec56deb for dcloop at ss, ff and ss
+cold), ``signoff sim signoff/girta.toml headroom`` and ``dcloop`` at each column, run folders
+build/me/h15_* and build/me/dx_*. Worst device and mode at each column:
+
+==================  ==========  ==========  ==========  ========================================
+Column              Normal      Mid         Fast        Worst device
+==================  ==========  ==========  ==========  ========================================
+tt                  82.3        97.1        73.3        load xdc.xlbu.n10, fast, 1 mA
+ss                  47.0        63.8        36.0        load xdc.xlbu.n10, fast, 1 mA
+ff                  91.9        111.4       86.2        load xdc.xlbu.n10, fast, 1 mA
+ss cold             74.4        52.5        75.3        mid tail xdc.ntm
+ff hot, 0.665 V     20.8        42.8        15.7        load xdc.xlbu.n10, fast, 1 mA
+ss, passives low    46.1        56.1        34.6        load xdc.xlbu.n10, fast, 1 mA
+ff, passives high   60.0        59.8        47.1        fast tail xdc.nftl
+==================  ==========  ==========  ==========  ========================================
+
+Each cell is the worst of 0 and 1 mA. The loads' drain-end devices and the PMOS pair trade the same
+room over temperature (doc/design_notes.rst); the shortfalls are pending (headroom and
+crossed_corners). The frontend, mute, sampler and clock-path rows were not rerun on this circuit,
+and the dcloop rows settle_100ua_ns and reset settle are from the earlier loop.
+
 The bias mirror has since gone to 11 fins. On commit b1baabf every bias FinFET keeps 58.1 mV or
 more at tt, ss, ff and the four crossings (schematic, ``signoff sim headroom`` at each, run
 folders build/me/after), with Npc at 58.1 mV at ss with passives low where it had 41.2 mV.
@@ -246,18 +271,14 @@ Failures
   booster lowered the input node and raised the RGC's bandwidth, so the postamp's degeneration
   zero now peaks the response. The bandwidth rows hold everywhere, and the model takes the
   measured transimpedance with its peaking at every corner. Kept printed (LR7).
-- **Headroom under 50 mV at two crossings**, 34.5 to 42.7 mV. The s2d tail, which kept 11.6 mV
-  at ff with passives high, has 59.9 mV there since c69d707, and the bias mirror Npc 58.1 mV at ss
-  with passives low since b1baabf. The PMOS-input OTA, which meets the
-  aim at ss and ff, keeps 42.7 mV on its tail at ss cold (the pair's VSG rises in the cold) and
-  34.5 mV on a load stack at ff hot. Pending under crossed_corners.
-- **Fast settle of 198 ns at ss cold**, against 100 ns (44.5 ns with the NMOS-input OTA on
-  f12afc7). At 0 C the PMOS pair needs about 0.19 V of VSG to pass the fast tail's current, so
-  its source reaches 0.653 V under the 0.665 V supply and the tail is starved. The loop winds up
-  while the TIA output is low, overshoots to 1.19 mA on the 500 uA step and slews back at
-  0.9 mV/ns, still at 1.06 mA at 205 ns, so the figure is read against a moving end value and
-  the loop is not settled. Pending under crossed_corners (doc/design_notes.rst).
-- **DC-loop peaking of 1.13 dB at ff with passives high**, against the 1 dB aim (0.95 dB before).
+- **Headroom under 50 mV at ss and at three crossings** on the hand-written DC loop: 36.0 mV at ss,
+  15.7 mV at ff hot, 34.6 mV at ss with passives low and 47.1 mV at ff with passives high, mostly
+  on the drain-end device of a load stack in fast mode at 1 mA (table above). Pending under
+  headroom and crossed_corners.
+- **Fast settle of 198 ns at ss cold**, fixed: the NMOS fast path settles in 48.5 ns there
+  (dcloop on ec56deb), a row now (dc_fast_settle_ss_cold).
+- **DC-loop peaking of 1.52 dB at ff with passives high** on the hand-written loop (dcloop on
+  2460c4b), against the 1 dB aim (1.13 dB on the generated loop).
 - The DC loop from reset now settles at ss with passives low (62.3 and 161.6 ns at 100 uA and
   1 mA, OTA gain 504, from 54), and the bench prints a plain statement, not a figure, for a
   transient that has not settled, so that run is no longer voided.

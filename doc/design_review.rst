@@ -337,3 +337,74 @@ second reader checked the plan's answer (WR1 to WR5).
      - The phase probe of LR12 decides lock. Case probe_opposite_offsets_crossings holds +10 and
        -10 mV on d0 and d1 by trim override with the code frozen on the crossings, and every probe
        fails
+
+Review of the wake-up and lock changes
+--------------------------------------
+
+A review of the DC loop's mid mode, the model's large-signal loop and the lock probe, by a whole
+run on a clean clone and the dcseeds, slicer, frontend, headroom and dcloop benches at the four
+crossings, found the loop's own offset at the slicers, a sink with one sigma of margin at 0 uA, and
+a tail out of saturation at ss cold. A second reader checked the plan's answer (RP2 to RP4). LR17,
+RP1 and RP5, the wake-up with data on transistors, are taken in their own step and stand in
+pending until then. The runs named here are on the hand-written loop (doc/design_notes.rst, DC
+loop, hand-written again); the whole .ci/run that the README names gives the rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 46
+
+   * - Id
+     - Failing case
+     - Status
+     - Fix, and the test or run that covers it
+   * - LR16
+     - slicer_offset 12.125 mV at ff, 11.9 mV of it on seed 21 from the DC loop's own offset
+       (2.50 mV sigma at the TIA output over 32 seeds), which the muted calibration cannot see
+     - fixed
+     - The first stage at twice the fins and current, the same densities: pair 4800 fins a side,
+       loads of 20-high 6-fin stacks, Cc 10 pF. The loop's offset at the TIA output is 1.73, 1.66
+       and 1.77 mV sigma at tt, ss and ff, and the residual 7.25, 5.625 and 7.75 mV (slicer bench
+       on 3dc40f6, which prints each seed's loop share and the loop's offset over the seeds; row
+       slicer_offset in the whole run)
+   * - LR18
+     - At ss cold the tail's drain-end device had -11.0 mV, and the fast settle read 198.5 ns off
+       a sink that had not settled
+     - fixed, headroom open
+     - An 800-fin NMOS fast pair folded into d1 and o1, and a single-device tail. The fast settle
+       is 48.5 ns at ss cold (row dc_fast_settle_ss_cold), and the headroom there 52.5 mV in every
+       mode (row headroom_ss_cold). The same bench leaves 36.0 mV at ss and 15.7 to 47.1 mV at
+       three crossings, mostly a load stack's drain end in fast mode: pending (headroom,
+       crossed_corners) with its attempts in doc/design_notes.rst
+   * - LR19
+     - The sink's standing current at 0 uA was about one sigma of the seeds' spread, and two seeds
+       cut it off
+     - fixed
+     - The TIA's input resistor at 800 ohm where the replica scales to 750: 35.5, 29.9 and 43.9 uA
+       at tt, ss and ff on the nominal die, 3.9, 3.6 and 4.2 sigma, no seed cut off (dcseeds on
+       2460c4b, which prints every seed's sink and the margin); noise 20.19 pA/rtHz at ss
+       (frontend on 3dc40f6). The worst postamp offset at 0 uA is 7.0, 5.7 and 7.9 mV, so the
+       stretch row dc_offset_seeds is met
+   * - LR20
+     - circuits/dc_loop.sp was written by char/dc_loop.py
+     - fixed
+     - Hand-written, each stack a small subcircuit in the same file; char/dc_loop.py is gone
+   * - RP2
+     - A calibration with the data on cannot serve LR16 before lock, and the wake-up budget's
+       items summed to 1.5 us, not 1.2
+     - fixed
+     - LR16 is fixed at its cause, with no new step. doc/logic.rst gives the steps' typical
+       lengths, 1422 to 1504 ns from start to READY with MID at 713 words, and the model's worst
+       cold start takes 1639.7, 1638.4 and 1679.4 ns at tt, ss and ff (model bench on 2460c4b;
+       row wakeup)
+   * - RP3
+     - Degenerated loads would balance mid mode apart from normal mode
+     - fixed
+     - No degeneration; the offset is cut with fins. dcseeds prints mid less normal for each
+       seed: 0.64, 0.72 and 0.69 mV sigma at tt, ss and ff (1.15 to 1.25 before), worst 2.1 mV
+       (dcseeds on 2460c4b)
+   * - RP4
+     - ss cold was gated nowhere, and headroom was read at the normal-mode point alone
+     - fixed, headroom open
+     - Rows dc_fast_settle_ss_cold and headroom_ss_cold at ss with temp 0, and a headroom bench
+       that reads every FinFET that carries bias at the fast, mid and normal operating points at
+       0 and 1 mA (rows headroom at tt, ss and ff; the ss shortfall is pending)

@@ -7,9 +7,10 @@ subcircuit in `circuits/`, simulated with ngspice on the kit's BSIM-CMG models.
 
 The front end is an inductorless regulated-cascode (RGC) TIA. Its DC-cancellation loop compares
 the averaged TIA output with a replica TIA and pulls the average photocurrent off the input
-through an NMOS sink. The loop integrates after its OTA and has a fast-settle mode and a mid mode,
-which runs the normal mode's own devices at four times their current, so that the step that fast
-mode leaves and the pattern it followed decay before calibration. A half-rate
+through an NMOS sink. The loop integrates after its OTA and has a fast-settle mode, on an NMOS
+pair of its own, and a mid mode, which runs the normal mode's own devices at five times their
+current, so that the step that fast mode leaves and the pattern it followed decay before
+calibration. A half-rate
 sampler with four StrongARM slicers follows, clocked by two current-steering phase
 interpolators.
 
@@ -95,15 +96,19 @@ and 7 of the run on 4e20a2e, before the lock probe, which now ends LOCK, while t
 | wire2x_eye_height, wire2x_sampling_margin (stretch) | reported | 105.2, 88.8, 98.3 mV; 33.2, 31.6, 32.6 ps | transistors, lane bench, cwire 0.3 fF | reported |
 | wire2x_energy (stretch) | at most 1.6 pJ/bit | 0.869 at tt | transistors, lane bench, cwire 0.3 fF | met |
 
-The DC loop's OTA is a PMOS-input stage, a 450-fin pair over 32-high NMOS load stacks, with a tail
-of 8-high stacks of 4-fin units. Fast mode runs the pair at 11 to 20 uA a side through a mirror of
-4-high 40-fin stacks. Mid mode adds three tail units, four times the normal current, and runs each
-load stack's halves in parallel, so it balances on the normal mode's own devices with a time
-constant of 372, 607 and 284 ns at 100 uA (143, 255 and 101 ns at 1 mA; dcloop bench). The
-sequencer's MID step lasts 573 words (733 ns), 1.2 of the ss figure. On the worst of 32 seeds the
-fast mode leaves 11.0 to 12.0 mV at the postamp, mid mode 2.2 to 2.5 mV, and 0.8 to 3.6 mV remain
-at the CDR step (dcseeds bench). The front end's peaking is 4.5, 2.1 and 6.1 dB at tt, ss and ff
-(frontend peaking_db), and the DC loop's 0.55, 0.41 and 0.62 dB (dcloop peaking_db).
+The DC loop (`circuits/dc_loop.sp`, hand-written, each stack a small subcircuit) has a PMOS-input
+OTA, a 4800-fin pair over 20-high NMOS load stacks with a single 32-fin tail, at twice the fins
+and current of the first design so that its own offset, which the muted calibration cannot see,
+falls by the root of two: 1.73, 1.66 and 1.77 mV sigma at the TIA output over 32 seeds (slicer
+bench by hand on 3dc40f6). Fast mode runs an 800-fin NMOS pair on its own tail, folded into the
+first stage by PMOS mirrors, because at ss cold the PMOS pair cannot take the fast current under
+the 0.665 V supply; the PMOS pair is off then. Mid mode adds four tail units, five times the
+normal current, and runs each load stack's halves in parallel. The fast path balances apart from
+the normal loop, so mid mode takes down a step of 4.6 to 5.4 mV sigma at the postamp, and the
+sequencer's MID step lasts 713 words (913 ns). The TIA's input resistor draws about 20 uA less
+than the replica asks for, which the sink carries at every input: at 0 uA it stands 3.6 sigma or
+more above cut-off. doc/design_notes.rst gives the attempts behind each size, and doc/corners.rst
+the headroom of every front-end FinFET in each loop mode at the crossings.
 
 Four planted faults are caught. The CDR's swapped early and late votes now fails the logic bench
 at LOCK (fail 3 in 18 of 29 cases), because the probe sees the votes turn the wrong way. A TIA
