@@ -95,9 +95,10 @@ Nmoip midon midonb vdd vdd pmos_lvt nfin=2 adej=1.458e-15 asej=1.458e-15 pdej=1.
 Nmoin midon midonb vss vss nmos_lvt nfin=1 adej=7.29e-16 asej=7.29e-16 pdej=5.4e-08 psej=5.4e-08
 
 * AVERAGING FILTERS
-* 5.3 MHz normal, 27 MHz mid and 160 MHz fast. The normal pole sits ten times above the
-* loop crossover at 1 mA, since a closer pole peaks the loop's high-pass response. Mid mode moves
-* the crossover up fourfold, so it shortens the filter too.
+* About 4 MHz normal, 20 MHz mid and 120 MHz fast, the pairs' gates making most of the 130 fF.
+* The normal pole sits ten times above the loop crossover at 1 mA, since a closer pole peaks the
+* loop's high-pass response. Mid mode moves the crossover up fivefold, so it shortens the filter
+* too.
 Rsa sense smid {10e3*rfactor}
 Rsm smid amid {50e3*rfactor}
 Rsb amid avg {240e3*rfactor}
@@ -134,12 +135,12 @@ Cdl pdiv pdq {100e-15*cfactor}
 * OTA FIRST STAGE
 * PMOS input, because under the 0.49 V TIA output an NMOS pair and its loads would share 0.21 V
 * at ss. Weak inversion at 0.15 uA a side from one tail unit. The loop holds the TIA output at
-* ref plus this stage's offset, which the muted slicer calibration cannot see, so the pair, its
-* loads and its tail are twice the fins at twice the current of the first design: the same
-* densities and headroom, with the offset down by the root of two (2.5 to about 1.8 mV sigma at
-* the TIA output). Each load is a stack of 32 four-fin devices in two halves. The drain-end
-* device has VDS equal to its VGS, so it needs 35 nA a fin to stay 50 mV above VDSAT at ss, and
-* the length of the stack buys the matching that the narrow devices lack.
+* ref plus this stage's offset, which the muted slicer calibration cannot see, so the loads and
+* the tail are twice the fins of the first design at twice its current, with the offset down by
+* the root of two (2.5 to 1.7 mV sigma at the TIA output). The pair's VSG falls about 0.11 V from
+* 0 to 85 C: at 4800 fins it leaves the tails 50 mV in mid mode at ss cold, and the pair and the
+* loads share what is left at the hot corners. Each load is a 20-high stack of 6-fin devices in
+* two halves, whose length buys the matching that the narrow devices lack.
 Na d1 avg s1 vdd pmos_lvt nfin=4800 adej=3.499e-12 asej=3.499e-12 pdej=0.0002592 psej=0.0002592
 Nb o1 rflt s1 vdd pmos_lvt nfin=4800 adej=3.499e-12 asej=3.499e-12 pdej=0.0002592 psej=0.0002592
 Nt st pdiv vdd vdd pmos_lvt nfin=32 adej=2.333e-14 asej=2.333e-14 pdej=1.728e-06 psej=1.728e-06    $ one tail unit
@@ -153,17 +154,18 @@ Xlbl xb16 d1 vss vss dcl_load
 Xlbu o1 d1 yb16 vss dcl_load
 
 * MID MODE
-* Three more tail units run the first stage at four times its current, and the loop's crossover
-* with it, on the devices that set the normal-mode balance. The units stay on and are steered
-* to ground outside mid mode, because a device switched off at its gate leaves a floating node
-* that the operating point cannot solve.
+* Four more tail units run the first stage at five times its current, and the loop's crossover
+* with it, on the devices that set the normal-mode balance. Three units left the model's error at
+* the CDR step 5.7 mV at ss, and six would leave the tails under 50 mV at ss cold. The units stay
+* on and are steered to ground outside mid mode, because a device switched off at its gate leaves
+* a floating node that the operating point cannot solve.
 Ntm tm pdiv vdd vdd pmos_lvt nfin=128 adej=9.331e-14 asej=9.331e-14 pdej=6.912e-06 psej=6.912e-06    $ four tail units
 Nmss s1 midonb tm vdd pmos_lvt nfin=4 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07    $ into s1 in mid mode
 Nmsd tm midonb vss vss nmos_lvt nfin=2 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07    $ to ground otherwise
 
 * LOAD STACKS IN MID MODE
 * Each load stack is split at its middle, and mid mode runs the halves in parallel at four times
-* the W/L, so the loads carry the fourfold current at the normal density and d1 keeps its level.
+* the W/L, so the loads carry the fivefold current near the normal density and d1 keeps its level.
 * Left in series, d1 rose 67 to 78 mV, and with the stage-2 replica holding the normal-mode d1
 * mid mode balanced 4.4 to 4.8 mV off normal mode at the postamp.
 Nsla ya16 midonb xa16 vss nmos_lvt nfin=2 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07    $ halves in series
@@ -176,15 +178,15 @@ Nmld yb16 midon vss vss nmos_lvt nfin=2 adej=1.458e-15 asej=1.458e-15 pdej=1.08e
 * FAST MODE
 * An NMOS pair beside the PMOS one, on a tail of its own. At ss cold the PMOS pair needs about
 * 0.19 V of VSG for the fast current, more than the 0.665 V supply leaves over the TIA output,
-* so a fast tail on s1 was starved there; the NMOS pair has 0.3 V of VGS at every condition.
+* so a fast tail on s1 was starved there; the NMOS pair has 0.23 V of VGS or more everywhere.
 * Its drains sit on PMOS diodes, which keep them 0.1 V or more above the pair's sources, and
 * mirrors at half scale fold its currents into o1 and d1. Wired to d1 and o1 directly, the pair
 * fell into triode at ss, since d1 sits 0.2 V under the TIA output. The NMOS mirror takes the
 * folded current off d1 and o1 through switches. Its gate is taken from d1 beyond the current
-* switch and it runs near the density of the load stacks, so d1 stays near its normal-mode
-* level, which the stage-2 replica holds on its gate through fast mode. The NMOS mirror is a
-* 4-high stack of wide devices, because its mismatch is left as a step when fast mode ends. The
-* PMOS diodes and mirrors are single wide devices: as stacks, switched off at their gates, their
+* switch, and it is wide so that d1 stays near its normal-mode level, which the stage-2 replica
+* holds on its gate through fast mode: at 64 fins the fast step was 4.2 mV off on average at ss,
+* at 160 fins 1.3 mV. The NMOS mirror is a 4-high stack of wide devices, because its mismatch is
+* left as a step when fast mode ends. The PMOS diodes and mirrors are single wide devices: as stacks, switched off at their gates, their
 * inner nodes left the mid-mode operating point unsolved.
 Nfa dfa avg sf vss nmos_lvt nfin=800 adej=5.832e-13 asej=5.832e-13 pdej=4.32e-05 psej=4.32e-05
 Nfb dfb rflt sf vss nmos_lvt nfin=800 adej=5.832e-13 asej=5.832e-13 pdej=4.32e-05 psej=4.32e-05
@@ -215,10 +217,10 @@ Npub db fastonb vss vss nmos_lvt nfin=2 adej=1.458e-15 asej=1.458e-15 pdej=1.08e
 
 * OTA SECOND STAGE, INTEGRATOR
 * The load mirrors a replica of Npc biased at d1, so stage 2 balances with o1 at d1 at any
-* corner and stage 1 carries no systematic offset. About 45 to 75 uA. The replica sees d1 through
-* an 8 kHz RC, or d1 would reach the sink gate around the integrator. Rrd brings Nrp's drain
-* down near Npc's, which trims the systematic offset that fast mode, with its low first-stage
-* gain, would see.
+* corner and stage 1 carries no systematic offset. About 90 to 150 uA, twice the first design's,
+* since at half of it sg slewed too slowly into the doubled Cc for a wake-up at 1 mA. The replica
+* sees d1 through an 8 kHz RC, or d1 would reach the sink gate around the integrator. Rrd brings
+* Nrp's drain down near Npc's.
 Rrp d1 grp {2e6*rfactor}
 Crp grp vss {10e-12*cfactor}
 Nrp nrd grp xrp vss nmos_lvt nfin=8 adej=5.832e-15 asej=5.832e-15 pdej=4.32e-07 psej=4.32e-07
@@ -231,13 +233,13 @@ Rrd nld nrd {20e3*rfactor}
 * The load mirror multiplies the replica's noise by 10, so its gate is filtered at 1.6 MHz.
 Rlg nld nlg {100e3*rfactor}
 Clg nlg vdd {1e-12*cfactor}
-Rz o1 cz {1400*rfactor}               $ moves the Miller zero out of the way
+Rz o1 cz {1400*rfactor}               $ Miller zero; 700 ohm left the fast settle at 122 ns at ss
 Cc cz sg {10e-12*cfactor}             $ twice the first design's, with twice its gm
 Cl sg vss {1e-12*cfactor}             $ keeps stage 2 noise off the sink
 
 * PRESET
 * Balances stage 1, turns Npc off and hangs Npd on sg, which then carries the stage-2 load
-* current. The sink starts at 46 to 84 uA, so fast mode starts near any input current.
+* current. The sink starts at about 20 to 25 uA, and fast mode takes it from there.
 Npsn o1 preset d1 vss nmos_lvt nfin=2 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Npsp o1 presetb d1 vdd pmos_lvt nfin=2 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Npd sg sg pd vss nmos_lvt nfin=256 adej=1.866e-13 asej=1.866e-13 pdej=1.382e-05 psej=1.382e-05

@@ -68,7 +68,8 @@ root of I). So ``log tau`` is taken linear in ``log i`` through the two characte
     tau_m(i) = tau_m(100 uA) * (i / 100 uA) ^ (log10(tau_m(1 mA) / tau_m(100 uA)))
 
 with ``i`` held within 100 uA and 1 mA, because nothing is characterised outside them. The
-preset leaves 46 to 84 uA, so a wake at 100 uA runs close to the lower point.
+preset leaves about 20 to 25 uA, so a wake at 100 uA starts below the lower point and runs on
+its time constants.
 
 Large-signal limit. Beyond an error ``E`` the integrator's input pair runs out of tail current,
 the sink gate slews at a fixed rate, and the sink moves at that rate times its transconductance,
@@ -82,16 +83,19 @@ first, by bisection on a log scale from 10 uA to 1 A, and ``t_d`` from the 100 u
 it. The fast loop peaks (2.6 dB at 100 uA and 9.2 dB at 1 mA at tt), so it settles sooner than
 its -3 dB time constant implies and ``t_d`` can come out negative. The fit then scales every
 fast-mode time constant by one factor ``k`` below 1, found by bisection so that ``t_d`` is zero
-with ``E`` refitted at each step. The model stops with a message when no ``E`` from 10 uA to 1 A
-fits, or when no ``k`` down to 0.02 does. Mid and normal mode were not characterised
+with ``E`` refitted at each step. The folded fast path at ff settles the two steps 2.0 ns apart,
+closer than the unlimited loop's 3.7 ns, so no ``E`` fits at ``k`` = 1; there the bisection takes
+the largest ``k`` at which an ``E`` fits with ``t_d`` not negative (0.54, with 13.3 ns of dead
+time, in the unit test of that case). The model stops with a message when no ``E`` from 10 uA to
+1 A fits, or when no ``k`` down to 0.02 does. Mid and normal mode were not characterised
 large-signal and run linear. The coldstart mode prints ``E``, ``t_d`` and ``k``
 (``dc_slew_limit_ua``, ``dc_dead_time_ns``, ``dc_fast_scale``).
 
 Mode steps. Fast and mid mode each balance at a point of their own, which the die's mismatch
 moves, so each leaves the sink off the normal mode's balance by a step. For fixed
 mismatch seed ``k`` (``--dc-seed K``, 0 for none) the step is ``s_m`` in fast and mid mode and 0
-in normal mode. It is a mirror's offset referred to the sink through the TIA, whose gain changes
-slowly with the average current, so it is taken linear in the run's average ``I`` between its
+in normal mode. It is the fast path's or the mid mode's offset against the normal loop's, referred
+to the sink through the TIA, whose gain changes slowly with the average current, so it is taken linear in the run's average ``I`` between its
 two points, with ``I`` held within 100 uA and 1 mA::
 
     s_m(I) = s_m(100 uA) + (I - 100 uA) / 900 uA * (s_m(1 mA) - s_m(100 uA))
