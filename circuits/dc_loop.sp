@@ -186,8 +186,9 @@ Nmld yb16 midon vss vss nmos_lvt nfin=2 adej=1.458e-15 asej=1.458e-15 pdej=1.08e
 * switch, and it is wide so that d1 stays near its normal-mode level, which the stage-2 replica
 * holds on its gate through fast mode: at 64 fins the fast step was 4.2 mV off on average at ss,
 * at 160 fins 1.3 mV. The NMOS mirror is a 4-high stack of wide devices, because its mismatch is
-* left as a step when fast mode ends. The PMOS diodes and mirrors are single wide devices: as stacks, switched off at their gates, their
-* inner nodes left the mid-mode operating point unsolved.
+* left as a step when fast mode ends. The PMOS diodes and mirrors are single wide devices: as
+* stacks, switched off at their gates, their inner nodes left the mid-mode operating point
+* unsolved.
 Nfa dfa avg sf vss nmos_lvt nfin=800 adej=5.832e-13 asej=5.832e-13 pdej=4.32e-05 psej=4.32e-05
 Nfb dfb rflt sf vss nmos_lvt nfin=800 adej=5.832e-13 asej=5.832e-13 pdej=4.32e-05 psej=4.32e-05
 Nftl sf nb xftl vss nmos_lvt nfin=24 adej=1.75e-14 asej=1.75e-14 pdej=1.296e-06 psej=1.296e-06    $ 24 nb units, 150 to 175 uA
