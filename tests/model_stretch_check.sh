@@ -12,7 +12,9 @@ value() { awk -v name="$1" '$1 == name && $2 == "=" { print $3 }' "$2"; }
 same() { awk -v a="$1" -v b="$2" 'BEGIN { print (a != "" && b != "" && a - b < 1e-3 && b - a < 1e-3) ? "yes" : "no" }'; }
 
 # BER SPREAD IN BOTH ORDERS
-# Seeds 1, 4 and 7 give three unequal estimates on these tables (codes 9, 8 and 10), each on its own line of the log.
+# Seeds 1, 4 and 7 gave three unequal estimates on these tables until the mid step grew to 713 words;
+# now 4 and 7 tie at code 9, the first seed on a tie is kept, and best_seed follows the order
+# (model_ber_either_order, a listed miss). Seeds 1, 4 and 2 give codes 8, 9 and 10.
 $MODEL ber --char $TABLES --seeds 1,4,7 > "$OUT/forward.txt" 2> "$OUT/forward.log"
 $MODEL ber --char $TABLES --seeds 7,4,1 > "$OUT/backward.txt" 2> "$OUT/backward.log"
 read -r highest highest_seed lowest lowest_seed < <(awk '/ log10 / {
@@ -26,6 +28,14 @@ pass model_ber_best_of_seeds "$(same "$(value best_log10 "$OUT/forward.txt")" "$
 pass model_ber_best_seed "$([[ -n $lowest_seed && $(value best_seed "$OUT/forward.txt") == "$lowest_seed" ]] && echo yes)"
 pass model_ber_spread_unequal "$([[ -n $highest && $(same "$highest" "$lowest") == no ]] && echo yes)"
 pass model_ber_either_order "$(cmp -s "$OUT/forward.txt" "$OUT/backward.txt" && echo yes)"
+$MODEL ber --char $TABLES --seeds 1,4,2 > "$OUT/unequal_forward.txt" 2> "$OUT/unequal_forward.log"
+$MODEL ber --char $TABLES --seeds 2,4,1 > "$OUT/unequal_backward.txt" 2> /dev/null
+codes=$(awk '/ log10 / { code = $6; sub(",", "", code); printf "%s ", code }' "$OUT/unequal_forward.log")
+pass model_ber_unequal_codes "$([[ $codes == "8 9 10 " ]] && echo yes)"
+pass model_ber_unequal_worst_seed "$([[ $(value worst_seed "$OUT/unequal_forward.txt") == 1 ]] && echo yes)"
+pass model_ber_unequal_best_seed "$([[ $(value best_seed "$OUT/unequal_forward.txt") == 2 ]] && echo yes)"
+pass model_ber_unequal_either_order "$([[ -s $OUT/unequal_forward.txt ]] &&
+    cmp -s "$OUT/unequal_forward.txt" "$OUT/unequal_backward.txt" && echo yes)"
 pass model_ber_left_out_named "$(grep -q '^# left out: code dither.*DC error at READY.*clock.*slicers' "$OUT/forward.txt" && echo yes)"
 
 # JTOL WORST OF THE PPM
