@@ -68,7 +68,8 @@ alone=$(figure wakeup_ns "$RUN/worst_wake.txt")
 
 # STRETCH ROWS, MODEL ESTIMATES
 # Both run on the DC-loop seed with the sweep's largest DC error at READY, because that die
-# starts its data furthest from balance and the BER estimate cannot see the error itself.
+# starts its data furthest from balance and the BER estimate cannot see the error itself. A lane
+# that never reaches READY gives 0 UIpp and a BER of one half, failing figures, not a stop.
 dc_seed=$(figure ready_error_dc_seed "$RUN/cold.txt")
 /usr/bin/time -f "%e %U %S" -o "$RUN/jtol.time" "$MODEL" jtol --char "$RUN/char" --sj-hz 5e6 --bits 1000000 \
     --ppm 0,200,-200 --dc-seed "$dc_seed" > "$RUN/jtol.txt" 2> "$RUN/jtol.log" \

@@ -649,3 +649,9 @@ Link model
   one (307 against 268 ns, 611 against 348 ns, 151 against 120 ns), which the model's loop
   cannot fit. The fast-tail slip stays planted as a listed miss (dcloop_fast_tail_slip).
 
+- **The decoder swap stopped the model bench at ff.** On fe842c0 the planted interpolator decoder
+  swap left 65, 54 and 178 of the 2048 cold starts short of READY at tt, ss and ff, but at ff the
+  jitter-tolerance wake of the bench's DC-loop seed at -200 ppm also never reached READY, and
+  girta_model jtol stopped there. The bench then exited with no figure at ff, so the sign-off
+  could not count the fault as caught on wakeup. A lane that never reaches READY now gives 0 UIpp
+  at that ppm and a BER estimate of one half, each with a comment line, and the bench goes on.

@@ -285,14 +285,18 @@ data edge, and both print the swing, the noise and the RJ beside the figure.
   and 2 UIpp, printed as resolution_uipp) below the first failing amplitude. A trial passes with
   no error in 10^6 checked PRBS31 bits and stops at its first error. A trial in which the logic
   stops delivering words fails. The bench runs the search at 0, +200 and -200 ppm, prints each
-  one's figure (uipp_0ppm, uipp_plus200ppm, uipp_minus200ppm) and takes the lowest.
+  one's figure (uipp_0ppm, uipp_plus200ppm, uipp_minus200ppm) and takes the lowest. The wake
+  before SJ is the same at every amplitude, so where the logic never reaches READY that ppm's
+  figure is 0, with a comment line that says so, and no search is run.
 - ber_log10: for each noise seed the lane wakes at 50 uApp with noise and RJ, and with its code
   and trims the noise-free PRBS7 signal is sampled at every d0 and d1 instant over two periods.
   Each sample contributes the Gaussian tail Q(distance to its slicer's threshold / sigma), with
   sigma the root sum square of ``noise_vrms`` and the signal's slope times the RJ. The noise
   seed moves the wake, and so the code and trims that the estimate uses. The figure is the
   highest over seeds 1 to 10, and best_log10 with worst_seed and best_seed gives the spread. It
-  is an estimate, not a count, and covers ISI patterns up to the PRBS7 length.
+  is an estimate, not a count, and covers ISI patterns up to the PRBS7 length. A seed whose
+  wake never reaches READY has no locked code, and its estimate is one half (log10 -0.301), with
+  a comment line that names the seed and the logic's fail code.
 
 The receiver's clock is ideal in both. The sampling instants follow the reference period and the
 interpolator table with no jitter of their own and no supply noise, so SJ and RJ reach the

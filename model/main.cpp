@@ -607,16 +607,21 @@ int jtol(const Options& options)
     Spread<double> spread("jtol_uipp");
     double resolution = 0.0;
     long trials = 0;
-    std::vector<double> unbounded;
+    std::vector<double> unbounded, not_ready;
     for (std::size_t index = 0; index < ppms.size(); ++index) {
         const double ppm = ppms[index];
 
+        // The wake before SJ is the same at every amplitude, so a lane that never reaches READY
+        // carries no data at this ppm and tolerates no SJ.
+        bool ready = true;
         auto passes = [&](double amplitude) {
             const Trial trial = tolerance_trial(setup, options, ppm, amplitude, bits);
             ++trials;
-            if (!trial.ready)
-                throw std::runtime_error("the logic never reached READY before SJ was applied at " + number_text(ppm) +
-                                         " ppm");
+            if (!trial.ready) {
+                ready = false;
+                std::fprintf(stderr, "girta_model jtol: %+g ppm, the logic never reached READY before SJ\n", ppm);
+                return false;
+            }
             std::fprintf(stderr, "girta_model jtol: %+g ppm, %.4f UIpp, %ld bits checked, %ld check errors%s\n", ppm,
                          amplitude, trial.bits, trial.errors, trial.held ? "" : ", words stopped");
             return trial.held && trial.errors == 0;
@@ -631,14 +636,16 @@ int jtol(const Options& options)
             ++step;
         }
         const bool bounded = step < doublings;
-        for (long i = 0; bounded && i < halvings; ++i) {
+        for (long i = 0; ready && bounded && i < halvings; ++i) {
             const double middle = 0.5 * (good + bad);
             if (passes(middle))
                 good = middle;
             else
                 bad = middle;
         }
-        if (bounded)
+        if (!ready)
+            not_ready.push_back(ppm);
+        else if (bounded)
             resolution = std::max(resolution, bad - good);
         else
             unbounded.push_back(ppm);
@@ -664,6 +671,8 @@ int jtol(const Options& options)
                 "data alone\n");
     for (double ppm : unbounded)
         std::printf("# errors never appeared at %+g ppm, so its figure is the largest amplitude tried\n", ppm);
+    for (double ppm : not_ready)
+        std::printf("# the logic never reached READY before SJ at %+g ppm, so its figure is 0\n", ppm);
     return 0;
 }
 
@@ -681,6 +690,8 @@ struct Estimate {
     double eye = 0.0;  // V
     int code = 0;
     std::array<int, 4> trim{};
+    bool ready = true;
+    std::string fail;
 };
 
 // One noise draw: the wake with that seed sets the code and trims, then Gaussian tails
@@ -699,10 +710,16 @@ Estimate ber_estimate(const Setup& setup, const Options& options, std::uint64_t 
     // LOCKED CODE AND TRIMS
     Session session(setup.tables, *setup.frontend, tx, rx);
     const WakeResult result = session.wake(control_start, register_writes(options), 10e-6, nullptr);
-    if (!result.ready)
-        throw std::runtime_error(std::string("the logic never reached READY at this swing with seed ") +
-                                 std::to_string(seed) + " (fail " + fail_name(result.fail) +
-                                 "), so there is no locked code for the estimate");
+    if (!result.ready) {
+        // No locked code: the words carry no data, a coin toss a bit.
+        Estimate estimate;
+        estimate.log10 = std::log10(0.5);
+        estimate.code = result.code;
+        estimate.trim = result.trim;
+        estimate.ready = false;
+        estimate.fail = fail_name(result.fail);
+        return estimate;
+    }
 
     // PRBS7 ISI PATTERNS, NOISE-FREE
     TransmitterSettings clean = tx;
@@ -779,11 +796,18 @@ int ber(const Options& options)
     const ReceiverSettings rx = receiver(options);
 
     Spread<std::pair<std::uint64_t, Estimate>> spread("ber_log10");
+    std::vector<std::pair<std::uint64_t, std::string>> not_ready;
     for (std::uint64_t seed : seeds) {
         const Estimate estimate = ber_estimate(setup, options, seed);
-        std::fprintf(stderr, "girta_model ber: seed %llu, code %d, trims %d %d %d %d, eye %.2f mV, log10 %.3f\n",
-                     static_cast<unsigned long long>(seed), estimate.code, estimate.trim[0], estimate.trim[1],
-                     estimate.trim[2], estimate.trim[3], estimate.eye * 1e3, estimate.log10);
+        if (!estimate.ready) {
+            std::fprintf(stderr, "girta_model ber: seed %llu, the logic never reached READY (fail %s), log10 %.3f\n",
+                         static_cast<unsigned long long>(seed), estimate.fail.c_str(), estimate.log10);
+            not_ready.emplace_back(seed, estimate.fail);
+        } else {
+            std::fprintf(stderr, "girta_model ber: seed %llu, code %d, trims %d %d %d %d, eye %.2f mV, log10 %.3f\n",
+                         static_cast<unsigned long long>(seed), estimate.code, estimate.trim[0], estimate.trim[1],
+                         estimate.trim[2], estimate.trim[3], estimate.eye * 1e3, estimate.log10);
+        }
         spread.offer(estimate.log10, {seed, estimate});
     }
     const Estimate& worst = spread.highest_at().second;
@@ -804,6 +828,9 @@ int ber(const Options& options)
                 "trims, offsets and ISI, the worst of the seeds' wakes\n");
     std::printf("# left out: code dither after lock, the DC error at READY (the sink is taken at the mean), the receiver "
                 "clock's jitter and the slicers' own noise\n");
+    for (const auto& [seed, fail] : not_ready)
+        std::printf("# the logic never reached READY with seed %llu (fail %s), so its estimate is a bit error in two\n",
+                    static_cast<unsigned long long>(seed), fail.c_str());
     return 0;
 }
 

@@ -46,6 +46,21 @@ pass model_jtol_each_ppm "$([[ -n $(value uipp_0ppm "$OUT/jtol.txt") && -n $(val
     -n $(value uipp_minus200ppm "$OUT/jtol.txt") ]] && echo yes)"
 pass model_jtol_clock_named "$(grep -q '^# receiver clock ideal' "$OUT/jtol.txt" && echo yes)"
 
+# A LANE THAT NEVER REACHES READY
+# LOCK_TIMEOUT of one word stops every wake at LOCK: no SJ is tolerated and each bit is a coin toss.
+$MODEL jtol --char $TABLES --ppm 0,200 --bits 1000 --write 0x05=1 > "$OUT/jtol_dead.txt" 2> /dev/null
+status=$?
+pass model_jtol_not_ready_runs "$([[ $status -eq 0 ]] && echo yes)"
+pass model_jtol_not_ready_zero "$([[ $(value jtol_uipp "$OUT/jtol_dead.txt") == 0 && $(value uipp_0ppm "$OUT/jtol_dead.txt") == 0 &&
+    $(value uipp_plus200ppm "$OUT/jtol_dead.txt") == 0 ]] && echo yes)"
+pass model_jtol_not_ready_no_search "$([[ $(value trials "$OUT/jtol_dead.txt") == 2 ]] && echo yes)"
+pass model_jtol_not_ready_named "$([[ $(grep -c '^# the logic never reached READY before SJ at' "$OUT/jtol_dead.txt") == 2 ]] && echo yes)"
+$MODEL ber --char $TABLES --seeds 1,4 --write 0x05=1 > "$OUT/ber_dead.txt" 2> /dev/null
+status=$?
+pass model_ber_not_ready_half "$([[ $status -eq 0 ]] && same "$(value ber_log10 "$OUT/ber_dead.txt")" -0.30103 | grep -q yes &&
+    same "$(value best_log10 "$OUT/ber_dead.txt")" -0.30103 | grep -q yes && echo yes)"
+pass model_ber_not_ready_named "$(grep -q '^# the logic never reached READY with seed 4 (fail lock time-out)' "$OUT/ber_dead.txt" && echo yes)"
+
 # GARBLED OPTIONS FAIL WITHOUT A FIGURE
 for case in "ber --seeds 1,x" "ber --seeds 0" "ber --seeds 2,2" "ber --seed 3" "ber --dc-seed 9" "jtol --ppm 0,abc" \
     "jtol --ppm 0,0" "jtol --ppm 12.5" "jtol --bits 1e2" "ber --char $OUT/missing"; do
