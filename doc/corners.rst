@@ -251,7 +251,8 @@ The bias mirror has since gone to 11 fins. On commit b1baabf every bias FinFET k
 more at tt, ss, ff and the four crossings (schematic, ``signoff sim headroom`` at each, run
 folders build/me/after), with Npc at 58.1 mV at ss with passives low where it had 41.2 mV.
 
-The s2d's pair and tail were widened on commit c69d707 (doc/design_notes.rst), and its devices
+The s2d's pair and tail were widened on commit c69d707, a branch commit that is not in the
+history: 5a79b51 with the s2d change that landed as d4fb11a (doc/design_notes.rst). Its devices
 were rerun at all six columns with ``signoff sim signoff/girta.toml headroom`` on that commit. The
 tail Ntd has 155.3, 133.7, 155.2, 141.4, 187.4 and 59.9 mV (ss, ff, ss cold, ff hot, ss with
 passives low, ff with passives high), and Nd1 and Nd2 have 211 mV or more. Ntd is still the worst

@@ -310,7 +310,8 @@ Front end
 
   Taken: the same pair and tail, the tail's gate chain four times wider (Nbs1 4 fins, Nbs2 and
   Nbs3 8, Nbs4 64, 40 uA), where a one-sigma shift of Nbs1 (7.5 mV) moves the transimpedance by
-  0.41 dB, and 166 ohm loads. Commit c69d707 against 5a79b51, schematic, ``signoff sim
+  0.41 dB, and 166 ohm loads. Commit c69d707 (5a79b51 with this s2d, a branch commit not in the
+  history; the s2d landed as d4fb11a) against 5a79b51, schematic, ``signoff sim
   signoff/girta.toml BENCH --corner C``:
 
   ====================================  ============================  ============================

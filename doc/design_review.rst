@@ -362,10 +362,10 @@ loop, hand-written again); the whole .ci/run that the README names gives the row
        (2.50 mV sigma at the TIA output over 32 seeds), which the muted calibration cannot see
      - fixed
      - The first stage at twice the fins and current, the same densities: pair 4800 fins a side,
-       loads of 20-high 6-fin stacks, Cc 10 pF. The loop's offset at the TIA output is 1.73, 1.66
-       and 1.77 mV sigma at tt, ss and ff, and the residual 7.25, 5.625 and 7.75 mV (slicer bench
-       on 3dc40f6, which prints each seed's loop share and the loop's offset over the seeds; row
-       slicer_offset in the whole run)
+       loads of 20-high 6-fin stacks, Cc 10 pF. The loop's offset at the TIA output is 1.70, 1.52
+       and 1.75 mV sigma at tt, ss and ff, and the residual 7.25, 5.625 and 7.75 mV (slicer bench
+       in the whole run on f2657f3, which prints each seed's loop share and the loop's offset over
+       the seeds; row slicer_offset)
    * - LR18
      - At ss cold the tail's drain-end device had -11.0 mV, and the fast settle read 198.5 ns off
        a sink that had not settled

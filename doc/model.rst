@@ -345,7 +345,7 @@ build/bin/girta_model on 50937ac, run by hand.
 Runs at the corners
 -------------------
 
-From the whole sign-off run on commit 6061d9a, model on the tables that each bench characterised
+From the whole sign-off run on commit f2657f3, model on the tables that each bench characterised
 at its corner from the mismatched die (seed 1), beside the transistor lane on the same die, code
 and trims. The wake-up, jitter tolerance and BER figures are the model bench's, the eye and
 margin the lane bench's:
@@ -353,29 +353,30 @@ margin the lane bench's:
 ================================  ==========  ==========  ==========
 Figure                            tt          ss          ff
 ================================  ==========  ==========  ==========
-noise_vrms at the postamp         4.02 mV     3.37 mV     4.33 mV
-tau_fast, tau_mid, tau_normal     9.0 ns,     20.1 ns,    4.2 ns,
-at 100 uA                         358 ns,     583 ns,     271 ns,
-                                  1.52 us     2.36 us     1.17 us
-aperture                          5.87 ps     8.31 ps     4.20 ps
-offset_data, offset_mute          0.12,       -0.08,      -0.34,
-                                  2.30 mV     2.33 mV     2.27 mV
-wakeup_ns, worst of 2048 starts   1536        1459        1460
-probe_max_ns                      80.6        79.4        80.6
-code found at 0 ppm               61          61          61
-trims d0, d1, e0, e1              0 -7 -1 12  0 -7 -1 12  0 -7 -2 12
-eye_mv, model                     107.8       91.2        101.2
-eye_mv, transistors               105.1       88.9        98.0
-margin_ps, model                  35.3        33.8        33.0
-margin_ps, transistors            33.4        32.3        32.8
-jtol_uipp at 5 MHz (estimate)     1.07        1.13        0.99
-ber_log10 at 50 uApp (estimate)   -9.60       -9.53       -7.50
+noise_vrms at the postamp         3.46 mV     2.92 mV     3.70 mV
+tau_fast, tau_mid, tau_normal     2.35 ns,    2.67 ns,    2.46 ns,
+at 100 uA                         280 ns,     404 ns,     220 ns,
+                                  1.37 us     1.97 us     1.07 us
+aperture                          5.87 ps     8.41 ps     4.20 ps
+offset_data, offset_mute          3.07,       2.11,       3.02,
+                                  1.25 mV     1.37 mV     1.15 mV
+wakeup_ns, worst of 2048 starts   1640        1638        1679
+probe_max_ns                      80.6        80.6        80.6
+code found at 0 ppm               61          62          62
+trims d0, d1, e0, e1              -1 -8 -2 11 -1 -7 -1 11 -1 -8 -2 11
+eye_mv, model                     105.3       90.7        97.0
+eye_mv, transistors               100.5       87.5        92.5
+margin_ps, model                  31.2        35.0        30.6
+margin_ps, transistors            31.3        32.7        30.3
+jtol_uipp at 5 MHz (estimate)     1.05        1.11        1.00
+ber_log10 at 50 uApp (estimate)   -13.45      -14.20      -10.67
 ================================  ==========  ==========  ==========
 
-The trims follow the die's slicer offsets. The 2.2 to 2.6 mV between offset_data and offset_mute is
+The trims follow the die's slicer offsets. The 0.7 to 1.8 mV between offset_data and offset_mute is
 mostly the DC loop's OTA offset on this die, which calibration cannot see and which the BER
-estimate carries. With the NMOS-input OTA on f12afc7 it was 4 mV and the BER estimate read
--10.2, -10.8 and -8.0. Why the estimate fell with the smaller offset was not looked into.
+estimate carries; it was 2.2 to 2.6 mV on 6061d9a, before the loop's first stage doubled, when
+the estimate read -9.60, -9.53 and -7.50, and 4 mV with the NMOS-input OTA on f12afc7 (-10.2,
+-10.8 and -8.0).
 
 Cold starts at ss
 ~~~~~~~~~~~~~~~~~

@@ -43,82 +43,85 @@ found on the model, and the lane bench compares its eye and margin with the mode
 ## Results
 
 All figures below come from one whole sign-off run, `bash .ci/run` on a fresh clone of commit
-5951721 with ../shared beside it and an empty HOME (2026-12-22, 8 cores). Its run folder was
-build/signoff/girta in that clone, not kept. The whole runs on 6061d9a and e721509 gave identical
-figures. "Transistors" means the schematic netlists of
-every block on the kit's models, with estimated wire loads and junction areas. There is no
-layout, and no figure comes from an extracted layout. "Model" means the link model on tables that
-the same bench characterised at that corner. The transistor lane at every corner, with nominal and
-with doubled wire loads, ran with mismatch (one fixed die, seed 1, delvtrand on every FinFET of
-the slicers, s2d, postamp and DC loop) on the interpolator code and the four trims that
-girta_logic found on the model of that same die: code 61 at tt, ss and ff with trims 0, -7, -1
-and 12 (d0, d1, e0, e1; e0 -2 at ff), and with doubled loads codes 59, 60 and 60 with trims 0, -7,
--1 and 11 at tt, 0, -6, 0 and 13 at ss and 0, -7, -2 and 12 at ff. The codes differ from the 5, 4
-and 7 of the run on 4e20a2e, before the lock probe, which now ends LOCK, while the eye moved by
-1.1 mV or less and the margin by 3.7 ps or less (both at ss with doubled wire loads).
+f2657f3 with ../shared beside it and an empty HOME (2026-12-22, 8 cores). Its run folder was
+build/signoff/girta in that clone, not kept. "Transistors" means the schematic netlists of every
+block on the kit's models, with estimated wire loads and junction areas. There is no layout, and
+no figure comes from an extracted layout. "Model" means the link model on tables that the same
+bench characterised at that corner. The transistor lane at every corner, with nominal and with
+doubled wire loads, ran with mismatch (one fixed die, seed 1, delvtrand on every FinFET of the
+slicers, s2d, postamp and DC loop) on the interpolator code and the four trims that girta_logic
+found on the model of that same die: codes 61, 62 and 62 at tt, ss and ff with trims -1, -8, -2
+and 11 (d0, d1, e0, e1; -1, -7, -1 and 11 at ss), and with doubled loads codes 60, 61 and 61 with
+trims -1, -7, -2 and 11 at tt, 0, -6, 0 and 12 at ss and -1, -8, -2 and 11 at ff. The eye is 4.6,
+1.4 and 5.5 mV lower than in the run on 5951721, before the DC loop was hand-written again, and
+the model's eye moved with it; the cause was not looked into.
 
 | Row | Limit | Figure (tt, ss, ff) | Source | Status |
 |---|---|---|---|---|
 | prbs7_typical, prbs7_typical_bits | 0 errors, at least 254 bits | 0 errors in 264 bits at tt | transistors with mismatch, lane bench | met |
 | prbs7_corners, prbs7_bits | 0 errors, at least 254 bits | 0, 0, 0 errors in 264 bits each | transistors with mismatch, lane bench | met |
-| energy | at most 1.6 pJ/bit | 0.866 at tt, without the bench's quadrature clock buffers (0.149 pJ/bit apart, quadclk_energy_pj) | transistors, lane bench | met |
-| eye_agreement | at most 20% | 2.64, 2.51, 3.27% | model against transistors | met |
-| margin_agreement | at most 20% | 5.79, 4.66, 0.63% | model against transistors | met |
-| eye_height (stretch) | reported | 105.1, 88.9, 98.0 mV (model 107.8, 91.2, 101.2) | transistors, lane bench | reported |
-| sampling_margin (stretch) | reported | 33.4, 32.3, 32.8 ps (model 35.3, 33.8, 33.0) | transistors, lane bench | reported |
-| wakeup | at most 2000 ns | 1536, 1459, 1460 ns, the lock probe included (at most 81 ns a probe) | model, worst of 2048 cold starts a corner: +200 and -200 ppm, 100 uA and 1 mA, 16 PRBS31 phases, 32 DC-loop seeds | met |
-| wake_dc_error (own row) | at most 5 mV | 3.84, 4.88, 3.85 mV | model, DC error at the slicer input at the CDR step, worst of the same 2048 cold starts | met |
-| wake_mode_error_100ua, wake_mode_error_1ma (own rows) | at most 5 mV | 2.33, 3.55, 1.81 mV; 0.91, 1.33, 0.80 mV | transistors, dcseeds bench: the worst of 32 seeds through preset, fast, mid and normal mode, DC input | met |
-| dc_offset_seeds (own, stretch) | at most 10 mV | 12.7, 11.3, 14.3 mV | transistors, dcseeds bench, offset at 0 uA with the DC loop, TIA and replica mismatched | missed |
-| jitter_tolerance (stretch) | at least 0.2 UIpp | 1.07, 1.13, 0.99 UIpp, the worst of 0, +200 and -200 ppm (worst at 0, 0 and -200 ppm) | model estimate: SJ at 5 MHz, no error in 10^6 bits, 100 uApp at 100 uA, 4.0, 3.4, 4.3 mV rms noise, 0.5 ps rms RJ, receiver clock ideal, DC-loop seeds 12, 32 and 16 | met |
-| ber_50uapp (stretch) | at most -12 | -9.60, -9.53, -7.50, the worst of noise seeds 1 to 10 (best -9.91, -9.97, -8.03) | model estimate: the same noise and RJ, the die's offsets, DC-loop seeds 12, 32 and 16; it leaves out code dither, the DC error at READY, receiver clock jitter and slicer noise | missed |
+| energy | at most 1.6 pJ/bit | 0.874 at tt, without the bench's quadrature clock buffers (0.149 pJ/bit apart, quadclk_energy_pj) | transistors, lane bench | met |
+| eye_agreement | at most 20% | 4.72, 3.72, 4.85% | model against transistors | met |
+| margin_agreement | at most 20% | 0.27, 6.88, 1.06% | model against transistors | met |
+| eye_height (stretch) | reported | 100.5, 87.5, 92.5 mV (model 105.3, 90.7, 97.0) | transistors, lane bench | reported |
+| sampling_margin (stretch) | reported | 31.3, 32.7, 30.3 ps (model 31.2, 35.0, 30.6) | transistors, lane bench | reported |
+| wakeup | at most 2000 ns | 1640, 1638, 1679 ns, the lock probe included (at most 81 ns a probe) | model, worst of 2048 cold starts a corner: +200 and -200 ppm, 100 uA and 1 mA, 16 PRBS31 phases, 32 DC-loop seeds | met |
+| wake_dc_error (own row) | at most 5 mV | 4.06, 3.80, 4.27 mV | model, DC error at the slicer input at the CDR step, worst of the same 2048 cold starts | met |
+| wake_mode_error_100ua, wake_mode_error_1ma (own rows) | at most 5 mV | 1.40, 2.07, 1.96 mV; 2.96, 1.53, 3.60 mV | transistors, dcseeds bench: the worst of 32 seeds through preset, fast, mid and normal mode, DC input | met |
+| dc_offset_seeds (own, stretch) | at most 10 mV | 7.00, 5.73, 7.93 mV | transistors, dcseeds bench, offset at 0 uA with the DC loop, TIA and replica mismatched | met |
+| jitter_tolerance (stretch) | at least 0.2 UIpp | 1.05, 1.11, 1.00 UIpp, the worst of 0, +200 and -200 ppm (worst at -200 ppm at each corner) | model estimate: SJ at 5 MHz, no error in 10^6 bits, 100 uApp at 100 uA, 3.46, 2.92, 3.70 mV rms noise, 0.5 ps rms RJ, receiver clock ideal, DC-loop seeds 8, 29 and 8 | met |
+| ber_50uapp (stretch) | at most -12 | -13.45, -14.20, -10.67, the worst of noise seeds 1 to 10 (best -14.49, -15.01, -11.25) | model estimate: the same noise and RJ, the die's offsets, DC-loop seeds 8, 29 and 8; it leaves out code dither, the DC error at READY, receiver clock jitter and slicer noise | missed at ff |
 | logic_bench, logic_cases | 0 failures, at least 5 cases | 0 failures in 29 cases | Verilator logic around the model, synthetic tables | met |
 | logic_reset | 0 bits | 0 unknown output bits | Icarus | met |
-| transimpedance | at least 58 dBOhm | 58.86 at ss | schematic, frontend bench | met |
-| bandwidth | at least 7.5 GHz | 9.50 at ss | schematic, frontend bench | met |
-| input_noise | at most 25 pA/rtHz | 20.65 at ss, 1 MHz to exactly 8.75 GHz | schematic, frontend bench (.noise) | met |
-| transimpedance_all (stretch) | at least 58 dBOhm | 60.38, 58.86, 60.29 | schematic, frontend bench | met |
-| bandwidth_all (stretch) | at least 7.5 GHz | 10.82, 9.50, 11.77 | schematic, frontend bench | met |
-| input_noise_all (stretch) | at most 25 pA/rtHz | 16.54, 20.65, 15.36 | schematic, frontend bench | met |
+| transimpedance | at least 58 dBOhm | 59.03 at ss | schematic, frontend bench | met |
+| bandwidth | at least 7.5 GHz | 9.14 at ss | schematic, frontend bench | met |
+| input_noise | at most 25 pA/rtHz | 20.24 at ss, 1 MHz to exactly 8.75 GHz | schematic, frontend bench (.noise) | met |
+| transimpedance_all (stretch) | at least 58 dBOhm | 60.35, 59.03, 60.18 | schematic, frontend bench | met |
+| bandwidth_all (stretch) | at least 7.5 GHz | 10.45, 9.14, 11.36 | schematic, frontend bench | met |
+| input_noise_all (stretch) | at most 25 pA/rtHz | 16.46, 20.24, 15.45 | schematic, frontend bench | met |
 | channel_loss | 1.9 to 2.1 dB | 2.000 at tt | trace model, channel bench | met |
-| dc_offset | at most 10 mV | 1.08, 1.10, 1.47 | transistors, dcloop bench | met |
-| dc_cutoff | at most 1 MHz | 0.27, 0.16, 0.38 | transistors, dcloop bench | met |
-| dc_fast_settle | at most 100 ns | 52.3, 78.0, 28.4 | transistors, dcloop bench | met |
-| slicer_offset | at most 12 mV | 11.1, 9.9, 12.1, the worse of the previous decision high and low | transistors, slicer bench, 32 fixed seeds | missed at ff (pending) |
+| dc_offset | at most 10 mV | 0.73, 0.68, 1.05 | transistors, dcloop bench | met |
+| dc_cutoff | at most 1 MHz | 0.26, 0.17, 0.35 | transistors, dcloop bench | met |
+| dc_fast_settle | at most 100 ns | 27.2, 35.5, 22.5 | transistors, dcloop bench | met |
+| dc_fast_settle_ss_cold (own row) | at most 100 ns | 48.5 at ss, 0 C | transistors, dcloop bench | met |
+| headroom (own row) | at least 50 mV | 73.3, 36.0, 86.1, the least VDS - VDSAT of any biased front-end FinFET in normal, mid and fast mode at 0 and 1 mA | transistors, headroom bench | missed at ss (pending) |
+| headroom_ss_cold (own row) | at least 50 mV | 52.5 at ss, 0 C | transistors, headroom bench | met |
+| slicer_offset | at most 12 mV | 7.25, 5.63, 7.75, the worse of the previous decision high and low | transistors, slicer bench, 32 fixed seeds | met |
 | slicer_seeds | at least 32 seeds | 32 at each corner | slicer bench | met |
-| pi_inl | at most 15 deg | 7.00, 6.06, 9.46 | transistors, pi bench | met |
+| pi_inl | at most 15 deg | 7.02, 6.06, 9.48 | transistors, pi bench | met |
 | pi_dnl | at most 1 LSB | 0.58, 0.48, 0.92 | transistors, pi bench | met |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | none | flow not built | pending |
-| wire2x_transimpedance, wire2x_bandwidth, wire2x_noise (stretch) | as their rows | 58.86 dBOhm, 9.47 GHz, 20.66 pA/rtHz at ss | schematic, frontend bench, cwire 0.3 fF | met |
-| wire2x_dc_fast_settle (stretch) | at most 100 ns | 52.4, 78.0, 28.5 | transistors, dcloop bench, cwire 0.3 fF | met |
-| wire2x_pi_inl (stretch) | at most 15 deg | 6.81, 5.82, 9.24 | transistors, pi bench, cwire 0.3 fF | met |
+| wire2x_transimpedance, wire2x_bandwidth, wire2x_noise (stretch) | as their rows | 59.03 dBOhm, 9.12 GHz, 20.24 pA/rtHz at ss | schematic, frontend bench, cwire 0.3 fF | met |
+| wire2x_dc_fast_settle (stretch) | at most 100 ns | 27.2, 35.5, 22.5 | transistors, dcloop bench, cwire 0.3 fF | met |
+| wire2x_pi_inl (stretch) | at most 15 deg | 6.84, 5.82, 9.25 | transistors, pi bench, cwire 0.3 fF | met |
 | wire2x_errors (stretch) | 0 errors | 0, 0, 0 | transistors with mismatch, lane bench, cwire 0.3 fF | met |
-| wire2x_eye_height, wire2x_sampling_margin (stretch) | reported | 105.2, 88.8, 98.3 mV; 33.2, 31.6, 32.6 ps | transistors, lane bench, cwire 0.3 fF | reported |
-| wire2x_energy (stretch) | at most 1.6 pJ/bit | 0.869 at tt | transistors, lane bench, cwire 0.3 fF | met |
+| wire2x_eye_height, wire2x_sampling_margin (stretch) | reported | 100.8, 87.2, 92.9 mV; 31.0, 31.6, 30.1 ps | transistors, lane bench, cwire 0.3 fF | reported |
+| wire2x_energy (stretch) | at most 1.6 pJ/bit | 0.877 at tt | transistors, lane bench, cwire 0.3 fF | met |
 
 The DC loop (`circuits/dc_loop.sp`, hand-written, each stack a small subcircuit) has a PMOS-input
 OTA, a 4800-fin pair over 20-high NMOS load stacks with a single 32-fin tail, at twice the fins
 and current of the first design so that its own offset, which the muted calibration cannot see,
-falls by the root of two: 1.73, 1.66 and 1.77 mV sigma at the TIA output over 32 seeds (slicer
-bench by hand on 3dc40f6). Fast mode runs an 800-fin NMOS pair on its own tail, folded into the
-first stage by PMOS mirrors, because at ss cold the PMOS pair cannot take the fast current under
+falls by the root of two: 1.70, 1.52 and 1.75 mV sigma at the TIA output over 32 seeds at tt,
+ss and ff (slicer bench in the run above). Fast mode runs an 800-fin NMOS pair on its own tail,
+folded into the first stage by PMOS mirrors, because at ss cold the PMOS pair cannot take the fast current under
 the 0.665 V supply; the PMOS pair is off then. Mid mode adds four tail units, five times the
 normal current, and runs each load stack's halves in parallel. The fast path balances apart from
-the normal loop, so mid mode takes down a step of 4.6 to 5.4 mV sigma at the postamp, and the
-sequencer's MID step lasts 713 words (913 ns). The TIA's input resistor draws about 20 uA less
+the normal loop, so mid mode takes down a step of 4.6 to 5.4 mV sigma at the postamp (dcseeds
+bench by hand on 2460c4b; the worst seed's 13.4 mV at tt in the run above), and the sequencer's
+MID step lasts 713 words (913 ns). The TIA's input resistor draws about 20 uA less
 than the replica asks for, which the sink carries at every input: at 0 uA it stands 3.6 sigma or
 more above cut-off. doc/design_notes.rst gives the attempts behind each size, and doc/corners.rst
 the headroom of every front-end FinFET in each loop mode at the crossings.
 
-Four planted faults are caught. The CDR's swapped early and late votes now fails the logic bench
-at LOCK (fail 3 in 18 of 29 cases), because the probe sees the votes turn the wrong way. A TIA
-booster resistor written as 30k for 30 ohm fails bandwidth at ss. The swapped interpolator
-decoder lines (c1b and c3b) fail pi_inl at their block and wakeup: with the broken table 128, 17
-and 90 of the 2048 cold starts never reach READY at tt, ss and ff. The DC loop's fast tail
-written with 2 fins for 8 is a listed miss in `signoff/pending`: mid mode removes what the slower
-fast mode leaves, so wakeup stays 1536 and 1459 ns at tt and ss, as on the healthy circuit, and
-at ff one seed's operating point in the characterisation did not converge on the patched
-circuit, so that corner gave no figure.
+Five planted faults are caught. The CDR's swapped early and late votes fails the logic bench at
+LOCK (18 of 29 cases miss), because the probe sees the votes turn the wrong way. A TIA booster
+resistor written as 30k for 30 ohm fails bandwidth at ss (1.05 GHz). The swapped interpolator
+decoder lines (c1b and c3b) fail pi_inl at their block (77.5, 74.4 and 75.3 deg) and wakeup:
+with the broken table 65, 54 and 178 of the 2048 cold starts never reach READY at tt, ss and ff.
+The DC loop's fast tail Nftl written with 2 fins for 24 fails dc_fast_settle at its block (159.3,
+199.1 and 103.0 ns at tt, ss and ff). On wakeup it is a listed miss in `signoff/pending`: mid
+mode removes what the slower fast mode leaves, so wakeup stays 1640, 1638 and 1679 ns, as on the
+healthy circuit.
 
 The model bench also prints the RGC TIA's gain, poles and input noise by the equations of "A
 3.125-Gb/s inductorless transimpedance amplifier for optical communication in 0.35 um CMOS"
@@ -127,60 +130,60 @@ alone. Each gap over 20% is printed with its reason: the tables taken at tt and 
 dominant-pole form leaving out the input pole, and Eq. (6) leaving out M1's channel noise through
 the input capacitance (4.65 pA/rtHz at tt, which the comparison computes and prints).
 
-The verdict of that run is SIGNOFF OPEN: spec 24 of 28 items (slicer_offset at ff and the three
-flow rows fail) and faults 4 of 5 (the DC-loop slip is the miss), with 505 unit tests passed. Every item that failed stands in `signoff/pending`, with the
-parts of the specification that are not built yet (flow, wake-up firmware, datasheet) and the
-design items found on the way.
+The verdict of that run is SIGNOFF OPEN: spec 27 of 31 items (headroom at ss and the three flow
+rows fail) and faults 5 of 6 (the DC-loop slip on wakeup is the miss), with 616 unit tests passed
+and one listed miss (model_ber_either_order, in `tests/known_misses`). Every item that failed
+stands in `signoff/pending`, with the parts of the specification that are not built yet (flow,
+wake-up firmware, datasheet, the wake-up with data on transistors) and the design items found
+on the way.
 
 ## Run time
 
-The whole CI run on 5951721 took 2418 s, 40.3 minutes, on 8 cores (spec check 1480 s, faults
-878 s, build, packages and unit tests about 60 s). That is under the 50 minutes that we hold it
-to and the 120-minute limit, and 10.3 minutes over the 30 minutes that the specification aims at
-(pending, ci_run_time). The host ran slower during that run than during the two before it, with
-the same work and identical figures: the lane took 1.93 to 2.35 CPU seconds a simulated bit
-against 1.45 to 1.78, and the decoder swap's model runs 282 to 297 s against 211 to 234 s. The
-runs on 6061d9a and e721509 took 1899 and 1912 s (spec check 1176 s, faults 670 and 679 s).
-Against the run on 4e20a2e (1812 s) the slicer bench now takes each offset after a one and after
-a zero, and its runs, which start when the first lane, model and dcloop runs free their slots,
-end after the last lane (285 s after it on 6061d9a, 350 s on 5951721). Jitter tolerance at three
-ppm takes 10 to 18 s of each model run, and the BER over ten seeds 0.3 s.
+The whole CI run on f2657f3 took 2155 s, 35.9 minutes, on 8 cores (spec check 1348 s, faults
+730 s, build, packages and unit tests 77 s). That is under the 50 minutes that we hold it to and
+the 120-minute limit, and 5.9 minutes over the 30 minutes that the specification aims at
+(pending, ci_run_time). The spec check ends with the last slicer run, which starts when a lane
+frees its slot and ends 407 s after the last lane. Jitter tolerance at three ppm takes 12 to 13 s
+of each model run, and the BER over ten seeds 0.2 s.
 
-The floor is one lane run plus the faults stage, 1130 + 878 s on 5951721 and 891 + 670 s on
-6061d9a, with about 60 s of build and unit tests. Each bench's wall time in the run on 5951721,
-from its command log's creation to its last file, added over its runs:
+The floor is one lane run plus the faults stage, 941 + 730 s, with about 77 s of build and unit
+tests. Each bench's wall time in the spec check, from its command log's (or run log's) creation
+to its last file, added over its runs:
 
 | Bench | Runs | Wall time, each | Share of the added time |
 |---|---|---|---|
-| lane (mismatched netlist, characterisation, model and transistor lane) | 6 | 930 to 1130 s | 59% |
-| slicer (32 seeds, previous decision both ways) | 3 | 550 to 584 s | 16% |
-| model (characterisation, 2048 cold starts, jitter tolerance at three ppm, BER over ten seeds) | 3 | 267 to 393 s | 9% |
-| pi | 6 | 145 to 176 s | 9% |
-| dcseeds (32 seeds and the worst seed's wake-up) | 3 | 113 to 130 s | 3% |
-| dcloop | 6 | 44 to 80 s | 3% |
-| frontend, channel, logic | 6 | 0 to 20 s | under 1% |
+| lane (mismatched netlist, characterisation, model and transistor lane) | 6 | 829 to 941 s | 57% |
+| slicer (32 seeds, previous decision both ways) | 3 | 452 to 539 s | 16% |
+| pi | 6 | 126 to 173 s | 9% |
+| model (characterisation, 2048 cold starts, jitter tolerance at three ppm, BER over ten seeds) | 3 | 248 to 309 s | 9% |
+| dcloop (tt, ss, ff, each with doubled wire loads, and ss at 0 C) | 7 | 39 to 70 s | 4% |
+| dcseeds (32 seeds and the worst seed's wake-up) | 3 | 100 to 107 s | 3% |
+| headroom (tt, ss, ff and ss at 0 C, each mode at 0 and 1 mA) | 4 | 21 to 34 s | 1% |
+| frontend, channel, logic | 6 | 1 to 14 s | under 1% |
 
-The faults stage starts when the spec check ends. It runs the five faults side by side, and each
-fault's runs one after another, so the decoder swap's three model runs (295, 282 and 297 s at tt,
-ss and ff) set its 878 s:
+The faults stage starts when the spec check ends. It runs the six faults side by side, and each
+fault's runs at tt and ss together and ff after them, so the decoder swap's and the fast-tail
+slip's model runs set its 730 s:
 
-| Fault | Bench and corners, in run order | Wall time | Path |
+| Fault | Bench and corners | Wall time | Path |
 |---|---|---|---|
-| pi_decoder_swap | model at tt, ss, ff | 295, 282, 297 s | 875 s |
-| dcloop_fast_tail_slip | model at tt, ss, ff (ff stops in the characterisation) | 301, 325, 109 s | 735 s |
-| pi_decoder_swap_block | pi at tt, ss, ff | 115, 130, 134 s | 379 s |
+| pi_decoder_swap | model at tt and ss, then ff | 259, 485, 462 s | about 725 s |
+| dcloop_fast_tail_slip | model at tt and ss, then ff | 257, 492, 473 s | about 730 s |
+| pi_decoder_swap_block | pi at tt and ss, then ff | 102, 202, 205 s | about 305 s |
+| dcloop_fast_tail_slip_block | dcloop at tt and ss, then ff | 90, 43, 103 s | about 150 s |
 | cdr_vote_swap | build, then the logic bench | 17, 5 s | 22 s |
 | frontend_unit_slip | frontend at ss | 9 s | 9 s |
 
-The lane transient runs with a 2 ps step limit and KLU, at 1.70, 1.58 and 1.76 CPU seconds a
-simulated bit at tt, ss and ff over 301.5 bits on 6061d9a (1.63, 1.45 and 1.78 with doubled wire
-loads), and 2.30, 2.13 and 2.34 on 5951721. On
-the circuits of an earlier study the eye moved by 0.44 mV and the margin by 0.08 ps between this
-setting and a 1 ps step with Sparse at tt (doc/lane_speed.rst). The characterisation behind the
-model takes 216 to 251 CPU seconds a corner on 6061d9a (255 to 331 on 5951721), about 40% of it the 64-code interpolator table at a
-1 ps step. A 2 ps step took 52 against 88 CPU s, but on the tables of the six lane runs of
-4e20a2e it moved the code at ss with doubled wire loads from 58 to 57, so the table stays at 1 ps
-(doc/design_notes.rst, pending char_pi_share).
+The lane transient runs with a 2 ps step limit and KLU, at 2.03, 1.87 and 2.07 CPU seconds a
+simulated bit at tt, ss and ff over 301.5 bits in the run on f2657f3 (1.89, 1.81 and 2.03 with
+doubled wire loads; 1.70, 1.58 and 1.76 on 6061d9a, before the DC loop doubled its first stage
+and gained its folded fast path). On the circuits of an earlier study the eye moved by 0.44 mV
+and the margin by 0.08 ps between this setting and a 1 ps step with Sparse at tt
+(doc/lane_speed.rst). The characterisation behind the model takes 232 to 257 CPU seconds a
+corner in the same run, about 40% of it the 64-code interpolator table at a 1 ps step. A 2 ps
+step took 52 against 88 CPU s, but on the tables of the six lane runs of 4e20a2e it moved the
+code at ss with doubled wire loads from 58 to 57, so the table stays at 1 ps (doc/design_notes.rst,
+pending char_pi_share).
 
 ## Set-up and commands
 
@@ -201,10 +204,10 @@ are there.
 | `make lane` | builds the measurement programs, the Verilated logic and the link model, and runs the main job, the transistor lane at typical (`signoff sim signoff/girta.toml lane --corner tt`, which runs the lane with nominal and with doubled wire loads) |
 | `make check` | the test command: builds, runs the unit tests, then `signoff run signoff/girta.toml` whole |
 
-`bash .ci/run` runs `.ci/packages` and `make check` and prints `signoff/pending`. Other targets, outside CI: `make checks` (headroom at ss and ff, the DC loop's
-start from reset through every mode at tt, ss and ff, mute, code steps, sampler and slicer trim
-benches), `make phase` (the model bench at tt, then the logic's
-code with the data 40 ps later), `make input-sweep` (the input node at ss: pad and wire at 1, 2
+`bash .ci/run` runs `.ci/packages` and `make check` and prints `signoff/pending`. Other targets,
+outside CI: `make checks` (the DC loop's start from reset through every mode at tt, ss and ff,
+mute, code steps, sampler and slicer trim benches; headroom is a row of the sign-off), `make
+phase` (the model bench at tt, then the logic's code with the data 40 ps later), `make input-sweep` (the input node at ss: pad and wire at 1, 2
 and 3 times nominal and the photodiode from 0.2 to 0.4 pF, frontend figures and the model's
 eye), `make tables` (sizing tables) and `make plots` (needs gnuplot). The crossed corners are
 run by hand with `signoff sim --at` (doc/corners.rst).
