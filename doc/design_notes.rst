@@ -214,8 +214,8 @@ Front end
   took 564 s beside these runs, where the new one took 724 s, about 28% slower. The transients
   still step at their 10 ps limit with about two Newton iterations a point, so the cost is the
   larger matrix, not a smaller step.
-- **Fast settle of 198 ns at ss cold (a crossing), fixed later by the NMOS fast path (below).** At ss, 0 C the pair needs
-  about 0.19 V of VSG to carry the fast tail's current from ref's 0.5 V, so s1 reaches 0.653 V
+- **Fast settle of 198 ns at ss cold (a crossing), fixed later by the NMOS fast path (below).**
+  At ss, 0 C the pair needs about 0.19 V of VSG to carry the fast tail's current from ref's 0.5 V, so s1 reaches 0.653 V
   under the 0.665 V supply and the tail is starved. The loop winds up while the TIA output sits
   188 mV low, overshoots to 1.19 mA on the 500 uA step and slews back at 0.9 mV/ns (4.5 uA into
   Cc), still at 1.06 mA at 205 ns, so the 198 ns is read against a moving end value (44.5 ns with

@@ -34,10 +34,10 @@ DcLoop::DcLoop(const LoopTable& table) : table_(table)
     // A loop with no slew limit may still settle the two steps closer together than its -3 dB
     // time constant gives, as the folded fast path does at ff; the fast time constants are then
     // scaled down in the same way, and the rest of the settle is dead time.
-    const double measured = table_.settle_500ua - table_.settle_100ua;
-    const bool closer = measured > 0.0 && settle_from_zero(500e-6, 1.0) - settle_from_zero(100e-6, 1.0) > measured;
+    const double unscaled = fit_error(false);
+    const bool closer = unscaled == too_close;
     if (!closer) {
-        limit_.error = fit_error(true);
+        limit_.error = unscaled > 0.0 ? unscaled : fit_error(true);  // out of reach: throws its reason
         limit_.dead_time = table_.settle_100ua - settle_from_zero(100e-6, limit_.error);
     }
     if (closer || limit_.dead_time < 0.0) {

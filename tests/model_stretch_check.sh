@@ -57,8 +57,8 @@ pass model_jtol_not_ready_no_search "$([[ $(value trials "$OUT/jtol_dead.txt") =
 pass model_jtol_not_ready_named "$([[ $(grep -c '^# the logic never reached READY before SJ at' "$OUT/jtol_dead.txt") == 2 ]] && echo yes)"
 $MODEL ber --char $TABLES --seeds 1,4 --write 0x05=1 > "$OUT/ber_dead.txt" 2> /dev/null
 status=$?
-pass model_ber_not_ready_half "$([[ $status -eq 0 ]] && same "$(value ber_log10 "$OUT/ber_dead.txt")" -0.30103 | grep -q yes &&
-    same "$(value best_log10 "$OUT/ber_dead.txt")" -0.30103 | grep -q yes && echo yes)"
+pass model_ber_not_ready_half "$([[ $status -eq 0 && $(same "$(value ber_log10 "$OUT/ber_dead.txt")" -0.30103) == yes &&
+    $(same "$(value best_log10 "$OUT/ber_dead.txt")" -0.30103) == yes ]] && echo yes)"
 pass model_ber_not_ready_named "$(grep -q '^# the logic never reached READY with seed 4 (fail lock time-out)' "$OUT/ber_dead.txt" && echo yes)"
 
 # GARBLED OPTIONS FAIL WITHOUT A FIGURE

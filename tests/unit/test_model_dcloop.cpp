@@ -35,6 +35,19 @@ model::LoopTable constant_loop(double tau)
     return table;
 }
 
+// A corner's time constants and settles as the characterisation gives them
+model::LoopTable measured_loop(model::LoopTimes fast, model::LoopTimes mid, model::LoopTimes normal, double settle_100ua,
+                               double settle_500ua)
+{
+    model::LoopTable table;
+    table.fast = fast;
+    table.mid = mid;
+    table.normal = normal;
+    table.settle_100ua = settle_100ua;
+    table.settle_500ua = settle_500ua;
+    return table;
+}
+
 std::string fresh_tables(const std::string& name)
 {
     const fs::path folder = fs::temp_directory_path() / ("girta_test_dcloop_" + std::to_string(::getpid()) + "_" + name);
@@ -119,12 +132,8 @@ int main()
     }
     {
         // The slow corner's settles on a loop twice as fast at 1 mA as at 100 uA
-        model::LoopTable table;
-        table.fast = {21.78 * ns, 9.08 * ns};
-        table.mid = {600 * ns, 250 * ns};
-        table.normal = {1817 * ns, 760 * ns};
-        table.settle_100ua = 78.04 * ns;
-        table.settle_500ua = 111.42 * ns;
+        model::LoopTable table = measured_loop({21.78 * ns, 9.08 * ns}, {600 * ns, 250 * ns}, {1817 * ns, 760 * ns},
+                                               78.04 * ns, 111.42 * ns);
         const model::DcLoop loop(table);
         check("fit_reproduces_settles", near(loop.settle(100 * ua), 78.04 * ns, 0.02 * ns) &&
                                             near(loop.settle(500 * ua), 111.42 * ns, 0.02 * ns));
@@ -141,12 +150,8 @@ int main()
         // The fast corner's settles on the folded fast path, 2.0 ns apart where the unlimited
         // first-order loop puts them 3.7 ns apart: the fast time constants shrink, the rest is
         // dead time, and both settles are met. Swapped, they fail.
-        model::LoopTable table;
-        table.fast = {2.463811 * ns, 2.367405 * ns};
-        table.mid = {271.77 * ns, 113.31 * ns};
-        table.normal = {1071.62 * ns, 465.80 * ns};
-        table.settle_100ua = 17.27321 * ns;
-        table.settle_500ua = 19.26519 * ns;
+        model::LoopTable table = measured_loop({2.463811 * ns, 2.367405 * ns}, {271.77 * ns, 113.31 * ns},
+                                               {1071.62 * ns, 465.80 * ns}, 17.27321 * ns, 19.26519 * ns);
         const model::DcLoop loop(table);
         std::printf("  fast corner: scale %.4f, dead time %.3f ns\n", loop.limit().fast_scale, loop.limit().dead_time / ns);
         check("fit_closer_than_tau_scales", loop.limit().fast_scale < 0.7 && loop.limit().dead_time > 5 * ns);
