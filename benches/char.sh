@@ -194,6 +194,10 @@ fi
 
 OUT=${1:?usage: benches/char.sh OUTDIR}
 bench_inputs
+BIN=$ROOT/build/bin
+for tool in lane_stimulus wake_levels; do
+    [[ -x $BIN/$tool ]] || fail "$BIN/$tool is missing, run make first"
+done
 [[ -f $ROOT/benches/trace.inc && -f $ROOT/benches/pi.sh ]] || fail "run from the project root"
 mkdir -p "$OUT"
 OUT=$(cd "$OUT" && pwd)
@@ -403,6 +407,11 @@ preset_normal=$(value preset_sink_normal_a "$log")
 offset_data=$(value offset_data_v "$oplog")
 offset_mute=$(value offset_mute_v "$log")
 
+# Control lines of one AC run of the sink's share of the input current, to 10 GHz: file start_hz
+loop_response() {
+    printf 'ac dec 40 %s 1e10\nlet re = real(i(vsink))\nlet im = imag(i(vsink))\nwrdata %s.txt re im\n' "$2" "$1"
+}
+
 # 2. DC LOOP
 # Low cutoffs in mid mode at 100 uA and in every mode at 1 mA, then the fast settle from 0 to
 # 100 and 500 uA. The trace is left out, as in the dcloop bench, and so are the slicers behind
@@ -444,6 +453,23 @@ ac dec 20 100 1e8
 let zt_db = db(v(pop) - v(pon))
 wrdata cutoff_fast_1ma.txt zt_db
 
+* LOOP RESPONSES
+* The sink's share of the input current in each mode, whose open loop the model fits
+CONTROL
+    loop_response loop_fast_1ma 1e5
+    echo "alter iavg dc = 100e-6"
+    loop_response loop_fast_100ua 1e5
+    printf 'alter vfast dc = 0\nalter vmid dc = %s\n' "$VDD"
+    loop_response loop_mid_100ua 1e3
+    echo "alter iavg dc = 1e-3"
+    loop_response loop_mid_1ma 1e3
+    echo "alter vmid dc = 0"
+    loop_response loop_normal_1ma 1e2
+    echo "alter iavg dc = 100e-6"
+    loop_response loop_normal_100ua 1e2
+    echo "alter vfast dc = $VDD"
+    cat <<CONTROL
+
 * FAST SETTLE
 alter iavg dc = 0
 save i(vsink)
@@ -459,6 +485,12 @@ CONTROL
 } > "$RUN/settle.sp"
 simulate settle
 declare -A TAU
+for mode in fast mid normal; do
+    for current in 100ua 1ma; do
+        reached "$RUN/loop_${mode}_$current.txt" 1e10 3
+        cp "$RUN/loop_${mode}_$current.txt" "$OUT/loop_${mode}_$current.txt"
+    done
+done
 for sweep in mid normal_1ma mid_1ma fast_1ma; do
     reached "$RUN/cutoff_$sweep.txt" 1e8 2
     cutoff=$(low_cutoff "$RUN/cutoff_$sweep.txt") || fail "no low cutoff in $RUN/cutoff_$sweep.txt"
@@ -468,6 +500,81 @@ reached "$RUN/settle_100ua.txt" 205e-9 2
 reached "$RUN/settle_500ua.txt" 205e-9 2
 settle_100=$(settle_time "$RUN/settle_100ua.txt" 5e-9 5e-6) || fail "the sink does not settle within 5 uA in $RUN/settle_100ua.txt"
 settle_500=$(settle_time "$RUN/settle_500ua.txt" 5e-9 5e-6) || fail "the sink does not settle within 5 uA in $RUN/settle_500ua.txt"
+# DATA SHIFT
+# With data the postamp's average sits off its DC output at the same sink current, which the
+# muted calibration cannot see. The sink is balanced by the loop at each average, then held by
+# a current source while PRBS7 at 100 uApp runs, since the normal loop moves it by well under
+# 1 uA in 17 ns and its devices would triple the run. The level is the time average over one
+# PRBS7 period from 4 ns after the data starts, as if ones and zeros were equal in number.
+{
+    echo "GIRTA characterisation, sink balanced for the data shift"
+    echo ".include $HEADER"
+    echo ".include $NETLIST"
+    echo ".include $ROOT/benches/trace.inc"
+    echo
+    echo "Ipd 0 pd dc 100e-6"
+    echo "Cpd pd 0 $PHOTODIODE_F"
+    echo "Xtrace pd in trace"
+    front_end 0
+    slicer_loads
+    echo ".include $RUN/frontend_nodeset.inc"
+    echo
+    echo ".control"
+    for current in 100e-6 1e-3; do
+        echo "alter ipd dc = $current"
+        echo "op"
+        echo "echo \"shift_sink_$current = \$&i(vsink)\""
+    done
+    echo "echo \"char_end shift_op\""
+    echo ".endc"
+    echo ".end"
+} > "$RUN/shift_op.sp"
+simulate shift_op
+SHIFT_T0=2e-9
+SHIFT_AT=$(calc "$SHIFT_T0 + 4e-9 + 127 * 40e-12")
+"$BIN/lane_stimulus" prbs --t0 $SHIFT_T0 --ui 80e-12 --ramp 20e-12 --mean 0 --pp 100e-6 --bits 200 \
+    --stop 17e-9 --list "$RUN/shift_bits.txt" > "$RUN/shift_data.inc" || fail "no stimulus for the data shift"
+{
+    echo "GIRTA characterisation, data shift at a held sink"
+    echo ".include $HEADER"
+    echo ".include $NETLIST"
+    echo ".include $ROOT/benches/trace.inc"
+    echo
+    echo ".include $RUN/shift_data.inc"
+    echo "Iavg 0 pd dc 100e-6"
+    echo "Cpd pd 0 $PHOTODIODE_F"
+    echo "Xtrace pd in trace"
+    front_end 0 | sed 's/^Xdc .*/Ihold sinkd 0 dc 100e-6/'
+    slicer_loads
+    echo
+    echo ".control"
+    echo "set wr_singlescale"
+    echo "set wr_vecnames"
+    echo "save v(pop) v(pon)"
+    for current in 100ua 1ma; do
+        [[ $current == 1ma ]] && average=1e-3 || average=100e-6
+        sink=$(value "shift_sink_$average" "$RUN/shift_op.log") || fail "no balanced sink at $average A in $RUN/shift_op.log"
+        echo "alter iavg dc = $average"
+        echo "alter ihold dc = $sink"
+        echo "tran 1p 17n 0 10p"
+        echo "let out = v(pop) - v(pon)"
+        echo "wrdata shift_$current.txt out"
+    done
+    echo "echo \"char_end shift\""
+    echo ".endc"
+    echo ".end"
+} > "$RUN/shift.sp"
+simulate shift
+declare -A SHIFT
+for current in 100ua 1ma; do
+    dc=$(rows "$RUN/shift_$current.txt" 2 | awk 'NR == 1 { print $2 }')
+    [[ $dc =~ $NUMBER ]] || fail "no DC output in $RUN/shift_$current.txt"
+    "$BIN/wake_levels" --wave "$RUN/shift_$current.txt" --bits "$RUN/shift_bits.txt" --ui 80e-12 --at "$SHIFT_AT" \
+        --half-width 5.08e-9 --names shift > "$RUN/shift_$current.levels" || fail "no data level in $RUN/shift_$current.txt"
+    level=$(value shift_balanced_v "$RUN/shift_$current.levels") || fail "no balanced level for $current"
+    SHIFT[$current]=$(calc "($level - $dc) * 1e3")
+done
+
 {
     echo "# tau from the loop's low -3 dB point at 100 uA, or at 1 mA where named; settle times in ns, fast mode, within 5 uA"
     echo "# preset_sink_a is held with fast low, as the logic holds it; with fast asserted too the sink holds $preset_fast A."
@@ -481,6 +588,8 @@ settle_500=$(settle_time "$RUN/settle_500ua.txt" 5e-9 5e-6) || fail "the sink do
     echo "preset_sink_a = $preset_normal"
     echo "settle_100ua_ns = $(calc "$settle_100 * 1e9")"
     echo "settle_500ua_ns = $(calc "$settle_500 * 1e9")"
+    echo "data_shift_100ua_mv = ${SHIFT[100ua]}"
+    echo "data_shift_1ma_mv = ${SHIFT[1ma]}"
 } > "$OUT/dcloop.txt"
 
 # Steps that leaving fast and mid mode leave, on the fixed seeds of benches/dcseeds.sh. They
@@ -733,6 +842,8 @@ awk -v v="$preset_normal" 'BEGIN { printf "preset_sink_ua = %.3f\n", v * 1e6 }'
 awk -v v="$preset_fast" 'BEGIN { printf "preset_sink_fast_ua = %.2f\n", v * 1e6 }'
 awk -v v="$settle_100" 'BEGIN { printf "settle_100ua_ns = %.1f\n", v * 1e9 }'
 awk -v v="$settle_500" 'BEGIN { printf "settle_500ua_ns = %.1f\n", v * 1e9 }'
+awk -v v="${SHIFT[100ua]}" 'BEGIN { printf "data_shift_100ua_mv = %.3f\n", v }'
+awk -v v="${SHIFT[1ma]}" 'BEGIN { printf "data_shift_1ma_mv = %.3f\n", v }'
 awk -v v="$offset_data" 'BEGIN { printf "offset_data_mv = %.3f\n", v * 1e3 }'
 awk -v v="$offset_mute" 'BEGIN { printf "offset_mute_mv = %.3f\n", v * 1e3 }'
 awk -v v="$threshold" 'BEGIN { printf "slicer_threshold_mv = %.3f\n", v * 1e3 }'

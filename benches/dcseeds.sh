@@ -80,24 +80,6 @@ mid_less_normal_figures() {
     echo "mid_less_normal_${current}_worst_seed = ${worst% *}"
 }
 
-# A column of a wrdata file interpolated at a time inside the run: file column time
-sample_at() {
-    local file=$1 column=$2 at=$3
-    [[ -s $file ]] || fail "$file is missing or empty"
-    [[ $column =~ ^[2-9]$ && $at =~ $NUMBER ]] || fail "bad sample: column $column at $at"
-    awk -v number="$NUMBER" -v c="$column" -v at="$at" -v file="$file" '
-        NR == 1 && $1 !~ number { next }
-        NF < c || $1 !~ number || $c !~ number { print "dcseeds: " file " line " NR " is garbled" > "/dev/stderr"; bad = 1; exit }
-        seen && $1 + 0 <= t0 { print "dcseeds: " file " line " NR ": time does not rise" > "/dev/stderr"; bad = 1; exit }
-        seen && $1 >= at { printf "%.9e\n", y0 + ($c - y0) * (at - t0) / ($1 - t0); found = 1; exit }
-        !seen && $1 > at { print "dcseeds: " file " starts after " at " s" > "/dev/stderr"; bad = 1; exit }
-        { seen = 1; t0 = $1; y0 = $c }
-        END {
-            if (bad) exit 1
-            if (!found) { print "dcseeds: " file " ends before " at " s" > "/dev/stderr"; exit 1 }
-        }' "$file"
-}
-
 # SELF-TEST
 self_test() {
     local dir spread status=0
@@ -204,11 +186,11 @@ rm -rf "$OUT/balance"
 START=$(date +%s)
 
 # WAKE-UP TIMING
-# Preset 41 ns, fast mode 160 ns and mid mode 912.64 ns (MID_WORDS, 713 words) as the sequencer's
+# Preset 41 ns, fast mode 160 ns and mid mode 1093.12 ns (MID_WORDS, 854 words) as the sequencer's
 # defaults. Calibration mutes the s2d for 100 ns after mid mode, the CDR starts
 # 50 ns after calibration, and the PRBS check 300 ns after the CDR. At the worst seed at tt a step
 # limit of 100 ps moved every error by under 10 uV from 50 ps, at 60% of the time.
-MID=${DCSEEDS_MID_S:-912.64e-9}
+MID=${DCSEEDS_MID_S:-1093.12e-9}
 MAX_STEP=${DCSEEDS_MAX_STEP_S:-100e-12}
 [[ $MID =~ $NUMBER && $MAX_STEP =~ $NUMBER ]] || fail "DCSEEDS_MID_S and DCSEEDS_MAX_STEP_S must be numbers of seconds"
 FAST_END=201e-9

@@ -1,6 +1,7 @@
 * FRONT END
-* As wired in the lane, with no trace and no slicers. The trace is transparent at the loop's
-* frequencies, and the slicers' gates moved the postamp output by under 1 uV.
+* As wired in the lane from the pad to the postamp. The dcseeds decks add no trace and no slicers:
+* the trace is transparent at the loop's frequencies, and the slicers' gates moved the postamp
+* output by under 1 uV.
 Vlane vdd 0 {vdd}
 Iref 0 iref dc 20e-6
 Cpad in 0 {150e-15*cfactor}

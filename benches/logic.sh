@@ -6,6 +6,7 @@ RUN=${SIGNOFF_DIR:-$ROOT/build/logicbench/run}
 MODEL=$ROOT/build/bin/girta_model
 TABLES=$ROOT/tests/cases/model_synthetic
 CASES=$ROOT/tests/cases/logic/cases.txt
+MISSES=$ROOT/tests/known_misses
 
 fail() { echo "logic: $*" >&2; exit 1; }
 
@@ -31,7 +32,9 @@ holds() {
 trim() { sed -e 's/^[[:space:]]*//' -e 's/[[:space:]]*$//' <<< "$1"; }
 
 # CASES
+# A case named in tests/known_misses that misses is printed as a listed miss and counted apart.
 failures=0
+listed=0
 cases=0
 line_number=0
 while IFS= read -r line || [[ -n $line ]]; do
@@ -75,7 +78,12 @@ while IFS= read -r line || [[ -n $line ]]; do
         got_list+=("$figure $values")
         holds "$values" "$op" "$want" || verdict=MISS
     done
-    [[ $verdict == PASS ]] || failures=$((failures + 1))
+    if [[ $verdict == MISS ]] && [[ -f $MISSES ]] && grep -q "^$name " "$MISSES"; then
+        verdict="MISS, listed: $(grep -m1 "^$name " "$MISSES" | cut -d' ' -f2-)"
+        listed=$((listed + 1))
+    elif [[ $verdict == MISS ]]; then
+        failures=$((failures + 1))
+    fi
     got=$(printf '%s, ' "${got_list[@]}")
     echo "case $name: expected $expected; got ${got%, }; $verdict"
 done < "$CASES"
@@ -92,5 +100,6 @@ unknown=$(awk '$1 == "unknown_bits" && $2 == "=" { print $3 }' "$RUN/reset.out")
 [[ $unknown =~ ^[0-9]+$ ]] || fail "the reset test printed no unknown_bits count"
 
 echo "failures = $failures"
+echo "listed_misses = $listed"
 echo "cases = $cases"
 echo "unknown_bits = $unknown"

@@ -89,6 +89,24 @@ simulate() {
         || fail "$name stopped before the end of its script, see $RUN/$name.log"
 }
 
+# sample_at FILE COLUMN TIME: a column of a wrdata file interpolated at a time inside the run
+sample_at() {
+    local file=$1 column=$2 at=$3
+    [[ -s $file ]] || fail "$file is missing or empty"
+    [[ $column =~ ^[2-9]$ && $at =~ $NUMBER ]] || fail "bad sample: column $column at $at"
+    awk -v bench="${BENCH:-bench}" -v number="$NUMBER" -v c="$column" -v at="$at" -v file="$file" '
+        NR == 1 && $1 !~ number { next }
+        NF < c || $1 !~ number || $c !~ number { print bench ": " file " line " NR " is garbled" > "/dev/stderr"; bad = 1; exit }
+        seen && $1 + 0 <= t0 { print bench ": " file " line " NR ": time does not rise" > "/dev/stderr"; bad = 1; exit }
+        seen && $1 >= at { printf "%.9e\n", y0 + ($c - y0) * (at - t0) / ($1 - t0); found = 1; exit }
+        !seen && $1 > at { print bench ": " file " starts after " at " s" > "/dev/stderr"; bad = 1; exit }
+        { seen = 1; t0 = $1; y0 = $c }
+        END {
+            if (bad) exit 1
+            if (!found) { print bench ": " file " ends before " at " s" > "/dev/stderr"; exit 1 }
+        }' "$file"
+}
+
 # calc EXPRESSION: an awk expression, printed to seven digits
 calc() { awk "BEGIN { printf \"%.6e\", $1 }"; }
 
@@ -97,5 +115,8 @@ calc() { awk "BEGIN { printf \"%.6e\", $1 }"; }
 # self-test's status to 1 on a fail.
 check() { if [[ $2 == pass ]]; then echo "PASS $1"; else echo "FAIL $1"; status=1; fi; }
 same() { [[ $1 == "$2" ]] && echo pass || echo fail; }
-near() { awk -v a="$1" -v b="$2" -v tol="$3" 'BEGIN { d = a - b; if (d < 0) d = -d; exit !(d <= tol) }' && echo pass || echo fail; }
+near() {
+    [[ $1 =~ $NUMBER && $2 =~ $NUMBER ]] || { echo fail; return; }
+    awk -v a="$1" -v b="$2" -v tol="$3" 'BEGIN { d = a - b; if (d < 0) d = -d; exit !(d <= tol) }' && echo pass || echo fail
+}
 fails() { if ( "$@" ) > /dev/null 2>&1; then echo fail; else echo pass; fi; }

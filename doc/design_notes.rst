@@ -650,6 +650,27 @@ Link model
   one (307 against 268 ns, 611 against 348 ns, 151 against 120 ns), which the model's loop
   cannot fit. The fast-tail slip stays planted as a listed miss (dcloop_fast_tail_slip).
 
+- **The first-order fast loop missed the pattern (LR17).** The fast loop's measured sink transfer
+  at ss and 100 uA is 0.97 at 3 MHz, 0.71 at 32 MHz and 0.56 at 100 MHz: the Miller zero gives a
+  proportional path and a slow share of the response, which a time constant from the -3 dB point
+  cannot hold. The fast loop is now fitted to the measured open loop at 100 uA and 1 mA, and the
+  error passes its poles, the current limit and the integrator with its lead in that order.
+- **No slew limit fits the ss settles.** On the fitted loop the unlimited settles from 0 to 100
+  and 500 uA at ss lie 10.1 ns apart against 6.2 ns measured, because the circuit's slew grows
+  with the sink current (7.8 uA/ns near 100 uA, 39 uA/ns near 500 uA) faster than the fitted gain
+  does, so every limit widens the gap. The loop then runs without a limit, with the dead time
+  from the 100 uA settle; at ss the model's 500 uA settle comes out 50.5 ns against 46.6 ns.
+- **The lead's share stayed in the sink after fast mode.** In the circuit the Miller resistor's
+  share rides on the fast pair's current and leaves with it (the sink moved from -16.2 to -10.3 uA
+  within 4 ns of the end of fast mode in a transistor wake at ss), while the model carried it into
+  mid mode. The lead's share now leaves the sink when fast mode ends.
+- **Equal times in a wrdata file.** After a breakpoint ngspice takes steps of a few fs, which
+  print as the same time at eight digits, and the sink sampler refused the file as not rising.
+  The wake-up deck writes twelve digits.
+- **Trapezoidal integration stopped at ff.** The wake-up with data stopped 100 ps in at ff on a
+  time step too small at the trace and photodiode nodes, under KLU and the sparse solver alike.
+  The deck runs Gear integration.
+
 - **The decoder swap stopped the model bench at ff.** On fe842c0 the planted interpolator decoder
   swap left 65, 54 and 178 of the 2048 cold starts short of READY at tt, ss and ff, but at ff the
   jitter-tolerance wake of the bench's DC-loop seed at -200 ppm also never reached READY, and

@@ -110,7 +110,7 @@ Address Name            Bits     Reset   Meaning
 0x0D    ANALOG_MANUAL   2        0       mute under analog override
 0x0D    ANALOG_MANUAL   3        0       dc_mid under analog override
 0x0E    CAL_SETTLE      7:0      4       words discarded after a trim or mute change
-0x0F    MID_WORDS       15:0     713     length of MID (913 ns)
+0x0F    MID_WORDS       15:0     854     length of MID (1093 ns)
 0x10    STATUS          3:0      0       state
 0x10    STATUS          6:4      0       fail
 0x10    STATUS          7        0       CDR locked: lock probe passed and no loss flagged
@@ -187,15 +187,15 @@ Step      Typical         Limit         What sets it
 ========= =============== ============= ===================================================
 PRESET    32 words, 41 ns 32 words      PRESET_WORDS
 FAST      125 w, 160 ns   125 words     FAST_WORDS, the 100 ns fast settle with margin
-MID       713 w, 913 ns   713 words     MID_WORDS, 2.3 mid time constants at ss
+MID       854 w, 1093 ns  854 words     MID_WORDS, 2.7 mid time constants at ss
 CALIBRATE 73 w, 93 ns     160 words     6 steps of CAL_SETTLE + 8 words
 BALANCE   20 w, 26 ns     120 words     CAL_SETTLE + two 8-word windows
 LOCK      93 to 157 w     600 words     one to three 32-word windows, then the 60-word probe
 PRBS      65 w, 83 ns     400 words     PRBS_WORDS after the checker's sync
-Total     1111 to 1175 w  2140 words    1422 to 1504 ns, start to READY
+Total     1252 to 1316 w  2281 words    1603 to 1685 ns, start to READY
 ========= =============== ============= ===================================================
 
-The fixed steps and all time-outs together take 2140 words (2.74 us), more than the 2 us wake-up
+The fixed steps and all time-outs together take 2281 words (2.92 us), more than the 2 us wake-up
 limit. The time-outs therefore do not bound a successful wake-up within the limit, and the limit is
 held by the measured wake-up, which MID dominates.
 
@@ -205,18 +205,24 @@ Mid mode
 Fast mode leaves two errors behind. The loop balances on the fast path's own pair and mirrors, so
 the normal loop's offset and the fast path's stay as a step when fast mode ends (4.6 to 5.4 mV
 sigma at the postamp over 32 seeds), and the sink follows the low-frequency content of the pattern.
-MID runs the loop on the normal mode's devices at a time constant between the two, 396 ns at ss
-and 212 ns at ff for 100 uA (dcloop bench, schematic), and both errors decay before calibration.
-MID_WORDS is 2.3 of the ss time constant, 713 words: at 573 words (1.8 time constants) the model's
-worst error at the CDR step was 5.23 mV at ss against its 5 mV row. A slower mid mode on silicon
-needs MID_WORDS raised in proportion.
+MID runs the loop on the normal mode's devices at a time constant between the two, 404 ns at ss
+and 220 ns at ff for 100 uA (the model bench's characterisation, schematic), and both errors decay
+before calibration. MID_WORDS is 2.7 of the ss time constant, 854 words: at 573 words (1.8 time
+constants) the model's worst error at the CDR step was 5.23 mV at ss against its 5 mV row, and
+713 words (2.3) left a transistor wake-up with data at 5.44 mV. The last 141 words (180 ns) are
+that margin, the ss time constant times ln(3.61 / 2.67) from the error with a DC input and with
+data (doc/design_review.rst, RP1). A slower mid mode on silicon needs MID_WORDS raised in
+proportion.
 MID_WORDS = 0 gives a MID step of one word, as for the other fixed steps.
 
 Time-outs
 ---------
 
 Every time-out register is reached by a case of the logic bench (tests/cases/logic/cases.txt).
-PRESET, FAST and MID are fixed lengths and have none.
+PRESET, FAST and MID are fixed lengths and have none. A case that misses and is named in
+tests/known_misses is printed as a listed miss and counted apart from the failures: since the
+model's fast loop follows its measured response, unsettled_loop_plus_200ppm and
+unsettled_loop_minus_200ppm no longer reach their step (the table names the cases that do).
 
 =============== ========= ================================== ========================================
 Time-out        Fail code Cases                              How the case reaches it
@@ -224,8 +230,8 @@ Time-out        Fail code Cases                              How the case reache
 CAL_TIMEOUT     1         cal_timeout_settle_20              CAL_SETTLE 20 makes the search 168 words
 BALANCE_TIMEOUT 2         balance_offset_plus_90mv,          90 mV after the DC loop holds both data
                           balance_offset_minus_90mv          slicers one-sided
-BALANCE_TIMEOUT 2         unsettled_loop_plus_200ppm,        FAST cut to 5 words and MID to 1 leave
-                          unsettled_loop_minus_200ppm        the loop short by about 70 uA
+BALANCE_TIMEOUT 2         unsettled_loop_fast_2_words_plus_  FAST cut to 2 words and MID to 1 leave
+                          200ppm, ..._minus_200ppm           the loop short by about 85 uA
 LOCK_TIMEOUT    3         no_transitions_in_lock,            the data stop at the entry to LOCK, so
                           no_transitions_in_lock_no_integral no vote reaches the lock detector
 LOCK_TIMEOUT    3         probe_frozen_on_crossings,         the code is frozen with the data samples

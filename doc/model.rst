@@ -29,8 +29,8 @@ bits. Edges older than the settled span of ``s`` count at ``zt_mid``. The span e
 stays within 0.1% of ``zt_mid`` (0.06 mV at 100 uApp), and it must end within 25 ns.
 
 The postamp output is ``v = v_data + zt_mid * (mean - i_sink) + offset_data_v``, with ``i_sink``
-the DC loop's state (below). The term ``zt_mid * (mean - i_sink)`` is the DC error at the slicer
-input that the wake figures print.
+the DC loop's state (below). The term ``zt_mid * (mean - i_sink)``, with the postamp's data shift
+added (below), is the DC error at the slicer input that the wake figures print.
 
 While ``mute`` is asserted the slicers see ``offset_mute_v`` alone. Each slicer decides 1 when
 ``v + n > slicer_X_v + trim_shift(code)``, with ``n`` an own Gaussian draw of rms ``noise_vrms``
@@ -51,45 +51,61 @@ DC loop
 The sink current ``i`` is a state that follows the loop in each of its modes. Its target is the
 photocurrent ``i_pd`` averaged over each clk_hs cycle (eight samples), plus the step ``s_m`` that
 the mode's own balance leaves on the die, so a long run of ones moves the sink as it does in the
-circuit. In mode ``m`` (fast, mid or normal) with the error ``e = i_pd + s_m - i``::
+circuit. The error is ``e = i_pd + s_m - i``. While ``dc_preset`` is asserted ``i =
+preset_sink_a``, whatever the mode lines say, and ``dc_fast`` overrides ``dc_mid``. The state is
+advanced once a clk_hs cycle.
 
-    di/dt = e / tau_m(i)                      in mid and normal mode, and in fast mode for |e| <= E
-    di/dt = E sign(e) / tau_fast(i)           in fast mode for |e| > E
-
-While ``dc_preset`` is asserted ``i = preset_sink_a``, whatever the mode lines say, and
-``dc_fast`` overrides ``dc_mid``. The cold start has ``i = 0`` at t = 0. The state is advanced once
-a clk_hs cycle in sub-steps of at most 2% of the time constant, each one exact for a frozen
-``tau``.
-
-Time constant. The loop gain follows the sink's transconductance, which goes as a power of its
-current between weak inversion (gm proportional to I) and strong inversion (proportional to the
-root of I). So ``log tau`` is taken linear in ``log i`` through the two characterised points::
+Mid and normal mode. Each is a first-order loop, ``di/dt = e / tau_m(i)``, in sub-steps of at
+most 2% of the time constant, each one exact for a frozen ``tau``. The measured open loop of mid
+mode at ss (``loop_mid_100ua.txt``) is an integrator within 2% from 6 kHz to 1 MHz, with its next pole near 20 MHz, so
+one time constant describes it. The loop gain follows the sink's transconductance, which goes as
+a power of its current, so ``log tau`` is taken linear in ``log i`` through the two
+characterised points::
 
     tau_m(i) = tau_m(100 uA) * (i / 100 uA) ^ (log10(tau_m(1 mA) / tau_m(100 uA)))
 
-with ``i`` held within 100 uA and 1 mA, because nothing is characterised outside them. The
-preset leaves about 20 to 25 uA, so a wake at 100 uA starts below the lower point and runs on
-its time constants.
+with ``i`` held within 100 uA and 1 mA, because nothing is characterised outside them.
 
-Large-signal limit. Beyond an error ``E`` the integrator's input pair runs out of tail current,
-the sink gate slews at a fixed rate, and the sink moves at that rate times its transconductance,
-which is ``E / tau_fast(i)``. The settles that the characterisation measures start from 0 A with
-the sink off, and its gate must first reach threshold, so the fit also has a dead time ``t_d``
-at the start of the step. Only the fit uses ``t_d``, since in a wake fast mode starts from the
-preset with the sink conducting. ``E`` and ``t_d`` are fitted so that the model's own settles
-from 0 to 100 uA and from 0 to 500 uA, to within 5 uA, equal ``settle_100ua_ns`` and
+Fast mode. The fast loop is not first order. Its measured sink transfer ``H = i_sink / i_in``
+at ss and 100 uA is 0.97 at 3 MHz but only 0.71 at 32 MHz and 0.56 at 100 MHz: the Miller
+integrator's zero (Rz with Cc) gives a proportional path, and a slow share of the response
+follows it. The model fits the open loop ``L = H / (1 - H)`` of the measured response at 100 uA
+and at 1 mA (``loop_fast_*.txt``) with::
+
+    L(s) = K (1 + s tz) / (s (1 + s tp) (1 + s t1) (1 + s t2))
+
+on the complex log of ``L`` from 1 to 400 MHz, by Nelder-Mead in log parameters from fixed
+starts, and stops when the rms log error exceeds 0.06. The loop then runs in the circuit's
+order: the error passes the poles ``t1`` and ``t2`` (averaging filter, fast pair and mirrors), is
+clamped at the fast pair's current limit ``E``, and drives the Miller integrator, whose sink
+current is the integral ``K / s`` plus the lead's share ``K (tz - tp) / (1 + s tp)``. ``K`` and
+each time constant are taken log-linear in the sink current between the two fits, as ``tau``
+is. The state is integrated by RK4 in substeps of a twentieth of the shortest pole (18 ps at
+ss). Fast mode starts with its inner states at rest. When it ends, the lead's share leaves the
+sink, because it rides on the fast pair's current through Rz: the transistor wake of the ss
+case below moves from -16.1 to -10.1 uA within 5 ns of the end of fast mode.
+
+Large-signal limit. ``E`` and a dead time ``t_d`` are fitted so that the model's own settles from
+0 to 100 uA and from 0 to 500 uA (the last exit from a 5 uA band) equal ``settle_100ua_ns`` and
 ``settle_500ua_ns``. The dead time cancels in their difference, so ``E`` is found from that
 first, by bisection on a log scale from 10 uA to 1 A, and ``t_d`` from the 100 uA settle after
-it. The fast loop peaks (2.6 dB at 100 uA and 9.2 dB at 1 mA at tt), so it settles sooner than
-its -3 dB time constant implies and ``t_d`` can come out negative. The fit then scales every
-fast-mode time constant by one factor ``k`` below 1, found by bisection so that ``t_d`` is zero
-with ``E`` refitted at each step. The folded fast path at ff settles the two steps 2.0 ns apart,
-closer than the unlimited loop's 3.7 ns, so no ``E`` fits at ``k`` = 1; there the bisection takes
-the largest ``k`` at which an ``E`` fits with ``t_d`` not negative (0.54, with 13.3 ns of dead
-time, in the unit test of that case). The model stops with a message when no ``E`` from 10 uA to
-1 A fits, or when no ``k`` down to 0.02 does. Mid and normal mode were not characterised
-large-signal and run linear. The coldstart mode prints ``E``, ``t_d`` and ``k``
-(``dc_slew_limit_ua``, ``dc_dead_time_ns``, ``dc_fast_scale``).
+it. Only the fit uses ``t_d``, since in a wake fast mode starts from the preset with the sink
+conducting. The circuit's slew grows with the sink current faster than the fitted gain does
+(7.8 uA/ns near 100 uA and 39 uA/ns near 500 uA at ss), so its two settles can lie closer
+together than even the unlimited loop's. The loop then runs without a limit, ``t_d`` comes from
+the 100 uA settle, and the model's 500 uA settle comes out late. The coldstart mode prints
+``E`` (-1 for none), ``t_d`` and the model's own 500 uA settle (``dc_slew_limit_ua``,
+``dc_dead_time_ns``, ``dc_settle_500ua_ns``).
+
+Data shift. With data the postamp's output sits off its DC value at the same sink current,
+mostly from the s2d, and the muted calibration cannot see it. The characterisation holds the sink
+at its balance with a current source, runs PRBS7 at 100 uApp, and takes the level over one PRBS7
+period, the time average less the share of the period's one extra one, against the DC output
+(``data_shift_100ua_mv`` and ``data_shift_1ma_mv``). The model adds the shift, linear in the
+average between the two points, to the DC error that the wake figures print. The slicers' signal
+stays the linear front end's, because at the eye centre the shift differs from the level's
+(-7.4 against -4.1 mV at ff, a hand run of the same deck) and the model has no table of it
+against the sampling instant, so the eye, jitter tolerance and BER estimates leave it out.
 
 Mode steps. Fast and mid mode each balance at a point of their own, which the die's mismatch
 moves, so each leaves the sink off the normal mode's balance by a step. For fixed
@@ -109,12 +125,17 @@ Every input comes from the characterisation of the same corner in the same run:
 Input              Source
 =================  ==========================================================================
 tau_m_s            ``dcloop.txt``, low -3 dB point of the loop-closed transimpedance in mode m
-                   (fast, mid, normal) at 100 uA average, ``tau = 1 / (2 pi f)``
+                   (mid, normal) at 100 uA average, ``tau = 1 / (2 pi f)``
 tau_m_1ma_s        the same at 1 mA average
+loop_fast_*.txt    the sink's share of the input current in fast mode at 100 uA and 1 mA, AC
+                   from 100 kHz to 10 GHz; mid and normal mode are written beside it as
+                   ``loop_mid_*`` and ``loop_normal_*`` but not read
 preset_sink_a      ``dcloop.txt``, sink current at the operating point with preset asserted and
                    fast low
 settle_*_ns        ``dcloop.txt``, fast-mode transient from 0 to 100 and to 500 uA with a 20 ps
                    edge, time until the sink stays within 5 uA of its final value
+data_shift_*_mv    ``dcloop.txt``, the data's level at the postamp with PRBS7 less its DC output,
+                   sink held at its balance, at 100 uA and 1 mA
 seed_k_m_*_a       ``dcseeds.txt`` from ``benches/dcseeds_balance.sh`` (``seeds = N``, k from 1
                    to N, m fast or mid, at 100 uA and 1 mA), sink current at the mode's balance
                    less the normal mode's, same seed and average current

@@ -87,7 +87,20 @@ Link::Link(const Tables& tables, const Frontend& frontend, Transmitter& transmit
     mid_step_ = tables_.dc_loop.step(LoopMode::mid, settings_.dc_seed, mean);
 }
 
-double Link::dc_error() const { return tables_.zt_mid * (transmitter_.settings().mean - sink_); }
+void Link::set_sink(double sink)
+{
+    sink_ = sink;
+    fast_running_ = false;
+}
+
+// The postamp's data-dependent shift moves the data's level at the slicers. The DC loop senses
+// ahead of the postamp and the muted calibration sees no data, so neither removes it. It counts
+// in the DC error only: the signal stays the linear front end's, because the shift at the eye
+// centre differs from the level's (-7.4 against -4.1 mV at ff) and neither is characterised
+// against the sampling instant.
+double Link::data_shift() const { return tables_.data_shift(transmitter_.settings().mean); }
+
+double Link::dc_error() const { return tables_.zt_mid * (transmitter_.settings().mean - sink_) + data_shift(); }
 
 double Link::instant(Slicer slicer, long period_index, long code, int edge_offset) const
 {
@@ -156,10 +169,13 @@ Cycle Link::step(const Controls& controls)
     }
 
     // DC LOOP
-    // Preset holds the sink whatever the mode lines say, and fast mode overrides mid mode.
+    // Preset holds the sink whatever the mode lines say, and fast mode overrides mid mode. Fast
+    // mode starts with its inner states at rest, and the other modes go on from the sink less
+    // the fast lead's share.
     const double length = periods_per_cycle * tables_.period;
     if (controls.preset) {
         sink_ = tables_.dc_loop.table().preset_sink;
+        fast_running_ = false;
     } else {
         const auto& tx = transmitter_.settings();
         double average = 0.0;
@@ -168,12 +184,21 @@ Cycle Link::step(const Controls& controls)
             average += transmitter_.level(static_cast<long>(std::floor((t - tx.t0 - tx.shift) / transmitter_.unit())));
         }
         average /= 8;
-        if (controls.fast)
-            sink_ = tables_.dc_loop.advance(sink_, average + fast_step_, length, LoopMode::fast);
-        else if (controls.mid)
-            sink_ = tables_.dc_loop.advance(sink_, average + mid_step_, length, LoopMode::mid);
-        else
-            sink_ = tables_.dc_loop.advance(sink_, average, length, LoopMode::normal);
+        if (controls.fast) {
+            if (!fast_running_)
+                fast_state_ = FastState{};
+            fast_running_ = true;
+            sink_ = tables_.dc_loop.advance_fast(fast_state_, sink_, average + fast_step_, length);
+        } else {
+            // The lead's share rides on the fast pair's current through Rz, so it leaves with it.
+            if (fast_running_)
+                sink_ -= fast_state_.lead;
+            fast_running_ = false;
+            if (controls.mid)
+                sink_ = tables_.dc_loop.advance(sink_, average + mid_step_, length, LoopMode::mid);
+            else
+                sink_ = tables_.dc_loop.advance(sink_, average, length, LoopMode::normal);
+        }
     }
     ++cycle_;
     return cycle;

@@ -104,8 +104,9 @@ public:
     double threshold(Slicer slicer, int trim) const;
 
     double sink() const { return sink_; }
-    void set_sink(double sink) { sink_ = sink; }
-    double dc_error() const;  // V at the slicer input, zt_mid (mean - sink)
+    void set_sink(double sink);  // the fast loop restarts from rest
+    double dc_error() const;     // V at the slicer input, zt_mid (mean - sink) plus the data shift
+    double data_shift() const;   // V, the postamp's data-dependent shift at the mean
     long cycles() const { return cycle_; }
     double noise_rms() const { return settings_.noise ? tables_.noise_vrms : 0.0; }
     static constexpr int periods_per_cycle = 4;
@@ -117,7 +118,9 @@ private:
     ReceiverSettings settings_;
     Gaussian noise_;
     double sink_ = 0.0;
-    double fast_step_ = 0.0;  // A, the seed's mode steps at this average
+    FastState fast_state_;
+    bool fast_running_ = false;  // inner states carry over to the next cycle
+    double fast_step_ = 0.0;     // A, the seed's mode steps at this average
     double mid_step_ = 0.0;
     long cycle_ = 0;
 };

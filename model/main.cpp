@@ -172,6 +172,63 @@ StepErrors print_wake(const WakeResult& result, double noise, double rj)
     return errors;
 }
 
+// ngspice PWL of the photocurrent "Ipd 0 pd PWL(...)" from `start` for `span` seconds, with the
+// start at 0 s: the level of the bit in progress, then each bit's ramp from its own edge time.
+// With `bits_path`, rows "start_s bit" of every bit that starts in the span as well.
+void write_stimulus(const std::string& path, const std::string& bits_path, Transmitter& tx, double start, double span)
+{
+    if (!(span > 0.0))
+        throw std::runtime_error("--stimulus-ns must be positive");
+    const double edge = 20e-12;  // as the model's front end takes it
+    const double unit = tx.unit();
+    // A ramp under way at the start is taken as ended: at most 20 ps of one bit.
+    long k = std::max(-1L, static_cast<long>(std::floor((start - tx.settings().t0 - tx.settings().shift) / unit)) - 2);
+    while (tx.start(k + 1) <= start)
+        ++k;
+    std::FILE* out = std::fopen(path.c_str(), "w");
+    if (!out)
+        throw std::runtime_error(path + ": cannot write");
+    std::FILE* bits = nullptr;
+    if (!bits_path.empty()) {
+        bits = std::fopen(bits_path.c_str(), "w");
+        if (!bits)
+            throw std::runtime_error(bits_path + ": cannot write");
+        std::fprintf(bits, "# start_s bit, from the start write\n");
+    }
+    double level = tx.level(k);
+    std::fprintf(out, "Ipd 0 pd PWL(0 %.9g", level);
+    int column = 0;
+    for (++k; tx.start(k) - start < span; ++k) {
+        if (bits)
+            std::fprintf(bits, "%.10e %d\n", tx.start(k) - start, tx.bit(k));
+        const double next = tx.level(k);
+        if (next == level)
+            continue;
+        const double at = tx.start(k) - start;
+        std::fprintf(out, "%s%.10e %.9g %.10e %.9g", column++ % 4 == 0 ? "\n+ " : " ", at, level, at + edge, next);
+        level = next;
+    }
+    std::fprintf(out, "\n+ %.10e %.9g)\n", span, level);
+    if (std::fclose(out) != 0)
+        throw std::runtime_error(path + ": write failed");
+    if (bits && std::fclose(bits) != 0)
+        throw std::runtime_error(bits_path + ": write failed");
+}
+
+// Rows "time_ns preset fast mid mute", the lines from that time on
+void write_controls(const std::string& path, const std::vector<ControlChange>& changes)
+{
+    std::FILE* out = std::fopen(path.c_str(), "w");
+    if (!out)
+        throw std::runtime_error(path + ": cannot write");
+    std::fprintf(out, "# time_ns preset fast mid mute, from the start write\n");
+    for (const ControlChange& change : changes)
+        std::fprintf(out, "%.4f %d %d %d %d\n", change.time * 1e9, change.preset ? 1 : 0, change.fast ? 1 : 0,
+                     change.mid ? 1 : 0, change.mute ? 1 : 0);
+    if (std::fclose(out) != 0)
+        throw std::runtime_error(path + ": write failed");
+}
+
 // WAKE
 int wake(const Options& options)
 {
@@ -303,6 +360,17 @@ int wake(const Options& options)
         print("after_probe_words", double(held.probe_words));
     }
 
+    // TRANSISTOR BENCH INPUTS
+    // The photocurrent and the loop's control lines of this wake, timed from the start write,
+    // for a transistor run of the same case (benches/wakedata.sh)
+    if (options.has("stimulus"))
+        write_stimulus(options.text("stimulus"), options.text("bits", ""), session.transmitter(), result.start,
+                       options.number("stimulus-ns", 0.0) * 1e-9);
+    else if (options.has("stimulus-ns") || options.has("bits"))
+        throw std::runtime_error("--stimulus-ns and --bits need --stimulus");
+    if (options.has("controls"))
+        write_controls(options.text("controls"), result.changes);
+
     // READ-BACK
     for (int address : register_reads(options)) {
         session.logic().read(address);
@@ -386,10 +454,12 @@ int cold_starts(const Options& options)
     double noise = 0.0;
     Worst<std::pair<ColdStart, WakeResult>> wakeup("wakeup_ns");
     Worst<ColdStart> cdr("cdr_error_mv"), prbs("prbs_error_mv"), ready("ready_error_mv"), probe("probe_ns");
+    std::vector<Worst<std::pair<ColdStart, double>>> cdr_by_mean(means.size(), Worst<std::pair<ColdStart, double>>("cdr_error_mv"));
     for (double ppm : ppms)
-        for (double mean : means)
+        for (std::size_t mean_index = 0; mean_index < means.size(); ++mean_index)
             for (int seed : seeds)
                 for (long index = 0; index < phases; ++index) {
+                    const double mean = means[mean_index];
                     ColdStart start{ppm, mean, static_cast<std::uint64_t>(index) * spacing,
                                     double(index % shifts) * setup.tables.period / double(shifts), seed};
                     TransmitterSettings tx;
@@ -413,6 +483,7 @@ int cold_starts(const Options& options)
 
                     wakeup.offer(result.wakeup, {start, result});
                     cdr.offer(std::fabs(errors.cdr), start);
+                    cdr_by_mean[mean_index].offer(std::fabs(errors.cdr), {start, errors.cdr});
                     prbs.offer(std::fabs(errors.prbs), start);
                     ready.offer(std::fabs(errors.ready), start);
                     if (result.ready && result.probe < 0.0)
@@ -424,9 +495,15 @@ int cold_starts(const Options& options)
                 }
     std::fclose(cases);
 
-    print("dc_slew_limit_ua", setup.tables.dc_loop.limit().error * 1e6);
+    // A loop without a slew limit prints -1 for it
+    const double slew = setup.tables.dc_loop.limit().error;
+    print("dc_slew_limit_ua", std::isfinite(slew) ? slew * 1e6 : -1.0);
     print("dc_dead_time_ns", setup.tables.dc_loop.limit().dead_time * 1e9);
-    print("dc_fast_scale", setup.tables.dc_loop.limit().fast_scale);
+    print("dc_settle_500ua_ns", setup.tables.dc_loop.settle(500e-6) * 1e9);
+    const double fit = std::max(setup.tables.fast_fit_100ua.rms, setup.tables.fast_fit_1ma.rms);
+    print("dc_fast_fit_rms", fit);
+    if (!(fit <= fit_rms_bound))
+        std::printf("# the fast loop's fit misses its %g bound, so fast mode here is not the circuit's\n", fit_rms_bound);
     print("cold_starts", double(count));
     print("not_ready", double(not_ready));
     print("cdr_error_mv", cdr.value() * 1e3);
@@ -435,6 +512,17 @@ int cold_starts(const Options& options)
     print("ready_error_dc_seed", ready.at().dc_seed);
     print("probe_max_ns", not_ready < count ? probe.value() * 1e9 : -1.0);
     std::printf("# worst cdr_error_mv at %s\n", describe(cdr.at()).c_str());
+
+    // The worst CDR-step error at each average current, in full for a transistor run of it
+    for (std::size_t mean_index = 0; mean_index < means.size(); ++mean_index) {
+        const ColdStart& at = cdr_by_mean[mean_index].at().first;
+        char name[48];
+        std::snprintf(name, sizeof name, "cdr_worst_%.0fua", means[mean_index] * 1e6);
+        std::printf("%s_error_mv = %.6g\n", name, cdr_by_mean[mean_index].at().second * 1e3);
+        std::printf("%s_ppm = %.17g\n%s_prbs_phase = %llu\n%s_shift_s = %.17g\n", name, at.ppm, name,
+                    static_cast<unsigned long long>(at.phase), name, at.shift);
+        std::printf("%s_dc_seed = %d\n", name, at.dc_seed);
+    }
     std::printf("# worst ready_error_mv at %s\n", describe(ready.at()).c_str());
     if (not_ready < count)
         std::printf("# worst probe_ns at %s\n", describe(probe.at()).c_str());
@@ -826,8 +914,8 @@ int ber(const Options& options)
     print("dc_seed", rx.dc_seed);
     std::printf("# model estimate: Gaussian tails of the noise and RJ at each PRBS7 sample, with the locked code, "
                 "trims, offsets and ISI, the worst of the seeds' wakes\n");
-    std::printf("# left out: code dither after lock, the DC error at READY (the sink is taken at the mean), the receiver "
-                "clock's jitter and the slicers' own noise\n");
+    std::printf("# left out: code dither after lock, the DC error at READY (the sink is taken at the mean), the postamp's "
+                "data shift, the receiver clock's jitter and the slicers' own noise\n");
     for (const auto& [seed, fail] : not_ready)
         std::printf("# the logic never reached READY with seed %llu (fail %s), so its estimate is a bit error in two\n",
                     static_cast<unsigned long long>(seed), fail.c_str());
@@ -875,7 +963,7 @@ int main(int argc, char** argv)
             return wake(parse(argc, argv, with({"ppm", "shift", "pattern", "pp", "mean", "rj-ps", "sj-uipp", "sj-hz", "errors",
                                                 "limit-ns", "after-ns", "trace", "error-every", "error-from", "error-count",
                                                 "quiet-from-state", "quiet-level", "ready-write", "read", "prbs-phase",
-                                                "control"})));
+                                                "control", "stimulus", "stimulus-ns", "bits", "controls"})));
         if (mode == "coldstart")
             return cold_starts(parse(argc, argv, with({"cases", "ppm", "mean", "pp", "phases", "shifts", "dc-seeds",
                                                        "limit-ns", "rj-ps"})));

@@ -133,6 +133,13 @@ WakeResult Session::wake(int control, const std::vector<std::pair<int, int>>& wr
     bool limit_read = false;
 
     // RUN
+    // Controls from step k apply over the link's cycle k, so a change is timed at the cycle
+    // that first uses it.
+    auto lines_of = [this](double at) {
+        const Controls now = controls();
+        return ControlChange{at, now.preset, now.fast, now.mid, now.mute};
+    };
+    result.changes.push_back(lines_of(0.0));
     int state = logic_.outputs().state;
     result.entry.at(static_cast<std::size_t>(state)) = 0.0;
     while (time() - result.start < limit) {
@@ -142,6 +149,10 @@ WakeResult Session::wake(int control, const std::vector<std::pair<int, int>>& wr
             hold_watch_.probe_limit = watch_.probe_limit;
             limit_read = true;
         }
+        const ControlChange lines = lines_of(time() - result.start);
+        const ControlChange& last = result.changes.back();
+        if (lines.preset != last.preset || lines.fast != last.fast || lines.mid != last.mid || lines.mute != last.mute)
+            result.changes.push_back(lines);
         const LogicOutputs& out = logic_.outputs();
         if (out.state != state) {
             state = out.state;

@@ -136,6 +136,12 @@ inline std::set<long> held_bits(Pattern pattern, std::set<long> flipped, long fi
     return flipped;
 }
 
+// The DC-loop and mute lines from `time` (s after the start write) on
+struct ControlChange {
+    double time = 0.0;
+    bool preset = false, fast = false, mid = false, mute = false;
+};
+
 struct WakeResult {
     std::array<double, 9> entry;  // s after the start write, by state, -1 when never entered
     decltype(entry) entry_error;  // V, DC error at the slicer input at each first entry
@@ -150,6 +156,7 @@ struct WakeResult {
     double probe = -1.0;          // s from start to the last lock probe's first edge step, -1 for none
     long probes = 0;
     int wake_words = 0;           // the logic's own WAKE_WORDS
+    std::vector<ControlChange> changes;  // the DC-loop and mute lines at the start and at each change
 
     // s from the last probe's first edge step to the entry to PRBS (state 7), -1 for none
     double probe_time() const { return probe < 0.0 || entry[7] < probe ? -1.0 : entry[7] - probe; }

@@ -7,6 +7,7 @@
 #include <stdexcept>
 
 #include "model/dcloop.h"
+#include "model/loopfit.h"
 
 namespace model {
 
@@ -31,6 +32,19 @@ std::FILE* create(const std::string& folder, const std::string& name)
     return file;
 }
 
+// H = L / (1 + L) as ngspice's wrdata writes it, 40 points a decade from 100 kHz to 10 GHz
+void write_loop(const std::string& folder, const std::string& name, const FastLoop& loop)
+{
+    std::FILE* file = create(folder, name);
+    std::fprintf(file, " frequency re im\n");
+    for (int k = 0; k <= 200; ++k) {
+        const double f = 1e5 * std::pow(10.0, k / 40.0);
+        const std::complex<double> value = closed_loop(loop, f);
+        std::fprintf(file, " %.10e %.10e %.10e\n", f, value.real(), value.imag());
+    }
+    std::fclose(file);
+}
+
 }  // namespace
 
 void write_synthetic_tables(const std::string& folder)
@@ -50,11 +64,16 @@ void write_synthetic_tables(const std::string& folder)
     std::fprintf(frontend, "zt_mid_ohm = %.6g\nnoise_vrms = 2e-3\nnoise_pa = 20e-12\npeaking_db = 0\n", zt_mid);
     std::fclose(frontend);
 
-    // The settles are the model's own for a 100 uA slew limit and a 5 ns dead time.
+    // The fast loop is near the ss corner's, and the settles are the model's own for a 100 uA
+    // slew limit and a 5 ns dead time.
     LoopTable loop_table;
     loop_table.fast = {20e-9, 10e-9};
     loop_table.mid = {150e-9, 75e-9};
     loop_table.normal = {500e-9, 250e-9};
+    loop_table.fast_loop_100ua = {1.4e8, 11e-9, 4e-9, 0.5e-9, 0.6e-9};
+    loop_table.fast_loop_1ma = {3.1e8, 10.5e-9, 3.8e-9, 0.4e-9, 0.8e-9};
+    write_loop(folder, "loop_fast_100ua.txt", loop_table.fast_loop_100ua);
+    write_loop(folder, "loop_fast_1ma.txt", loop_table.fast_loop_1ma);
     const DcLoop loop(loop_table, LoopLimit{100e-6, 5e-9});
     std::FILE* dcloop = create(folder, "dcloop.txt");
     std::fprintf(dcloop, "tau_fast_s = %g\ntau_mid_s = %g\ntau_normal_s = %g\n", loop_table.fast.at_100ua, loop_table.mid.at_100ua,
@@ -63,6 +82,7 @@ void write_synthetic_tables(const std::string& folder)
                  loop_table.mid.at_1ma, loop_table.normal.at_1ma);
     std::fprintf(dcloop, "preset_sink_a = 0\nsettle_100ua_ns = %.6f\nsettle_500ua_ns = %.6f\n", loop.settle(100e-6) * 1e9,
                  loop.settle(500e-6) * 1e9);
+    std::fprintf(dcloop, "data_shift_100ua_mv = -0.6\ndata_shift_1ma_mv = -0.7\n");
     std::fclose(dcloop);
 
     std::FILE* seeds = create(folder, "dcseeds.txt");

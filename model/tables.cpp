@@ -1,5 +1,6 @@
 #include "model/tables.h"
 
+#include <algorithm>
 #include <cmath>
 #include <complex>
 #include <cstdlib>
@@ -110,6 +111,42 @@ Rows read_rows(const std::string& path, std::size_t columns)
     return result;
 }
 
+Response read_response(const std::string& path)
+{
+    auto in = open(path);
+    Response result;
+    result.path = path;
+    std::string line;
+    int number = 0;
+    bool first = true;
+    while (std::getline(in, line)) {
+        ++number;
+        std::istringstream fields(line.substr(0, line.find('#')));
+        std::vector<std::string> words;
+        for (std::string field; fields >> field;)
+            words.push_back(field);
+        if (words.empty())
+            continue;
+        const bool header = first && words.size() == 3 && words[0] == "frequency";
+        first = false;
+        if (header)
+            continue;
+        if (words.size() != 3)
+            throw std::runtime_error(where(path, number) + ": expected 3 columns, found " + std::to_string(words.size()));
+        double row[3];
+        for (std::size_t index = 0; index < 3; ++index)
+            if (!parse_number(words[index], row[index]))
+                throw std::runtime_error(where(path, number) + ": not a number: '" + words[index] + "'");
+        if (!(row[0] > 0.0) || (!result.frequency.empty() && row[0] <= result.frequency.back()))
+            throw std::runtime_error(where(path, number) + ": frequency " + words[0] + " is not positive and rising");
+        result.frequency.push_back(row[0]);
+        result.value.emplace_back(row[1], row[2]);
+    }
+    if (result.frequency.empty())
+        throw std::runtime_error(path + ": no rows");
+    return result;
+}
+
 std::vector<SeedStep> read_seed_steps(const std::string& path)
 {
     const Scalars table = read_scalars(path);
@@ -139,6 +176,12 @@ std::vector<SeedStep> read_seed_steps(const std::string& path)
     return steps;
 }
 
+double Tables::data_shift(double mean) const
+{
+    const double weight = (std::clamp(mean, 100e-6, 1e-3) - 100e-6) / 900e-6;
+    return data_shift_100ua + weight * (data_shift_1ma - data_shift_100ua);
+}
+
 Tables read_tables(const std::string& folder)
 {
     Tables tables;
@@ -162,6 +205,20 @@ Tables read_tables(const std::string& folder)
     loop.settle_100ua = dcloop.get("settle_100ua_ns") * 1e-9;
     loop.settle_500ua = dcloop.get("settle_500ua_ns") * 1e-9;
     loop.seeds = read_seed_steps(join(folder, "dcseeds.txt"));
+    auto fitted = [&](const std::string& name) {
+        const Response response = read_response(join(folder, name));
+        try {
+            return fit_loop(response);
+        } catch (const std::runtime_error& error) {
+            throw std::runtime_error(response.path + ": " + error.what());
+        }
+    };
+    tables.fast_fit_100ua = fitted("loop_fast_100ua.txt");
+    tables.fast_fit_1ma = fitted("loop_fast_1ma.txt");
+    loop.fast_loop_100ua = tables.fast_fit_100ua.loop;
+    loop.fast_loop_1ma = tables.fast_fit_1ma.loop;
+    tables.data_shift_100ua = dcloop.get("data_shift_100ua_mv") * 1e-3;
+    tables.data_shift_1ma = dcloop.get("data_shift_1ma_mv") * 1e-3;
     try {
         tables.dc_loop = DcLoop(loop);
     } catch (const std::runtime_error& error) {

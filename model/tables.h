@@ -7,6 +7,7 @@
 
 #include "measure/pulse.h"
 #include "model/dcloop.h"
+#include "model/loopfit.h"
 
 namespace model {
 
@@ -43,6 +44,11 @@ struct Tables {
 
     // DC LOOP
     DcLoop dc_loop;
+    LoopFit fast_fit_100ua, fast_fit_1ma;
+
+    // POSTAMP SHIFT WITH DATA
+    double data_shift_100ua = 0.0;  // V, midpoint with 100 uApp data less the DC output
+    double data_shift_1ma = 0.0;
 
     // OFFSETS AND TRIM
     double offset_data = 0.0;
@@ -58,7 +64,11 @@ struct Tables {
     double period = 0.0;
 
     double trim(int code) const { return trim_shift.at(static_cast<std::size_t>(code + 31)); }
+    double data_shift(double mean) const;  // V, linear in the average current, held outside 100 uA to 1 mA
 };
+
+// ngspice wrdata rows "frequency re im" under an optional header of those names
+Response read_response(const std::string& path);
 
 // dcseeds.txt: "seeds = N", then the four steps of each seed k from 1 to N
 std::vector<SeedStep> read_seed_steps(const std::string& path);

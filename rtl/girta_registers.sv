@@ -132,7 +132,7 @@ module girta_registers (
       control         <= '0;
       preset_words    <= 16'd32;
       fast_words      <= 16'd125;
-      mid_words       <= 16'd713;  // 2.3 of the 396 ns mid time constant at ss, 100 uA (dcloop bench)
+      mid_words       <= 16'd854;  // 2.7 of the 404 ns mid time constant at ss, 100 uA (model bench)
       cal_timeout     <= 16'd160;
       balance_timeout <= 16'd120;
       lock_timeout    <= 16'd600;

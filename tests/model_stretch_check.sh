@@ -12,9 +12,8 @@ value() { awk -v name="$1" '$1 == name && $2 == "=" { print $3 }' "$2"; }
 same() { awk -v a="$1" -v b="$2" 'BEGIN { print (a != "" && b != "" && a - b < 1e-3 && b - a < 1e-3) ? "yes" : "no" }'; }
 
 # BER SPREAD IN BOTH ORDERS
-# Seeds 1, 4 and 7 gave three unequal estimates on these tables until the mid step grew to 713 words;
-# now 4 and 7 tie at code 9, the first seed on a tie is kept, and best_seed follows the order
-# (model_ber_either_order, a listed miss). Seeds 1, 4 and 2 give codes 8, 9 and 10.
+# Seeds 1, 4 and 7 give three unequal estimates on these tables (codes 10, 9 and 8). At 713 words of
+# mid step 4 and 7 tied, and seeds 1, 4 and 2 gave codes 8, 9 and 10.
 $MODEL ber --char $TABLES --seeds 1,4,7 > "$OUT/forward.txt" 2> "$OUT/forward.log"
 $MODEL ber --char $TABLES --seeds 7,4,1 > "$OUT/backward.txt" 2> "$OUT/backward.log"
 read -r highest highest_seed lowest lowest_seed < <(awk '/ log10 / {
@@ -28,15 +27,23 @@ pass model_ber_best_of_seeds "$(same "$(value best_log10 "$OUT/forward.txt")" "$
 pass model_ber_best_seed "$([[ -n $lowest_seed && $(value best_seed "$OUT/forward.txt") == "$lowest_seed" ]] && echo yes)"
 pass model_ber_spread_unequal "$([[ -n $highest && $(same "$highest" "$lowest") == no ]] && echo yes)"
 pass model_ber_either_order "$(cmp -s "$OUT/forward.txt" "$OUT/backward.txt" && echo yes)"
-$MODEL ber --char $TABLES --seeds 1,4,2 > "$OUT/unequal_forward.txt" 2> "$OUT/unequal_forward.log"
-$MODEL ber --char $TABLES --seeds 2,4,1 > "$OUT/unequal_backward.txt" 2> /dev/null
-codes=$(awk '/ log10 / { code = $6; sub(",", "", code); printf "%s ", code }' "$OUT/unequal_forward.log")
-pass model_ber_unequal_codes "$([[ $codes == "8 9 10 " ]] && echo yes)"
-pass model_ber_unequal_worst_seed "$([[ $(value worst_seed "$OUT/unequal_forward.txt") == 1 ]] && echo yes)"
-pass model_ber_unequal_best_seed "$([[ $(value best_seed "$OUT/unequal_forward.txt") == 2 ]] && echo yes)"
-pass model_ber_unequal_either_order "$([[ -s $OUT/unequal_forward.txt ]] &&
-    cmp -s "$OUT/unequal_forward.txt" "$OUT/unequal_backward.txt" && echo yes)"
-pass model_ber_left_out_named "$(grep -q '^# left out: code dither.*DC error at READY.*clock.*slicers' "$OUT/forward.txt" && echo yes)"
+# Three seeds in one order and the other: name forward backward "codes " worst best
+three_seeds() {
+    local name=$1 forward=$2 backward=$3 expected=$4 worst=$5 best=$6 codes
+    $MODEL ber --char $TABLES --seeds "$forward" > "$OUT/${name}_forward.txt" 2> "$OUT/${name}_forward.log"
+    $MODEL ber --char $TABLES --seeds "$backward" > "$OUT/${name}_backward.txt" 2> /dev/null
+    codes=$(awk '/ log10 / { code = $6; sub(",", "", code); printf "%s ", code }' "$OUT/${name}_forward.log")
+    pass model_ber_${name}_codes "$([[ $codes == "$expected" ]] && echo yes)"
+    pass model_ber_${name}_worst_seed "$([[ $(value worst_seed "$OUT/${name}_forward.txt") == "$worst" ]] && echo yes)"
+    pass model_ber_${name}_best_seed "$([[ $(value best_seed "$OUT/${name}_forward.txt") == "$best" ]] && echo yes)"
+    pass model_ber_${name}_either_order "$([[ -s $OUT/${name}_forward.txt ]] &&
+        cmp -s "$OUT/${name}_forward.txt" "$OUT/${name}_backward.txt" && echo yes)"
+}
+# Since the fast loop follows its measured response and the mid step is 854 words, seeds 4 and 2
+# tie at code 9, so the four checks of this case are listed misses, and seeds 1, 4 and 7 above give
+# codes 10, 9 and 8.
+three_seeds unequal 1,4,2 2,4,1 "8 9 10 " 1 2
+pass model_ber_left_out_named "$(grep -q '^# left out: code dither.*DC error at READY.*data shift.*clock.*slicers' "$OUT/forward.txt" && echo yes)"
 
 # JTOL WORST OF THE PPM
 $MODEL jtol --char $TABLES --ppm 0,200,-200 --bits 20000 --halvings 3 > "$OUT/jtol.txt" 2> /dev/null

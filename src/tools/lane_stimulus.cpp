@@ -13,7 +13,7 @@ void usage()
 {
     std::fprintf(stderr,
                  "usage: lane_stimulus prbs|pulse [--t0 S] [--bits N] [--ui S] [--ramp S] [--mean A] [--pp A]\n"
-                 "                    [--stop S] [--name Ipd] [--nodes '0 pd']\n");
+                 "                    [--stop S] [--name Ipd] [--nodes '0 pd'] [--list FILE]\n");
 }
 
 }  // namespace
@@ -49,6 +49,21 @@ int main(int argc, char** argv)
             // A lone bit of half the swing above the mean keeps the front end linear.
             level.push_back(mean + swing / 2);
             level.push_back(mean);
+        }
+
+        // BIT LIST
+        // Rows "start_s bit" for a level measurement, only where each bit is a one or a zero
+        if (options.has("list")) {
+            if (mode != "prbs")
+                throw std::runtime_error("--list needs prbs");
+            std::FILE* list = std::fopen(options.text("list").c_str(), "w");
+            if (!list)
+                throw std::runtime_error(options.text("list") + ": cannot write");
+            std::fprintf(list, "# start_s bit\n");
+            for (std::size_t k = 0; k < level.size(); ++k)
+                std::fprintf(list, "%.6e %d\n", t0 + double(k) * ui, level[k] > mean ? 1 : 0);
+            if (std::fclose(list) != 0)
+                throw std::runtime_error(options.text("list") + ": write failed");
         }
 
         // Each change ramps from the start of its bit, and the current holds the mean before t0.

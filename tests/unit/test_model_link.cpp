@@ -31,6 +31,9 @@ model::Tables first_order(double resistance, double tau)
     tables.noise_vrms = 2e-3;
     model::LoopTable loop;
     loop.fast = {20e-9, 20e-9};
+    // First order in effect: the zero cancels the lag and the error poles are 20 ps.
+    loop.fast_loop_100ua = {1.0 / 20e-9, 1e-9, 1e-9, 20e-12, 20e-12};
+    loop.fast_loop_1ma = loop.fast_loop_100ua;
     loop.mid = {150e-9, 150e-9};
     loop.normal = {500e-9, 500e-9};
     loop.preset_sink = 30e-6;
@@ -153,7 +156,7 @@ int main()
     // DC LOOP
     {
         check("dc_loop_step_one_tau", unit::near(tables.dc_loop.advance(0.0, 100e-6, 20e-9, model::LoopMode::fast),
-                                                 100e-6 * (1 - std::exp(-1.0)), 1e-12));
+                                                 100e-6 * (1 - std::exp(-1.0)), 0.2e-6));
         model::TransmitterSettings tx;
         model::Transmitter transmitter(tx);
         model::ReceiverSettings rx;

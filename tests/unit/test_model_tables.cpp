@@ -4,6 +4,7 @@
 
 #include "check.h"
 
+#include <cstdio>
 #include <filesystem>
 #include <fstream>
 #include <functional>
@@ -62,6 +63,10 @@ int main()
         const model::LoopTable& loop = tables.dc_loop.table();
         check("tables_dc_loop", loop.fast.at_100ua == 20e-9 && loop.normal.at_1ma == 250e-9 && loop.mid.at_100ua == 150e-9 &&
                                     loop.seeds.size() == 2 && loop.seeds[1].mid_1ma == -3e-6);
+        check("tables_fast_loops", unit::near(loop.fast_loop_100ua.gain, 1.4e8, 1e3) && unit::near(loop.fast_loop_1ma.second, 0.8e-9, 1e-14) &&
+                                       tables.fast_fit_1ma.points == 105);
+        check("tables_data_shift_in_volts", unit::near(tables.data_shift_100ua, -0.6e-3, 1e-12) &&
+                                                unit::near(tables.data_shift_1ma, -0.7e-3, 1e-12));
         fs::remove_all(folder);
     }
 
@@ -101,6 +106,83 @@ int main()
         const std::string folder = fresh_tables("wrapped");
         edit(folder + "/pi.txt", "\n40 ", "40 40.0");
         check("wrapped_pi_fails", throws_with([&] { model::read_tables(folder); }, "not unwrapped"));
+        fs::remove_all(folder);
+    }
+    {
+        const std::string folder = fresh_tables("shift");
+        edit(folder + "/dcloop.txt", "data_shift_1ma_mv", "data_shift_1ma_mv = -0.7 mV");
+        check("garbled_data_shift_fails", throws_with([&] { model::read_tables(folder); }, "data_shift_1ma_mv is not a number"));
+        edit(folder + "/dcloop.txt", "data_shift_1ma_mv", "");
+        check("missing_data_shift_fails", throws_with([&] { model::read_tables(folder); }, "dcloop.txt: no value named data_shift_1ma_mv"));
+        fs::remove_all(folder);
+    }
+
+    // FAST LOOP RESPONSES
+    for (const std::string name : {"loop_fast_100ua.txt", "loop_fast_1ma.txt"}) {
+        const std::string folder = fresh_tables("loop_missing");
+        fs::remove(folder + "/" + name);
+        check("missing_" + name + "_fails", throws_with([&] { model::read_tables(folder); }, name + ": cannot open"));
+        fs::remove_all(folder);
+    }
+    {
+        // Line 1 is the synthetic set's comment, line 2 the names, line 43 the row at 1 MHz.
+        const std::string folder = fresh_tables("loop_garbled");
+        edit(folder + "/loop_fast_1ma.txt", "1.0000000000e+06", " 1.0000000000e+06 0.99x 0.01");
+        check("garbled_loop_row_fails", throws_with([&] { model::read_tables(folder); }, "loop_fast_1ma.txt line 43: not a number: '0.99x'"));
+        edit(folder + "/loop_fast_1ma.txt", "1.0000000000e+06", " 1.0000000000e+06 0.99");
+        check("short_loop_row_fails", throws_with([&] { model::read_tables(folder); }, "loop_fast_1ma.txt line 43: expected 3 columns"));
+        edit(folder + "/loop_fast_1ma.txt", "1.0000000000e+06", " 1.0000000000e+05 0.99 0.01");
+        check("falling_frequency_fails", throws_with([&] { model::read_tables(folder); }, "line 43: frequency 1.0000000000e+05 is not positive and rising"));
+        edit(folder + "/loop_fast_1ma.txt", "frequency re im", "frequency h");
+        check("garbled_loop_header_fails", throws_with([&] { model::read_tables(folder); }, "loop_fast_1ma.txt line 2: expected 3 columns"));
+        fs::remove_all(folder);
+    }
+    {
+        // Every eighth row kept: 26 points, 14 of them from 1 to 400 MHz
+        const std::string folder = fresh_tables("loop_sparse");
+        const std::string path = folder + "/loop_fast_100ua.txt";
+        std::ifstream in(path);
+        std::stringstream kept;
+        int row = 0;
+        for (std::string line; std::getline(in, line);)
+            if (line.find("e+") == std::string::npos || row++ % 8 == 0)
+                kept << line << "\n";
+        in.close();
+        std::ofstream(path) << kept.str();
+        check("too_few_loop_points_fail", throws_with([&] { model::read_tables(folder); }, "loop_fast_100ua.txt: 14 points from 1 to 400 MHz"));
+        fs::remove_all(folder);
+    }
+    {
+        // H pushed to 1.5 H at 10 MHz, which no loop of the fitted shape gives
+        const std::string folder = fresh_tables("loop_bound");
+        const std::string path = folder + "/loop_fast_100ua.txt";
+        std::ifstream in(path);
+        std::stringstream changed;
+        for (std::string line; std::getline(in, line);) {
+            std::istringstream fields(line);
+            double f = 0.0, re = 0.0, im = 0.0;
+            if (line.find("e+") != std::string::npos && fields >> f >> re >> im && f > 5e6 && f < 20e6) {
+                char text[96];
+                std::snprintf(text, sizeof text, " %.10e %.10e %.10e", f, 1.5 * re, 1.5 * im);
+                changed << text << "\n";
+            } else {
+                changed << line << "\n";
+            }
+        }
+        in.close();
+        std::ofstream(path) << changed.str();
+        const model::Tables off = model::read_tables(folder);
+        check("loop_fit_beyond_bound_kept", off.fast_fit_100ua.rms > model::fit_rms_bound &&
+                                                off.fast_fit_1ma.rms <= model::fit_rms_bound);
+        fs::remove_all(folder);
+    }
+    {
+        // The ngspice header is optional.
+        const std::string folder = fresh_tables("loop_plain");
+        edit(folder + "/loop_fast_100ua.txt", "frequency re im", "");
+        const model::Tables tables = model::read_tables(folder);
+        check("loop_without_header_reads", unit::near(tables.fast_fit_100ua.loop.gain, 1.4e8, 1e3) &&
+                                               tables.fast_fit_100ua.points == 105);
         fs::remove_all(folder);
     }
     {
