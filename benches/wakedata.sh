@@ -202,6 +202,36 @@ CHAR_BASE_NETLIST=$NETLIST SIGNOFF_NETLIST=$RUN/netlist_mismatch.sp bash "$ROOT/
     || { cat "$RUN/cold.log" >&2; fail "the cold starts failed"; }
 BALANCE=$OUT/char/dcseeds/balance.txt
 
+# 3. THE SLICERS' INPUT LOAD
+# The four slicers with their clocks low load the postamp by a differential capacitance, found
+# from the postamp output's admittance with and without them at 6.25 GHz on the nominal die. As
+# cells they tripled the wake-up's run time, and leaving them out moved the window's sink by
+# 0.0001 uA and the data's level by 0.002 mV at ss and 100 uA (hand runs).
+load_deck() {
+    local name=$1 slicers=$2 slicer
+    echo "GIRTA slicer load, $name"
+    echo ".include $HEADER"
+    echo ".include $NETLIST"
+    echo ".include $ROOT/benches/dcseeds_front_end.inc"
+    echo ".options reltol=3e-4 rshunt=1e12"
+    printf 'Ipd 0 in dc 100e-6\nVfast fast 0 0\nVmid mid 0 0\nVpreset preset 0 0\nVmute mute 0 0\nRlo lo 0 1k\n'
+    echo "Iprobe pon pop dc 0 ac 1"
+    if [[ $slicers == yes ]]; then
+        for slicer in d0 d1 e0 e1; do
+            echo "X$slicer pop pon lo lo lo lo lo lo lo ${slicer}p ${slicer}n vdd 0 slicer"
+        done
+    fi
+    printf '.control\nac lin 1 6.25e9 6.25e9\nlet y = 1 / (v(pop) - v(pon))\nprint imag(y)\necho "wakedata_end %s"\n.endc\n.end\n' "$name"
+}
+for name in load_with:yes load_without:no; do
+    load_deck "${name%:*}" "${name#*:}" > "$RUN/${name%:*}.sp"
+    simulate "${name%:*}"
+done
+admittance() { awk '$1 ~ /^imag\(y\)/ && $2 == "=" { print $3 }' "$RUN/$1.log"; }
+LOAD_F=$(awk -v a="$(admittance load_with)" -v b="$(admittance load_without)" -v number="$NUMBER" 'BEGIN {
+    if (a !~ number || b !~ number || !(a > b)) exit 1
+    printf "%.4e", (a - b) / (2 * 3.141592653589793 * 6.25e9) }') || fail "no slicer load from $RUN/load_with.log and $RUN/load_without.log"
+
 # One average current: the model's wake of its worst case, the same wake on transistors and the
 # figures, in a folder of its own
 wake_at() {
@@ -241,10 +271,10 @@ wake_at() {
 
     # THE SAME WAKE ON TRANSISTORS
     # The DC-loop seed's die (mismatch on dc_loop, tia_rgc and tia_replica), as the model's step
-    # tables took it, with the photodiode, trace and pad, and the four slicers as load with their
-    # clocks low. rshunt and reltol as in the balance decks, whose normal-mode output is the
-    # reference. Under trapezoidal integration the first 100 ps at ff stopped on a time step too
-    # small at the trace and photodiode nodes, with either solver; Gear runs through.
+    # tables took it, with the photodiode, trace and pad, and the slicers' input load. rshunt and
+    # reltol as in the balance decks, whose normal-mode output is the reference. Under trapezoidal
+    # integration the first 100 ps at ff stopped on a time step too small at the trace and
+    # photodiode nodes, with either solver; Gear runs through.
     cells=$OUT/char/dcseeds/run/seed_$seed.cells
     [[ -s $cells ]] || fail "no cells of DC-loop seed $seed in $cells"
     {
@@ -258,10 +288,7 @@ wake_at() {
         cat "$folder/stimulus.inc"
         echo "Cpd pd 0 0.3e-12"
         echo "Xtrace pd in trace"
-        echo "Rlo lo 0 1k"
-        for slicer in d0 d1 e0 e1; do
-            echo "X$slicer pop pon lo lo lo lo lo lo lo ${slicer}p ${slicer}n vdd 0 slicer"
-        done
+        echo "Cslicers pop pon $LOAD_F"
         for line in preset:2 fast:3 mid:4 mute:5; do
             pwl=$(control_pwl "$folder/controls.txt" "${line#*:}") || fail "no ${line%:*} line from $folder/controls.txt"
             echo "V${line%:*} ${line%:*} 0 pwl($pwl)"
@@ -338,7 +365,7 @@ CONTROL
     } > "$folder/figures.txt"
 }
 
-# 3. BOTH AVERAGES, SIDE BY SIDE
+# 4. BOTH AVERAGES, SIDE BY SIDE
 # Two ngspice runs of one thread each, about 20 minutes apiece
 wake_at 100ua &
 first=$!
@@ -351,5 +378,6 @@ wait $second || fail "the wake-up at 1 mA failed"
 cat "$RUN/100ua/figures.txt" "$RUN/1ma/figures.txt"
 echo "max_step_ps = ${MAX_STEP%p}"
 echo "half_window_ns = $(calc "$HALF * 1e9")"
+echo "slicer_load_ff = $(calc "$LOAD_F * 1e15")"
 value char_cpu_s "$RUN/char.txt" | awk '{ printf "char_cpu_s = %s\n", $1 }'
 echo "wakedata_wall_s = $(( $(date +%s) - START ))"

@@ -662,8 +662,8 @@ Link model
   from the 100 uA settle; at ss the model's 500 uA settle comes out 50.5 ns against 46.6 ns.
 - **The lead's share stayed in the sink after fast mode.** In the circuit the Miller resistor's
   share rides on the fast pair's current and leaves with it (the sink moved from -16.2 to -10.3 uA
-  within 4 ns of the end of fast mode in a transistor wake at ss), while the model carried it into
-  mid mode. The lead's share now leaves the sink when fast mode ends.
+  within 4 ns of the end of fast mode in a hand run of the wake-up deck at ss and 100 uA), while
+  the model carried it into mid mode. The lead's share now leaves the sink when fast mode ends.
 - **Equal times in a wrdata file.** After a breakpoint ngspice takes steps of a few fs, which
   print as the same time at eight digits, and the sink sampler refused the file as not rising.
   The wake-up deck writes twelve digits.
@@ -671,6 +671,31 @@ Link model
   time step too small at the trace and photodiode nodes, under KLU and the sparse solver alike.
   The deck runs Gear integration.
 
+- **The data's level moved window to window.** The first wake-up figure was the postamp's level
+  over a 20 ns window, as if ones and zeros were equal in number, against the DC balance. With
+  PRBS31 it moved by up to 2 mV from one window to the next at ss and 100 uA, where zt_mid times
+  the sink moved by under 0.1 mV, so the ranking of cases followed the pattern. The figure is now
+  the model's own: zt_mid times the window's average sink off its DC balance, plus the data shift
+  at a held sink from the same characterisation; the level is printed beside it.
+- **The model reads the wake-up with data high (LR17).** After the fitted fast loop and the lead's
+  share, the model's CDR-step error at ss and 100 uA is within 14.6% of the transistors', but at
+  1 mA and at ff it reads 45 to 185% high. With data the transistor loop balances off its DC
+  balance in each mode: at ss and 1 mA mid mode held the sink about 2.3 uA above its DC balance,
+  the sink stepped by -2.1 uA within 10 ns of the end of mid mode, and in normal mode it drifted
+  below the DC balance. The model's targets are the DC balances of each mode. A table of each
+  mode's balance with data would take a transient of several mid time constants a mode and a
+  current, which no bench runs yet (pending wake_data_model_gap_*).
+- **The s2d's data shift (RP1).** At a held sink the postamp's level with 100 uApp PRBS7 sits -1.03,
+  -2.87 and -4.14 mV off its DC output at ss, tt and ff on the lane's die (model bench
+  characterisation by hand on this change), and at the eye centre -7.4 mV at ff, against the
+  0.57 to 0.71 mV that the review measured at ss on the earlier circuit. Most of it arises in the
+  s2d: at ff on the plain die its output sits -3.22 mV off, against 0.34 mV at the TIA's output.
+  Hand runs of the same deck at ff on the plain die (-3.26 mV at the postamp) with the s2d pair at
+  240 and 160 fins for 480 at equal gain gave -2.82 and -2.51 mV (-3.19 mV at 480 fins, all three
+  without the pair's junction areas), the mute series switch shorted -3.27 mV, no neutralization
+  -3.25 mV, and the s2d's tail current doubled with 120 ohm loads -3.69 mV. The cause was not
+  found, and with the shift the model's worst CDR-step error at ff is 6.27 mV (pending
+  wake_dc_error).
 - **The decoder swap stopped the model bench at ff.** On fe842c0 the planted interpolator decoder
   swap left 65, 54 and 178 of the 2048 cold starts short of READY at tt, ss and ff, but at ff the
   jitter-tolerance wake of the bench's DC-loop seed at -200 ppm also never reached READY, and

@@ -75,15 +75,18 @@ and at 1 mA (``loop_fast_*.txt``) with::
     L(s) = K (1 + s tz) / (s (1 + s tp) (1 + s t1) (1 + s t2))
 
 on the complex log of ``L`` from 1 to 400 MHz, by Nelder-Mead in log parameters from fixed
-starts, and stops when the rms log error exceeds 0.06. The loop then runs in the circuit's
+starts. The coldstart mode prints the worse rms log error of the two fits (``dc_fast_fit_rms``),
+which the row model_fast_loop_fit holds to 0.06, twice the ss fits'. A fit over it still runs,
+so that a planted fault of another shape gives figures: the fast-tail slip's loop misses it at
+1.53 at ss (model bench by hand on a patched copy). The loop then runs in the circuit's
 order: the error passes the poles ``t1`` and ``t2`` (averaging filter, fast pair and mirrors), is
 clamped at the fast pair's current limit ``E``, and drives the Miller integrator, whose sink
 current is the integral ``K / s`` plus the lead's share ``K (tz - tp) / (1 + s tp)``. ``K`` and
 each time constant are taken log-linear in the sink current between the two fits, as ``tau``
 is. The state is integrated by RK4 in substeps of a twentieth of the shortest pole (18 ps at
 ss). Fast mode starts with its inner states at rest. When it ends, the lead's share leaves the
-sink, because it rides on the fast pair's current through Rz: the transistor wake of the ss
-case below moves from -16.1 to -10.1 uA within 5 ns of the end of fast mode.
+sink, because it rides on the fast pair's current through Rz: in a hand run of the wake-up deck
+at ss and 100 uA the sink moved from -16.2 to -10.3 uA within 4 ns of the end of fast mode.
 
 Large-signal limit. ``E`` and a dead time ``t_d`` are fitted so that the model's own settles from
 0 to 100 uA and from 0 to 500 uA (the last exit from a 5 uA band) equal ``settle_100ua_ns`` and
