@@ -277,6 +277,13 @@ nodesets() {
     awk '$2 == "=" && $1 !~ /#/ && $3 ~ /^[-+0-9.eE]+$/ { printf ".nodeset v(%s)=%s\n", $1, $3 }' "$1"
 }
 
+# INTERPOLATOR TABLE, ALONGSIDE
+# It shares nothing with the front-end decks and takes about 40% of the CPU time, so it runs in
+# one ngspice thread beside them and is read in step 4.
+( unset PI_CODES; export SIGNOFF_DIR=$OUT/pi; /usr/bin/time -f "%U %S" -o "$RUN/pi.cpu" bash "$ROOT/benches/pi.sh" ) \
+    > "$RUN/pi.log" 2>&1 &
+PI_JOB=$!
+
 # 1. FRONT END AT 100 UA
 # A cold operating point costs seconds here, so the first is solved alone and seeds the rest.
 frontend_deck() {
@@ -809,8 +816,7 @@ done > "$RUN/trim_measured.txt"
 [[ $(rows "$OUT/trim.txt" 2 | wc -l) == 63 ]] || fail "$OUT/trim.txt does not hold 63 codes"
 
 # 4. INTERPOLATOR AND CLOCK
-( unset PI_CODES; export SIGNOFF_DIR=$OUT/pi; /usr/bin/time -f "%U %S" -o "$RUN/pi.cpu" bash "$ROOT/benches/pi.sh" ) > "$RUN/pi.log" 2>&1 \
-    || fail "benches/pi.sh failed, see $RUN/pi.log"
+wait $PI_JOB || fail "benches/pi.sh failed, see $RUN/pi.log"
 pi_rows "$OUT/pi/pi_table.txt" || fail "the interpolator table is incomplete"
 {
     echo "# code time_ps: rising vdd/2 edge of ck0 after the bench clock's rising i = ib crossing, unwrapped"

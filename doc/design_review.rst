@@ -345,8 +345,8 @@ A review of the DC loop's mid mode, the model's large-signal loop and the lock p
 run on a clean clone and the dcseeds, slicer, frontend, headroom and dcloop benches at the four
 crossings, found the loop's own offset at the slicers, a sink with one sigma of margin at 0 uA, and
 a tail out of saturation at ss cold. A second reader checked the plan's answer (RP2 to RP4). LR17,
-RP1 and RP5, the wake-up with data on transistors, are taken in their own step and stand in
-pending until then. The runs named here are on the hand-written loop (doc/design_notes.rst, DC
+RP1 and RP5, the wake-up with data on transistors, were taken in their own step, after the rows
+below. The runs named here are on the hand-written loop (doc/design_notes.rst, DC
 loop, hand-written again); the whole .ci/run that the README names gives the rows.
 
 .. list-table::
@@ -408,3 +408,35 @@ loop, hand-written again); the whole .ci/run that the README names gives the row
      - Rows dc_fast_settle_ss_cold and headroom_ss_cold at ss with temp 0, and a headroom bench
        that reads every FinFET that carries bias at the fast, mid and normal operating points at
        0 and 1 mA (rows headroom at tt, ss and ff; the ss shortfall is pending)
+   * - LR17
+     - At the model's worst case at ss a transistor wake-up with PRBS31 gave -5.44 mV at the CDR
+       step against the model's -4.83, and the fitted first-order fast loop did not hold the last
+       tens of ns of pattern
+     - fixed on transistors, model open
+     - benches/wakedata.sh runs the model's worst cold start for the CDR-step error at 100 uA and
+       at 1 mA on transistors, at ss and ff, through every loop mode on the sequencer's own step
+       times with the model's own PRBS31 data, and prints the model's figure beside each. In
+       the whole run on 6b4eadf the error is 1.75, 1.48, 4.34 and 2.16 mV at ss and ff, 100 uA
+       and 1 mA (rows wake_data_error_100ua and _1ma, met). The model's fast loop is fitted to the measured
+       open loop at 100 uA and 1 mA (row model_fast_loop_fit), and its lead's share leaves the
+       sink with fast mode. The model now reads high, 14.6% at ss and 100 uA but 54.9, 44.5 and
+       184.8% in the other three cases (rows wake_data_model_gap_100ua and _1ma, pending),
+       because with data the transistor loop balances off its DC balance in each mode
+   * - RP1
+     - A refit changes no circuit, and the gap was the size of the postamp's data shift
+     - fixed, one row open
+     - MID is 854 words (1093 ns), 141 words (180 ns) longer, with its own line in doc/logic.rst,
+       and the worst cold start takes 1860 ns at ss (row wakeup, same run). The characterisation measures
+       the postamp's data shift at a held sink, -2.87, -1.03 and -4.14 mV at tt, ss and ff and
+       100 uA, and the model adds it to the DC error. At ff that puts the model's worst CDR-step
+       error at 6.27 mV against 5 (row wake_dc_error, pending), where the transistors give
+       4.34 mV on the same cold start. Five s2d variants did not cut the shift below -2.5 mV
+       (doc/design_notes.rst)
+   * - RP5
+     - The model ranked the phases differently from the transistors, and 1 mA and ff were never
+       run on transistors
+     - fixed, model open
+     - The transistor wake-ups run at ss and ff and at 100 uA and 1 mA, on the model's worst
+       phase, seed and ppm of each, at 10 to 12 minutes of two cores a corner. One case is run
+       a corner and a current, so whether the model's worst is the transistors' worst is not
+       known; the rows hold each case run to 5 mV on transistors

@@ -147,6 +147,37 @@ seed_k_m_*_a       ``dcseeds.txt`` from ``benches/dcseeds_balance.sh`` (``seeds 
 The seed runs draw their own mismatch on the DC loop, so ``char.sh`` gives them the netlist
 without the lane's mismatch (``CHAR_BASE_NETLIST``), which the model bench passes.
 
+Wake-up with data on transistors
+--------------------------------
+
+``benches/wakedata.sh`` runs the model's worst cold start for the CDR-step error at 100 uA and at
+1 mA again on transistors, at ss and ff (rows wake_data_error_100ua and _1ma, at most 5 mV), and
+prints the model's figure beside each (rows wake_data_model_gap_100ua and _1ma, at most 20%). The
+model writes the case's photocurrent (``--stimulus``, its own PRBS31 bits with its own edge
+times) and the DC-loop and mute lines at the cycle at which its link first used them
+(``--controls``). The transistor error is the model's quantity: zt_mid times the sink's distance
+from the DC-loop seed's normal-mode balance with DC input, averaged over 20 ns at the step, plus
+the data shift of the same characterisation. The data's level at the postamp, as if ones and
+zeros were equal in number, is printed beside it; it moves by up to 2 mV from one window to the
+next with the pattern, where the sink moves by under 0.1 mV. In the whole run on 6b4eadf:
+
+=======  ========  ==================  =================  ============  ==============  =====
+Corner   Average   Case                Transistors (mV)   Model (mV)    Level (mV)      Gap
+=======  ========  ==================  =================  ============  ==============  =====
+ss       100 uA    seed 18, -200 ppm   1.75               2.01          0.89            14.6%
+ss       1 mA      seed 19, +200 ppm   -1.48              -2.29         -2.29           54.9%
+ff       100 uA    seed 5, +200 ppm    -4.34              -6.27         -6.50           44.5%
+ff       1 mA      seed 5, +200 ppm    -2.16              -6.15         -4.71           184.8%
+=======  ========  ==================  =================  ============  ==============  =====
+
+The transistors stay within 5 mV in every case. The model follows the fast loop closely (sink off
+its DC balance at the end of fast mode -6.4 against -5.8 uA at ss and 100 uA, 6.1 against 7.5 uA
+at ff), but reads high where the transistor loop's balance with data moves away from its DC
+balance: at ss and 1 mA mid mode held the sink 2.3 uA above its DC balance, the sink stepped by
+-2.1 uA within 10 ns of the end of mid mode, and normal mode took it below the DC balance, none
+of which the model's targets carry. At ff the data shift (-4.14 mV at 100 uA) is most of the
+model's figure. Both gaps stand in signoff/pending.
+
 Clock and sampling instants
 ---------------------------
 

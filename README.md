@@ -43,34 +43,37 @@ found on the model, and the lane bench compares its eye and margin with the mode
 ## Results
 
 All figures below come from one whole sign-off run, `bash .ci/run` on a fresh clone of commit
-f2657f3 with ../shared beside it and an empty HOME (2026-12-22, 8 cores). Its run folder was
+6b4eadf with ../shared beside it and an empty HOME (2026-12-22, 8 cores). Its run folder was
 build/signoff/girta in that clone, not kept. "Transistors" means the schematic netlists of every
 block on the kit's models, with estimated wire loads and junction areas. There is no layout, and
 no figure comes from an extracted layout. "Model" means the link model on tables that the same
 bench characterised at that corner. The transistor lane at every corner, with nominal and with
 doubled wire loads, ran with mismatch (one fixed die, seed 1, delvtrand on every FinFET of the
 slicers, s2d, postamp and DC loop) on the interpolator code and the four trims that girta_logic
-found on the model of that same die: codes 61, 62 and 62 at tt, ss and ff with trims -1, -8, -2
-and 11 (d0, d1, e0, e1; -1, -7, -1 and 11 at ss), and with doubled loads codes 60, 61 and 61 with
-trims -1, -7, -2 and 11 at tt, 0, -6, 0 and 12 at ss and -1, -8, -2 and 11 at ff. The eye is 4.6,
-1.4 and 5.5 mV lower than in the run on 5951721, before the DC loop was hand-written again, and
-the model's eye moved with it; the cause was not looked into.
+found on the model of that same die: codes 44, 41 and 42 at tt, ss and ff with trims -1, -7, -2
+and 11 (d0, d1, e0, e1; -1, -7, -1 and 11 at ss, 0, -8, -2 and 11 at ff), and with doubled loads
+codes 41, 41 and 43 with trims -1, -7, -2 and 11 at tt and ff and 0, -6, 0 and 12 at ss. The codes
+moved from 61, 62 and 62 in the run on f2657f3, where the model's wake-up was shorter and its fast
+loop first order; the eye and margin stay within 1.4 mV and 2.1 ps of that run.
 
 | Row | Limit | Figure (tt, ss, ff) | Source | Status |
 |---|---|---|---|---|
 | prbs7_typical, prbs7_typical_bits | 0 errors, at least 254 bits | 0 errors in 264 bits at tt | transistors with mismatch, lane bench | met |
 | prbs7_corners, prbs7_bits | 0 errors, at least 254 bits | 0, 0, 0 errors in 264 bits each | transistors with mismatch, lane bench | met |
 | energy | at most 1.6 pJ/bit | 0.874 at tt, without the bench's quadrature clock buffers (0.149 pJ/bit apart, quadclk_energy_pj) | transistors, lane bench | met |
-| eye_agreement | at most 20% | 4.72, 3.72, 4.85% | model against transistors | met |
-| margin_agreement | at most 20% | 0.27, 6.88, 1.06% | model against transistors | met |
-| eye_height (stretch) | reported | 100.5, 87.5, 92.5 mV (model 105.3, 90.7, 97.0) | transistors, lane bench | reported |
-| sampling_margin (stretch) | reported | 31.3, 32.7, 30.3 ps (model 31.2, 35.0, 30.6) | transistors, lane bench | reported |
-| wakeup | at most 2000 ns | 1640, 1638, 1679 ns, the lock probe included (at most 81 ns a probe) | model, worst of 2048 cold starts a corner: +200 and -200 ppm, 100 uA and 1 mA, 16 PRBS31 phases, 32 DC-loop seeds | met |
-| wake_dc_error (own row) | at most 5 mV | 4.06, 3.80, 4.27 mV | model, DC error at the slicer input at the CDR step, worst of the same 2048 cold starts | met |
-| wake_mode_error_100ua, wake_mode_error_1ma (own rows) | at most 5 mV | 1.40, 2.07, 1.96 mV; 2.96, 1.53, 3.60 mV | transistors, dcseeds bench: the worst of 32 seeds through preset, fast, mid and normal mode, DC input | met |
+| eye_agreement | at most 20% | 4.83, 3.72, 7.90% | model against transistors | met |
+| margin_agreement | at most 20% | 6.39, 6.88, 8.64% | model against transistors | met |
+| eye_height (stretch) | reported | 100.6, 87.5, 91.1 mV (model 105.4, 90.7, 98.3) | transistors, lane bench | reported |
+| sampling_margin (stretch) | reported | 32.2, 32.7, 28.2 ps (model 34.3, 35.0, 30.7) | transistors, lane bench | reported |
+| wakeup | at most 2000 ns | 1821, 1860, 1820 ns, the lock probe included (at most 81 ns a probe) | model, worst of 2048 cold starts a corner: +200 and -200 ppm, 100 uA and 1 mA, 16 PRBS31 phases, 32 DC-loop seeds | met |
+| wake_dc_error (own row) | at most 5 mV | 4.84, 2.29, 6.27 mV, with the postamp's data shift of -2.87, -1.03 and -4.14 mV at 100 uA | model, DC error at the slicer input at the CDR step, worst of the same 2048 cold starts | missed at ff (pending) |
+| wake_data_error_100ua, wake_data_error_1ma (own rows) | at most 5 mV | ss 1.75, ff 4.34 mV at 100 uA; ss 1.48, ff 2.16 mV at 1 mA (model 2.01, 6.27; 2.29, 6.15 mV on the same cold starts) | transistors, wakedata bench: the model's worst cold start at that average through every loop mode with PRBS31, zt_mid times the sink's distance from the DC balance plus the data shift | met |
+| wake_data_model_gap_100ua, wake_data_model_gap_1ma (own rows) | at most 20% | ss 14.6, ff 44.5% at 100 uA; ss 54.9, ff 184.8% at 1 mA | model against transistors on the same cold start, the model reading high | missed except ss at 100 uA (pending) |
+| model_fast_loop_fit (own row) | at most 0.06 | 0.0137, 0.0276, 0.0191 | model, rms log error of the fast loop's fit to its measured open loop | met |
+| wake_mode_error_100ua, wake_mode_error_1ma (own rows) | at most 5 mV | 1.61, 1.75, 2.05 mV; 2.96, 1.56, 3.60 mV | transistors, dcseeds bench: the worst of 32 seeds through preset, fast, mid and normal mode, DC input | met |
 | dc_offset_seeds (own, stretch) | at most 10 mV | 7.00, 5.73, 7.93 mV | transistors, dcseeds bench, offset at 0 uA with the DC loop, TIA and replica mismatched | met |
-| jitter_tolerance (stretch) | at least 0.2 UIpp | 1.05, 1.11, 1.00 UIpp, the worst of 0, +200 and -200 ppm (worst at -200 ppm at each corner) | model estimate: SJ at 5 MHz, no error in 10^6 bits, 100 uApp at 100 uA, 3.46, 2.92, 3.70 mV rms noise, 0.5 ps rms RJ, receiver clock ideal, DC-loop seeds 8, 29 and 8 | met |
-| ber_50uapp (stretch) | at most -12 | -13.45, -14.20, -10.67, the worst of noise seeds 1 to 10 (best -14.49, -15.01, -11.25) | model estimate: the same noise and RJ, the die's offsets, DC-loop seeds 8, 29 and 8; it leaves out code dither, the DC error at READY, receiver clock jitter and slicer noise | missed at ff |
+| jitter_tolerance (stretch) | at least 0.2 UIpp | 1.07, 1.09, 1.03 UIpp, the worst of 0, +200 and -200 ppm (worst at -200 ppm at each corner) | model estimate: SJ at 5 MHz, no error in 10^6 bits, 100 uApp at 100 uA, 3.46, 2.92, 3.70 mV rms noise, 0.5 ps rms RJ, receiver clock ideal, DC-loop seeds 5, 19 and 5 | met |
+| ber_50uapp (stretch) | at most -12 | -13.41, -14.45, -10.52, the worst of noise seeds 1 to 10 (best -14.46, -15.01, -11.46) | model estimate: the same noise and RJ, the die's offsets, DC-loop seeds 5, 19 and 5; it leaves out code dither, the DC error at READY, the postamp's data shift, receiver clock jitter and slicer noise | missed at ff |
 | logic_bench, logic_cases | 0 failures, at least 5 cases | 0 failures in 29 cases | Verilator logic around the model, synthetic tables | met |
 | logic_reset | 0 bits | 0 unknown output bits | Icarus | met |
 | transimpedance | at least 58 dBOhm | 59.03 at ss | schematic, frontend bench | met |
@@ -113,15 +116,28 @@ than the replica asks for, which the sink carries at every input: at 0 uA it sta
 more above cut-off. doc/design_notes.rst gives the attempts behind each size, and doc/corners.rst
 the headroom of every front-end FinFET in each loop mode at the crossings.
 
+The wake-up with data also runs on transistors (`benches/wakedata.sh`, at ss and ff). The bench
+characterises the lane's die as the model bench does, takes the model's worst cold start for the
+DC error at the CDR step at 100 uA and at 1 mA, and runs the front end (photodiode, trace, pad,
+bias, TIA and replica, the DC loop on that cold start's mismatched die, s2d, postamp and the
+slicers' input load) through preset, fast, mid and normal mode on the sequencer's own step times
+with the model's own PRBS31 data. The error is the model's quantity: zt_mid times the sink's
+distance from the die's DC balance over 20 ns at the CDR and PRBS steps, plus the postamp's data
+shift at a held sink, with the data's level at the postamp printed beside it. The model's fast
+loop follows the loop's measured small-signal response, and its lead's share leaves the sink
+with fast mode. On transistors every case stays within 5 mV, but the model reads high in three of
+the four cases, and at ff its own worst cold start exceeds 5 mV, mostly from the s2d's data shift
+of -4.1 mV there (pending, with the attempts in doc/design_notes.rst).
+
 Five planted faults are caught. The CDR's swapped early and late votes fails the logic bench at
-LOCK (18 of 29 cases miss), because the probe sees the votes turn the wrong way. A TIA booster
+LOCK, because the probe sees the votes turn the wrong way. A TIA booster
 resistor written as 30k for 30 ohm fails bandwidth at ss (1.05 GHz). The swapped interpolator
 decoder lines (c1b and c3b) fail pi_inl at their block (77.5, 74.4 and 75.3 deg) and wakeup:
-with the broken table 65, 54 and 178 of the 2048 cold starts never reach READY at tt, ss and ff.
+with the broken table 84, 132 and 68 of the 2048 cold starts never reach READY at tt, ss and ff.
 The DC loop's fast tail Nftl written with 2 fins for 24 fails dc_fast_settle at its block (159.3,
 199.1 and 103.0 ns at tt, ss and ff). On wakeup it is a listed miss in `signoff/pending`: mid
-mode removes what the slower fast mode leaves, so wakeup stays 1640, 1638 and 1679 ns, as on the
-healthy circuit.
+mode removes what the slower fast mode leaves, so wakeup stays 1821, 1860 and 1820 ns, as on the
+healthy circuit, while the model's fit to the slipped fast loop misses its bound and runs on.
 
 The model bench also prints the RGC TIA's gain, poles and input noise by the equations of "A
 3.125-Gb/s inductorless transimpedance amplifier for optical communication in 0.35 um CMOS"
@@ -130,12 +146,13 @@ alone. Each gap over 20% is printed with its reason: the tables taken at tt and 
 dominant-pole form leaving out the input pole, and Eq. (6) leaving out M1's channel noise through
 the input capacitance (4.65 pA/rtHz at tt, which the comparison computes and prints).
 
-The verdict of that run is SIGNOFF OPEN: spec 27 of 31 items (headroom at ss and the three flow
-rows fail) and faults 5 of 6 (the DC-loop slip on wakeup is the miss), with 616 unit tests passed
-and one listed miss (model_ber_either_order, in `tests/known_misses`). Every item that failed
-stands in `signoff/pending`, with the parts of the specification that are not built yet (flow,
-wake-up firmware, datasheet, the wake-up with data on transistors) and the design items found
-on the way.
+The verdict of that run is SIGNOFF OPEN: spec 29 of 36 items (the three flow rows, headroom at
+ss, wake_dc_error at ff and the two model-gap rows of the wake-up with data fail) and faults 5 of
+6 (the DC-loop slip on wakeup is the miss), with 749 unit tests passed and four listed misses
+(the BER spread case on seeds 1, 4 and 2, in `tests/known_misses`), and two listed misses of the
+logic bench's 31 cases. Every item that failed stands in `signoff/pending`, with the parts of the
+specification that are not built yet (flow, wake-up firmware, datasheet) and the design items
+found on the way.
 
 ## Run time
 
