@@ -413,24 +413,24 @@ loop, hand-written again); the whole .ci/run that the README names gives the row
        step against the model's -4.83, and the fitted first-order fast loop did not hold the last
        tens of ns of pattern
      - fixed on transistors, model open
-     - benches/wakedata.sh runs the model's worst cold start for the CDR-step error at 100 uA and
-       at 1 mA on transistors, at ss and ff, through every loop mode on the sequencer's own step
-       times with the model's own PRBS31 data, and prints the model's figure beside each. In
-       the whole run on 6b4eadf the error is 1.75, 1.48, 4.34 and 2.16 mV at ss and ff, 100 uA
-       and 1 mA (rows wake_data_error_100ua and _1ma, met). The model's fast loop is fitted to the measured
-       open loop at 100 uA and 1 mA (row model_fast_loop_fit), and its lead's share leaves the
-       sink with fast mode. The model now reads high, 14.6% at ss and 100 uA but 54.9, 44.5 and
-       184.8% in the other three cases (rows wake_data_model_gap_100ua and _1ma, pending),
-       because with data the transistor loop balances off its DC balance in each mode
+     - benches/wakedata.sh runs the model's worst cold start for the CDR-step error at 100 uA and at
+       1 mA on transistors, at ss and ff, through every loop mode on the sequencer's own step times
+       with the model's own PRBS31 data, and prints the model's figure beside each. In the whole run
+       on 02f4342 the error is 1.75, 1.48, 4.34 and 2.16 mV at ss and ff, 100 uA and 1 mA (rows
+       wake_data_error_100ua and _1ma, met). The model's fast loop is fitted to the measured open
+       loop at 100 uA and 1 mA (row model_fast_loop_fit), and its lead's share leaves the sink with
+       fast mode. The model now reads high, 14.6% at ss and 100 uA but 54.9, 44.5 and 184.8% in the
+       other three cases (rows wake_data_model_gap_100ua and _1ma, pending), because with data the
+       transistor loop balances off its DC balance in each mode
    * - RP1
      - A refit changes no circuit, and the gap was the size of the postamp's data shift
      - fixed, one row open
      - MID is 854 words (1093 ns), 141 words (180 ns) longer, with its own line in doc/logic.rst,
-       and the worst cold start takes 1860 ns at ss (row wakeup, same run). The characterisation measures
-       the postamp's data shift at a held sink, -2.87, -1.03 and -4.14 mV at tt, ss and ff and
-       100 uA, and the model adds it to the DC error. At ff that puts the model's worst CDR-step
-       error at 6.27 mV against 5 (row wake_dc_error, pending), where the transistors give
-       4.34 mV on the same cold start. Five s2d variants did not cut the shift below -2.5 mV
+       and the worst cold start takes 1860 ns at ss (row wakeup, same run). The characterisation
+       measures the postamp's data shift at a held sink, -2.87, -1.03 and -4.14 mV at tt, ss and ff
+       and 100 uA, and the model adds it to the DC error. At ff that puts the model's worst CDR-step
+       error at 6.27 mV against 5 (row wake_dc_error, pending), where the transistors give 4.34 mV
+       on the same cold start. Five s2d variants did not cut the shift below -2.5 mV
        (doc/design_notes.rst)
    * - RP5
      - The model ranked the phases differently from the transistors, and 1 mA and ff were never

@@ -55,11 +55,11 @@ circuit. The error is ``e = i_pd + s_m - i``. While ``dc_preset`` is asserted ``
 preset_sink_a``, whatever the mode lines say, and ``dc_fast`` overrides ``dc_mid``. The state is
 advanced once a clk_hs cycle.
 
-Mid and normal mode. Each is a first-order loop, ``di/dt = e / tau_m(i)``, in sub-steps of at
-most 2% of the time constant, each one exact for a frozen ``tau``. The measured open loop of mid
-mode at ss (``loop_mid_100ua.txt``) is an integrator within 2% from 6 kHz to 1 MHz, with its next pole near 20 MHz, so
-one time constant describes it. The loop gain follows the sink's transconductance, which goes as
-a power of its current, so ``log tau`` is taken linear in ``log i`` through the two
+Mid and normal mode. Each is a first-order loop, ``di/dt = e / tau_m(i)``, in sub-steps of at most
+2% of the time constant, each one exact for a frozen ``tau``. The measured open loop of mid mode at
+ss (``loop_mid_100ua.txt``) is an integrator within 2% from 6 kHz to 1 MHz, with its next pole near
+20 MHz, so one time constant describes it. The loop gain follows the sink's transconductance, which
+goes as a power of its current, so ``log tau`` is taken linear in ``log i`` through the two
 characterised points::
 
     tau_m(i) = tau_m(100 uA) * (i / 100 uA) ^ (log10(tau_m(1 mA) / tau_m(100 uA)))
@@ -74,19 +74,21 @@ and at 1 mA (``loop_fast_*.txt``) with::
 
     L(s) = K (1 + s tz) / (s (1 + s tp) (1 + s t1) (1 + s t2))
 
-on the complex log of ``L`` from 1 to 400 MHz, by Nelder-Mead in log parameters from fixed
-starts. The coldstart mode prints the worse rms log error of the two fits (``dc_fast_fit_rms``),
-which the row model_fast_loop_fit holds to 0.06, twice the ss fits'. A fit over it still runs,
-so that a planted fault of another shape gives figures: the fast-tail slip's loop misses it at
-1.53 at ss (model bench by hand on a patched copy). The loop then runs in the circuit's
-order: the error passes the poles ``t1`` and ``t2`` (averaging filter, fast pair and mirrors), is
-clamped at the fast pair's current limit ``E``, and drives the Miller integrator, whose sink
-current is the integral ``K / s`` plus the lead's share ``K (tz - tp) / (1 + s tp)``. ``K`` and
-each time constant are taken log-linear in the sink current between the two fits, as ``tau``
-is. The state is integrated by RK4 in substeps of a twentieth of the shortest pole (18 ps at
-ss). Fast mode starts with its inner states at rest. When it ends, the lead's share leaves the
-sink, because it rides on the fast pair's current through Rz: in a hand run of the wake-up deck
-at ss and 100 uA the sink moved from -16.2 to -10.3 uA within 4 ns of the end of fast mode.
+on the complex log of ``L`` from 1 to 400 MHz, by Nelder-Mead in log parameters from fixed starts.
+The loop then runs in the circuit's order: the error passes the poles ``t1`` and ``t2`` (averaging
+filter, fast pair and mirrors), is clamped at the fast pair's current limit ``E``, and drives the
+Miller integrator, whose sink current is the integral ``K / s`` plus the lead's share ``K (tz - tp)
+/ (1 + s tp)``. ``K`` and each time constant are taken log-linear in the sink current between the
+two fits, as ``tau`` is. The state is integrated by RK4 in substeps of a twentieth of the shortest
+pole (18 ps at ss). Fast mode starts with its inner states at rest. When it ends, the lead's share
+leaves the sink, because it rides on the fast pair's current through Rz: in a hand run of the
+wake-up deck at ss and 100 uA the sink moved from -16.2 to -10.3 uA within 4 ns of the end of fast
+mode.
+
+The coldstart mode prints the worse rms log error of the two fits (``dc_fast_fit_rms``), which
+the row model_fast_loop_fit holds to 0.06, twice the ss fits'. A fit over it still runs, so that
+a planted fault of another shape gives figures: the fast-tail slip's loop misses it at 1.49, 1.53
+and 0.87 at tt, ss and ff (faults stage of the whole run on 02f4342).
 
 Large-signal limit. ``E`` and a dead time ``t_d`` are fitted so that the model's own settles from
 0 to 100 uA and from 0 to 500 uA (the last exit from a 5 uA band) equal ``settle_100ua_ns`` and
@@ -94,7 +96,8 @@ Large-signal limit. ``E`` and a dead time ``t_d`` are fitted so that the model's
 first, by bisection on a log scale from 10 uA to 1 A, and ``t_d`` from the 100 uA settle after
 it. Only the fit uses ``t_d``, since in a wake fast mode starts from the preset with the sink
 conducting. The circuit's slew grows with the sink current faster than the fitted gain does
-(7.8 uA/ns near 100 uA and 39 uA/ns near 500 uA at ss), so its two settles can lie closer
+(7.8 uA/ns near 100 uA and 39 uA/ns near 500 uA in the characterisation's settles at ss), so
+its two settles can lie closer
 together than even the unlimited loop's. The loop then runs without a limit, ``t_d`` comes from
 the 100 uA settle, and the model's 500 uA settle comes out late. The coldstart mode prints
 ``E`` (-1 for none), ``t_d`` and the model's own 500 uA settle (``dc_slew_limit_ua``,
@@ -159,7 +162,7 @@ times) and the DC-loop and mute lines at the cycle at which its link first used 
 from the DC-loop seed's normal-mode balance with DC input, averaged over 20 ns at the step, plus
 the data shift of the same characterisation. The data's level at the postamp, as if ones and
 zeros were equal in number, is printed beside it; it moves by up to 2 mV from one window to the
-next with the pattern, where the sink moves by under 0.1 mV. In the whole run on 6b4eadf:
+next with the pattern, where the sink moves by under 0.1 mV. In the whole run on 02f4342:
 
 =======  ========  ==================  =================  ============  ==============  =====
 Corner   Average   Case                Transistors (mV)   Model (mV)    Level (mV)      Gap

@@ -43,7 +43,8 @@ found on the model, and the lane bench compares its eye and margin with the mode
 ## Results
 
 All figures below come from one whole sign-off run, `bash .ci/run` on a fresh clone of commit
-6b4eadf with ../shared beside it and an empty HOME (2026-12-22, 8 cores). Its run folder was
+02f4342 with ../shared beside it and an empty HOME (2026-12-23, 8 cores); the run on 6b4eadf
+before it gave the same figure on every row. Its run folder was
 build/signoff/girta in that clone, not kept. "Transistors" means the schematic netlists of every
 block on the kit's models, with estimated wire loads and junction areas. There is no layout, and
 no figure comes from an extracted layout. "Model" means the link model on tables that the same
@@ -53,8 +54,8 @@ slicers, s2d, postamp and DC loop) on the interpolator code and the four trims t
 found on the model of that same die: codes 44, 41 and 42 at tt, ss and ff with trims -1, -7, -2
 and 11 (d0, d1, e0, e1; -1, -7, -1 and 11 at ss, 0, -8, -2 and 11 at ff), and with doubled loads
 codes 41, 41 and 43 with trims -1, -7, -2 and 11 at tt and ff and 0, -6, 0 and 12 at ss. The codes
-moved from 61, 62 and 62 in the run on f2657f3, where the model's wake-up was shorter and its fast
-loop first order; the eye and margin stay within 1.4 mV and 2.1 ps of that run.
+were 61, 62 and 62 in the run on f2657f3, before the model's fast loop followed its measured
+response and MID grew to 854 words; the eye and margin stay within 1.4 mV and 2.1 ps of that run.
 
 | Row | Limit | Figure (tt, ss, ff) | Source | Status |
 |---|---|---|---|---|
@@ -156,51 +157,56 @@ found on the way.
 
 ## Run time
 
-The whole CI run on f2657f3 took 2155 s, 35.9 minutes, on 8 cores (spec check 1348 s, faults
-730 s, build, packages and unit tests 77 s). That is under the 50 minutes that we hold it to and
-the 120-minute limit, and 5.9 minutes over the 30 minutes that the specification aims at
-(pending, ci_run_time). The spec check ends with the last slicer run, which starts when a lane
-frees its slot and ends 407 s after the last lane. Jitter tolerance at three ppm takes 12 to 13 s
-of each model run, and the BER over ten seeds 0.2 s.
+The whole CI run on 02f4342 took 2482 s, 41.4 minutes, on 8 cores (spec check 1810 s, faults
+592 s, build, packages and unit tests 80 s). That is under the 50 minutes that we hold it to and
+the 120-minute limit, and 11.4 minutes over the 30 minutes that the specification aims at
+(pending, ci_run_time). The spec check starts its benches in the order of the rows, the locked
+rows first, so the wakedata bench, whose rows come late, starts 19.3 minutes in, once the lanes,
+slicer and interpolator runs hold their slots, and ends the spec check 12.6 minutes after the
+last lane. Jitter tolerance at three ppm takes 11 to 13 s of each model run, and the BER over ten
+seeds 0.3 s.
 
-The floor is one lane run plus the faults stage, 941 + 730 s, with about 77 s of build and unit
-tests. Each bench's wall time in the spec check, from its command log's (or run log's) creation
-to its last file, added over its runs:
+Each bench's wall time in the spec check, from its run folder's creation to its last file, added
+over its runs:
 
 | Bench | Runs | Wall time, each | Share of the added time |
 |---|---|---|---|
-| lane (mismatched netlist, characterisation, model and transistor lane) | 6 | 829 to 941 s | 57% |
-| slicer (32 seeds, previous decision both ways) | 3 | 452 to 539 s | 16% |
-| pi | 6 | 126 to 173 s | 9% |
-| model (characterisation, 2048 cold starts, jitter tolerance at three ppm, BER over ten seeds) | 3 | 248 to 309 s | 9% |
-| dcloop (tt, ss, ff, each with doubled wire loads, and ss at 0 C) | 7 | 39 to 70 s | 4% |
-| dcseeds (32 seeds and the worst seed's wake-up) | 3 | 100 to 107 s | 3% |
-| headroom (tt, ss, ff and ss at 0 C, each mode at 0 and 1 mA) | 4 | 21 to 34 s | 1% |
-| frontend, channel, logic | 6 | 1 to 14 s | under 1% |
+| lane (mismatched netlist, characterisation, model and transistor lane) | 6 | 923 to 1051 s | 53% |
+| slicer (32 seeds, previous decision both ways) | 3 | 490 to 579 s | 14% |
+| wakedata (characterisation, 2048 cold starts, the slicers' load, the two transistor wake-ups side by side) | 2 | 571 to 633 s | 11% |
+| pi | 6 | 113 to 143 s | 7% |
+| model (characterisation, 2048 cold starts, jitter tolerance at three ppm, BER over ten seeds) | 3 | 220 to 258 s | 6% |
+| dcloop (tt, ss, ff, each with doubled wire loads, and ss at 0 C) | 7 | 59 to 101 s | 5% |
+| dcseeds (32 seeds and the worst seed's wake-up) | 3 | 106 to 115 s | 3% |
+| headroom (tt, ss, ff and ss at 0 C, each mode at 0 and 1 mA) | 4 | 23 to 31 s | 1% |
+| frontend, channel, logic | 6 | under 1 to 14 s | under 1% |
 
 The faults stage starts when the spec check ends. It runs the six faults side by side, and each
-fault's runs at tt and ss together and ff after them, so the decoder swap's and the fast-tail
-slip's model runs set its 730 s:
+model fault at ss first, so the fast-tail slip's model runs set its 592 s:
 
 | Fault | Bench and corners | Wall time | Path |
 |---|---|---|---|
-| pi_decoder_swap | model at tt and ss, then ff | 259, 485, 462 s | about 725 s |
-| dcloop_fast_tail_slip | model at tt and ss, then ff | 257, 492, 473 s | about 730 s |
-| pi_decoder_swap_block | pi at tt and ss, then ff | 102, 202, 205 s | about 305 s |
-| dcloop_fast_tail_slip_block | dcloop at tt and ss, then ff | 90, 43, 103 s | about 150 s |
-| cdr_vote_swap | build, then the logic bench | 17, 5 s | 22 s |
-| frontend_unit_slip | frontend at ss | 9 s | 9 s |
+| dcloop_fast_tail_slip | model at ss and tt, then ff | 205, 411, 385 s | about 590 s |
+| pi_decoder_swap | model at ss and tt, then ff | 162, 320, 331 s | about 500 s |
+| pi_decoder_swap_block | pi at tt and ss, then ff | 95, 183, 177 s | about 270 s |
+| dcloop_fast_tail_slip_block | dcloop at tt and ss, then ff | 79, 37, 89 s | about 130 s |
+| cdr_vote_swap | build, then the logic bench | 7 s for the bench | under 30 s |
+| frontend_unit_slip | frontend at ss | 7 s | 7 s |
 
-The lane transient runs with a 2 ps step limit and KLU, at 2.03, 1.87 and 2.07 CPU seconds a
-simulated bit at tt, ss and ff over 301.5 bits in the run on f2657f3 (1.89, 1.81 and 2.03 with
-doubled wire loads; 1.70, 1.58 and 1.76 on 6061d9a, before the DC loop doubled its first stage
-and gained its folded fast path). On the circuits of an earlier study the eye moved by 0.44 mV
-and the margin by 0.08 ps between this setting and a 1 ps step with Sparse at tt
-(doc/lane_speed.rst). The characterisation behind the model takes 232 to 257 CPU seconds a
-corner in the same run, about 40% of it the 64-code interpolator table at a 1 ps step. A 2 ps
-step took 52 against 88 CPU s, but on the tables of the six lane runs of 4e20a2e it moved the
-code at ss with doubled wire loads from 58 to 57, so the table stays at 1 ps (doc/design_notes.rst,
-pending char_pi_share).
+The lane transient runs with a 2 ps step limit and KLU, at 1.99, 1.85 and 2.04 CPU seconds a
+simulated bit at tt, ss and ff over 301.5 bits in the run on 02f4342 (1.91, 1.75 and 2.02 with
+doubled wire loads). On the circuits of an earlier study the eye moved by 0.44 mV and the margin
+by 0.08 ps between this setting and a 1 ps step with Sparse at tt (doc/lane_speed.rst). The
+characterisation behind the model takes 279 to 301 CPU seconds a corner in the same run. About
+40% of it is the 64-code interpolator table at a 1 ps step, which runs beside the front-end decks
+in one ngspice thread of its own. A 2 ps step took 52 against 88 CPU s, but on the tables of the
+six lane runs of 4e20a2e it moved the code at ss with doubled wire loads from 58 to 57, so the
+table stays at 1 ps (doc/design_notes.rst, pending char_pi_share).
+
+The wake-up with data runs at a 20 ps step limit under Gear integration, about 5 to 7 CPU minutes
+a transient. The slicers load it as their measured differential capacitance (0.34 and 0.38 fF at
+ss and ff): as cells they tripled its run time and moved the figures by under 0.002 mV in a hand
+run at ss.
 
 ## Set-up and commands
 
