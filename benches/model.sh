@@ -9,25 +9,14 @@ MODEL=$BIN/girta_model
 mkdir -p "$RUN"
 RUN=$(cd "$RUN" && pwd)
 
-# MISMATCH
-# One fixed die at every corner: delvtrand of 15 mV over the root of the fin count on every
-# FinFET of the four slicers (each its own copy), the s2d, the postamp and the DC loop. The
-# characterisation measures its offsets, and the lane bench runs the same netlist.
-SEED=${MISMATCH_SEED:-1}
-SIGMA=0.015
-[[ -x $BIN/mismatch ]] || { echo "model: $BIN/mismatch is missing, run make first" >&2; exit 1; }
-"$BIN/mismatch" --netlist "${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}" --seed $SEED --sigma $SIGMA \
-    --cells "slicer=slicer_d0,slicer_d1,slicer_e0,slicer_e1 s2d postamp dc_loop" \
-    --out "$RUN/netlist_mismatch.sp" --list "$RUN/mismatch_devices.txt" > "$RUN/mismatch.txt" \
-    || { echo "model: the mismatch netlist failed" >&2; exit 1; }
-echo "mismatch_seed = $SEED"
-echo "mismatch_sigma_mv = $(awk -v s=$SIGMA 'BEGIN { print s * 1e3 }')"
+# LANE'S DIE AND ITS TABLES
+# One fixed die at every corner (benches/ngspice.sh, lane_die_tables). The characterisation
+# measures its offsets, and the lane bench runs the same netlist.
+source "$ROOT/benches/ngspice.sh"
+lane_die_tables "$RUN" "$RUN/char" || { echo "model: no tables of the lane's die" >&2; exit 1; }
+echo "mismatch_seed = ${MISMATCH_SEED:-1}"
+echo "mismatch_sigma_mv = $(awk -v s=$LANE_DIE_SIGMA 'BEGIN { print s * 1e3 }')"
 sed -n 's/^mismatch_devices = /mismatch_devices = /p' "$RUN/mismatch.txt"
-
-# CHARACTERISATION AT THIS CORNER
-# The DC loop's seed runs draw their own mismatch, so they take the netlist without the lane's.
-CHAR_BASE_NETLIST=$SIGNOFF_NETLIST SIGNOFF_NETLIST=$RUN/netlist_mismatch.sp bash "$ROOT/benches/char.sh" "$RUN/char" \
-    > "$RUN/char.txt" 2> "$RUN/char.log" || { cat "$RUN/char.log" >&2; echo "model: characterisation failed" >&2; exit 1; }
 cat "$RUN/char.txt"
 
 # RGC EQUATIONS BESIDE NGSPICE

@@ -89,6 +89,24 @@ simulate() {
         || fail "$name stopped before the end of its script, see $RUN/$name.log"
 }
 
+# lane_die_tables FOLDER CHAR: the lane's one fixed die and its characterisation, for the model
+# and wakedata benches alike. delvtrand of 15 mV over the root of the fin count goes on every
+# FinFET of the four slicers (each its own copy), the s2d, the postamp and the DC loop, drawn
+# from MISMATCH_SEED (default 1) into FOLDER/netlist_mismatch.sp, and the tables go to CHAR with
+# char.txt and char.log in FOLDER. The DC loop's seed runs draw their own mismatch, so they take
+# the netlist without the lane's. Returns 1 with the reason on stderr.
+LANE_DIE_SIGMA=0.015
+lane_die_tables() {
+    local folder=$1 char=$2 mismatch=$ROOT/build/bin/mismatch
+    [[ -x $mismatch ]] || { echo "$mismatch is missing, run make first" >&2; return 1; }
+    "$mismatch" --netlist "${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}" --seed "${MISMATCH_SEED:-1}" \
+        --sigma $LANE_DIE_SIGMA --cells "slicer=slicer_d0,slicer_d1,slicer_e0,slicer_e1 s2d postamp dc_loop" \
+        --out "$folder/netlist_mismatch.sp" --list "$folder/mismatch_devices.txt" > "$folder/mismatch.txt" \
+        || { echo "the mismatch netlist failed" >&2; return 1; }
+    CHAR_BASE_NETLIST=$SIGNOFF_NETLIST SIGNOFF_NETLIST=$folder/netlist_mismatch.sp bash "$ROOT/benches/char.sh" "$char" \
+        > "$folder/char.txt" 2> "$folder/char.log" || { cat "$folder/char.log" >&2; echo "characterisation failed" >&2; return 1; }
+}
+
 # sample_at FILE COLUMN TIME: a column of a wrdata file interpolated at a time inside the run
 sample_at() {
     local file=$1 column=$2 at=$3

@@ -173,7 +173,6 @@ fi
 # SETUP
 OUT=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
 bench_inputs
-mismatch_tool
 BIN=$ROOT/build/bin
 for tool in girta_model wake_levels; do
     [[ -x $BIN/$tool ]] || fail "$BIN/$tool is missing, run make first"
@@ -189,11 +188,7 @@ HALF=10e-9
 
 # 1. TABLES OF THE LANE'S DIE
 # As the model bench makes them, so that the cold starts name the same worst cases
-"$MISMATCH" --netlist "$NETLIST" --seed 1 --sigma 0.015 --cells "slicer=slicer_d0,slicer_d1,slicer_e0,slicer_e1 s2d postamp dc_loop" \
-    --out "$RUN/netlist_mismatch.sp" --list "$RUN/mismatch_devices.txt" > "$RUN/mismatch.txt" \
-    || fail "the mismatch netlist failed"
-CHAR_BASE_NETLIST=$NETLIST SIGNOFF_NETLIST=$RUN/netlist_mismatch.sp bash "$ROOT/benches/char.sh" "$OUT/char" \
-    > "$RUN/char.txt" 2> "$RUN/char.log" || { cat "$RUN/char.log" >&2; fail "characterisation failed"; }
+lane_die_tables "$RUN" "$OUT/char" || fail "no tables of the lane's die"
 
 # 2. THE MODEL'S WORST CASES
 # The cold starts of the model bench, whose worst CDR-step error at each average is run again
