@@ -23,9 +23,14 @@ VL_LIB      := $(VL_DIR)/Vgirta_logic__ALL.a
 VL_FLAGS    := -I$(VL_DIR) -isystem $(VL_ROOT)/include -isystem $(VL_ROOT)/include/vltstd
 MODEL       := $(BUILD)/bin/girta_model
 
+# WAKE-UP FIRMWARE
+# wakeup.cpp talks to the register port alone, so its unit test links it without the model.
+FIRMWARE     := $(BUILD)/bin/girta_firmware
+FIRMWARE_OBJ := $(BUILD)/obj/firmware/wakeup.o
+
 .PHONY: all test check checks lane signoff plots tables clean phase input-sweep packages
 
-all: $(TOOLS) $(TESTS) $(MODEL)
+all: $(TOOLS) $(TESTS) $(MODEL) $(FIRMWARE)
 
 $(BUILD)/obj/%.o: src/%.cpp $(wildcard src/measure/*.h)
 	@mkdir -p $(dir $@)
@@ -69,6 +74,21 @@ $(MODEL): $(BUILD)/obj/model/main.o $(BUILD)/obj/model/session.o $(BUILD)/obj/mo
 		$(BUILD)/libmeasure.a $(VL_LIB)
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) $^ $(VL_DIR)/libverilated.a $(LIBS) -pthread -o $@
+
+$(BUILD)/obj/firmware/%.o: firmware/%.cpp $(wildcard firmware/*.h) $(wildcard model/*.h)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -I. -Isrc -c $< -o $@
+
+$(BUILD)/obj/firmware/model_port.o $(BUILD)/obj/firmware/main.o: $(VL_LIB)
+
+$(FIRMWARE): $(BUILD)/obj/firmware/main.o $(BUILD)/obj/firmware/model_port.o $(FIRMWARE_OBJ) \
+		$(BUILD)/obj/model/session.o $(BUILD)/obj/model/logic.o $(BUILD)/libmodel.a $(BUILD)/libmeasure.a $(VL_LIB)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) $^ $(VL_DIR)/libverilated.a $(LIBS) -pthread -o $@
+
+$(BUILD)/tests/test_firmware: tests/unit/test_firmware.cpp $(wildcard tests/unit/*.h) $(FIRMWARE_OBJ)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -I. -Isrc $< $(FIRMWARE_OBJ) -o $@
 
 # UNIT TESTS
 test: all

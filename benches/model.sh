@@ -55,6 +55,13 @@ worst_wakeup=$(figure wakeup_ns "$RUN/cold.txt")
 alone=$(figure wakeup_ns "$RUN/worst_wake.txt")
 [[ $alone == "$worst_wakeup" ]] || { echo "model: the worst wake-up gives $alone ns alone, $worst_wakeup ns in the sweep" >&2; exit 1; }
 
+# WAKE-UP FIRMWARE
+# Its cases on this corner's tables, on the worst cold start's settings other than the ppm
+worst=(--mean "$worst_mean" --shift "$worst_shift" --prbs-phase "$worst_phase" --dc-seed "$worst_seed")
+bash "$ROOT/benches/firmware.sh" "$RUN/char" "$RUN/firmware" "${worst[@]}" > "$RUN/firmware.txt" \
+    2> "$RUN/firmware.log" || { cat "$RUN/firmware.log" >&2; echo "model: the firmware cases failed" >&2; exit 1; }
+cat "$RUN/firmware.txt"
+
 # STRETCH ROWS, MODEL ESTIMATES
 # Both run on the DC-loop seed with the sweep's largest DC error at READY, because that die
 # starts its data furthest from balance and the BER estimate cannot see the error itself. A lane

@@ -34,21 +34,13 @@ constexpr double fine_step = 0.25e-12;
 
 // COMMAND LINE
 using measure::Options;
+using measure::integer;
 
 const std::set<std::string> flag_names = {"no-noise"};
 
 Options parse(int argc, char** argv, const std::set<std::string>& known)
 {
     return measure::parse_options(argc, argv, 2, known, flag_names);
-}
-
-long integer(const std::string& text, const std::string& what)
-{
-    char* end = nullptr;
-    const long value = std::strtol(text.c_str(), &end, 0);
-    if (text.empty() || !end || *end != '\0')
-        throw std::runtime_error(what + ": '" + text + "' is not an integer");
-    return value;
 }
 
 // "ADDR=VALUE,ADDR=VALUE", C notation

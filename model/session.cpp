@@ -69,17 +69,20 @@ void Session::step()
         if (hold_start_ >= 0.0)
             hold_watch_.push(out.code_data, out.code_edge, out.word, probing);
     }
-    if (hold_state_ >= 0 && hold_start_ < 0.0 && out.state == hold_state_)
+    if (hold_state_ >= 0 && hold_entered_ < 0.0 && out.state == hold_state_)
+        hold_entered_ = time();
+    if (hold_start_ < 0.0 && hold_entered_ >= 0.0 && time() >= hold_entered_ + hold_delay_)
         begin_hold();
 }
 
-void Session::hold_data(int state, int level, double span)
+void Session::hold_data(int state, int level, double span, double delay)
 {
-    if (state < 0 || state > 8 || (level != 0 && level != 1) || span <= 0.0)
-        throw std::invalid_argument("data hold: state 0 to 8, level 0 or 1 and a positive span");
+    if (state < 0 || state > 8 || (level != 0 && level != 1) || span <= 0.0 || delay < 0.0)
+        throw std::invalid_argument("data hold: state 0 to 8, level 0 or 1, a positive span and no negative delay");
     hold_state_ = state;
     hold_level_ = level;
     hold_span_ = span;
+    hold_delay_ = delay;
 }
 
 // The transmitter is built again with more flipped bits. Its jitter draws do not depend on

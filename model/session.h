@@ -178,9 +178,9 @@ public:
     double time() const { return double(link_.cycles()) * Link::periods_per_cycle * tables_.period; }
     Controls controls() const;
 
-    // From the first bit that no sample has seen once the logic enters `state`, the data hold
-    // `level` for `span` seconds
-    void hold_data(int state, int level, double span);
+    // From the first bit that no sample has seen `delay` seconds after the logic enters `state`,
+    // the data hold `level` for `span` seconds
+    void hold_data(int state, int level, double span, double delay = 0.0);
     double hold_start() const { return hold_start_; }  // s, -1 until the hold begins
 
     // Every word from the start write on, and from the start of the hold on
@@ -209,6 +209,8 @@ private:
     int hold_state_ = -1;
     int hold_level_ = 1;
     double hold_span_ = 0.0;
+    double hold_delay_ = 0.0;
+    double hold_entered_ = -1.0;  // s, when the logic first entered hold_state_
     double hold_start_ = -1.0;
 };
 

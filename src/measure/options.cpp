@@ -63,6 +63,15 @@ Options parse(int argc, char** argv, int first, const std::set<std::string>* kno
 
 }  // namespace
 
+long integer(const std::string& text, const std::string& what)
+{
+    char* end = nullptr;
+    const long value = std::strtol(text.c_str(), &end, 0);
+    if (text.empty() || !end || *end != '\0')
+        throw std::runtime_error(what + ": '" + text + "' is not an integer");
+    return value;
+}
+
 Options parse_options(int argc, char** argv, int first)
 {
     return parse(argc, argv, first, nullptr, {});

@@ -23,6 +23,9 @@ struct Options {
     std::string text(const std::string& key, const std::string& fallback) const;
 };
 
+// A whole number in C notation (12, 0x0f); throws naming `what` on anything else
+long integer(const std::string& text, const std::string& what);
+
 // Options from argv[first] on; throws on a word that is not --name followed by a value
 Options parse_options(int argc, char** argv, int first);
 

@@ -44,6 +44,11 @@ int main()
               throws([] { parse({"tool", "mode", "--ui", ""}).number("ui"); }));
     check("options_no_value_fails", throws([] { parse({"tool", "mode", "--ui"}); }));
     check("options_bare_word_fails", throws([] { parse({"tool", "mode", "ui", "80e-12"}); }));
+    check("options_integer", measure::integer("854", "mid") == 854 && measure::integer("0x0f", "address") == 15 &&
+                                 measure::integer("-200", "ppm") == -200);
+    check("options_garbled_integer_fails",
+          throws([] { measure::integer("12.5", "x"); }) && throws([] { measure::integer("", "x"); }) &&
+              throws([] { measure::integer("0x1g", "x"); }));
 
     // KNOWN NAMES AND FLAGS
     {
