@@ -702,3 +702,47 @@ Link model
   girta_model jtol stopped there. The bench then exited with no figure at ff, so the sign-off
   could not count the fault as caught on wakeup. A lane that never reaches READY now gives 0 UIpp
   at that ppm and a BER estimate of one half, each with a comment line, and the bench goes on.
+
+Logic flow
+----------
+
+- **Setup missed by 2.3 ns at the slow corner.** The first synthesis on RVT cells mapped the adders
+  to the kit's full and half adder cells, and the path from the word register through the vote
+  count, the integral, the phase accumulator and the edge offset to pi_code_edge took 4.2 ns at the
+  slow corner before repair, over three clock_word periods. Three attempts, with the worst setup
+  slack at the slow corner:
+
+  * Attempt 1, the stock settings (RVT, the kit's adder cells): -2.33 ns after a resizer pass
+    before placement. The flow's repair after the tree stalled near -2.6 ns and was stopped.
+  * Attempt 2, SLVT with RVT and the adders built by ABC from plain gates: the flow's repair after
+    the tree held at -0.21 ns, and the CTS step alone took 822 s. Stopped at global routing.
+  * Attempt 3, SLVT alone, otherwise as attempt 2: -0.203 ns on the routed layout, 0.271 ns at the
+    fast corner, no routing violation, 1811 s of make.
+
+  The CDR now forms its next state for each of the three votes while the votes are counted, and the
+  vote only selects among them (Yosys proves the new girta_cdr equal to the old one, register for
+  register). With attempt 2's settings the routed layout has 0.044 ns at the slow corner.
+- **Timing-driven global placement aborted.** OpenSTA stopped on an assertion in its required-time
+  update (RequiredCmp::requiredsSave) during the virtual repair of global placement, with clk_word
+  as a generated clock. A plain clock on the same pin passed. The flow places without timing
+  (GPL_TIMING_DRIVEN = 0).
+- **The tree builder skipped clk_word.** Port buffering had put a buffer on the clk_word port, and
+  the tree builder takes a clock net that already drives a buffer as built (CTS-0105), so it built
+  the clk_hs tree alone and left the 741 word registers without one. pre_cts.tcl removes that port
+  buffer.
+- **Hold missed by 116 ps from the demux pair to the word register.** clk_word reaches its
+  registers through the clk_hs tree, the divider, the clock driver and its own tree. In the flow's
+  two-corner session, which uses the divider's slow latency at the fast corner too, it arrived about
+  480 ps after clk_hs at the fast corner. The flow put 768 hold buffers on the 32 paths and still
+  missed. The pair loads only where clk_word falls, so the hold check now moves one clk_hs period
+  later. The hold buffers went, and the cell count fell from 9328 to 8596.
+
+Wake-up firmware
+----------------
+
+- **A loss of lock at the entry to READY stopped the firmware.** The first firmware handled fail 5
+  only while it watched READY. With the model's data held from the first bit after READY, the PRBS
+  pass cleared before the firmware's first poll saw it, STATUS showed fail 5 while the firmware
+  still waited for the pass, and it stopped on a fail code that it did not expect there. Fail 5 now
+  takes the same action wherever it is read, and the bench's loss of light starts 200 ns into READY
+  (Session::hold_data with a delay), so that the case shows a pass, a loss and a restart.

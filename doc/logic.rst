@@ -230,8 +230,8 @@ Time-out        Fail code Cases                              How the case reache
 CAL_TIMEOUT     1         cal_timeout_settle_20              CAL_SETTLE 20 makes the search 168 words
 BALANCE_TIMEOUT 2         balance_offset_plus_90mv,          90 mV after the DC loop holds both data
                           balance_offset_minus_90mv          slicers one-sided
-BALANCE_TIMEOUT 2         unsettled_loop_fast_2_words_plus_  FAST cut to 2 words and MID to 1 leave
-                          200ppm, ..._minus_200ppm           the loop short by about 85 uA
+BALANCE_TIMEOUT 2         unsettled_loop_fast_2_words        FAST cut to 2 words and MID to 1 leave
+                          (_plus_200ppm and _minus_200ppm)   the loop short by about 85 uA
 LOCK_TIMEOUT    3         no_transitions_in_lock,            the data stop at the entry to LOCK, so
                           no_transitions_in_lock_no_integral no vote reaches the lock detector
 LOCK_TIMEOUT    3         probe_frozen_on_crossings,         the code is frozen with the data samples
@@ -431,3 +431,190 @@ register left without its reset value reads as unknown, and one such register ga
 The same testbench then runs PRESET and FAST for 2 words each and MID for 9, and fails unless the
 state is MID for exactly 9 words, dc_mid is high for exactly 9, and dc_preset, dc_fast and mute are
 low whenever dc_mid is high. Last, ANALOG_MANUAL = 0x8 under analog override must give dc_mid alone.
+
+Wake-up firmware
+----------------
+
+The firmware under firmware/ wakes the lane through the register port and nothing else. It is C++
+written against a small port interface (write, read, wait a number of words), so the same code runs
+on a host's bus driver or, as here, on the Verilated girta_logic inside the link model
+(firmware/model_port.cpp), where each access takes the port's own word cycles. girta_firmware runs
+one wake-up on a corner's tables and prints what the firmware saw and did.
+
+At every start the firmware:
+
+* waits 4 words after rst_n is released, for the reset synchronisers,
+* writes PRESET_WORDS, FAST_WORDS, MID_WORDS, the four time-outs, CDR_GAIN, LOCK_CONFIG,
+  PRBS_WORDS, CAL_SETTLE, PROBE_CONFIG and LOCK_WATCH with the reset values of the register table,
+  then reads each back and stops on a difference,
+* writes CONTROL = 0 and then CONTROL = 1, so that start rises,
+* reads STATUS every 8 words until it shows READY with the PRBS pass, or a fail code,
+* on a pass reads CODE, TRIM_D, TRIM_E, PRBS31_ERRORS and WAKE_WORDS, and goes on reading STATUS
+  every 8 words to watch READY.
+
+The first start writes CONTROL 32 words (41 ns) after the reset release. A wake-up that takes no
+retry is therefore the sequencer's own time plus 41 ns and up to one poll (10 ns).
+
+A failure is handled by the fail code that STATUS holds:
+
+========================== =============================== ============================================
+Fail read                  Meaning                         Action
+========================== =============================== ============================================
+1, a trim at magnitude 31  that slicer's offset lies       stop, and report the slicer and its trim
+                           beyond the trim's reach
+1, every trim inside       the search ran out of           CAL_SETTLE and CAL_TIMEOUT doubled, start
+                           CAL_TIMEOUT                     again
+2                          the DC loop had not settled     FAST_WORDS and MID_WORDS doubled, start again
+                           when the mute was released
+3                          no lock probe passed            start again unchanged
+4                          the PRBS checker did not stay   PRBS31_ERRORS read, start again unchanged
+                           clean
+5, seen in READY           lock lost (a loss of light or   start again unchanged as a new wake-up with
+                           a frequency step)               its own retries, stop at the third loss
+none, no READY             the firmware's own time-out:    stop
+                           the steps and time-outs
+                           programmed, plus 64 words
+read-back differs          the register port is broken     stop before the start
+========================== =============================== ============================================
+
+A wake-up has at most three starts. A trim at the end of its range is a fault of the die that no
+retry can cure, so the firmware stops at once and names the slicer, which is what a module's
+controller needs to fail the part. A doubled FAST_WORDS and MID_WORDS give a wake-up of about 2.9 us, beyond the
+2 us limit, but a balance failure at the reset values means the loop is slower than characterised,
+and a slow wake-up is then better than none.
+
+The model bench runs four cases at every corner (benches/firmware.sh), on the worst cold start's
+average current, data phase and DC-loop seed:
+
+====================== ========================================== ==================================
+Case                   Input                                      Expected
+====================== ========================================== ==================================
+cold_plus_200ppm       +200 ppm                                   READY with a PRBS pass, one start
+cold_minus_200ppm      -200 ppm                                   READY with a PRBS pass, one start
+trim_beyond_reach      d0 offset 1.5 times the trim's reach in    stopped at CALIBRATE, d0 named
+                       the corner's table, +200 ppm
+lock_lost_in_ready     the data held at zero for 500 ns, 200 ns   fail 5 seen, one restart, READY
+                       into READY, -200 ppm                       with a PRBS pass
+====================== ========================================== ==================================
+
+Flow
+----
+
+benches/flow.sh takes girta_logic from rtl/ through the stock ORFS flow on ASAP7
+(``make -f $FLOW_HOME/Makefile``, platform asap7) and then times the routed layout itself. Its
+inputs are in flow/:
+
+* config.mk, the design configuration
+* constraint.sdc, the clocks, port budgets and exceptions
+* pre_cts.tcl and post_cts.tcl, the hooks around clock tree synthesis
+* timing.tcl, the timing of the routed layout at one corner
+
+ORFS writes its work folders under work/ in the run folder (build/flow/run, or $SIGNOFF_DIR under
+signoff). The flow runs with NUM_CORES=2, because in CI it shares eight cores with six lane
+simulations. The flow's make lvs fails as installed and is not run.
+
+Clocks and port budgets
+~~~~~~~~~~~~~~~~~~~~~~~
+
+======== ================== ======= ================================================
+Clock    Defined on         Period  Kind
+======== ================== ======= ================================================
+clk_hs   port clk_hs        640 ps  create_clock, 1.5625 GHz
+clk_word clock.word_driver  1280 ps generated from clk_hs, divide by 2
+======== ================== ======= ================================================
+
+clk_word is generated on the output of word_driver, the buffer cell that girta_clock places after
+the divider, because the clock-tree builder crashes on a generated clock at the divider's own
+register output. The clk_word port is a forwarded clock and has no data budget.
+
+The plan gives no port timing, so we budget half a period on each side. An input arrives half a
+period after its clock edge, and an output must be valid half a period before the next edge. Both
+count from the mean clock arrival at the registers (at_mean_arrival in /opt/signoff/sdc.tcl), so
+post_cts.tcl reads the SDC again once the tree is built, before the timing repair that the flow
+would otherwise run inside its CTS step. Every input is driven by BUFx2_ASAP7_75t_R and every output
+carries 2 fF.
+
+========= ======== ======= ============================================================
+Direction Clock    Delay   Ports
+========= ======== ======= ============================================================
+input     clk_hs   320 ps  data_in, edge_in
+input     clk_word 640 ps  reg_addr, reg_wdata, reg_write, reg_read
+output    clk_word 640 ps  reg_rdata, word, word_valid, state, fail, pi_code_data,
+                           pi_code_edge, trim_d0, trim_d1, trim_e0, trim_e1, dc_preset,
+                           dc_fast, dc_mid, mute
+output                     clk_word, forwarded clock
+input                      rst_n, false path
+========= ======== ======= ============================================================
+
+The SDC holds two exceptions:
+
+* rst_n is a false path. It clears only the two pairs of synchronisers, and their release is timed
+  as recovery and removal on every register that they reset.
+* The demux pair loads only on the clk_hs edge where clk_word falls, so nothing leaves it on an
+  edge where clk_word rises. The hold check from clk_hs to clk_word therefore moves one clk_hs
+  period later (``set_multicycle_path -hold 1 -start``). These 32 paths from the pair to the word
+  register are the only ones between the two clocks, and their setup stays at one clk_hs period.
+
+Corners and settings
+~~~~~~~~~~~~~~~~~~~~
+
+Synthesis maps on the slow Liberty (CORNER = WC). The flow repairs two corners, slow with the
+kit's WC NLDM files (SS, 0.63 V, 100 C) and fast with its BC files (FF, 0.77 V, 25 C), with a
+derate of 0.95 early and 1.05 late on cells and nets and a HOLD_SLACK_MARGIN of 10 ps. The other
+settings are:
+
+* SLVT cells with RVT beside them (ASAP7_USE_VT), and no adder map (ADDER_MAP_FILE empty), so that
+  ABC builds the adders from plain gates. With RVT alone and the kit's full and half adder cells
+  the CDR missed the slow corner by 2.3 ns before placement, and by 0.9 to 1.1 ns with either
+  change alone.
+* 50% core utilization and a placement density of 0.60.
+* GPL_TIMING_DRIVEN = 0, since timing-driven global placement aborts in OpenSTA with clk_word as a
+  generated clock.
+* pre_cts.tcl removes the port buffer on clk_word, which would make the tree builder skip the
+  whole word clock (CTS-0105).
+* SKIP_CTS_REPAIR_TIMING = 1, with the repair in post_cts.tcl as above.
+* OR_SEED = 7.
+
+Timing of the routed layout
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+timing.tcl opens 6_final.odb with one corner's Liberty at a time. With both corners in one session
+OpenSTA gives clk_word the slow corner's latency up to the divider at the fast corner too, so the
+flow's own figures are not used. It reads the SDC with the tree built, which brings the derate, and
+the SPEF from the flow's own OpenRCX extraction (6_final.spef), and takes the worst max slack
+(setup and recovery) and the worst min slack (hold and removal). setup_slack_ns and hold_slack_ns
+are the worse of the two corners. Violations are counted in the detailed router's report
+(5_route_drc.rpt). The flow's default target writes no final DRC report, and KLayout's ASAP7 deck
+had not finished its front-end layers after five minutes on this layout, so the bench does not run
+it. cells counts every instance except fillers, decaps and tap cells, and area_um2 is their area.
+
+The bench fails on a stopped make step, a missing report, a line that it cannot read or a missing
+figure. tests/flow_check.sh checks the parse on canned runs in tests/cases/flow, through
+``bash benches/flow.sh --figures DIR``.
+
+Results
+~~~~~~~
+
+From the hand run of benches/flow.sh on 2026-12-23, on two cores:
+
+====================== ============== ==============
+Figure                 Slow           Fast
+====================== ============== ==============
+Worst setup slack      0.044 ns       0.274 ns
+Worst hold slack       0.036 ns       0.019 ns
+====================== ============== ==============
+
+===================== ================================================================
+Figure                Value
+===================== ================================================================
+Routing violations    0
+Cells                 8596, of which 794 are tie cells on the registers' unused set inputs
+Cell area             1080.8 um2
+Die                   46.8 um by 46.8 um, core 1994 um2 at 55% utilization
+Registers             792, with 51 on clk_hs and 741 on clk_word
+Flow run time         1071 s of make on two cores (NUM_CORES=2), 1096 s for the bench
+===================== ================================================================
+
+The CDR forms its next state for each of the three votes while the votes are counted, and the
+vote only selects among them. With the vote count and the loop filter in series, the worst setup
+slack at the slow corner was -0.20 ns.

@@ -27,17 +27,70 @@ module girta_cdr (
   logic signed [15:0] integral_next;
   logic signed [1:0]  vote;
   logic               transitions;       // at least one vote in this word
+  logic               tracking;          // the votes move the phase
   logic signed [23:0] proportional_step;
   logic signed [23:0] integral_step;
-  logic signed [23:0] integral_sum;
-  logic signed [23:0] delta;
-  logic [5:0]         code_next;
   logic [5:0]         manual_distance;
-  logic [5:0]         code_change;
+  logic [21:0]        phase_still;
+  logic signed [15:0] integral_up;
+  logic signed [15:0] integral_zero;
+  logic signed [15:0] integral_down;
+  logic [21:0]        phase_up;
+  logic [21:0]        phase_zero;
+  logic [21:0]        phase_down;
+  logic signed [4:0]  offset_still;
+  logic signed [4:0]  offset_up;
+  logic signed [4:0]  offset_zero;
+  logic signed [4:0]  offset_down;
   logic signed [4:0]  edge_offset_next;
+  logic [5:0]         edge_still;        // binary edge codes
+  logic [5:0]         edge_up;
+  logic [5:0]         edge_zero;
+  logic [5:0]         edge_down;
+  logic [5:0]         edge_code_next;
 
   function automatic logic [5:0] gray(input logic [5:0] binary);
     return binary ^ (binary >> 1);
+  endfunction
+
+  // INTEGRAL PATH
+  function automatic logic signed [15:0] integrate(input logic signed [15:0] stored,
+                                                   input logic signed [1:0] step_vote,
+                                                   input logic signed [23:0] step);
+    logic signed [23:0] sum;
+    sum = 24'(stored);
+    if (step_vote > 0)      sum = sum + step;
+    else if (step_vote < 0) sum = sum - step;
+    if (sum > 24'sd32767)       return 16'sd32767;
+    else if (sum < -24'sd32767) return -16'sd32767;
+    return 16'(sum);
+  endfunction
+
+  // PHASE ACCUMULATOR
+  // Both paths together stay under one code a word, so the code moves at most one step.
+  function automatic logic [21:0] advance(input logic [21:0] from, input logic signed [15:0] integral,
+                                          input logic signed [1:0] step_vote,
+                                          input logic signed [23:0] step);
+    logic signed [23:0] delta;
+    delta = 24'(integral);
+    if (step_vote > 0)      delta = delta + step;
+    else if (step_vote < 0) delta = delta - step;
+    if (delta > 24'sd65535)       delta = 24'sd65535;
+    else if (delta < -24'sd65535) delta = -24'sd65535;
+    return from + 22'(delta);
+  endfunction
+
+  // EDGE OFFSET
+  // The offset steps only on a word where the data code does not step the same way, so the
+  // edge code too moves at most one code a word.
+  function automatic logic signed [4:0] walk(input logic [5:0] code_next, input logic [5:0] code_now,
+                                             input logic signed [4:0] offset,
+                                             input logic signed [4:0] target);
+    logic [5:0] change;
+    change = code_next - code_now;
+    if (offset < target && change != 6'd1)       return offset + 5'sd1;
+    else if (offset > target && change != 6'd63) return offset - 5'sd1;
+    return offset;
   endfunction
 
   // VOTE AND GAINS
@@ -52,47 +105,61 @@ module girta_cdr (
     integral_step     = (integral_shift == 4'd0)     ? 24'sd0 : 24'sd1 <<< (FRACTION - int'(integral_shift));
   end
 
-  // INTEGRAL PATH
+  // CANDIDATES
+  // The next state is formed for each of the three votes while the votes are counted, and the
+  // vote only selects among them, because the count and the loop filter in series do not fit in
+  // one word at the slow corner. A word without a transition leaves the phase alone, so the
+  // stored frequency cannot walk the code while the data stop.
   always_comb begin
-    integral_sum = 24'(frequency);
-    if (vote > 0)      integral_sum = integral_sum + integral_step;
-    else if (vote < 0) integral_sum = integral_sum - integral_step;
-
-    if (integral_sum > 24'sd32767)       integral_next = 16'sd32767;
-    else if (integral_sum < -24'sd32767) integral_next = -16'sd32767;
-    else                                 integral_next = 16'(integral_sum);
-  end
-
-  // PHASE ACCUMULATOR
-  // Both paths together stay under one code a word, so the code moves at most one step. A word
-  // without a transition leaves the phase alone, so the stored frequency cannot walk the code
-  // while the data stop.
-  always_comb begin
-    delta = 24'(integral_next);
-    if (vote > 0)      delta = delta + proportional_step;
-    else if (vote < 0) delta = delta - proportional_step;
-    if (delta > 24'sd65535)       delta = 24'sd65535;
-    else if (delta < -24'sd65535) delta = -24'sd65535;
-
     manual_distance = code_manual - code;
-    phase_next      = phase;
+    phase_still     = phase;
     if (code_override) begin
-      if (manual_distance != 6'd0 && !manual_distance[5]) phase_next = phase + 22'(1 << FRACTION);
-      else if (manual_distance[5])                         phase_next = phase - 22'(1 << FRACTION);
-    end else if (enable && !freeze && transitions) begin
-      phase_next = phase + 22'(delta);
+      if (manual_distance != 6'd0 && !manual_distance[5]) phase_still = phase + 22'(1 << FRACTION);
+      else if (manual_distance[5])                         phase_still = phase - 22'(1 << FRACTION);
     end
-    code_next = phase_next[21:16];
+
+    integral_up   = integrate(frequency, 2'sd1, integral_step);
+    integral_zero = integrate(frequency, 2'sd0, integral_step);
+    integral_down = integrate(frequency, -2'sd1, integral_step);
+    phase_up      = advance(phase, integral_up, 2'sd1, proportional_step);
+    phase_zero    = advance(phase, integral_zero, 2'sd0, proportional_step);
+    phase_down    = advance(phase, integral_down, -2'sd1, proportional_step);
+
+    offset_still = walk(phase_still[21:16], code, edge_offset, edge_target);
+    offset_up    = walk(phase_up[21:16], code, edge_offset, edge_target);
+    offset_zero  = walk(phase_zero[21:16], code, edge_offset, edge_target);
+    offset_down  = walk(phase_down[21:16], code, edge_offset, edge_target);
+
+    edge_still = phase_still[21:16] + 6'd16 + 6'(offset_still);
+    edge_up    = phase_up[21:16] + 6'd16 + 6'(offset_up);
+    edge_zero  = phase_zero[21:16] + 6'd16 + 6'(offset_zero);
+    edge_down  = phase_down[21:16] + 6'd16 + 6'(offset_down);
   end
 
-  // EDGE OFFSET
-  // The offset steps only on a word where the data code does not step the same way, so the
-  // edge code too moves at most one code a word.
+  // SELECTION BY THE VOTE
   always_comb begin
-    code_change      = code_next - code;
-    edge_offset_next = edge_offset;
-    if (edge_offset < edge_target && code_change != 6'd1)       edge_offset_next = edge_offset + 5'sd1;
-    else if (edge_offset > edge_target && code_change != 6'd63) edge_offset_next = edge_offset - 5'sd1;
+    tracking = !code_override && enable && !freeze && transitions;
+    if (vote > 0)      integral_next = integral_up;
+    else if (vote < 0) integral_next = integral_down;
+    else               integral_next = integral_zero;
+
+    if (tracking && vote > 0) begin
+      phase_next       = phase_up;
+      edge_offset_next = offset_up;
+      edge_code_next   = edge_up;
+    end else if (tracking && vote < 0) begin
+      phase_next       = phase_down;
+      edge_offset_next = offset_down;
+      edge_code_next   = edge_down;
+    end else if (tracking) begin
+      phase_next       = phase_zero;
+      edge_offset_next = offset_zero;
+      edge_code_next   = edge_zero;
+    end else begin
+      phase_next       = phase_still;
+      edge_offset_next = offset_still;
+      edge_code_next   = edge_still;
+    end
   end
 
   // REGISTERS
@@ -106,8 +173,8 @@ module girta_cdr (
     end else begin
       phase        <= phase_next;
       edge_offset  <= edge_offset_next;
-      pi_code_data <= gray(code_next);
-      pi_code_edge <= gray(code_next + 6'd16 + 6'(edge_offset_next));
+      pi_code_data <= gray(phase_next[21:16]);
+      pi_code_edge <= gray(edge_code_next);
       if (clear_integral)                           frequency <= '0;
       else if (enable && !freeze && !code_override) frequency <= integral_next;
     end

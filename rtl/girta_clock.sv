@@ -24,8 +24,16 @@ module girta_clock (
     if (!reset_hs_n) toggle <= 1'b0;
     else             toggle <= ~toggle;
 
-  assign clk_word   = toggle;
   assign word_phase = toggle;
+
+  // CLOCK DRIVER
+  // clk_word leaves the divider through a buffer cell of its own, because the clock-tree builder
+  // crashes on a generated clock at a register output.
+`ifdef SYNTHESIS
+  BUFx4_ASAP7_75t_R word_driver (.A(toggle), .Y(clk_word));
+`else
+  assign clk_word = toggle;
+`endif
 
   // RESET RELEASE ON CLK_WORD
   always_ff @(posedge clk_word or negedge rst_n)
