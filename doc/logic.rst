@@ -453,7 +453,7 @@ At every start the firmware:
   every 8 words to watch READY.
 
 The first start writes CONTROL 32 words (41 ns) after the reset release. A wake-up that takes no
-retry is therefore the sequencer's own time plus 41 ns and up to one poll (10 ns).
+retry is therefore the sequencer's own time plus 41 ns and up to one poll (12 ns).
 
 A failure is handled by the fail code that STATUS holds:
 
@@ -496,6 +496,21 @@ trim_beyond_reach      d0 offset 1.5 times the trim's reach in    stopped at CAL
 lock_lost_in_ready     the data held at zero for 500 ns, 200 ns   fail 5 seen, one restart, READY
                        into READY, -200 ppm                       with a PRBS pass
 ====================== ========================================== ==================================
+
+In the whole run on 93130ce (model, on each corner's tables) every case gave its expected outcome:
+
+============================================= ========== ========== ==========
+Figure                                        tt         ss         ff
+============================================= ========== ========== ==========
+reset release to PRBS pass, slower cold start 1861.1 ns  1861.1 ns  1861.1 ns
+the sequencer's own wake-up of that start     1816.3 ns  1816.3 ns  1817.6 ns
+faster cold start                             1745.9 ns  1699.8 ns  1745.9 ns
+d0 offset beyond the trim's reach             84.4 mV    86.0 mV    86.0 mV
+restart to PRBS pass after the loss of light  1624.3 ns  1624.3 ns  1785.6 ns
+============================================= ========== ========== ==========
+
+The times fall on the 9-word grid of the poll (8 words of wait and a one-word STATUS read),
+which is why the slower start gives the same figure at all three corners.
 
 Flow
 ----
@@ -566,7 +581,10 @@ settings are:
 * SLVT cells with RVT beside them (ASAP7_USE_VT), and no adder map (ADDER_MAP_FILE empty), so that
   ABC builds the adders from plain gates. With RVT alone and the kit's full and half adder cells
   the CDR missed the slow corner by 2.3 ns before placement, and by 0.9 to 1.1 ns with either
-  change alone.
+  change alone. On LVT cells alone, the device type of the analog blocks, the repair after the
+  tree left -0.122 ns at the slow corner on the lock detector's path from the word register
+  through the vote count and window sums to the probe step (hand run on 2026-12-23, stopped in
+  detailed routing), so the logic stays on SLVT (pending logic_cell_vt).
 * 50% core utilization and a placement density of 0.60.
 * GPL_TIMING_DRIVEN = 0, since timing-driven global placement aborts in OpenSTA with clk_word as a
   generated clock.
@@ -595,7 +613,8 @@ figure. tests/flow_check.sh checks the parse on canned runs in tests/cases/flow,
 Results
 ~~~~~~~
 
-From the hand run of benches/flow.sh on 2026-12-23, on two cores:
+From the hand run of benches/flow.sh on 2026-12-23, on two cores. The whole run on 93130ce gave
+the same slack, violations, cells and area, with 1501 s of make beside the six lane runs:
 
 ====================== ============== ==============
 Figure                 Slow           Fast

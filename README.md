@@ -2,8 +2,9 @@
 
 GIRTA is the receive lane of an optical module's ASIC. It takes the current of a photodiode at
 12.5 GBd NRZ and delivers the bits as sixteen streams at 1.5625 Gb/s, on ASAP7 low-threshold
-FinFETs at 0.7 V from 0 to 85 C. It is a pre-layout design: every block is a hand-written SPICE
-subcircuit in `circuits/`, simulated with ngspice on the kit's BSIM-CMG models.
+FinFETs at 0.7 V from 0 to 85 C. The analog blocks are pre-layout: each is a hand-written SPICE
+subcircuit in `circuits/`, simulated with ngspice on the kit's BSIM-CMG models. The logic is
+placed and routed by the kit's stock OpenROAD flow.
 
 The front end is an inductorless regulated-cascode (RGC) TIA. Its DC-cancellation loop compares
 the averaged TIA output with a replica TIA and pulls the average photocurrent off the input
@@ -22,6 +23,14 @@ the votes follow, and a PRBS31 check. A loss of lock in READY is flagged in STAT
 from block simulations at the same corner in the same bench run (`benches/char.sh`). The
 transistor lane at every corner runs on the interpolator code and the four trims that the logic
 found on the model, and the lane bench compares its eye and margin with the model's.
+
+C++ wake-up firmware in `firmware/` wakes the lane through the logic's register port alone. It
+programs the step times, time-outs and CDR gains, starts the sequence, polls STATUS, and acts on
+each fail code by a written policy: it stops and names the slicer when a trim ends at its range,
+retries other failures with what the policy changes, and starts a new wake-up when the lock is
+lost in READY (doc/logic.rst). The model bench runs it at every corner. `benches/flow.sh` takes
+girta_logic through the stock ORFS flow on ASAP7 (inputs in `flow/`) and times the routed layout
+at the slow and fast corners, one corner at a time.
 
 ```
  bench photodiode         package trace                GIRTA lane (circuits/lane.sp)
@@ -43,11 +52,12 @@ found on the model, and the lane bench compares its eye and margin with the mode
 ## Results
 
 All figures below come from one whole sign-off run, `bash .ci/run` on a fresh clone of commit
-02f4342 with ../shared beside it and an empty HOME (2026-12-23, 8 cores); the run on 6b4eadf
-before it gave the same figure on every row. Its run folder was
+93130ce with ../shared beside it and an empty HOME (2026-12-23, 8 cores). Every row that the runs
+on 02f4342, 24dd3f1 and 18f8046 before it had gave the same figure in all four. Its run folder was
 build/signoff/girta in that clone, not kept. "Transistors" means the schematic netlists of every
 block on the kit's models, with estimated wire loads and junction areas. There is no layout, and
-no figure comes from an extracted layout. "Model" means the link model on tables that the same
+no figure comes from an extracted layout. The logic's flow figures come from its routed layout,
+with the flow's own OpenRCX extraction. "Model" means the link model on tables that the same
 bench characterised at that corner. The transistor lane at every corner, with nominal and with
 doubled wire loads, ran with mismatch (one fixed die, seed 1, delvtrand on every FinFET of the
 slicers, s2d, postamp and DC loop) on the interpolator code and the four trims that girta_logic
@@ -67,6 +77,8 @@ response and MID grew to 854 words; the eye and margin stay within 1.4 mV and 2.
 | eye_height (stretch) | reported | 100.6, 87.5, 91.1 mV (model 105.4, 90.7, 98.3) | transistors, lane bench | reported |
 | sampling_margin (stretch) | reported | 32.2, 32.7, 28.2 ps (model 34.3, 35.0, 30.7) | transistors, lane bench | reported |
 | wakeup | at most 2000 ns | 1821, 1860, 1820 ns, the lock probe included (at most 81 ns a probe) | model, worst of 2048 cold starts a corner: +200 and -200 ppm, 100 uA and 1 mA, 16 PRBS31 phases, 32 DC-loop seeds | met |
+| firmware_wakeup (own row) | at most 2000 ns | 1861, 1861, 1861 ns from the reset release (the sequencer's own 1816, 1816, 1818 ns of the same start, 41 ns of register writes and read-backs before the start, the rest the 9-word poll) | model, firmware through the register port, the worse of +200 and -200 ppm on the worst cold start's other settings | met |
+| firmware_cases (own row) | 0 failures | 0 of 4 at each corner: both cold starts reach READY, a d0 offset of 84.4, 86.0 and 86.0 mV stops at CALIBRATE with d0 named at trim -31, a 500 ns loss of light in READY is seen (fail 5) and the restart passes 1624, 1624 and 1786 ns after it starts | model, benches/firmware.sh | met |
 | wake_dc_error (own row) | at most 5 mV | 4.84, 2.29, 6.27 mV, with the postamp's data shift of -2.87, -1.03 and -4.14 mV at 100 uA | model, DC error at the slicer input at the CDR step, worst of the same 2048 cold starts | missed at ff (pending) |
 | wake_data_error_100ua, wake_data_error_1ma (own rows) | at most 5 mV | ss 1.75, ff 4.34 mV at 100 uA; ss 1.48, ff 2.16 mV at 1 mA (model 2.01, 6.27; 2.29, 6.15 mV on the same cold starts) | transistors, wakedata bench: the model's worst cold start at that average through every loop mode with PRBS31, zt_mid times the sink's distance from the DC balance plus the data shift | met |
 | wake_data_model_gap_100ua, wake_data_model_gap_1ma (own rows) | at most 20% | ss 14.6, ff 44.5% at 100 uA; ss 54.9, ff 184.8% at 1 mA | model against transistors on the same cold start, the model reading high | missed except ss at 100 uA (pending) |
@@ -94,7 +106,9 @@ response and MID grew to 854 words; the eye and margin stay within 1.4 mV and 2.
 | slicer_seeds | at least 32 seeds | 32 at each corner | slicer bench | met |
 | pi_inl | at most 15 deg | 7.02, 6.06, 9.48 | transistors, pi bench | met |
 | pi_dnl | at most 1 LSB | 0.58, 0.48, 0.92 | transistors, pi bench | met |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | none | flow not built | pending |
+| flow_violations | 0 | 0 | routed layout, the detailed router's report | met |
+| flow_setup_slack | at least 0 ns | 0.044 ns at the slow corner (SS, 0.63 V, 100 C), 0.274 ns at the fast one (FF, 0.77 V, 25 C), 5% derate | routed layout with its extraction, OpenSTA one corner at a time | met |
+| flow_hold_slack | at least 0 ns | 0.036 ns slow, 0.019 ns fast, 5% derate | routed layout with its extraction, OpenSTA one corner at a time | met |
 | wire2x_transimpedance, wire2x_bandwidth, wire2x_noise (stretch) | as their rows | 59.03 dBOhm, 9.12 GHz, 20.24 pA/rtHz at ss | schematic, frontend bench, cwire 0.3 fF | met |
 | wire2x_dc_fast_settle (stretch) | at most 100 ns | 27.2, 35.5, 22.5 | transistors, dcloop bench, cwire 0.3 fF | met |
 | wire2x_pi_inl (stretch) | at most 15 deg | 6.84, 5.82, 9.25 | transistors, pi bench, cwire 0.3 fF | met |
@@ -147,55 +161,62 @@ alone. Each gap over 20% is printed with its reason: the tables taken at tt and 
 dominant-pole form leaving out the input pole, and Eq. (6) leaving out M1's channel noise through
 the input capacitance (4.65 pA/rtHz at tt, which the comparison computes and prints).
 
-The verdict of that run is SIGNOFF OPEN: spec 29 of 36 items (the three flow rows, headroom at
-ss, wake_dc_error at ff and the two model-gap rows of the wake-up with data fail) and faults 5 of
-6 (the DC-loop slip on wakeup is the miss), with 749 unit tests passed and four listed misses
-(the BER spread case on seeds 1, 4 and 2, in `tests/known_misses`), and two listed misses of the
-logic bench's 31 cases. Every item that failed stands in `signoff/pending`, with the parts of the
-specification that are not built yet (flow, wake-up firmware, datasheet) and the design items
-found on the way.
+The routed logic has 8596 cells (794 of them tie cells) in 1080.8 um2 on SLVT cells with RVT
+beside them, in a 46.8 um square die. On LVT cells alone it missed setup at the slow corner by
+0.122 ns after the tree's repair (hand run, pending logic_cell_vt). The flow's make lvs fails as
+installed and KLayout's DRC deck is not run, so neither check stands behind the layout (pending
+flow_lvs and flow_drc_deck). doc/logic.rst gives the flow's settings and the firmware's policy.
+
+The verdict of that run is SIGNOFF OPEN: spec 34 of 38 items (headroom at ss, wake_dc_error at
+ff and the two model-gap rows of the wake-up with data fail) and faults 5 of 6 (the DC-loop slip
+on wakeup is the miss), with 796 unit tests passed and four listed misses (the BER spread case on
+seeds 1, 4 and 2, in `tests/known_misses`), and two listed misses of the logic bench's 31 cases.
+Every item that failed stands in `signoff/pending`, with the parts of the specification that are
+not built yet (the datasheet, the runs outside CI, the plots) and the design items found on the
+way.
 
 ## Run time
 
-The whole CI run on 02f4342 took 2482 s, 41.4 minutes, on 8 cores (spec check 1810 s, faults
-592 s, build, packages and unit tests 80 s). That is under the 50 minutes that we hold it to and
-the 120-minute limit, and 11.4 minutes over the 30 minutes that the specification aims at
-(pending, ci_run_time). The spec check starts its benches in the order of the rows, the locked
-rows first, so the wakedata bench, whose rows come late, starts 19.3 minutes in, once the lanes,
-slicer and interpolator runs hold their slots, and ends the spec check 12.6 minutes after the
-last lane. Jitter tolerance at three ppm takes 11 to 13 s of each model run, and the BER over ten
-seeds 0.3 s.
+The whole CI run on 93130ce took 2953 s of `make check`, 49.2 minutes, on 8 cores (spec check
+2202 s, faults 650 s, build and unit tests 101 s). That is under the 50 minutes that we hold it
+to and the 120-minute limit, and 19.2 minutes over the 30 minutes that the specification aims at
+(pending, ci_run_time). The flow added 392 s to the spec check against the run on 02f4342
+(1810 s): it starts with the six lanes and holds two cores for 1542 s, so the lanes take 894 to
+1082 s, and the wakedata bench, whose rows follow the locked ones, starts 23.2 minutes in and
+ends the spec check 18.7 minutes after the last lane. Jitter tolerance at three ppm takes 11 to
+13 s of each model run, the BER over ten seeds 0.3 s and the four firmware cases about 1 s.
 
 Each bench's wall time in the spec check, from its run folder's creation to its last file, added
 over its runs:
 
 | Bench | Runs | Wall time, each | Share of the added time |
 |---|---|---|---|
-| lane (mismatched netlist, characterisation, model and transistor lane) | 6 | 923 to 1051 s | 53% |
-| slicer (32 seeds, previous decision both ways) | 3 | 490 to 579 s | 14% |
-| wakedata (characterisation, 2048 cold starts, the slicers' load, the two transistor wake-ups side by side) | 2 | 571 to 633 s | 11% |
-| pi | 6 | 113 to 143 s | 7% |
-| model (characterisation, 2048 cold starts, jitter tolerance at three ppm, BER over ten seeds) | 3 | 220 to 258 s | 6% |
-| dcloop (tt, ss, ff, each with doubled wire loads, and ss at 0 C) | 7 | 59 to 101 s | 5% |
-| dcseeds (32 seeds and the worst seed's wake-up) | 3 | 106 to 115 s | 3% |
-| headroom (tt, ss, ff and ss at 0 C, each mode at 0 and 1 mA) | 4 | 23 to 31 s | 1% |
-| frontend, channel, logic | 6 | under 1 to 14 s | under 1% |
+| lane (mismatched netlist, characterisation, model and transistor lane) | 6 | 894 to 1082 s | 43% |
+| slicer (32 seeds, previous decision both ways) | 3 | 669 to 702 s | 15% |
+| flow (ORFS on two cores, then OpenSTA at each corner) | 1 | 1542 s | 11% |
+| wakedata (characterisation, 2048 cold starts, the slicers' load, the two transistor wake-ups side by side) | 2 | 701 to 750 s | 10% |
+| pi | 6 | 145 to 177 s | 7% |
+| model (characterisation, 2048 cold starts, firmware cases, jitter tolerance at three ppm, BER over ten seeds) | 3 | 262 to 321 s | 6% |
+| dcloop (tt, ss, ff, each with doubled wire loads, and ss at 0 C) | 7 | 41 to 94 s | 3% |
+| dcseeds (32 seeds and the worst seed's wake-up) | 3 | 118 to 137 s | 3% |
+| headroom (tt, ss, ff and ss at 0 C, each mode at 0 and 1 mA) | 4 | 39 to 50 s | 1% |
+| frontend, channel, logic | 6 | 1 to 15 s | under 1% |
 
 The faults stage starts when the spec check ends. It runs the six faults side by side, and each
-model fault at ss first, so the fast-tail slip's model runs set its 592 s:
+model fault at ss first, so the fast-tail slip's model runs set its 650 s:
 
 | Fault | Bench and corners | Wall time | Path |
 |---|---|---|---|
-| dcloop_fast_tail_slip | model at ss and tt, then ff | 205, 411, 385 s | about 590 s |
-| pi_decoder_swap | model at ss and tt, then ff | 162, 320, 331 s | about 500 s |
-| pi_decoder_swap_block | pi at tt and ss, then ff | 95, 183, 177 s | about 270 s |
-| dcloop_fast_tail_slip_block | dcloop at tt and ss, then ff | 79, 37, 89 s | about 130 s |
-| cdr_vote_swap | build, then the logic bench | 7 s for the bench | under 30 s |
-| frontend_unit_slip | frontend at ss | 7 s | 7 s |
+| dcloop_fast_tail_slip | model at ss and tt, then ff | 216, 454, 433 s | about 650 s |
+| pi_decoder_swap | model at ss and tt, then ff | 349, 171, 353 s | about 520 s |
+| pi_decoder_swap_block | pi at tt and ss, then ff | 101, 194, 194 s | about 300 s |
+| dcloop_fast_tail_slip_block | dcloop at tt and ss, then ff | 83, 40, 90 s | about 130 s |
+| cdr_vote_swap | build, then the logic bench | 8 s for the bench | under 30 s |
+| frontend_unit_slip | frontend at ss | 8 s | 8 s |
 
 The lane transient runs with a 2 ps step limit and KLU, at 1.99, 1.85 and 2.04 CPU seconds a
 simulated bit at tt, ss and ff over 301.5 bits in the run on 02f4342 (1.91, 1.75 and 2.02 with
-doubled wire loads). On the circuits of an earlier study the eye moved by 0.44 mV and the margin
+doubled wire loads), before the flow ran beside the lanes. On the circuits of an earlier study the eye moved by 0.44 mV and the margin
 by 0.08 ps between this setting and a 1 ps step with Sparse at tt (doc/lane_speed.rst). The
 characterisation behind the model takes 279 to 301 CPU seconds a corner in the same run. About
 40% of it is the 64-code interpolator table at a 1 ps step, which runs beside the front-end decks
@@ -211,7 +232,8 @@ run at ss.
 ## Set-up and commands
 
 The machine needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT` (`/opt/pdk/asap7`), g++,
-make, FFTW 3 (Debian's libfftw3-dev), Verilator 5, Icarus Verilog and the sign-off command
+make, FFTW 3 (Debian's libfftw3-dev), Verilator 5, Icarus Verilog, Yosys with read_slang,
+OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME` (`/opt/orfs/flow`), and the sign-off command
 `signoff`. `signoff` is the project's sign-off tool and is not part of this repository. Its last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed stands in `signoff/pending`.
@@ -219,8 +241,8 @@ failed stands in `signoff/pending`.
 Two commands do the work. Both first install the Debian packages that the build uses,
 libfftw3-dev among them, through `.ci/packages`, which `bash .ci/run` also calls. They skip the
 install when every package is present, and tell a user who is not root which `apt-get install`
-to run. The same script checks that ngspice, signoff, Verilator, Icarus and the kit's OSDI model
-are there.
+to run. The same script checks that ngspice, signoff, Verilator, Icarus, Yosys, OpenROAD, the
+flow scripts and the kit's OSDI model are there.
 
 | Command | What it does |
 |---|---|
@@ -242,10 +264,12 @@ run by hand with `signoff sim --at` (doc/corners.rst).
 | `circuits/` | one block a file, and `lane.sp`, which joins them for the lane benches |
 | `rtl/` | girta_logic in SystemVerilog, one module a file (doc/logic.rst) |
 | `model/` | the C++ link model around the Verilated logic (doc/model.rst) |
-| `benches/` | ngspice decks and the command benches: `char.sh` (block characterisation into the model's tables), `model.sh`, `lane.sh`, `slicer.sh` (mismatch), `dcseeds.sh` (the DC loop's mode steps on 32 fixed seeds and the worst seed's wake-up), `wakedata.sh` (the front end's wake-up with PRBS31 on transistors on the model's worst cold starts), `logic.sh`, `pi.sh`, `rgc.sh`, the Icarus reset test, the input node sweep, the trace and clock sources |
+| `firmware/` | the C++ wake-up firmware on the register port, and its port onto the link model (doc/logic.rst) |
+| `flow/` | the ORFS design configuration, SDC and hooks of the logic's flow (doc/logic.rst) |
+| `benches/` | ngspice decks and the command benches: `char.sh` (block characterisation into the model's tables), `model.sh`, `lane.sh`, `slicer.sh` (mismatch), `dcseeds.sh` (the DC loop's mode steps on 32 fixed seeds and the worst seed's wake-up), `wakedata.sh` (the front end's wake-up with PRBS31 on transistors on the model's worst cold starts), `firmware.sh` (the firmware's cases, run by `model.sh`), `flow.sh` (the logic's ORFS flow and its timing), `logic.sh`, `pi.sh`, `rgc.sh`, the Icarus reset test, the input node sweep, the trace and clock sources |
 | `src/measure/`, `src/tools/` | C++ measurement code (bit alignment and errors, eye, energy, INL and DNL, data levels in a window, pulse against S21 with FFTW, RGC equations, model against transistors) and the fixed-seed mismatch netlist writer |
 | `tests/unit/`, `tests/*_check.sh` | tests of the measurement code and the model, run by `make test` and `make check` |
-| `tests/cases/` | the model's synthetic tables (generated by `girta_model synthetic`) and the logic bench's cases |
+| `tests/cases/` | the model's synthetic tables (generated by `girta_model synthetic`), the logic bench's cases, and canned reports and outputs for the flow and firmware checks |
 | `tests/faults/` | the planted faults, each a patch whose first lines say that it is a deliberate test bug |
 | `char/` | device and inverter characterisation, its generator and tables |
 | `signoff/` | the configuration, the locked limits and the pending list |
