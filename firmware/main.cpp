@@ -28,7 +28,7 @@ int run(const Options& options)
 {
     // LINK MODEL
     const model::Tables tables = model::read_tables(options.text("char"));
-    const model::Frontend frontend(tables.zt, 80e-12, 20e-12, 0.25e-12);
+    const model::Frontend frontend(tables.zt);
 
     model::TransmitterSettings tx;
     tx.pattern = model::Pattern::prbs31;

@@ -133,9 +133,7 @@ bool Wakeup::act_on_fail(int fail, Report& report)
 {
     Start& record = report.starts.back();
     auto stop = [&](Stop why, const std::string& reason) {
-        record.action = "stop";
-        report.stop = why;
-        report.reason = reason;
+        stopped(report, why, reason);
         return false;
     };
 
@@ -190,6 +188,14 @@ bool Wakeup::act_on_fail(int fail, Report& report)
     }
 }
 
+Report& Wakeup::stopped(Report& report, Stop why, const std::string& reason)
+{
+    report.starts.back().action = "stop";
+    report.stop = why;
+    report.reason = reason;
+    return report;
+}
+
 // WAKE-UP AND WATCH
 Report Wakeup::run(long watch_words)
 {
@@ -199,12 +205,9 @@ Report Wakeup::run(long watch_words)
         if (!start(report))
             return report;
         const int fail = poll_start(report);
-        if (fail < 0) {
-            report.starts.back().action = "stop";
-            report.stop = Stop::no_progress;
-            report.reason = format("no PRBS pass and no fail within %ld words of the start", step_budget());
-            return report;
-        }
+        if (fail < 0)
+            return stopped(report, Stop::no_progress,
+                           format("no PRBS pass and no fail within %ld words of the start", step_budget()));
         if (fail != fail_none) {
             if (!act_on_fail(fail, report))
                 return report;
@@ -233,12 +236,8 @@ Report Wakeup::run(long watch_words)
             record.end_word = port_.words();
             record.state = now.state;
             record.fail = now.fail;
-            if (now.fail == fail_none) {
-                record.action = "stop";
-                report.stop = Stop::no_progress;
-                report.reason = "READY left with no fail";
-                return report;
-            }
+            if (now.fail == fail_none)
+                return stopped(report, Stop::no_progress, "READY left with no fail");
             if (!act_on_fail(now.fail, report))
                 return report;
             restart = true;

@@ -76,6 +76,7 @@ private:
     int poll_start(Report& report);  // state entered or fail seen: 0 for READY with PRBS pass
     bool act_on_fail(int fail, Report& report);
     void read_results(Report& report);
+    Report& stopped(Report& report, Stop why, const std::string& reason);  // the last start ends the run
     long step_budget() const;
 
     RegisterPort& port_;
