@@ -49,6 +49,7 @@ module girta_lock_detector (
   logic [12:0]        disagreements_next;
   logic [13:0]        balance_size;
   logic               window_end;
+  logic               judge;              // sums hold a whole window
   logic               window_pass;
   logic [3:0]         windows_failed;     // in a row, in READY
 
@@ -72,14 +73,17 @@ module girta_lock_detector (
   endfunction
 
   // WINDOW RULE
+  // A window is judged on the word after it ends, from the sums held in their registers, so
+  // that the compare starts at a register rather than behind the vote count and the adders.
+  // The probe start and lock_lost therefore come one word after the window's last vote.
   always_comb begin
-    balance_next       = balance + 14'(early_count) - 14'(late_count);
-    votes_next         = votes + 13'(early_count) + 13'(late_count);
-    disagreements_next = disagreements + 13'(disagree_count);
-    balance_size       = balance_next[13] ? 14'(-balance_next) : 14'(balance_next);
+    balance_next       = (judge ? '0 : balance) + 14'(early_count) - 14'(late_count);
+    votes_next         = (judge ? '0 : votes) + 13'(early_count) + 13'(late_count);
+    disagreements_next = (judge ? '0 : disagreements) + 13'(disagree_count);
+    balance_size       = balance[13] ? 14'(-balance) : 14'(balance);
     window_end         = 9'(words) + 9'd1 >= 9'(window_words);
-    window_pass        = balance_size <= 14'(threshold) && votes_next >= 13'(window_words)
-                         && {disagreements_next, 3'b000} <= 16'(votes_next);
+    window_pass        = balance_size <= 14'(threshold) && votes >= 13'(window_words)
+                         && {disagreements, 3'b000} <= 16'(votes);
   end
 
   // Balanced votes alone also appear when the data samples sit on the crossings or the slicers
@@ -92,6 +96,7 @@ module girta_lock_detector (
       balance        <= '0;
       votes          <= '0;
       disagreements  <= '0;
+      judge          <= 1'b0;
       windows_failed <= '0;
       lock_lost      <= 1'b0;
     end else if (!enable || hold_votes) begin
@@ -99,23 +104,24 @@ module girta_lock_detector (
       balance        <= '0;
       votes          <= '0;
       disagreements  <= '0;
+      judge          <= 1'b0;
       windows_failed <= '0;
       if (!enable) lock_lost <= 1'b0;
-    end else if (window_end) begin
-      words         <= '0;
-      balance       <= '0;
-      votes         <= '0;
-      disagreements <= '0;
-      if (window_pass || !watch_enable) windows_failed <= '0;
-      else if (windows_failed != 4'd15) windows_failed <= windows_failed + 4'd1;
-      if (watch_enable && !window_pass && loss_windows != 4'd0
-          && 5'(windows_failed) + 5'd1 >= 5'(loss_windows))
-        lock_lost <= 1'b1;
     end else begin
-      words         <= words + 8'd1;
+      words         <= window_end ? '0 : words + 8'd1;
       balance       <= balance_next;
       votes         <= votes_next;
       disagreements <= disagreements_next;
+      judge         <= window_end;
+
+      // JUDGE THE LAST WINDOW
+      if (judge) begin
+        if (window_pass || !watch_enable) windows_failed <= '0;
+        else if (windows_failed != 4'd15) windows_failed <= windows_failed + 4'd1;
+        if (watch_enable && !window_pass && loss_windows != 4'd0
+            && 5'(windows_failed) + 5'd1 >= 5'(loss_windows))
+          lock_lost <= 1'b1;
+      end
     end
 
   // PROBE
@@ -167,7 +173,7 @@ module girta_lock_detector (
     end else begin
       case (probe_step)
         ACQUIRE:
-          if (probe_enable && window_end && window_pass) begin
+          if (probe_enable && judge && window_pass) begin
             probe_step <= WALK_UP;
             settle     <= '0;
             if (probe_count != 4'd15) probe_count <= probe_count + 4'd1;

@@ -12,8 +12,9 @@ value() { awk -v name="$1" '$1 == name && $2 == "=" { print $3 }' "$2"; }
 same() { awk -v a="$1" -v b="$2" 'BEGIN { print (a != "" && b != "" && a - b < 1e-3 && b - a < 1e-3) ? "yes" : "no" }'; }
 
 # BER SPREAD IN BOTH ORDERS
-# Seeds 1, 4 and 7 give three unequal estimates on these tables (codes 10, 9 and 8). At 713 words of
-# mid step 4 and 7 tied, and seeds 1, 4 and 2 gave codes 8, 9 and 10.
+# Seeds 1, 4 and 7 gave three unequal estimates on these tables (codes 10, 9 and 8) until the lock
+# detector judged each window a word after its end. They now give codes 9, 10 and 9, so 1 and 7
+# tie and model_ber_either_order is a listed miss. Seeds 5, 1 and 4 below give 8, 9 and 10.
 $MODEL ber --char $TABLES --seeds 1,4,7 > "$OUT/forward.txt" 2> "$OUT/forward.log"
 $MODEL ber --char $TABLES --seeds 7,4,1 > "$OUT/backward.txt" 2> "$OUT/backward.log"
 read -r highest highest_seed lowest lowest_seed < <(awk '/ log10 / {
@@ -39,10 +40,9 @@ three_seeds() {
     pass model_ber_${name}_either_order "$([[ -s $OUT/${name}_forward.txt ]] &&
         cmp -s "$OUT/${name}_forward.txt" "$OUT/${name}_backward.txt" && echo yes)"
 }
-# Since the fast loop follows its measured response and the mid step is 854 words, seeds 4 and 2
-# tie at code 9, so the four checks of this case are listed misses, and seeds 1, 4 and 7 above give
-# codes 10, 9 and 8.
+# Seeds 1 and 2 tie at code 9, so three checks of this case are listed misses.
 three_seeds unequal 1,4,2 2,4,1 "8 9 10 " 1 2
+three_seeds spread 5,1,4 4,1,5 "8 9 10 " 5 4
 pass model_ber_left_out_named "$(grep -q '^# left out: code dither.*DC error at READY.*data shift.*clock.*slicers' "$OUT/forward.txt" && echo yes)"
 
 # JTOL WORST OF THE PPM
