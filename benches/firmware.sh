@@ -15,11 +15,16 @@ figure() {
     echo "$found"
 }
 
-# The slower of two cold starts' outputs; a start without a pass (pass_ns -1) is the slower
+# The slower of two cold starts' outputs; a start without a pass (pass_ns -1) is the slower. On
+# equal pass times the poll hides the sequencer's own, so the longer sequencer run is the slower.
 slower() {
     local first second
     first=$(figure pass_ns "$1")
     second=$(figure pass_ns "$2")
+    if awk -v a="$first" -v b="$second" 'BEGIN { exit !(a >= 0 && a == b) }'; then
+        first=$(figure sequencer_ns "$1")
+        second=$(figure sequencer_ns "$2")
+    fi
     awk -v a="$first" -v b="$second" -v fa="$1" -v fb="$2" \
         'BEGIN { print (a < 0 || (b >= 0 && a >= b)) ? fa : fb }'
 }

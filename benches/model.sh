@@ -54,13 +54,33 @@ worst_wakeup=$(figure wakeup_ns "$RUN/cold.txt")
     2> "$RUN/worst_wake.log" || { cat "$RUN/worst_wake.log" >&2; echo "model: the worst wake failed" >&2; exit 1; }
 alone=$(figure wakeup_ns "$RUN/worst_wake.txt")
 [[ $alone == "$worst_wakeup" ]] || { echo "model: the worst wake-up gives $alone ns alone, $worst_wakeup ns in the sweep" >&2; exit 1; }
+worst_start=$(figure start_cycles "$RUN/worst_wake.txt")
+worst_words=$(figure wake_words "$RUN/worst_wake.txt")
+worst_state=$(figure state "$RUN/worst_wake.txt")
 
 # WAKE-UP FIRMWARE
-# Its cases on this corner's tables, on the worst cold start's settings other than the ppm
-worst=(--mean "$worst_mean" --shift "$worst_shift" --prbs-phase "$worst_phase" --dc-seed "$worst_seed")
+# Its cases on this corner's tables, on the worst cold start's settings other than the ppm. The
+# firmware's start write comes later than the model's, so every case is aligned at the model's
+# start cycle and its sequencer meets the worst cold start's data, jitter and noise.
+worst=(--mean "$worst_mean" --shift "$worst_shift" --prbs-phase "$worst_phase" --dc-seed "$worst_seed"
+    --align-start-cycles "$worst_start")
 bash "$ROOT/benches/firmware.sh" "$RUN/char" "$RUN/firmware" "${worst[@]}" > "$RUN/firmware.txt" \
     2> "$RUN/firmware.log" || { cat "$RUN/firmware.log" >&2; echo "model: the firmware cases failed" >&2; exit 1; }
 cat "$RUN/firmware.txt"
+
+# The cold start at the worst start's ppm must count the model's own wake words
+case $worst_ppm in
+    200) aligned_case=cold_plus_200ppm ;;
+    -200) aligned_case=cold_minus_200ppm ;;
+    *) echo "model: no firmware cold start at the worst start's $worst_ppm ppm" >&2; exit 1 ;;
+esac
+if [[ $worst_state == 8 ]]; then
+    firmware_words=$(figure sequencer_words "$RUN/firmware/$aligned_case.txt")
+    [[ $firmware_words == "$worst_words" ]] || { echo "model: the firmware's $aligned_case counts $firmware_words" \
+        "wake words, the worst cold start $worst_words" >&2; exit 1; }
+else
+    echo "# the worst cold start never reached READY, so its wake words are not compared with the firmware's"
+fi
 
 # STRETCH ROWS, MODEL ESTIMATES
 # Both run on the DC-loop seed with the sweep's largest DC error at READY, because that die

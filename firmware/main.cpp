@@ -5,6 +5,7 @@
 #include <set>
 #include <string>
 
+#include "firmware/alignment.h"
 #include "firmware/model_port.h"
 #include "firmware/registers.h"
 #include "firmware/wakeup.h"
@@ -20,7 +21,7 @@ using measure::integer;
 
 const std::set<std::string> known = {"char", "ppm", "mean", "pp", "shift", "prbs-phase", "dc-seed", "seed",
                                      "offset-d0", "offset-d1", "offset-e0", "offset-e1", "drop-ns", "drop-level", "drop-after-ns",
-                                     "watch-ns", "log"};
+                                     "watch-ns", "align-start-cycles", "log"};
 
 void print(const char* name, double value) { std::printf("%s = %.6g\n", name, value); }
 
@@ -50,27 +51,66 @@ int run(const Options& options)
     for (std::size_t index = 0; index < 4; ++index)
         rx.extra_offset[index] = options.number(offsets[index], 0.0);
 
-    model::Session session(tables, frontend, tx, rx);
-
-    // LOSS OF LIGHT IN READY
-    // The data hold one level for drop-ns, from drop-after-ns after READY is entered, then resume.
-    if (options.has("drop-ns")) {
-        const double span = options.number("drop-ns") * 1e-9;
-        const double after = options.number("drop-after-ns", 0.0) * 1e-9;
-        const long level = integer(options.text("drop-level", "0"), "--drop-level");
-        session.hold_data(model::Session::ready_state, static_cast<int>(level), span, after);
-    } else if (options.has("drop-level") || options.has("drop-after-ns")) {
+    if (!options.has("drop-ns") && (options.has("drop-level") || options.has("drop-after-ns")))
         throw std::runtime_error("--drop-level and --drop-after-ns need --drop-ns");
-    }
-
-    // FIRMWARE
-    firmware::ModelPort port(session);
-    port.power_up();
-    firmware::Wakeup wakeup(port, firmware::Settings(), firmware::Policy());
     const double watch_ns = options.number("watch-ns", 1000.0);
     if (watch_ns < 0.0)
         throw std::runtime_error("--watch-ns must not be negative");
-    const firmware::Report report = wakeup.run(static_cast<long>(watch_ns / firmware::word_ns));
+
+    // FIRMWARE
+    auto wake = [&](const model::TransmitterSettings& transmitter, const model::ReceiverSettings& receiver,
+                    long& start_cycles) {
+        model::Session session(tables, frontend, transmitter, receiver);
+
+        // The data hold one level for drop-ns, from drop-after-ns after READY is entered, then resume.
+        if (options.has("drop-ns")) {
+            const double span = options.number("drop-ns") * 1e-9;
+            const double after = options.number("drop-after-ns", 0.0) * 1e-9;
+            const long level = integer(options.text("drop-level", "0"), "--drop-level");
+            session.hold_data(model::Session::ready_state, static_cast<int>(level), span, after);
+        }
+        firmware::ModelPort port(session);
+        port.power_up();
+        firmware::Wakeup wakeup(port, firmware::Settings(), firmware::Policy());
+        const firmware::Report report = wakeup.run(static_cast<long>(watch_ns / firmware::word_ns));
+        start_cycles = port.start_cycles();
+        return report;
+    };
+
+    // START ALIGNED WITH A MODEL WAKE
+    // align-start-cycles is the clk_hs cycle of a model wake's start write. A first run finds the
+    // cycle of the firmware's own, and the second moves the data, their jitter draws and the
+    // slicers' noise draws by the cycles between the two, so that from its start the sequencer
+    // sees exactly what the model's wake saw from its own.
+    long start_cycles = -1;
+    firmware::Report report = wake(tx, rx, start_cycles);
+    if (options.has("align-start-cycles")) {
+        const long model_start = integer(options.text("align-start-cycles"), "--align-start-cycles");
+        if (model_start < 0)
+            throw std::runtime_error("--align-start-cycles must not be negative");
+        if (start_cycles < 0)
+            throw std::runtime_error("the firmware made no start write to align");
+        const long later = start_cycles - model_start;
+        const double cycle = model::Link::periods_per_cycle * tables.period;
+        model::Transmitter unaligned(tx);
+        const firmware::Alignment aligned = firmware::align_start(tx.phase, tx.shift, later, cycle, unaligned.unit());
+        model::TransmitterSettings moved = tx;
+        moved.phase = aligned.phase;
+        moved.shift = aligned.shift;
+        moved.jitter_skip = -aligned.bits;
+        model::ReceiverSettings delayed = rx;
+        delayed.noise_skip = -static_cast<std::int64_t>(later) * model::Link::draws_per_cycle;
+
+        long again = -1;
+        report = wake(moved, delayed, again);
+        if (again != start_cycles)
+            throw std::runtime_error("the start write moved from cycle " + std::to_string(start_cycles) + " to " +
+                                     std::to_string(again) + " on the aligned data");
+        print("aligned_bits", static_cast<double>(aligned.bits));
+        std::printf("aligned_prbs_phase = %llu\n", static_cast<unsigned long long>(aligned.phase));
+        print("aligned_shift_ps", aligned.shift * 1e12);
+    }
+    print("start_cycles", static_cast<double>(start_cycles));
 
     // LOG
     if (options.has("log")) {
@@ -102,6 +142,7 @@ int run(const Options& options)
     print("pass_ns", passed ? report.first_pass_word * firmware::word_ns : -1.0);
     print("pass_start_ns", passed ? report.first_pass_start * firmware::word_ns : -1.0);
     print("sequencer_ns", passed ? report.first_pass_wake_words * firmware::word_ns : -1.0);
+    print("sequencer_words", passed ? report.first_pass_wake_words : -1);
     print("last_pass_ns", passed ? report.last_pass_word * firmware::word_ns : -1.0);
     print("last_start_ns", passed ? report.last_pass_start * firmware::word_ns : -1.0);
     print("code", report.code);

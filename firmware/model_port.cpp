@@ -1,5 +1,7 @@
 #include "firmware/model_port.h"
 
+#include "firmware/registers.h"
+
 namespace firmware {
 
 void ModelPort::step()
@@ -23,6 +25,8 @@ void ModelPort::write(int address, std::uint16_t value)
     session_.logic().write(address, value);
     while (!session_.logic().idle())
         step();
+    if (address == control && (value & control_start) && start_cycles_ < 0)
+        start_cycles_ = session_.link().cycles();
 }
 
 std::uint16_t ModelPort::read(int address)

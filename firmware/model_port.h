@@ -18,11 +18,15 @@ public:
     void wait(long words) override;
     long words() const override { return words_; }
 
+    // clk_hs cycles from the first reset cycle to the end of the first start write, -1 before it
+    long start_cycles() const { return start_cycles_; }
+
 private:
     void step();
 
     model::Session& session_;
     long words_ = 0;
+    long start_cycles_ = -1;
 };
 
 }  // namespace firmware

@@ -36,12 +36,25 @@ double Gaussian::next()
     return radius * std::cos(angle);
 }
 
+// Each pair of draws takes two uniforms, so a move by an even count is a move of the counter.
+// An odd count moves one further back and draws once.
+void Gaussian::skip(std::int64_t draws)
+{
+    if (spare_ready_)
+        throw std::logic_error("gaussian: skip from the middle of a pair");
+    const std::int64_t pairs = draws >= 0 ? draws / 2 : -((1 - draws) / 2);
+    state_ += static_cast<std::uint64_t>(2 * pairs) * 0x9e3779b97f4a7c15ull;
+    if (draws - 2 * pairs == 1)
+        next();
+}
+
 // TRANSMITTER
 Transmitter::Transmitter(const TransmitterSettings& settings)
     : settings_(settings), source_(settings.pattern, settings.flipped, settings.phase), jitter_(settings.seed * 2 + 1)
 {
     if (settings_.ui <= 0.0 || settings_.pp < 0.0)
         throw std::invalid_argument("transmitter: ui must be positive and pp not negative");
+    jitter_.skip(settings_.jitter_skip);
 }
 
 void Transmitter::make(long k)
@@ -82,6 +95,7 @@ double Transmitter::level(long k)
 Link::Link(const Tables& tables, const Frontend& frontend, Transmitter& transmitter, const ReceiverSettings& settings)
     : tables_(tables), frontend_(frontend), transmitter_(transmitter), settings_(settings), noise_(settings.seed)
 {
+    noise_.skip(settings_.noise_skip);
     const double mean = transmitter_.settings().mean;
     fast_step_ = tables_.dc_loop.step(LoopMode::fast, settings_.dc_seed, mean);
     mid_step_ = tables_.dc_loop.step(LoopMode::mid, settings_.dc_seed, mean);

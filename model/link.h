@@ -17,6 +17,7 @@ class Gaussian {
 public:
     explicit Gaussian(std::uint64_t seed) : state_(seed) {}
     double next();
+    void skip(std::int64_t draws);  // forward, or back when negative; from a fresh pair only
 
 private:
     std::uint64_t state_;
@@ -41,6 +42,7 @@ struct TransmitterSettings {
     double sj_hz = 5e6;
     double sj_start = 0.0;    // s, the sine starts from zero here
     std::uint64_t seed = 1;
+    std::int64_t jitter_skip = 0;  // RJ draws passed over before bit 0, negative to go back
 };
 
 // Bit k starts at t0 + k ui (1 + ppm 1e-6) + shift + SJ + RJ
@@ -89,6 +91,7 @@ struct ReceiverSettings {
     std::array<double, 4> extra_offset{};  // V added to each slicer's table offset
     double extra_data_offset = 0.0;        // V added to offset_data_v
     int dc_seed = 0;                       // fixed seed of the DC loop's mode steps, 0 for none
+    std::int64_t noise_skip = 0;           // noise draws passed over before the first sample
 };
 
 class Link {
@@ -110,6 +113,7 @@ public:
     long cycles() const { return cycle_; }
     double noise_rms() const { return settings_.noise ? tables_.noise_vrms : 0.0; }
     static constexpr int periods_per_cycle = 4;
+    static constexpr int draws_per_cycle = 4 * periods_per_cycle;  // one a slicer decision
 
 private:
     const Tables& tables_;

@@ -279,6 +279,7 @@ int wake(const Options& options)
     const int control = control_start | static_cast<int>(extra) | (tx.pattern == Pattern::prbs7 ? control_prbs7 : 0);
     const WakeResult result = session.wake(control, register_writes(options), limit, trace);
     print_wake(result, session.link().noise_rms(), tx.rj);
+    print("start_cycles", double(result.start_cycles));
 
     // CODE OVER THE WAKE
     const WordWatch& watch = session.watch();

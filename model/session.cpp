@@ -125,6 +125,7 @@ WakeResult Session::wake(int control, const std::vector<std::pair<int, int>>& wr
     while (!logic_.idle())
         step();
     result.start = time();
+    result.start_cycles = link_.cycles();
     watch_.probe_limit = 0;
     hold_watch_.probe_limit = 0;
     watch_.clear();

@@ -152,6 +152,7 @@ struct WakeResult {
     int code = 0;                 // binary
     std::array<int, 4> trim{};    // signed
     double start = 0.0;           // s, the cycle on which CONTROL was written
+    long start_cycles = 0;        // clk_hs cycles from the first reset cycle to that write
     double wakeup = 0.0;          // s from start to READY
     double probe = -1.0;          // s from start to the last lock probe's first edge step, -1 for none
     long probes = 0;

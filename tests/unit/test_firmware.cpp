@@ -1,6 +1,7 @@
 #include <map>
 #include <vector>
 
+#include "firmware/alignment.h"
 #include "firmware/registers.h"
 #include "firmware/wakeup.h"
 #include "tests/unit/check.h"
@@ -194,6 +195,43 @@ int main()
         const Report report = run(port);
         check("port_readback_stop", !report.ready && report.stop == Stop::port && port.starts == 0 &&
                                         report.reason.find("0x0f") != std::string::npos);
+    }
+
+    // START ALIGNMENT
+    // 24 words (48 cycles of 640 ps) later at 80 ps a bit is 384 bits back in the sequence.
+    {
+        const double cycle = 640e-12;
+        const Alignment plain = align_start(1000000, 25e-12, 48, cycle, 80e-12);
+        check("align_words_later", plain.bits == 384 && plain.phase == 1000000 - 384 &&
+                                       unit::near(plain.shift, 25e-12, 1e-21));
+        check("align_wraps", align_start(100, 0.0, 48, cycle, 80e-12).phase == prbs31_period - 284 &&
+                                 align_start(384, 0.0, 48, cycle, 80e-12).phase == 0);
+        check("align_phase_reduced", align_start(prbs31_period + 500, 0.0, 0, cycle, 80e-12).phase == 500);
+        check("align_none", align_start(7, 1e-12, 0, cycle, 80e-12).phase == 7 &&
+                                align_start(7, 1e-12, 0, cycle, 80e-12).shift == 1e-12);
+
+        // At -200 ppm a bit is 79.984 ps, so 48 cycles are 384.0768 bits: 384 bits and 6.144 ps.
+        // At +200 ppm they are 383.9232 bits, the same 384 and 6.144 ps early.
+        const Alignment slow = align_start(1000000, 0.0, 48, cycle, 80e-12 * (1 - 200e-6));
+        const Alignment fast = align_start(1000000, 0.0, 48, cycle, 80e-12 * (1 + 200e-6));
+        check("align_minus_200ppm", slow.bits == 384 && unit::near(slow.shift, 6.144e-12, 1e-18));
+        check("align_plus_200ppm", fast.bits == 384 && unit::near(fast.shift, -6.144e-12, 1e-18));
+
+        // 400 cycles at -200 ppm are 3200.64 bits, rounded up to 3201 and 28.784 ps early
+        const double unit = 80e-12 * (1 - 200e-6);
+        const Alignment far = align_start(5000, 3e-12, 400, cycle, unit);
+        check("align_rounds_to_nearest", far.bits == 3201 && far.phase == 5000 - 3201 &&
+                                             unit::near(far.shift, 3e-12 - 28.784e-12, 1e-18));
+        bool same_instants = true;
+        for (long k = 0; k < 2000; k += 97)
+            same_instants = same_instants &&
+                            unit::near(double(k + far.bits) * unit + far.shift, double(k) * unit + 3e-12 + 400 * cycle, 1e-18);
+        check("align_same_instants", same_instants);
+
+        check("align_earlier_fails", unit::throws_with([] { align_start(0, 0.0, -2, 640e-12, 80e-12); }, "before"));
+        check("align_bad_unit_fails", unit::throws_with([] { align_start(0, 0.0, 2, 640e-12, 0.0); }, "positive") &&
+                                          unit::throws_with([] { align_start(0, 0.0, 2, -640e-12, 80e-12); }, "positive") &&
+                                          unit::throws_with([] { align_start(0, std::nan(""), 2, 640e-12, 80e-12); }, "finite"));
     }
     return unit::failures == 0 ? 0 : 1;
 }

@@ -216,5 +216,68 @@ int main()
         check("noise_unit_rms", std::fabs(std::sqrt(square / 100000) - 1.0) < 0.01);
     }
 
+    // MOVED RANDOM STREAMS
+    {
+        std::vector<double> draws;
+        model::Gaussian plain(11);
+        for (int i = 0; i < 12; ++i)
+            draws.push_back(plain.next());
+        auto from = [](std::int64_t skip, int count) {
+            model::Gaussian moved(11);
+            moved.skip(skip);
+            std::vector<double> values;
+            for (int i = 0; i < count; ++i)
+                values.push_back(moved.next());
+            return values;
+        };
+        check("skip_even", from(6, 4) == std::vector<double>(draws.begin() + 6, draws.begin() + 10));
+        check("skip_odd", from(5, 4) == std::vector<double>(draws.begin() + 5, draws.begin() + 9));
+        const std::vector<double> back = from(-3, 7);
+        check("skip_back_odd", std::vector<double>(back.begin() + 3, back.end()) ==
+                                   std::vector<double>(draws.begin(), draws.begin() + 4));
+        const std::vector<double> back_even = from(-4, 6);
+        check("skip_back_even", std::vector<double>(back_even.begin() + 4, back_even.end()) ==
+                                    std::vector<double>(draws.begin(), draws.begin() + 2));
+        check("skip_not_the_other_way", from(-3, 1)[0] != draws[3] && from(3, 1)[0] != draws[0]);
+        model::Gaussian half(11);
+        half.next();
+        check("skip_mid_pair_fails", unit::throws_with([&] { half.skip(2); }, "middle of a pair"));
+
+        // Bit k of a transmitter moved back by 5 draws carries bit k - 5's jitter
+        model::TransmitterSettings tx;
+        tx.rj = 1e-12;
+        model::Transmitter base(tx);
+        tx.jitter_skip = -5;
+        model::Transmitter moved(tx);
+        check("jitter_skip_back", unit::near(moved.start(9) - moved.nominal(9), base.start(4) - base.nominal(4), 1e-20) &&
+                                      unit::near(moved.start(5) - moved.nominal(5), base.start(0) - base.nominal(0), 1e-20) &&
+                                      !unit::near(moved.start(4) - moved.nominal(4), base.start(4) - base.nominal(4), 1e-20));
+
+        // Muted decisions depend on the noise alone, so cycle 3 of one stream is cycle 0 of the
+        // stream moved on by three cycles, and cycle 0 of one moved back by two is cycle 2 of it
+        model::Controls controls;
+        controls.mute = true;
+        auto decisions = [&](std::int64_t skip, int cycles) {
+            model::Transmitter transmitter(model::TransmitterSettings{});
+            model::ReceiverSettings rx;
+            rx.noise_skip = skip;
+            model::Link link(tables, frontend, transmitter, rx);
+            std::vector<int> seen;
+            for (int i = 0; i < cycles; ++i) {
+                const model::Cycle cycle = link.step(controls);
+                seen.insert(seen.end(), cycle.data.begin(), cycle.data.end());
+                seen.insert(seen.end(), cycle.edge.begin(), cycle.edge.end());
+            }
+            return seen;
+        };
+        const std::vector<int> plain_cycles = decisions(0, 8);
+        const std::vector<int> ahead = decisions(3 * model::Link::draws_per_cycle, 1);
+        const std::vector<int> behind = decisions(-2 * model::Link::draws_per_cycle, 3);
+        check("noise_skip_ahead", ahead == std::vector<int>(plain_cycles.begin() + 48, plain_cycles.begin() + 64));
+        check("noise_skip_behind", std::vector<int>(behind.begin() + 32, behind.end()) ==
+                                       std::vector<int>(plain_cycles.begin(), plain_cycles.begin() + 16));
+        check("noise_skip_not_repeating", ahead != std::vector<int>(plain_cycles.begin(), plain_cycles.begin() + 16));
+    }
+
     return unit::failures ? 1 : 0;
 }
