@@ -324,6 +324,12 @@ make d0 and d1 differ at every transition, which leaves no disagreement at all. 
 therefore only starts the lock probe, and lock is reported when the probe passes. The detector is
 cleared whenever the CDR is not running.
 
+A window is judged on the word after its last vote, from the three sums as their registers hold
+them, while the next window already counts that word. The compare therefore starts at a register.
+Judged in the window's last word, it sat behind the vote count and the 14-bit sum, and that path
+set the routed logic's slow-corner setup slack. The probe start and a loss of lock come one word
+(1.28 ns) later than they would otherwise.
+
 Lock probe
 ----------
 
@@ -386,7 +392,8 @@ mode.
 
 A single failed window is no evidence. At true lock on the synthetic tables, LOCK_WATCH 1 flagged
 a loss in two of six 5 us runs in READY (seeds 1 to 3 at +200 and -200 ppm) and LOCK_WATCH 2 in
-none, so four windows in a row (164 ns) leave a wide margin. Votes that turn one-sided, as with a
+none, so four windows in a row (164 ns, and one word for the last window's judgement) leave a wide
+margin. Votes that turn one-sided, as with a
 frozen CDR under a frequency offset, and data without transitions both fail every window and are
 flagged within four windows.
 

@@ -7,7 +7,7 @@ misses=tests/known_misses
 passed=0
 failed=0
 listed=0
-log=build/tests/unit.log
+log=build/unit.log
 mkdir -p build/tests
 : > "$log"
 
