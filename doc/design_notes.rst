@@ -746,3 +746,22 @@ Wake-up firmware
   still waited for the pass, and it stopped on a fail code that it did not expect there. Fail 5 now
   takes the same action wherever it is read, and the bench's loss of light starts 200 ns into READY
   (Session::hold_data with a delay), so that the case shows a pass, a loss and a restart.
+- **The firmware's wake-up missed the worst cold start.** The firmware's start write comes 48
+  clk_hs cycles after the model's, so on the worst start's settings its sequencer met other PRBS31
+  bits and other jitter and noise draws, and took 1816.32 ns against the model's 1859.84 ns at ss.
+  Aligning the PRBS31 phase alone gave 1294 wake words against 1452, because the worst start's
+  second lock probe comes from its noise. girta_firmware now moves the phase, the data shift and
+  the jitter and noise draws by the cycles between the two start writes, and the model bench fails
+  when the aligned start counts other wake words than the model. firmware_wakeup at ss rose from
+  1861.12 to 1907.2 ns (model bench at ss on 50285f3).
+
+Logic
+-----
+
+- **The lock detector's window compare set the slow corner.** The window rule compared the sums in
+  the window's last word, behind the vote count and the 14-bit balance adder, and on LVT cells alone
+  that path left 13 ps of setup at the slow corner. The window is now judged on the next word from
+  the sums held in their registers. On the synthetic tables the wake-ups run two words later, and
+  the frozen-CDR loss case locks at code 11 rather than 12, where its first bit errors fall between
+  168 and 170 ns after the freeze, after the flag at 161.28 ns but inside the case's 170 ns
+  (listed miss lock_lost_cdr_frozen, with lock_lost_cdr_frozen_at_165ns beside it).

@@ -491,7 +491,17 @@ controller needs to fail the part. A doubled FAST_WORDS and MID_WORDS give a wak
 and a slow wake-up is then better than none.
 
 The model bench runs four cases at every corner (benches/firmware.sh), on the worst cold start's
-average current, data phase and DC-loop seed:
+average current, data phase and DC-loop seed.
+
+Each case runs aligned at the worst cold start's own start write. The firmware's start write comes
+48 clk_hs cycles after the model's, so girta_firmware first finds the cycle of its own start write
+and then moves the PRBS31 phase back by the bits sent in between, counted in the transmitter's unit
+interval with the remainder in the data shift (``--align-start-cycles``). The jitter and noise
+draws move by the same span, so its sequencer sees exactly the model's start. The data phase alone
+is not enough: aligned on the phase alone, the worst start at ss took 1294 wake words against the
+model's 1452, because its second lock probe comes from its noise draws. The model bench fails when
+the cold start at the worst start's ppm counts other WAKE_WORDS than the model's wake-up of it.
+
 
 ====================== ========================================== ==================================
 Case                   Input                                      Expected
