@@ -604,6 +604,13 @@ Logic
   against 160. It is a named backstop at the reset values, and CAL_SETTLE 20 reaches it.
 - **The time-outs exceed the wake-up limit.** MID raised the sum of the fixed steps and time-outs
   from 1437 to 2010 words (2.57 us), so the 2 us limit is held by the measured wake-up.
+- **The lock detector's window compare set the slow corner.** The window rule compared the sums in
+  the window's last word, behind the vote count and the 14-bit balance adder, and on LVT cells alone
+  that path left 13 ps of setup at the slow corner. The window is now judged on the next word from
+  the sums held in their registers. On the synthetic tables the wake-ups run two words later, and
+  the frozen-CDR loss case locks at code 11 rather than 12, where its first bit errors fall between
+  168 and 170 ns after the freeze, after the flag at 161.28 ns but inside the case's 170 ns
+  (listed miss lock_lost_cdr_frozen, with lock_lost_cdr_frozen_at_165ns beside it).
 
 Link model
 ----------
@@ -755,13 +762,3 @@ Wake-up firmware
   when the aligned start counts other wake words than the model. firmware_wakeup at ss rose from
   1861.12 to 1907.2 ns (model bench at ss on 50285f3).
 
-Logic
------
-
-- **The lock detector's window compare set the slow corner.** The window rule compared the sums in
-  the window's last word, behind the vote count and the 14-bit balance adder, and on LVT cells alone
-  that path left 13 ps of setup at the slow corner. The window is now judged on the next word from
-  the sums held in their registers. On the synthetic tables the wake-ups run two words later, and
-  the frozen-CDR loss case locks at code 11 rather than 12, where its first bit errors fall between
-  168 and 170 ns after the freeze, after the flag at 161.28 ns but inside the case's 170 ns
-  (listed miss lock_lost_cdr_frozen, with lock_lost_cdr_frozen_at_165ns beside it).
