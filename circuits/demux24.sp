@@ -70,7 +70,7 @@ Nnfx1bsb xx1bs ckb fnx1bs vss nmos_lvt nfin=1 adej={1*7.29e-16} asej={1*7.29e-16
 Nnfx1bsa fnx1bs yx1b vss vss nmos_lvt nfin=1 adej={1*7.29e-16} asej={1*7.29e-16} pdej={1*5.4e-8} psej={1*5.4e-8}
 Nno1 q1 xx1bs vss vss nmos_lvt nfin=2 adej={2*7.29e-16} asej={2*7.29e-16} pdej={2*5.4e-8} psej={2*5.4e-8}
 Npo1 q1 xx1bs vdd vdd pmos_lvt nfin=2 adej={2*7.29e-16} asej={2*7.29e-16} pdej={2*5.4e-8} psej={2*5.4e-8}
-* OUTPUT q2, captured on ckb rising
+* OUTPUT q2, captured on ckb rising and retimed to ck rising
 Nnty0am xy0am ck d0 vss nmos_lvt nfin=1 adej={1*7.29e-16} asej={1*7.29e-16} pdej={1*5.4e-8} psej={1*5.4e-8}
 Npty0am xy0am ckb d0 vdd pmos_lvt nfin=1 adej={1*7.29e-16} asej={1*7.29e-16} pdej={1*5.4e-8} psej={1*5.4e-8}
 Nniy0am yy0am xy0am vss vss nmos_lvt nfin=1 adej={1*7.29e-16} asej={1*7.29e-16} pdej={1*5.4e-8} psej={1*5.4e-8}
@@ -105,7 +105,7 @@ Nnfy0bsb xy0bs ckb fny0bs vss nmos_lvt nfin=1 adej={1*7.29e-16} asej={1*7.29e-16
 Nnfy0bsa fny0bs yy0b vss vss nmos_lvt nfin=1 adej={1*7.29e-16} asej={1*7.29e-16} pdej={1*5.4e-8} psej={1*5.4e-8}
 Nno2 q2 xy0bs vss vss nmos_lvt nfin=2 adej={2*7.29e-16} asej={2*7.29e-16} pdej={2*5.4e-8} psej={2*5.4e-8}
 Npo2 q2 xy0bs vdd vdd pmos_lvt nfin=2 adej={2*7.29e-16} asej={2*7.29e-16} pdej={2*5.4e-8} psej={2*5.4e-8}
-* OUTPUT q3, captured on ckb rising
+* OUTPUT q3, captured on ckb rising and retimed to ck rising
 Nnty1am xy1am ck d1 vss nmos_lvt nfin=1 adej={1*7.29e-16} asej={1*7.29e-16} pdej={1*5.4e-8} psej={1*5.4e-8}
 Npty1am xy1am ckb d1 vdd pmos_lvt nfin=1 adej={1*7.29e-16} asej={1*7.29e-16} pdej={1*5.4e-8} psej={1*5.4e-8}
 Nniy1am yy1am xy1am vss vss nmos_lvt nfin=1 adej={1*7.29e-16} asej={1*7.29e-16} pdej={1*5.4e-8} psej={1*5.4e-8}
