@@ -11,10 +11,9 @@ export SDC_FILE           = $(GIRTA_SDC)
 
 # SYNTHESIS
 # The kit's full and half adder cells are slow, and the CDR's adders miss the slow corner
-# through them, so ABC maps the adders to plain gates. RVT stays beside SLVT because
-# girta_clock names an RVT buffer cell.
+# through them, so ABC maps the adders to plain gates.
 export ADDER_MAP_FILE =
-export ASAP7_USE_VT   = SLVT RVT
+export ASAP7_USE_VT   = LVT
 
 # CORNERS
 export CORNER            = WC
@@ -24,11 +23,13 @@ export FAST_LIB_FILES    = $(BC_NLDM_LIB_FILES)
 export HOLD_SLACK_MARGIN = 10
 
 # FLOORPLAN AND PLACEMENT
-export CORE_UTILIZATION = 50
-export PLACE_DENSITY    = 0.60
-
-# Timing-driven global placement aborts in OpenSTA with clk_word as a generated clock.
-export GPL_TIMING_DRIVEN = 0
+# A sparse core lets detailed routing converge in a few passes. Placement is timing-driven, which
+# keeps the CDR's path from cdr_gain to pi_code_edge within the slow corner on the larger die.
+# It aborts in OpenSTA (an assertion in its required-time update while it rebuffers) on some
+# netlists and settings, 40% and 0.55 among them, and a stopped make fails the bench.
+export CORE_UTILIZATION  = 35
+export PLACE_DENSITY     = 0.45
+export GPL_TIMING_DRIVEN = 1
 
 # CLOCK TREE
 # Timing repair after the tree runs in post_cts.tcl, once the port budgets are measured from it.

@@ -20,6 +20,11 @@ foreach slack [list $setup $hold] {
     }
 }
 
+# WORST PATHS TO THE LOG
+report_checks -path_delay max -format full_clock_expanded -fields {slew cap fanout}
+report_checks -path_delay min -format full_clock_expanded -fields {slew cap fanout}
+report_checks -path_delay min -format end -group_path_count 3
+
 # CELLS AND AREA
 # Fillers, decaps and tap cells are left out.
 set block [ord::get_db_block]

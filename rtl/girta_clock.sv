@@ -30,7 +30,7 @@ module girta_clock (
   // clk_word leaves the divider through a buffer cell of its own, because the clock-tree builder
   // crashes on a generated clock at a register output.
 `ifdef SYNTHESIS
-  BUFx4_ASAP7_75t_R word_driver (.A(toggle), .Y(clk_word));
+  BUFx4_ASAP7_75t_L word_driver (.A(toggle), .Y(clk_word));
 `else
   assign clk_word = toggle;
 `endif
