@@ -24,7 +24,7 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 # FORWARDED CLOCK
 # The word outputs are captured outside on clk_word as it leaves its port. In a session with both
 # corners OpenSTA gives a clock generated from clk_word one corner's latency at the other corner
-# too, which moved the output checks by more than 100 ps, and the tree builder refuses a second
+# too, which moved the output checks by more than 200 ps, and the tree builder refuses a second
 # clock on the clk_word net (CTS-0114). clk_word_port is therefore defined only in the sessions of
 # one corner in timing.tcl, and the flow's own repair times the outputs from the mean clk_word
 # arrival at the registers.
