@@ -101,9 +101,18 @@ module girta_cdr (
     else                               vote = 2'sd0;
     transitions = (early_count != 5'd0) || (late_count != 5'd0);
 
-    proportional_step = (proportional_shift == 4'd0) ? 24'sd0 : 24'sd1 <<< (FRACTION - int'(proportional_shift));
-    integral_step     = (integral_shift == 4'd0)     ? 24'sd0 : 24'sd1 <<< (FRACTION - int'(integral_shift));
   end
+
+  // The gains are static register fields, so their steps are decoded into registers a word ahead
+  // and the shifter stays out of the loop filter's path. A gain write takes effect a word later.
+  always_ff @(posedge clk_word or negedge reset_n)
+    if (!reset_n) begin
+      proportional_step <= '0;
+      integral_step     <= '0;
+    end else begin
+      proportional_step <= (proportional_shift == 4'd0) ? 24'sd0 : 24'sd1 <<< (FRACTION - int'(proportional_shift));
+      integral_step     <= (integral_shift == 4'd0)     ? 24'sd0 : 24'sd1 <<< (FRACTION - int'(integral_shift));
+    end
 
   // CANDIDATES
   // The next state is formed for each of the three votes while the votes are counted, and the
