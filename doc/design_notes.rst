@@ -731,8 +731,10 @@ Logic flow
   register). With attempt 2's settings the routed layout has 0.044 ns at the slow corner.
 - **Timing-driven global placement aborted.** OpenSTA stopped on an assertion in its required-time
   update (RequiredCmp::requiredsSave) during the virtual repair of global placement, with clk_word
-  as a generated clock. A plain clock on the same pin passed. The flow places without timing
-  (GPL_TIMING_DRIVEN = 0).
+  as a generated clock. A plain clock on the same pin passed. The flow placed without timing
+  (GPL_TIMING_DRIVEN = 0) until the sparser LVT core below needed it. It passes at 35% with a
+  density of 0.45 on the present netlist, and it still aborts at 40% with 0.55 and at 35% with 0.50,
+  so a later RTL change can stop the bench there (pending flow_gpl_abort).
 - **The tree builder skipped clk_word.** Port buffering had put a buffer on the clk_word port, and
   the tree builder takes a clock net that already drives a buffer as built (CTS-0105), so it built
   the clk_hs tree alone and left the 741 word registers without one. pre_cts.tcl removes that port
@@ -743,6 +745,31 @@ Logic flow
   480 ps after clk_hs at the fast corner. The flow put 768 hold buffers on the 32 paths and still
   missed. The pair loads only where clk_word falls, so the hold check now moves one clk_hs period
   later. The hold buffers went, and the cell count fell from 9328 to 8596.
+
+- **Detailed routing took 17.5 of 33 minutes on LVT cells.** At 50% utilization and a density of
+  0.60 the router needed many passes, and the bench did not finish in 40 minutes beside the lanes
+  on a busy host. A sparser core routes faster but lengthens the CDR's path from cdr_gain to
+  pi_code_edge. The attempts, each with setup slack at the slow corner (hand runs on e41193a and
+  its flow branch, two cores each, at most two side by side):
+
+  * 35% and 0.45 without timing-driven placement: 929 s of make, 559 s of it routing in 4 passes,
+    -0.059 ns.
+  * 40% and 0.55 without it: 1062 s of make, 688 s of routing in 6 passes, -0.038 ns.
+  * 45% and 0.55, and 50% and 0.60: the flow's repair left -79 ps after global routing, and both
+    were stopped in routing.
+  * 35% and 0.45 with timing-driven placement: 921 s of make, 577 s of routing in 6 passes,
+    +0.0007 ns. The same placement with a 20 ps setup margin in the repair gave -0.0004 ns.
+
+  With under 1 ps left, the CDR's gain steps (one shift of a static register field each) are now
+  decoded into registers a word ahead, which takes the shifter out of the loop filter's path.
+- **The forwarded clock broke the tree and the flow's repair.** Defined on the clk_word port for the
+  whole flow, it stopped the tree builder with CTS-0114. In the flow's two-corner session OpenSTA
+  gave it one corner's latency at both corners (hold at word[0] -93 ps against +144 ps in a
+  one-corner session). clk_word_port is now defined only in timing.tcl's one-corner sessions.
+- **Hold at the analog-to-logic handoff was never checked.** One delay a port made the minimum
+  equal the maximum. With -min 0 the hs inputs missed hold by 9.0 ps at the slow corner before
+  repair. Every port now has -min (15 ps on data_in and edge_in from the row demux24_hold_delay, 0
+  elsewhere), and the flow repairs hold.
 
 Wake-up firmware
 ----------------
