@@ -548,35 +548,64 @@ simulations. The flow's make lvs fails as installed and is not run.
 Clocks and port budgets
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-======== ================== ======= ================================================
-Clock    Defined on         Period  Kind
-======== ================== ======= ================================================
-clk_hs   port clk_hs        640 ps  create_clock, 1.5625 GHz
-clk_word clock.word_driver  1280 ps generated from clk_hs, divide by 2
-======== ================== ======= ================================================
+============= ================== ======= ==========================================================
+Clock         Defined on         Period  Kind
+============= ================== ======= ==========================================================
+clk_hs        port clk_hs        640 ps  create_clock, 1.5625 GHz
+clk_word      clock.word_driver  1280 ps generated from clk_hs, divide by 2
+clk_word_port port clk_word      1280 ps generated from clk_word at clock.word_driver/Y, divide by
+                                         1, in timing.tcl's one-corner sessions only
+============= ================== ======= ==========================================================
 
 clk_word is generated on the output of word_driver, the buffer cell that girta_clock places after
 the divider, because the clock-tree builder crashes on a generated clock at the divider's own
-register output. The clk_word port is a forwarded clock and has no data budget.
+register output. The clk_word port is a forwarded clock. The word outputs are captured outside on
+it, so the timing of the routed layout counts their budgets from clk_word_port. The port is fed by
+word_driver ahead of the word clock's own tree, and at the slow corner the clock leaves it about
+115 ps before it reaches the mean register. In a session with both corners OpenSTA gives a clock
+generated from clk_word one corner's latency at the other corner as well, and the tree builder
+refuses a second clock on the clk_word net (CTS-0114). The SDC therefore defines clk_word_port only
+in a session of one corner with the tree built, and the flow's own repair counts the outputs from
+the mean clk_word arrival at the registers.
 
-The plan gives no port timing, so we budget half a period on each side. An input arrives half a
-period after its clock edge, and an output must be valid half a period before the next edge. Both
-count from the mean clock arrival at the registers (at_mean_arrival in /opt/signoff/sdc.tcl), so
-post_cts.tcl reads the SDC again once the tree is built, before the timing repair that the flow
-would otherwise run inside its CTS step. Every input is driven by BUFx2_ASAP7_75t_R and every output
-carries 2 fF.
+The plan gives no port timing, so we budget half a period on each side as the maximum. An input
+arrives at most half a period after its clock edge, and an output must be valid half a period
+before the next edge. The minimum is the earliest time after the edge at which a port can change.
+For data_in and edge_in it is 15 ps, because demux24 launches them on the same clk_hs edge that the
+logic captures on, and the row demux24_hold_delay holds demux24's least clock-to-output delay at ff
+on transistors to at least 15 ps (benches/demux24_delay.sp). The register port and the outputs take
+0. The input budgets count from the mean clock arrival at the registers (at_mean_arrival in
+/opt/signoff/sdc.tcl), with one reference register for -max and -min, so post_cts.tcl reads the
+SDC again once the tree is built, before the timing repair that the flow would otherwise run inside
+its CTS step. Every input is driven by BUFx2_ASAP7_75t_L and every output carries 2 fF.
 
-========= ======== ======= ============================================================
-Direction Clock    Delay   Ports
-========= ======== ======= ============================================================
-input     clk_hs   320 ps  data_in, edge_in
-input     clk_word 640 ps  reg_addr, reg_wdata, reg_write, reg_read
-output    clk_word 640 ps  reg_rdata, word, word_valid, state, fail, pi_code_data,
-                           pi_code_edge, trim_d0, trim_d1, trim_e0, trim_e1, dc_preset,
-                           dc_fast, dc_mid, mute
-output                     clk_word, forwarded clock
-input                      rst_n, false path
-========= ======== ======= ============================================================
+========= ============= ====== ===== ==========================================================
+Direction Clock         -max   -min  Ports
+========= ============= ====== ===== ==========================================================
+input     clk_hs        320 ps 15 ps data_in, edge_in
+input     clk_word      640 ps 0     reg_addr, reg_wdata, reg_write, reg_read
+output    clk_word_port 640 ps 0     reg_rdata, word, word_valid, state, fail, pi_code_data,
+                                     pi_code_edge, trim_d0, trim_d1, trim_e0, trim_e1,
+                                     dc_preset, dc_fast, dc_mid, mute
+output                               clk_word, forwarded clock
+input                                rst_n, false path
+========= ============= ====== ===== ==========================================================
+
+demux24's clock-to-output delay, from clk_hs to each output at half supply, on the divider chain's
+clk_hs with the other three demux24s beside it and each output into a BUFx2_ASAP7_75t_L input pin
+(0.596 fF at FF) and a local wire (schematic, ``signoff sim signoff/girta.toml demux24_delay`` on
+aa42613):
+
+====== ================ ================
+Corner Least delay      Largest delay
+====== ================ ================
+tt     21.63 ps         21.74 ps
+ss     29.79 ps         30.41 ps
+ff     16.26 ps         16.58 ps
+====== ================ ================
+
+The figure depends on the clk_hs net's load, which no layout fixes yet: at ff 0.75, 2 and 4 fF give
+16.64, 16.26 and 14.98 ps, and the bench takes 2 fF (pending demux24_clock_load).
 
 The SDC holds two exceptions:
 
@@ -595,16 +624,16 @@ kit's WC NLDM files (SS, 0.63 V, 100 C) and fast with its BC files (FF, 0.77 V, 
 derate of 0.95 early and 1.05 late on cells and nets and a HOLD_SLACK_MARGIN of 10 ps. The other
 settings are:
 
-* SLVT cells with RVT beside them (ASAP7_USE_VT), and no adder map (ADDER_MAP_FILE empty), so that
-  ABC builds the adders from plain gates. With RVT alone and the kit's full and half adder cells
-  the CDR missed the slow corner by 2.3 ns before placement, and by 0.9 to 1.1 ns with either
-  change alone. On LVT cells alone, the device type of the analog blocks, the repair after the
-  tree left -0.122 ns at the slow corner on the lock detector's path from the word register
-  through the vote count and window sums to the probe step (hand run on 2026-12-23, stopped in
-  detailed routing), so the logic stays on SLVT (pending logic_cell_vt).
-* 50% core utilization and a placement density of 0.60.
-* GPL_TIMING_DRIVEN = 0, since timing-driven global placement aborts in OpenSTA with clk_word as a
-  generated clock.
+* LVT cells alone (ASAP7_USE_VT = LVT), the device type of the analog blocks, with word_driver a
+  BUFx4_ASAP7_75t_L, and no adder map (ADDER_MAP_FILE empty), so that ABC builds the adders from
+  plain gates. With RVT and the kit's full and half adder cells the CDR missed the slow corner by
+  2.3 ns before placement.
+* 35% core utilization and a placement density of 0.45, so that detailed routing converges in a
+  few passes. At 50% and 0.60 it took 17.5 of 33 minutes, and the bench did not finish within its
+  minutes on a busy host.
+* Timing-driven global placement (GPL_TIMING_DRIVEN = 1). Without it the CDR's path from cdr_gain
+  to pi_code_edge missed the slow corner by 59 ps on this die. It aborts in OpenSTA on some
+  netlists and settings (pending flow_gpl_abort), which stops the bench.
 * pre_cts.tcl removes the port buffer on clk_word, which would make the tree builder skip the
   whole word clock (CTS-0105).
 * SKIP_CTS_REPAIR_TIMING = 1, with the repair in post_cts.tcl as above.

@@ -29,7 +29,11 @@ module girta_cdr (
   logic               transitions;       // at least one vote in this word
   logic               tracking;          // the votes move the phase
   logic signed [23:0] proportional_step;
-  logic signed [23:0] integral_step;
+  logic signed [23:0] proportional_step_next;
+  logic signed [23:0] integral_step_next;
+  logic signed [15:0] frequency_next;
+  logic signed [15:0] frequency_raised;  // frequency plus one integral step, saturated
+  logic signed [15:0] frequency_lowered; // frequency less one integral step, saturated
   logic [5:0]         manual_distance;
   logic [21:0]        phase_still;
   logic signed [15:0] integral_up;
@@ -67,7 +71,8 @@ module girta_cdr (
   endfunction
 
   // PHASE ACCUMULATOR
-  // Both paths together stay under one code a word, so the code moves at most one step.
+  // Both paths together stay under one code a word, so the code moves at most one step. The
+  // integral is saturated at 32767 and a step is at most 32768, so delta needs no clamp.
   function automatic logic [21:0] advance(input logic [21:0] from, input logic signed [15:0] integral,
                                           input logic signed [1:0] step_vote,
                                           input logic signed [23:0] step);
@@ -75,8 +80,6 @@ module girta_cdr (
     delta = 24'(integral);
     if (step_vote > 0)      delta = delta + step;
     else if (step_vote < 0) delta = delta - step;
-    if (delta > 24'sd65535)       delta = 24'sd65535;
-    else if (delta < -24'sd65535) delta = -24'sd65535;
     return from + 22'(delta);
   endfunction
 
@@ -105,14 +108,10 @@ module girta_cdr (
 
   // The gains are static register fields, so their steps are decoded into registers a word ahead
   // and the shifter stays out of the loop filter's path. A gain write takes effect a word later.
-  always_ff @(posedge clk_word or negedge reset_n)
-    if (!reset_n) begin
-      proportional_step <= '0;
-      integral_step     <= '0;
-    end else begin
-      proportional_step <= (proportional_shift == 4'd0) ? 24'sd0 : 24'sd1 <<< (FRACTION - int'(proportional_shift));
-      integral_step     <= (integral_shift == 4'd0)     ? 24'sd0 : 24'sd1 <<< (FRACTION - int'(integral_shift));
-    end
+  always_comb begin
+    proportional_step_next = (proportional_shift == 4'd0) ? 24'sd0 : 24'sd1 <<< (FRACTION - int'(proportional_shift));
+    integral_step_next     = (integral_shift == 4'd0)     ? 24'sd0 : 24'sd1 <<< (FRACTION - int'(integral_shift));
+  end
 
   // CANDIDATES
   // The next state is formed for each of the three votes while the votes are counted, and the
@@ -127,9 +126,9 @@ module girta_cdr (
       else if (manual_distance[5])                         phase_still = phase - 22'(1 << FRACTION);
     end
 
-    integral_up   = integrate(frequency, 2'sd1, integral_step);
-    integral_zero = integrate(frequency, 2'sd0, integral_step);
-    integral_down = integrate(frequency, -2'sd1, integral_step);
+    integral_up   = frequency_raised;
+    integral_zero = frequency;
+    integral_down = frequency_lowered;
     phase_up      = advance(phase, integral_up, 2'sd1, proportional_step);
     phase_zero    = advance(phase, integral_zero, 2'sd0, proportional_step);
     phase_down    = advance(phase, integral_down, -2'sd1, proportional_step);
@@ -172,20 +171,33 @@ module girta_cdr (
   end
 
   // REGISTERS
+  // The integral's next values one step up and down are formed from the value that frequency
+  // takes, with the step that the step register takes, so the loop filter's path starts at them.
+  always_comb begin
+    if (clear_integral)                           frequency_next = '0;
+    else if (enable && !freeze && !code_override) frequency_next = integral_next;
+    else                                          frequency_next = frequency;
+  end
+
   always_ff @(posedge clk_word or negedge reset_n)
     if (!reset_n) begin
-      phase        <= '0;
-      frequency    <= '0;
-      pi_code_data <= gray(6'd0);
-      pi_code_edge <= gray(6'd16);
-      edge_offset  <= '0;
+      phase             <= '0;
+      frequency         <= '0;
+      frequency_raised  <= '0;
+      frequency_lowered <= '0;
+      proportional_step <= '0;
+      pi_code_data      <= gray(6'd0);
+      pi_code_edge      <= gray(6'd16);
+      edge_offset       <= '0;
     end else begin
-      phase        <= phase_next;
-      edge_offset  <= edge_offset_next;
-      pi_code_data <= gray(phase_next[21:16]);
-      pi_code_edge <= gray(edge_code_next);
-      if (clear_integral)                           frequency <= '0;
-      else if (enable && !freeze && !code_override) frequency <= integral_next;
+      phase             <= phase_next;
+      edge_offset       <= edge_offset_next;
+      pi_code_data      <= gray(phase_next[21:16]);
+      pi_code_edge      <= gray(edge_code_next);
+      frequency         <= frequency_next;
+      frequency_raised  <= integrate(frequency_next, 2'sd1, integral_step_next);
+      frequency_lowered <= integrate(frequency_next, -2'sd1, integral_step_next);
+      proportional_step <= proportional_step_next;
     end
 
   assign code = phase[21:16];
