@@ -731,10 +731,10 @@ Logic flow
   register). With attempt 2's settings the routed layout has 0.044 ns at the slow corner.
 - **Timing-driven global placement aborted.** OpenSTA stopped on an assertion in its required-time
   update (RequiredCmp::requiredsSave) during the virtual repair of global placement, with clk_word
-  as a generated clock. A plain clock on the same pin passed. The flow placed without timing
-  (GPL_TIMING_DRIVEN = 0) until the sparser LVT core below needed it. It passes at 35% with a
-  density of 0.45 on the present netlist, and it still aborts at 40% with 0.55 and at 35% with 0.50,
-  so a later RTL change can stop the bench there (pending flow_gpl_abort).
+  as a generated clock. A plain clock on the same pin passed. The flow places without timing
+  (GPL_TIMING_DRIVEN = 0). On the sparser LVT core below it passed at 35% with a density of 0.45
+  and aborted at 40% with 0.55, at 35% with 0.50, and at 35% with 0.45 on the CDR with its integral
+  steps in registers.
 - **The tree builder skipped clk_word.** Port buffering had put a buffer on the clk_word port, and
   the tree builder takes a clock net that already drives a buffer as built (CTS-0105), so it built
   the clk_hs tree alone and left the 741 word registers without one. pre_cts.tcl removes that port
@@ -758,10 +758,19 @@ Logic flow
   * 45% and 0.55, and 50% and 0.60: the flow's repair left -79 ps after global routing, and both
     were stopped in routing.
   * 35% and 0.45 with timing-driven placement: 921 s of make, 577 s of routing in 6 passes,
-    +0.0007 ns. The same placement with a 20 ps setup margin in the repair gave -0.0004 ns.
-
-  With under 1 ps left, the CDR's gain steps (one shift of a static register field each) are now
-  decoded into registers a word ahead, which takes the shifter out of the loop filter's path.
+    +0.0007 ns, on the path from cdr_gain through the gain's shift, the integral and the phase to
+    pi_code_edge. The same placement with a 20 ps setup margin in the repair gave -0.0004 ns, and
+    two runs of the same tree gave the same figures.
+  * The gain steps decoded into registers a word ahead, otherwise as before: -0.039 ns, the path
+    now starting at the integral register.
+  * The integral's next values one step up and down held in registers, formed from the value that
+    the integral takes, and the phase step's clamp removed (dead, since the integral saturates at
+    32767 and a step is at most 32768): timing-driven placement aborted. Without it, at 35% and
+    0.45, +0.0338 ns at the slow corner in 1043 s of make (591 s of routing in 4 passes), on the
+    path from the word register through the vote to frequency_lowered. The logic bench's 31
+    earlier case outputs are identical to those before the change. With a plain clk_word before
+    the tree, timing-driven placement ran and gave +0.0346 ns in 920 s, but the bench keeps the
+    placement that cannot abort.
 - **The forwarded clock broke the tree and the flow's repair.** Defined on the clk_word port for the
   whole flow, it stopped the tree builder with CTS-0114. In the flow's two-corner session OpenSTA
   gave it one corner's latency at both corners (hold at word[0] -93 ps against +144 ps in a

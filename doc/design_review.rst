@@ -440,3 +440,51 @@ loop, hand-written again); the whole .ci/run that the README names gives the row
        phase, seed and ppm of each, at 10 to 12 minutes of two cores a corner. One case is run
        a corner and a current, so whether the model's worst is the transistors' worst is not
        known; the rows hold each case run to 5 mV on transistors
+
+Review of the DC-loop circuit, the wake-up with data, the flow and the firmware
+-------------------------------------------------------------------------------
+
+A review of the hand-written DC loop, the wider s2d, the wake-up with data on transistors, the
+logic's flow and the firmware, by a whole run on a clean clone of 97d94dc on a busy host, by
+reading the changed netlists, benches, model, RTL, flow scripts and firmware, and by hand runs of
+the data-shift deck, a held-out transistor wake-up and one flow run on LVT cells alone. This table
+holds the items of the logic, the flow and the firmware. LR22 to LR27 (the s2d's tail, the
+wake-up's figure at the eye centre, the model's gap in mV, headroom on the devices that carry
+current, the loop from power-up and the switches' leakage at ff hot) are open and stand in
+``signoff/pending``. The whole run that the README names gives the rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 46
+
+   * - Id
+     - Failing case
+     - Status
+     - Fix, and the test or run that covers it
+   * - LR21
+     - On a busy host the flow bench had not finished after its 40 minutes (detailed routing, first
+       pass, 1965 violations), so the three flow rows had no value and the verdict was SIGNOFF FAIL
+     - FLOW_STATUS_LR21
+     - FLOW_FIX_LR21
+   * - LR28
+     - The pending row logic_cell_vt quoted the flow's report from before the project's own repair
+       after the tree, and the logic ran on SLVT and RVT cells; on LVT the lock detector's path
+       had 13 ps of setup at the slow corner
+     - FLOW_STATUS_LR28
+     - FLOW_FIX_LR28
+   * - LR29
+     - No port had a hold budget, so the minimum equalled the maximum; with -min 0 the hs inputs
+       missed hold by 8.5 and 6.8 ps, and the forwarded clk_word was unconstrained
+     - FLOW_STATUS_LR29
+     - FLOW_FIX_LR29
+   * - LR30
+     - The firmware's start write comes after the model's own start, so its wake-up ran on another
+       PRBS31 phase and firmware_wakeup read 1861 ns at ss where the worst start through the
+       firmware takes about 1907 ns
+     - fixed
+     - girta_firmware aligns its start write with the worst cold start's: the PRBS31 phase, the
+       data shift and the jitter and noise draws move by the clk_hs cycles between the two start
+       writes, and the model bench fails when the aligned start counts other WAKE_WORDS than the
+       model. At ss the firmware's sequencer now takes 1858.56 ns, the model's 1452 words (the
+       model's wakeup_ns of 1859.84 ns counts one word more, from the start write to READY), and
+       firmware_wakeup is 1907.2 ns (model bench at ss on 50285f3; FIRMWARE_RUN)

@@ -631,9 +631,9 @@ settings are:
 * 35% core utilization and a placement density of 0.45, so that detailed routing converges in a
   few passes. At 50% and 0.60 it took 17.5 of 33 minutes, and the bench did not finish within its
   minutes on a busy host.
-* Timing-driven global placement (GPL_TIMING_DRIVEN = 1). Without it the CDR's path from cdr_gain
-  to pi_code_edge missed the slow corner by 59 ps on this die. It aborts in OpenSTA on some
-  netlists and settings (pending flow_gpl_abort), which stops the bench.
+* GPL_TIMING_DRIVEN = 0. Timing-driven global placement aborts in OpenSTA on some netlists and
+  settings, which stops the bench, and with the CDR's integral steps held in registers the slow
+  corner closes without it.
 * pre_cts.tcl removes the port buffer on clk_word, which would make the tree builder skip the
   whole word clock (CTS-0105).
 * SKIP_CTS_REPAIR_TIMING = 1, with the repair in post_cts.tcl as above.

@@ -23,14 +23,12 @@ export FAST_LIB_FILES    = $(BC_NLDM_LIB_FILES)
 export HOLD_SLACK_MARGIN = 10
 
 # FLOORPLAN AND PLACEMENT
-# A sparse core lets detailed routing converge in a few passes. Placement is timing-driven, which
-# keeps the CDR's path from cdr_gain to pi_code_edge within the slow corner on the larger die.
-# It aborts in OpenSTA (an assertion in its required-time update while it rebuffers) on some
-# netlists and settings, among them 40% with 0.55 and 35% with 0.50, and a stopped make fails the
-# bench.
+# A sparse core lets detailed routing converge in a few passes. Timing-driven global placement
+# stays off, because it aborts in OpenSTA (an assertion in its required-time update while it
+# rebuffers) on some netlists and settings, and a stopped make fails the bench.
 export CORE_UTILIZATION  = 35
 export PLACE_DENSITY     = 0.45
-export GPL_TIMING_DRIVEN = 1
+export GPL_TIMING_DRIVEN = 0
 
 # CLOCK TREE
 # Timing repair after the tree runs in post_cts.tcl, once the port budgets are measured from it.
