@@ -464,19 +464,36 @@ current, the loop from power-up and the switches' leakage at ff hot) are open an
    * - LR21
      - On a busy host the flow bench had not finished after its 40 minutes (detailed routing, first
        pass, 1965 violations), so the three flow rows had no value and the verdict was SIGNOFF FAIL
-     - FLOW_STATUS_LR21
-     - FLOW_FIX_LR21
+     - fixed
+     - The flow runs on a 35% core with a placement density of 0.45, where detailed routing
+       converges in 4 passes: 1043 s of make on two cores beside another flow run (1983 s on LVT at
+       50% and 0.60 before), 0 violations. The flow bench has 70 minutes and every other bench at
+       least 2.5 times its time in the whole run; the README's run-time table gives each bench's
+       time beside its limit (WHOLE_RUN_LR21)
    * - LR28
      - The pending row logic_cell_vt quoted the flow's report from before the project's own repair
        after the tree, and the logic ran on SLVT and RVT cells; on LVT the lock detector's path
        had 13 ps of setup at the slow corner
-     - FLOW_STATUS_LR28
-     - FLOW_FIX_LR28
+     - fixed
+     - LVT cells alone. The lock detector judges a window on the word after it ends, from the sums
+       held in their registers, so the probe start and lock_lost come one word later (logic bench
+       cases follow; the frozen-CDR loss case is a listed miss with a 165 ns case beside it). The
+       CDR's path then set the slow corner at +0.7 ps, so its gain steps and the integral's next
+       values one step up and down are held in registers. Figures come only from the bench's
+       one-corner timing of the routed layout: setup 0.034 and 0.268 ns, hold 0.009 and 0.010 ns
+       at the slow and fast corners (flow bench on 0010b33; WHOLE_RUN_LR28). logic_cell_vt is gone
    * - LR29
      - No port had a hold budget, so the minimum equalled the maximum; with -min 0 the hs inputs
        missed hold by 8.5 and 6.8 ps, and the forwarded clk_word was unconstrained
-     - FLOW_STATUS_LR29
-     - FLOW_FIX_LR29
+     - fixed
+     - benches/demux24_delay.sp measures demux24's clock-to-output delay on transistors: 16.26 ps
+       least at ff (21.63 at tt, 29.79 at ss), and the row demux24_hold_delay holds it at ff to the
+       SDC's 15 ps. Every input has -min beside -max (15 ps on data_in and edge_in, 0 on the register
+       port), every output -min 0, and clk_word_port is the forwarded clock at the clk_word port in
+       the one-corner timing. The flow repairs hold on the hs inputs, which missed by 9.0 ps at
+       -min 0: 0.009 and 0.010 ns on data_in[7] at the slow and fast corners (flow bench on
+       0010b33). The figure depends on the clk_hs net's load, assumed 2 fF (pending
+       demux24_clock_load)
    * - LR30
      - The firmware's start write comes after the model's own start, so its wake-up ran on another
        PRBS31 phase and firmware_wakeup read 1861 ns at ss where the worst start through the
@@ -487,4 +504,4 @@ current, the loop from power-up and the switches' leakage at ff hot) are open an
        writes, and the model bench fails when the aligned start counts other WAKE_WORDS than the
        model. At ss the firmware's sequencer now takes 1858.56 ns, the model's 1452 words (the
        model's wakeup_ns of 1859.84 ns counts one word more, from the start write to READY), and
-       firmware_wakeup is 1907.2 ns (model bench at ss on 50285f3; FIRMWARE_RUN)
+       firmware_wakeup is 1907.2 ns (model bench at ss on 50285f3; WHOLE_RUN_LR30)

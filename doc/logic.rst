@@ -659,27 +659,38 @@ figure. tests/flow_check.sh checks the parse on canned runs in tests/cases/flow,
 Results
 ~~~~~~~
 
-From the hand run of benches/flow.sh on 2026-12-23, on two cores. The whole run on 93130ce gave
-the same slack, violations, cells and area, with 1501 s of make beside the six lane runs:
+From ``signoff sim signoff/girta.toml flow`` on the tree of 0010b33 (a hand run on two cores,
+with one other two-core flow run beside it). Every figure comes from the routed layout with its
+OpenRCX extraction, timed one corner at a time. WHOLE_RUN_FLOW
 
-====================== ============== ==============
-Figure                 Slow           Fast
-====================== ============== ==============
-Worst setup slack      0.044 ns       0.274 ns
-Worst hold slack       0.036 ns       0.019 ns
-====================== ============== ==============
+============== ============================================== ==============================================
+Figure         Slow                                           Fast
+============== ============================================== ==============================================
+Setup slack    0.034 ns, data_word to cdr.frequency_lowered     0.268 ns, edge_in to demux.edge_pair
+Hold slack     0.009 ns, data_in[7] to demux.data_first[7]    0.010 ns, data_in[7] to demux.data_first[7]
+Output setup   0.296 ns at the clk_word port (word_valid)     0.451 ns at the clk_word port (word_valid)
+Output hold    0.182 ns at the clk_word port (pi_code_edge)   0.103 ns at the clk_word port (pi_code_edge)
+============== ============================================== ==============================================
+
+The hold slack on data_in and edge_in is counted with their 15 ps minimum. With -min 0 and before
+any repair these ports missed hold by 9.0 ps at the slow corner and 6.9 ps at the fast one, and
+the flow's repair now covers them.
 
 ===================== ================================================================
 Figure                Value
 ===================== ================================================================
-Routing violations    0
-Cells                 8596, of which 794 are tie cells on the registers' unused set inputs
-Cell area             1080.8 um2
-Die                   46.8 um by 46.8 um, core 1994 um2 at 55% utilization
-Registers             792, with 51 on clk_hs and 741 on clk_word
-Flow run time         1071 s of make on two cores (NUM_CORES=2), 1096 s for the bench
+Routing violations    0, after 4 passes of detailed routing (1860, 159, 51, 0)
+Cells                 9076
+Cell area             1135.2 um2
+Die                   56.7 um by 56.7 um, core 2980.5 um2 at 35% utilization
+Flow run time         1043 s of make on two cores: synthesis 26 s, floorplan 21 s,
+                      placement 43 s, clock tree 105 s, global routing 184 s,
+                      detailed routing 591 s, final 53 s
 ===================== ================================================================
 
 The CDR forms its next state for each of the three votes while the votes are counted, and the
 vote only selects among them. With the vote count and the loop filter in series, the worst setup
-slack at the slow corner was -0.20 ns.
+slack at the slow corner was -0.20 ns. The integral's next values one step up and one step down
+are held in registers too, formed from the value that the integral takes and the step that the
+gain field gives, so the loop filter's path starts at them. The gain steps are decoded into
+registers a word ahead, so a write of CDR_GAIN takes effect a word later.

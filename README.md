@@ -52,8 +52,7 @@ at the slow and fast corners, one corner at a time.
 ## Results
 
 All figures below come from one whole sign-off run, `bash .ci/run` on a fresh clone of commit
-93130ce with ../shared beside it and an empty HOME (2026-12-23, 8 cores). Every row that the runs
-on 02f4342, 24dd3f1 and 18f8046 before it had gave the same figure in all four. Its run folder was
+0010b33 with ../shared beside it and an empty HOME (2026-12-23, 8 cores). Its run folder was
 build/signoff/girta in that clone, not kept. "Transistors" means the schematic netlists of every
 block on the kit's models, with estimated wire loads and junction areas. There is no layout, and
 no figure comes from an extracted layout. The logic's flow figures come from its routed layout,
@@ -61,23 +60,22 @@ with the flow's own OpenRCX extraction. "Model" means the link model on tables t
 bench characterised at that corner. The transistor lane at every corner, with nominal and with
 doubled wire loads, ran with mismatch (one fixed die, seed 1, delvtrand on every FinFET of the
 slicers, s2d, postamp and DC loop) on the interpolator code and the four trims that girta_logic
-found on the model of that same die: codes 44, 41 and 42 at tt, ss and ff with trims -1, -7, -2
+found on the model of that same die: codes 43, 43 and 24 at tt, ss and ff with trims -1, -7, -2
 and 11 (d0, d1, e0, e1; -1, -7, -1 and 11 at ss, 0, -8, -2 and 11 at ff), and with doubled loads
-codes 41, 41 and 43 with trims -1, -7, -2 and 11 at tt and ff and 0, -6, 0 and 12 at ss. The codes
-were 61, 62 and 62 in the run on f2657f3, before the model's fast loop followed its measured
-response and MID grew to 854 words; the eye and margin stay within 1.4 mV and 2.1 ps of that run.
+codes 40, 42 and 39 with trims -1, -7, -2 and 11 at tt and ff and 0, -6, 0 and 12 at ss. The
+lock detector's judged word moved the wake-ups by two words, and with them the codes.
 
 | Row | Limit | Figure (tt, ss, ff) | Source | Status |
 |---|---|---|---|---|
 | prbs7_typical, prbs7_typical_bits | 0 errors, at least 254 bits | 0 errors in 264 bits at tt | transistors with mismatch, lane bench | met |
 | prbs7_corners, prbs7_bits | 0 errors, at least 254 bits | 0, 0, 0 errors in 264 bits each | transistors with mismatch, lane bench | met |
 | energy | at most 1.6 pJ/bit | 0.874 at tt, without the bench's quadrature clock buffers (0.149 pJ/bit apart, quadclk_energy_pj) | transistors, lane bench | met |
-| eye_agreement | at most 20% | 4.83, 3.72, 7.90% | model against transistors | met |
-| margin_agreement | at most 20% | 6.39, 6.88, 8.64% | model against transistors | met |
-| eye_height (stretch) | reported | 100.6, 87.5, 91.1 mV (model 105.4, 90.7, 98.3) | transistors, lane bench | reported |
-| sampling_margin (stretch) | reported | 32.2, 32.7, 28.2 ps (model 34.3, 35.0, 30.7) | transistors, lane bench | reported |
-| wakeup | at most 2000 ns | 1821, 1860, 1820 ns, the lock probe included (at most 81 ns a probe) | model, worst of 2048 cold starts a corner: +200 and -200 ppm, 100 uA and 1 mA, 16 PRBS31 phases, 32 DC-loop seeds | met |
-| firmware_wakeup (own row) | at most 2000 ns | 1861, 1861, 1861 ns from the reset release (the sequencer's own 1816, 1816, 1818 ns of the same start, 41 ns of register writes and read-backs before the start, the rest the 9-word poll) | model, firmware through the register port, the worse of +200 and -200 ppm on the worst cold start's other settings | met |
+| eye_agreement | at most 20% | 4.81, 3.72, 4.85% | model against transistors | met |
+| margin_agreement | at most 20% | 0.70, 6.88, 1.06% | model against transistors | met |
+| eye_height (stretch) | reported | 100.5, 87.5, 92.5 mV (model 105.4, 90.7, 97.0) | transistors, lane bench | reported |
+| sampling_margin (stretch) | reported | 32.9, 32.7, 30.3 ps (model 32.7, 35.0, 30.6) | transistors, lane bench | reported |
+| wakeup | at most 2000 ns | 1823, 1821, 1983 ns, the lock probes included (three probes at ff) | model, worst of 2048 cold starts a corner: +200 and -200 ppm, 100 uA and 1 mA, 16 PRBS31 phases, 32 DC-loop seeds | met |
+| firmware_wakeup (own row) | at most 2000 ns | 1873, 1873, 2034 ns from the reset release (the sequencer's own 1821, 1820, 1981 ns of the worst start, 41 ns of register writes and read-backs before the start, the rest the 9-word poll) | model, firmware through the register port on the worst cold start as the firmware meets it (data, jitter and noise aligned at its start write), the worse of +200 and -200 ppm | missed at ff (pending) |
 | firmware_cases (own row) | 0 failures | 0 of 4 at each corner: both cold starts reach READY, a d0 offset of 84.4, 86.0 and 86.0 mV stops at CALIBRATE with d0 named at trim -31, a 500 ns loss of light in READY is seen (fail 5) and the restart passes 1624, 1624 and 1786 ns after it starts | model, benches/firmware.sh | met |
 | wake_dc_error (own row) | at most 5 mV | 4.84, 2.29, 6.27 mV, with the postamp's data shift of -2.87, -1.03 and -4.14 mV at 100 uA | model, DC error at the slicer input at the CDR step, worst of the same 2048 cold starts | missed at ff (pending) |
 | wake_data_error_100ua, wake_data_error_1ma (own rows) | at most 5 mV | ss 1.75, ff 4.34 mV at 100 uA; ss 1.48, ff 2.16 mV at 1 mA (model 2.01, 6.27; 2.29, 6.15 mV on the same cold starts) | transistors, wakedata bench: the model's worst cold start at that average through every loop mode with PRBS31, zt_mid times the sink's distance from the DC balance plus the data shift | met |
@@ -85,9 +83,9 @@ response and MID grew to 854 words; the eye and margin stay within 1.4 mV and 2.
 | model_fast_loop_fit (own row) | at most 0.06 | 0.0137, 0.0276, 0.0191 | model, rms log error of the fast loop's fit to its measured open loop | met |
 | wake_mode_error_100ua, wake_mode_error_1ma (own rows) | at most 5 mV | 1.61, 1.75, 2.05 mV; 2.96, 1.56, 3.60 mV | transistors, dcseeds bench: the worst of 32 seeds through preset, fast, mid and normal mode, DC input | met |
 | dc_offset_seeds (own, stretch) | at most 10 mV | 7.00, 5.73, 7.93 mV | transistors, dcseeds bench, offset at 0 uA with the DC loop, TIA and replica mismatched | met |
-| jitter_tolerance (stretch) | at least 0.2 UIpp | 1.07, 1.09, 1.03 UIpp, the worst of 0, +200 and -200 ppm (worst at -200 ppm at each corner) | model estimate: SJ at 5 MHz, no error in 10^6 bits, 100 uApp at 100 uA, 3.46, 2.92, 3.70 mV rms noise, 0.5 ps rms RJ, receiver clock ideal, DC-loop seeds 5, 19 and 5 | met |
-| ber_50uapp (stretch) | at most -12 | -13.41, -14.45, -10.52, the worst of noise seeds 1 to 10 (best -14.46, -15.01, -11.46) | model estimate: the same noise and RJ, the die's offsets, DC-loop seeds 5, 19 and 5; it leaves out code dither, the DC error at READY, the postamp's data shift, receiver clock jitter and slicer noise | missed at ff |
-| logic_bench, logic_cases | 0 failures, at least 5 cases | 0 failures in 31 cases, two of them listed misses (tests/known_misses) | Verilator logic around the model, synthetic tables | met |
+| jitter_tolerance (stretch) | at least 0.2 UIpp | 1.07, 1.10, 1.03 UIpp, the worst of 0, +200 and -200 ppm | model estimate: SJ at 5 MHz, no error in 10^6 bits, 100 uApp at 100 uA, 3.46, 2.92, 3.70 mV rms noise, 0.5 ps rms RJ, receiver clock ideal | met |
+| ber_50uapp (stretch) | at most -12 | -13.44, -14.45, -10.52, the worst of noise seeds 1 to 10 | model estimate: the same noise and RJ, the die's offsets; it leaves out code dither, the DC error at READY, the postamp's data shift, receiver clock jitter and slicer noise | missed at ff |
+| logic_bench, logic_cases | 0 failures, at least 5 cases | 0 failures in 32 cases, three of them listed misses (tests/known_misses) | Verilator logic around the model, synthetic tables | met |
 | logic_reset | 0 bits | 0 unknown output bits | Icarus | met |
 | transimpedance | at least 58 dBOhm | 59.03 at ss | schematic, frontend bench | met |
 | bandwidth | at least 7.5 GHz | 9.14 at ss | schematic, frontend bench | met |
@@ -106,14 +104,15 @@ response and MID grew to 854 words; the eye and margin stay within 1.4 mV and 2.
 | slicer_seeds | at least 32 seeds | 32 at each corner | slicer bench | met |
 | pi_inl | at most 15 deg | 7.02, 6.06, 9.48 | transistors, pi bench | met |
 | pi_dnl | at most 1 LSB | 0.58, 0.48, 0.92 | transistors, pi bench | met |
-| flow_violations | 0 | 0 | routed layout, the detailed router's report | met |
-| flow_setup_slack | at least 0 ns | 0.044 ns at the slow corner (SS, 0.63 V, 100 C), 0.274 ns at the fast one (FF, 0.77 V, 25 C), 5% derate | routed layout with its extraction, OpenSTA one corner at a time | met |
-| flow_hold_slack | at least 0 ns | 0.036 ns slow, 0.019 ns fast, 5% derate | routed layout with its extraction, OpenSTA one corner at a time | met |
+| flow_violations | 0 | 0, after 4 passes of detailed routing | routed layout on LVT cells, the detailed router's report | met |
+| flow_setup_slack | at least 0 ns | 0.034 ns at the slow corner (SS, 0.63 V, 100 C), 0.268 ns at the fast one (FF, 0.77 V, 25 C), 5% derate | routed layout on LVT cells with its extraction, OpenSTA one corner at a time | met |
+| flow_hold_slack | at least 0 ns | 0.009 ns slow, 0.010 ns fast, 5% derate, with 15 ps minimum input delay on data_in and edge_in and 0 elsewhere | routed layout on LVT cells with its extraction, OpenSTA one corner at a time | met |
+| demux24_hold_delay (own row) | at least 15 ps | 16.26 ps at ff (21.63 at tt and 29.79 at ss by hand on aa42613) | transistors, demux24_delay bench, least clock-to-output delay of demux24 | met |
 | wire2x_transimpedance, wire2x_bandwidth, wire2x_noise (stretch) | as their rows | 59.03 dBOhm, 9.12 GHz, 20.24 pA/rtHz at ss | schematic, frontend bench, cwire 0.3 fF | met |
 | wire2x_dc_fast_settle (stretch) | at most 100 ns | 27.2, 35.5, 22.5 | transistors, dcloop bench, cwire 0.3 fF | met |
 | wire2x_pi_inl (stretch) | at most 15 deg | 6.84, 5.82, 9.25 | transistors, pi bench, cwire 0.3 fF | met |
 | wire2x_errors (stretch) | 0 errors | 0, 0, 0 | transistors with mismatch, lane bench, cwire 0.3 fF | met |
-| wire2x_eye_height, wire2x_sampling_margin (stretch) | reported | 100.8, 87.2, 92.9 mV; 31.0, 31.6, 30.1 ps | transistors, lane bench, cwire 0.3 fF | reported |
+| wire2x_eye_height, wire2x_sampling_margin (stretch) | reported | 100.8, 87.8, 93.2 mV; 31.0, 33.7, 31.3 ps | transistors, lane bench, cwire 0.3 fF | reported |
 | wire2x_energy (stretch) | at most 1.6 pJ/bit | 0.877 at tt | transistors, lane bench, cwire 0.3 fF | met |
 
 The DC loop (`circuits/dc_loop.sp`, hand-written, each stack a small subcircuit) has a PMOS-input
@@ -161,11 +160,16 @@ alone. Each gap over 20% is printed with its reason: the tables taken at tt and 
 dominant-pole form leaving out the input pole, and Eq. (6) leaving out M1's channel noise through
 the input capacitance (4.65 pA/rtHz at tt, which the comparison computes and prints).
 
-The routed logic has 8596 cells (794 of them tie cells) in 1080.8 um2 on SLVT cells with RVT
-beside them, in a 46.8 um square die. On LVT cells alone it missed setup at the slow corner by
-0.122 ns after the tree's repair (hand run, pending logic_cell_vt). The flow's make lvs fails as
-installed and KLayout's DRC deck is not run, so neither check stands behind the layout (pending
-flow_lvs and flow_drc_deck). doc/logic.rst gives the flow's settings and the firmware's policy.
+The routed logic has 9076 cells in 1135.2 um2 on LVT cells alone, the device type of the analog
+blocks, in a 56.7 um square die at 35% utilization, where detailed routing converges in four
+passes. The lock detector judges each window on the word after it ends, and the CDR holds its gain
+steps and the integral's next values in registers, so that the slow corner keeps 0.034 ns of setup.
+Every port has a minimum delay beside its maximum: data_in and edge_in take 15 ps, the least
+clock-to-output delay of demux24, which the row demux24_hold_delay measures on transistors at ff
+(16.26 ps), and the flow repairs hold against it. clk_word is timed as a forwarded clock at its
+port. The flow's make lvs fails as installed and KLayout's DRC deck is not run, so neither check
+stands behind the layout (pending flow_lvs and flow_drc_deck). doc/logic.rst gives the flow's
+settings and the firmware's policy.
 
 The verdict of that run is SIGNOFF OPEN: spec 34 of 38 items (headroom at ss, wake_dc_error at
 ff and the two model-gap rows of the wake-up with data fail) and faults 5 of 6 (the DC-loop slip
