@@ -469,7 +469,8 @@ current, the loop from power-up and the switches' leakage at ff hot) are open an
        converges in 4 passes: 1043 s of make on two cores beside another flow run (1983 s on LVT at
        50% and 0.60 before), 0 violations. The flow bench has 70 minutes and every other bench at
        least 2.5 times its time in the whole run; the README's run-time table gives each bench's
-       time beside its limit (WHOLE_RUN_LR21)
+       time beside its limit. In the whole run on 0010b33 the flow took 1870 s beside the lanes (1853 s
+       of make), under 40% of its 80 minutes
    * - LR28
      - The pending row logic_cell_vt quoted the flow's report from before the project's own repair
        after the tree, and the logic ran on SLVT and RVT cells; on LVT the lock detector's path
@@ -481,7 +482,7 @@ current, the loop from power-up and the switches' leakage at ff hot) are open an
        CDR's path then set the slow corner at +0.7 ps, so its gain steps and the integral's next
        values one step up and down are held in registers. Figures come only from the bench's
        one-corner timing of the routed layout: setup 0.034 and 0.268 ns, hold 0.009 and 0.010 ns
-       at the slow and fast corners (flow bench on 0010b33; WHOLE_RUN_LR28). logic_cell_vt is gone
+       at the slow and fast corners (flow bench on 0010b33, the same in the whole run on 0010b33). logic_cell_vt is gone
    * - LR29
      - No port had a hold budget, so the minimum equalled the maximum; with -min 0 the hs inputs
        missed hold by 8.5 and 6.8 ps, and the forwarded clk_word was unconstrained
@@ -498,10 +499,12 @@ current, the loop from power-up and the switches' leakage at ff hot) are open an
      - The firmware's start write comes after the model's own start, so its wake-up ran on another
        PRBS31 phase and firmware_wakeup read 1861 ns at ss where the worst start through the
        firmware takes about 1907 ns
-     - fixed
+     - fixed, row open at ff
      - girta_firmware aligns its start write with the worst cold start's: the PRBS31 phase, the
        data shift and the jitter and noise draws move by the clk_hs cycles between the two start
        writes, and the model bench fails when the aligned start counts other WAKE_WORDS than the
        model. At ss the firmware's sequencer now takes 1858.56 ns, the model's 1452 words (the
        model's wakeup_ns of 1859.84 ns counts one word more, from the start write to READY), and
-       firmware_wakeup is 1907.2 ns (model bench at ss on 50285f3; WHOLE_RUN_LR30)
+       firmware_wakeup is 1907.2 ns (model bench at ss on 50285f3). In the whole run on 0010b33,
+       after the lock detector's judged word, it is 1872.6 ns at tt and ss and 2033.9 ns at ff,
+       where the worst start needs three probes (sequencer 1981.4 ns): the row is pending

@@ -514,20 +514,21 @@ lock_lost_in_ready     the data held at zero for 500 ns, 200 ns   fail 5 seen, o
                        into READY, -200 ppm                       with a PRBS pass
 ====================== ========================================== ==================================
 
-In the whole run on 93130ce (model, on each corner's tables) every case gave its expected outcome:
+In the whole run on 0010b33 (model, on each corner's tables) every case gave its expected outcome:
 
 ============================================= ========== ========== ==========
 Figure                                        tt         ss         ff
 ============================================= ========== ========== ==========
-reset release to PRBS pass, slower cold start 1861.1 ns  1861.1 ns  1861.1 ns
-the sequencer's own wake-up of that start     1816.3 ns  1816.3 ns  1817.6 ns
-faster cold start                             1745.9 ns  1699.8 ns  1745.9 ns
+reset release to PRBS pass, slower cold start 1872.6 ns  1872.6 ns  2033.9 ns
+the sequencer's own wake-up of that start     1821.4 ns  1820.2 ns  1981.4 ns
+faster cold start                             1711.4 ns  1745.9 ns  1711.4 ns
 d0 offset beyond the trim's reach             84.4 mV    86.0 mV    86.0 mV
-restart to PRBS pass after the loss of light  1624.3 ns  1624.3 ns  1785.6 ns
+restart to PRBS pass after the loss of light  1624.3 ns  1624.3 ns  1624.3 ns
 ============================================= ========== ========== ==========
 
-The times fall on the 9-word grid of the poll (8 words of wait and a one-word STATUS read),
-which is why the slower start gives the same figure at all three corners.
+The times fall on the 9-word grid of the poll (8 words of wait and a one-word STATUS read). At ff
+the worst cold start needs three lock probes, and the firmware's 41 ns of register writes and
+read-backs before its start write and the poll take it past 2 us (firmware_wakeup, pending).
 
 Flow
 ----
@@ -661,7 +662,8 @@ Results
 
 From ``signoff sim signoff/girta.toml flow`` on the tree of 0010b33 (a hand run on two cores,
 with one other two-core flow run beside it). Every figure comes from the routed layout with its
-OpenRCX extraction, timed one corner at a time. WHOLE_RUN_FLOW
+OpenRCX extraction, timed one corner at a time. The whole run on 0010b33 gave the same slack,
+violations, cells and area, with 1853 s of make beside the six lane runs.
 
 ============== ============================================== ==============================================
 Figure         Slow                                           Fast

@@ -144,14 +144,15 @@ the four cases, and at ff its own worst cold start exceeds 5 mV, mostly from the
 of -4.1 mV there (pending, with the attempts in doc/design_notes.rst).
 
 Five planted faults are caught. The CDR's swapped early and late votes fails the logic bench at
-LOCK, because the probe sees the votes turn the wrong way. A TIA booster
+LOCK (18 failing cases), because the probe sees the votes turn the wrong way. A TIA booster
 resistor written as 30k for 30 ohm fails bandwidth at ss (1.05 GHz). The swapped interpolator
-decoder lines (c1b and c3b) fail pi_inl at their block (77.5, 74.4 and 75.3 deg) and wakeup:
-with the broken table 84, 132 and 68 of the 2048 cold starts never reach READY at tt, ss and ff.
+decoder lines (c1b and c3b) fail pi_inl at their block (74.4 to 77.5 deg over the three corners, 77.5 at ff) and wakeup:
+with the broken table 225, 135 and 299 of the 2048 cold starts never reach READY at tt, ss and ff.
 The DC loop's fast tail Nftl written with 2 fins for 24 fails dc_fast_settle at its block (159.3,
 199.1 and 103.0 ns at tt, ss and ff). On wakeup it is a listed miss in `signoff/pending`: mid
-mode removes what the slower fast mode leaves, so wakeup stays 1821, 1860 and 1820 ns, as on the
-healthy circuit, while the model's fit to the slipped fast loop misses its bound and runs on.
+mode removes most of what the slower fast mode leaves, so wakeup reads 1823, 1861 and 1983 ns
+against 1823, 1821 and 1983 ns on the healthy circuit, while the model's fit to the slipped fast
+loop misses its bound and runs on.
 
 The model bench also prints the RGC TIA's gain, poles and input noise by the equations of "A
 3.125-Gb/s inductorless transimpedance amplifier for optical communication in 0.35 um CMOS"
@@ -171,52 +172,56 @@ port. The flow's make lvs fails as installed and KLayout's DRC deck is not run, 
 stands behind the layout (pending flow_lvs and flow_drc_deck). doc/logic.rst gives the flow's
 settings and the firmware's policy.
 
-The verdict of that run is SIGNOFF OPEN: spec 34 of 38 items (headroom at ss, wake_dc_error at
-ff and the two model-gap rows of the wake-up with data fail) and faults 5 of 6 (the DC-loop slip
-on wakeup is the miss), with 796 unit tests passed and four listed misses (the BER spread case on
-seeds 1, 4 and 2, in `tests/known_misses`), and two listed misses of the logic bench's 31 cases.
-Every item that failed stands in `signoff/pending`, with the parts of the specification that are
-not built yet (the datasheet, the runs outside CI, the plots) and the design items found on the
-way.
+The verdict of that run was SIGNOFF FAIL: spec 34 of 39 items, and faults 5 of 6 (the DC-loop
+slip on wakeup is the listed miss). Headroom at ss, wake_dc_error at ff and the two model-gap rows
+of the wake-up with data were pending, and firmware_wakeup at ff (2034 ns) failed. The firmware
+now runs on the worst cold start as it meets it, and at ff the model's worst start needs three lock
+probes (1983 ns for the sequencer), so the firmware's 41 ns of register writes before its start and
+its poll carry it past 2 us. That row now stands in `signoff/pending`, and the tree that lands
+differs from 0010b33 only in that row, the flow bench's minutes (70 to 80) and the documents, so
+its verdict is SIGNOFF OPEN on the same figures. No whole run was made on that tree itself. There
+were 842 unit tests passed, with four listed misses (the BER spread cases on seeds that tie, in
+`tests/known_misses`), and three listed misses of the logic bench's 32 cases. Every item that
+failed stands in `signoff/pending`, with the parts of the specification that are not built yet
+(the datasheet, the runs outside CI, the plots) and the design items found on the way.
 
 ## Run time
 
-The whole CI run on 93130ce took 2953 s of `make check`, 49.2 minutes, on 8 cores (spec check
-2202 s, faults 650 s, build and unit tests 101 s). That is under the 50 minutes that we hold it
-to and the 120-minute limit, and 19.2 minutes over the 30 minutes that the specification aims at
-(pending, ci_run_time). The flow added 392 s to the spec check against the run on 02f4342
-(1810 s): it starts with the six lanes and holds two cores for 1542 s, so the lanes take 894 to
-1082 s, and the wakedata bench, whose rows follow the locked ones, starts 23.2 minutes in and
-ends the spec check 18.7 minutes after the last lane. Jitter tolerance at three ppm takes 11 to
-13 s of each model run, the BER over ten seeds 0.3 s and the four firmware cases about 1 s.
+The whole CI run on 0010b33 took 3194 s of `make check`, 53.2 minutes, on 8 cores (spec check
+2368 s, faults 710 s, build and unit tests about 116 s). That is under the 120-minute limit, and
+23.2 minutes over the 30 minutes that the specification aims at (pending, ci_run_time). The flow
+starts with the six lanes and holds two cores for 1870 s beside them, and the wakedata bench,
+whose rows follow the locked ones, starts after the lanes and ends the spec check.
 
-Each bench's wall time in the spec check, from its run folder's creation to its last file, added
-over its runs:
+Each bench's wall time in the spec check, from its run folder's creation to its last file, beside
+its minutes, which bound each of its runs. Every run stays under 40% of its bench's minutes. The
+flow had 70 minutes in that run, where its 1870 s was 45%, so its bench now has 80 (39%):
 
-| Bench | Runs | Wall time, each | Share of the added time |
-|---|---|---|---|
-| lane (mismatched netlist, characterisation, model and transistor lane) | 6 | 894 to 1082 s | 43% |
-| slicer (32 seeds, previous decision both ways) | 3 | 669 to 702 s | 15% |
-| flow (ORFS on two cores, then OpenSTA at each corner) | 1 | 1542 s | 11% |
-| wakedata (characterisation, 2048 cold starts, the slicers' load, the two transistor wake-ups side by side) | 2 | 701 to 750 s | 10% |
-| pi | 6 | 145 to 177 s | 7% |
-| model (characterisation, 2048 cold starts, firmware cases, jitter tolerance at three ppm, BER over ten seeds) | 3 | 262 to 321 s | 6% |
-| dcloop (tt, ss, ff, each with doubled wire loads, and ss at 0 C) | 7 | 41 to 94 s | 3% |
-| dcseeds (32 seeds and the worst seed's wake-up) | 3 | 118 to 137 s | 3% |
-| headroom (tt, ss, ff and ss at 0 C, each mode at 0 and 1 mA) | 4 | 39 to 50 s | 1% |
-| frontend, channel, logic | 6 | 1 to 15 s | under 1% |
+| Bench | Runs | Wall time, each | Minutes | Largest share of the minutes | Share of the added time |
+|---|---|---|---|---|---|
+| lane (mismatched netlist, characterisation, model and transistor lane) | 6 | 994 to 1200 s | 90 | 22% | 43% |
+| slicer (32 seeds, previous decision both ways) | 3 | 707 to 727 s | 40 | 30% | 14% |
+| flow (ORFS on two cores, then OpenSTA at each corner) | 1 | 1870 s (1853 s of make) | 80 | 39% | 12% |
+| wakedata (characterisation, 2048 cold starts, the slicers' load, two transistor wake-ups) | 2 | 722 to 797 s | 45 | 30% | 10% |
+| pi | 6 | 151 to 198 s | 20 | 17% | 7% |
+| model (characterisation, 2048 cold starts, firmware cases, jitter tolerance, BER) | 3 | 269 to 344 s | 30 | 19% | 6% |
+| dcloop (tt, ss, ff, each with doubled wire loads, and ss at 0 C) | 7 | 55 to 114 s | 10 | 19% | 4% |
+| dcseeds (32 seeds and the worst seed's wake-up) | 3 | 122 to 131 s | 10 | 22% | 2% |
+| demux24_delay (ff) | 1 | 142 s | 10 | 24% | 1% |
+| headroom (tt, ss, ff and ss at 0 C) | 4 | 36 to 47 s | 5 | 16% | 1% |
+| frontend, channel, logic | 6 | 1 to 19 s | 10, 5, 15 | 3% | under 1% |
 
-The faults stage starts when the spec check ends. It runs the six faults side by side, and each
-model fault at ss first, so the fast-tail slip's model runs set its 650 s:
+The faults stage starts when the spec check ends and runs the six faults side by side. Each fault
+reruns its row's bench at every corner, within that bench's minutes:
 
-| Fault | Bench and corners | Wall time | Path |
-|---|---|---|---|
-| dcloop_fast_tail_slip | model at ss and tt, then ff | 216, 454, 433 s | about 650 s |
-| pi_decoder_swap | model at ss and tt, then ff | 349, 171, 353 s | about 520 s |
-| pi_decoder_swap_block | pi at tt and ss, then ff | 101, 194, 194 s | about 300 s |
-| dcloop_fast_tail_slip_block | dcloop at tt and ss, then ff | 83, 40, 90 s | about 130 s |
-| cdr_vote_swap | build, then the logic bench | 8 s for the bench | under 30 s |
-| frontend_unit_slip | frontend at ss | 8 s | 8 s |
+| Fault | Bench and corners | Path |
+|---|---|---|
+| dcloop_fast_tail_slip | model at tt, ss and ff | 708 s |
+| pi_decoder_swap | model at tt, ss and ff | 616 s |
+| pi_decoder_swap_block | pi at tt, ss and ff | 351 s |
+| dcloop_fast_tail_slip_block | dcloop at tt, ss and ff | 158 s |
+| frontend_unit_slip | frontend at ss | 11 s |
+| cdr_vote_swap | build, then the logic bench | 9 s |
 
 The lane transient runs with a 2 ps step limit and KLU, at 1.99, 1.85 and 2.04 CPU seconds a
 simulated bit at tt, ss and ff over 301.5 bits in the run on 02f4342 (1.91, 1.75 and 2.02 with
