@@ -694,5 +694,5 @@ The CDR forms its next state for each of the three votes while the votes are cou
 vote only selects among them. With the vote count and the loop filter in series, the worst setup
 slack at the slow corner was -0.20 ns. The integral's next values one step up and one step down
 are held in registers too, formed from the value that the integral takes and the step that the
-gain field gives, so the loop filter's path starts at them. The gain steps are decoded into
-registers a word ahead, so a write of CDR_GAIN takes effect a word later.
+gain field gives, so the loop filter's path starts at them. The proportional step is decoded into
+a register a word ahead, so a write of CDR_GAIN takes effect a word later.

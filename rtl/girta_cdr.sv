@@ -103,11 +103,11 @@ module girta_cdr (
     else if (late_count > early_count) vote = -2'sd1;
     else                               vote = 2'sd0;
     transitions = (early_count != 5'd0) || (late_count != 5'd0);
-
   end
 
-  // The gains are static register fields, so their steps are decoded into registers a word ahead
-  // and the shifter stays out of the loop filter's path. A gain write takes effect a word later.
+  // The gains are static register fields. Their steps are taken a word ahead, the proportional
+  // step into its register and the integral step into the integral's candidates, so the shifter
+  // stays out of the loop filter's path. A gain write takes effect a word later.
   always_comb begin
     proportional_step_next = (proportional_shift == 4'd0) ? 24'sd0 : 24'sd1 <<< (FRACTION - int'(proportional_shift));
     integral_step_next     = (integral_shift == 4'd0)     ? 24'sd0 : 24'sd1 <<< (FRACTION - int'(integral_shift));
