@@ -111,7 +111,7 @@ lane_die_tables() {
 sample_at() {
     local file=$1 column=$2 at=$3
     [[ -s $file ]] || fail "$file is missing or empty"
-    [[ $column =~ ^[2-9]$ && $at =~ $NUMBER ]] || fail "bad sample: column $column at $at"
+    [[ $column =~ ^([2-9]|[1-9][0-9])$ && $at =~ $NUMBER ]] || fail "bad sample: column $column at $at"
     awk -v bench="${BENCH:-bench}" -v number="$NUMBER" -v c="$column" -v at="$at" -v file="$file" '
         NR == 1 && $1 !~ number { next }
         NF < c || $1 !~ number || $c !~ number { print bench ": " file " line " NR " is garbled" > "/dev/stderr"; bad = 1; exit }
