@@ -167,10 +167,6 @@ START=$(date +%s)
 # DECK
 # Decks run at reltol 3e-4, as in the slicer bench, where the default left the weak-inversion
 # OTA up to 0.3 mV apart at the slicer from one deck to the next.
-# The stage-2 replica gate grp sits behind a 20 us RC, so a wake-up carries its normal-mode
-# level through fast and mid mode, where an operating point would let it follow d1 (1.5 mV at
-# the postamp in fast mode at ff). Rhold pins it to that level at 100 uA through 1 kohm in mid
-# and fast mode, since a 1 ohm pin left seed 16's mid-mode balance unsolved at ff.
 deck() {
     local name=$1 cells=$2 nodeset=${3:-} modes=${4:-normal mid fast zero} mode
     cat <<NET
@@ -187,8 +183,6 @@ Vfast fast 0 0
 Vmid mid 0 0
 Vpreset preset 0 0
 Vmute mute 0 0
-Vhold hold 0 0
-Rhold hold xdc.grp 1e12
 NET
     if [[ -n $nodeset ]]; then echo ".include $nodeset"; fi
     echo
@@ -201,18 +195,14 @@ NET
         echo "set wr_vecnames"
         for mode in $modes; do
             case $mode in
-            mid) printf 'alter vhold dc = level\nalter rhold = 1k\nalter vmid dc = %s\n' "$VDD" ;;
+            mid) printf 'alter vmid dc = %s\n' "$VDD" ;;
             fast) printf 'alter vmid dc = 0\nalter vfast dc = %s\n' "$VDD" ;;
-            zero) printf 'alter vfast dc = 0\nalter rhold = 1e12\n' ;;
+            zero) printf 'alter vfast dc = 0\n' ;;
             esac
             [[ $mode == zero ]] && echo "dc Ipd 1e-4 0 -1e-4" || echo "dc Ipd 1e-4 1e-3 3e-4"
             echo "let out = v(pop) - v(pon)"
             echo "let sink = i(vsink)"
             echo "wrdata ${name}_$mode.txt out sink"
-            if [[ $mode == normal ]]; then
-                echo "let grp = v(xdc.grp)"
-                echo "let level = grp[0]"
-            fi
         done
     fi
     echo "echo \"dcseeds_end $name\""

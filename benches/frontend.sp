@@ -76,7 +76,8 @@ let kern = 100*nf/acc*w*(inoise_spectrum/onoise_spectrum)^2
 setplot new
 set sources = ( n xtia nmb n xtia nm1 n xtia nm3 r xtia rs r xtia rb r xtia r1 r xtia r3 r xtia rf )
 set sources = ( $sources n xrep nmb n xrep nm1 n xrep nm3 r xrep rs r xrep rb r xrep r1 r xrep r3 r xrep rf r xrep rflt )
-set sources = ( $sources n xdc na n xdc nb n xdc nt n xdc.xlau n10 n xdc.xlbu n10 n xdc nrp n xdc nld n xdc npc n xdc nl n xdc nsk r xdc rz r xdc rrp r xdc rrb r xdc rsb )
+set sources = ( $sources n xdc na n xdc nb n xdc nt n xdc.xlau n10 n xdc.xlbu n10 n xdc nrp n xdc nld n xdc npc n xdc nl n xdc nsk r xdc rz r xdc rlg r xdc rrb r xdc rsb )
+set sources = ( $sources n xdc nrt n xdc.xrlu n10 )
 set sources = ( $sources n xs2d nd1 n xs2d nd2 n xs2d ntd r xs2d rlp r xs2d rln )
 set sources = ( $sources n xpa np1 n xpa np2 n xpa ntp n xpa ntn r xpa rdg r xpa rlp r xpa rln )
 set sources = ( $sources n xbias nref n xbias nsrc n xbias npb n xbias npc n xbias nnc n xbias npo n xbias nno )

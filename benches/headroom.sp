@@ -27,10 +27,6 @@ Xdc tout ref fast mid preset in nb_ota vdd 0 dc_loop
 Vfast fast 0 0
 Vmid mid 0 0
 Vpreset preset 0 0
-* In a wake-up the stage-2 replica's gate holds its normal-mode level through mid and fast mode on
-* its 20 us RC, which an operating point would let follow d1. It is pinned there through 1 kOhm.
-Vhold hold 0 0
-Rhold hold xdc.grp 1e12
 Xs2d tout ref mute s2p s2n nb_cml vdd 0 s2d
 Vmute mute 0 0
 Xpa s2p s2n outp outn nb_cml vdd 0 postamp
@@ -52,11 +48,11 @@ Xe1 outp outn clk 0 0 0 0 0 0 e1p e1n vdd 0 slicer
 * Each mode's worst device is printed at 0 and 1 mA, then every device's figure.
 
 .control
-let ndevices = 51
+let ndevices = 53
 * 1 where the mode runs the device: normal, mid, fast
-compose use_normal values 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0 0 0 0
-compose use_mid values 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0 0
-compose use_fast values 1 1 1 1 1 1 0 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 0 1 1 1 1 1 1 1 1 1
+compose use_normal values 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0 0 0 0 1 1
+compose use_mid values 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0 0 1 1
+compose use_fast values 1 1 1 1 1 1 0 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0 0 1 1 1 1 1 1 1 1 1 1 1
 op
 let vsup = v(vdd)
 set vs = "$&vsup"
@@ -66,14 +62,10 @@ set devices = ( $devices xdc.npc xdc.nl xdc.nsk xs2d.nd1 xs2d.nd2 xs2d.ntd xpa.n
 set devices = ( $devices xpa.ntp xpa.ntn xpa.nbq1 xpa.nbq3 xpa.nbq4 xbias.nref xbias.nsrc xbias.npb )
 set devices = ( $devices xbias.ncs xbias.npcd xbias.npt xbias.nnt xbias.npc xbias.nnc xbias.npo xbias.nno )
 set devices = ( $devices xdc.xlal.n10 xdc.xlbl.n10 xdc.nfa xdc.nfb xdc.nftl xdc.npda xdc.npdb xdc.npma )
-set devices = ( $devices xdc.npmb xdc.xmfa.n4 xdc.xmfb.n4 )
+set devices = ( $devices xdc.npmb xdc.xmfa.n4 xdc.xmfb.n4 xdc.nrt xdc.xrlu.n10 )
 foreach m 0 1 2
   alter vmid dc = 0
   alter vfast dc = 0
-  alter rhold = 1e12
-  if $m > 0
-    alter rhold = 1k
-  end
   set mode = normal
   set f0 = headroom_normal_0ma_mv
   set f1 = headroom_normal_1ma_mv
@@ -97,22 +89,7 @@ foreach m 0 1 2
       set fname = $f1
     end
     alter ipd dc = $iavg
-    if $m > 0
-      if $iavg > 5e-4
-        alter vhold dc = $g1
-      else
-        alter vhold dc = $g0
-      end
-    end
     op
-    if $m = 0
-      let g = v(xdc.grp)
-      if $iavg > 5e-4
-        set g1 = "$&g"
-      else
-        set g0 = "$&g"
-      end
-    end
     let hr = vector(ndevices)
     let hr[0] = v(xtia.nbst) - @n.xtia.nmb[vdssat]
     let hr[1] = v(xtia.n2) - v(in) - @n.xtia.nm1[vdssat]
@@ -165,6 +142,8 @@ foreach m 0 1 2
     let hr[48] = v(vdd) - v(xdc.nmb) - @n.xdc.npmb[vdssat]
     let hr[49] = v(xdc.da) - v(xdc.xmfa.x3) - @n.xdc.xmfa.n4[vdssat]
     let hr[50] = v(xdc.db) - v(xdc.xmfb.x3) - @n.xdc.xmfb.n4[vdssat]
+    let hr[51] = v(vdd) - v(xdc.grp) - @n.xdc.nrt[vdssat]
+    let hr[52] = v(xdc.grp) - v(xdc.xrlu.x9) - @n.xdc.xrlu.n10[vdssat]
     let use = const.use_$mode
     let worst = -1
     let k = 0

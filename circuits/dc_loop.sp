@@ -57,10 +57,10 @@ Cw9 x9 0 {cwire*cfactor}
 
 * Fast-mode mirror, 4 high
 .subckt dcl_fmir d g s b
-N1 x1 g s b nmos_lvt nfin=160 adej=1.166e-13 asej=1.166e-13 pdej=8.64e-06 psej=8.64e-06
-N2 x2 g x1 b nmos_lvt nfin=160 adej=1.166e-13 asej=1.166e-13 pdej=8.64e-06 psej=8.64e-06
-N3 x3 g x2 b nmos_lvt nfin=160 adej=1.166e-13 asej=1.166e-13 pdej=8.64e-06 psej=8.64e-06
-N4 d g x3 b nmos_lvt nfin=160 adej=1.166e-13 asej=1.166e-13 pdej=8.64e-06 psej=8.64e-06
+N1 x1 g s b nmos_lvt nfin=320 adej=2.333e-13 asej=2.333e-13 pdej=1.728e-05 psej=1.728e-05
+N2 x2 g x1 b nmos_lvt nfin=320 adej=2.333e-13 asej=2.333e-13 pdej=1.728e-05 psej=1.728e-05
+N3 x3 g x2 b nmos_lvt nfin=320 adej=2.333e-13 asej=2.333e-13 pdej=1.728e-05 psej=1.728e-05
+N4 d g x3 b nmos_lvt nfin=320 adej=2.333e-13 asej=2.333e-13 pdej=1.728e-05 psej=1.728e-05
 Cw1 x1 0 {cwire*cfactor}
 Cw2 x2 0 {cwire*cfactor}
 Cw3 x3 0 {cwire*cfactor}
@@ -83,6 +83,16 @@ Nfon2 xfaston presetb vss vss nmos_lvt nfin=2 adej=1.458e-15 asej=1.458e-15 pdej
 Nfoip faston fastonb vdd vdd pmos_lvt nfin=2 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nfoin faston fastonb vss vss nmos_lvt nfin=1 adej=7.29e-16 asej=7.29e-16 pdej=5.4e-08 psej=5.4e-08
 
+* FILTER BYPASS
+* Preset bypasses the averaging filters as fast mode does, so that avg and rflt have settled when
+* preset ends. The 130 ns filter on rflt was still 0.18 V short at the end of preset at ss and 0 C.
+Nbyp1 xbyp fast vdd vdd pmos_lvt nfin=2 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nbyp2 bypb preset xbyp vdd pmos_lvt nfin=2 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nbyn1 bypb fast vss vss nmos_lvt nfin=1 adej=7.29e-16 asej=7.29e-16 pdej=5.4e-08 psej=5.4e-08
+Nbyn2 bypb preset vss vss nmos_lvt nfin=1 adej=7.29e-16 asej=7.29e-16 pdej=5.4e-08 psej=5.4e-08
+Nbyip byp bypb vdd vdd pmos_lvt nfin=2 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nbyin byp bypb vss vss nmos_lvt nfin=1 adej=7.29e-16 asej=7.29e-16 pdej=5.4e-08 psej=5.4e-08
+
 * MID ENABLE
 * Fast and preset both override mid.
 Nmop1 midonb mid vdd vdd pmos_lvt nfin=2 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
@@ -103,8 +113,8 @@ Rsa sense smid {10e3*rfactor}
 Rsm smid amid {50e3*rfactor}
 Rsb amid avg {240e3*rfactor}
 Cs avg vss {10e-15*cfactor}              $ with the pairs' gates, about 130 fF
-Nfsn smid fast avg vss nmos_lvt nfin=2 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nfsp smid fastb avg vdd pmos_lvt nfin=2 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nfsn smid byp avg vss nmos_lvt nfin=2 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nfsp smid bypb avg vdd pmos_lvt nfin=2 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nmsn amid midon avg vss nmos_lvt nfin=2 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nmsp amid midonb avg vdd pmos_lvt nfin=2 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 * ref carries data picked up through the s2d pair, so it is filtered and bypassed alike. Without
@@ -113,24 +123,27 @@ Nmsp amid midonb avg vdd pmos_lvt nfin=2 adej=1.458e-15 asej=1.458e-15 pdej=1.08
 Rra ref rmid {10e3*rfactor}
 Rrb rmid rflt {990e3*rfactor}
 Cr rflt vss {10e-15*cfactor}
-Nfrn rmid fast rflt vss nmos_lvt nfin=2 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nfrp rmid fastb rflt vdd pmos_lvt nfin=2 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nfrn rmid byp rflt vss nmos_lvt nfin=2 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nfrp rmid bypb rflt vdd pmos_lvt nfin=2 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 * Mid mode keeps the bypass. Released with fast mode, the fall of s1 kicked rflt by 4.4 mV, and
 * mid mode integrated it to a 1.7 mV error at the postamp.
 Nmrn rmid midon rflt vss nmos_lvt nfin=2 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nmrp rmid midonb rflt vdd pmos_lvt nfin=2 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 
 * TAIL REFERENCE
-* nb drives a 14-high stack, whose 1.2 uA a diode of four tail units takes. A tail unit is one
+* nb drives a 14-high stack, whose 1.2 uA a diode of tail units takes. A tail unit is one
 * 32-fin device: the same gate area as the 8-high stack of 4-fin devices it replaced, so the same
 * matching, but it needs one VDSAT where the stack's drain-end device left saturation at ss cold.
 * In weak inversion at the hot corners the diode's VSG falls under its VDSAT, so Rdu and Rdl hold
-* its drain 2.5 times as far from vdd as its gate. Cdl keeps the diode loop one pole.
+* its drain 2.5 times as far from vdd as its gate. Cdl keeps the diode loop one pole. At 10 MOhm
+* and 100 fF the divider gave the loop a 0.7 us mode, and pdiv was still moving 1.5 us after
+* power-up at ss and 0 C. At 2 MOhm the divider carries about 0.16 uA of the reference, so the
+* diode has 3.5 units of fins for the 1.05 uA left to it.
 Xdn pdq nb vss vss dcl_nbref                 $ 1.2 uA from nb
-Ndv pdq pdiv vdd vdd pmos_lvt nfin=128 adej=9.331e-14 asej=9.331e-14 pdej=6.912e-06 psej=6.912e-06    $ four tail units
-Rdu vdd pdiv {4e6*rfactor}
-Rdl pdiv pdq {6e6*rfactor}
-Cdl pdiv pdq {100e-15*cfactor}
+Ndv pdq pdiv vdd vdd pmos_lvt nfin=112 adej=8.165e-14 asej=8.165e-14 pdej=6.048e-06 psej=6.048e-06    $ 3.5 tail units
+Rdu vdd pdiv {800e3*rfactor}
+Rdl pdiv pdq {1.2e6*rfactor}
+Cdl pdiv pdq {10e-15*cfactor}
 
 * OTA FIRST STAGE
 * PMOS input, because under the 0.49 V TIA output an NMOS pair and its loads would share 0.21 V
@@ -183,12 +196,12 @@ Nmld yb16 midon vss vss nmos_lvt nfin=2 adej=1.458e-15 asej=1.458e-15 pdej=1.08e
 * mirrors at half scale fold its currents into o1 and d1. Wired to d1 and o1 directly, the pair
 * fell into triode at ss, since d1 sits 0.2 V under the TIA output. The NMOS mirror takes the
 * folded current off d1 and o1 through switches. Its gate is taken from d1 beyond the current
-* switch, and it is wide so that d1 stays near its normal-mode level, which the stage-2 replica
-* holds on its gate through fast mode: at 64 fins the fast step was 4.2 mV off on average at ss,
-* at 160 fins 1.3 mV. The NMOS mirror is a 4-high stack of wide devices, because its mismatch is
-* left as a step when fast mode ends. The PMOS diodes and mirrors are single wide devices: as
-* stacks, switched off at their gates, their inner nodes left the mid-mode operating point
-* unsolved.
+* switch, and it is wide so that d1 stays near the level at which stage 2 balances: at 160 fins d1
+* sat 37 mV above its normal-mode level and fast mode balanced 2.8 uA short of normal mode at ff
+* and 100 uA, at 320 fins 11 mV and 1.1 uA. The NMOS mirror is a 4-high stack of wide devices,
+* because its mismatch is left as a step when fast mode ends. The PMOS diodes and mirrors are
+* single wide devices: as stacks, switched off at their gates, their inner nodes left the mid-mode
+* operating point unsolved.
 Nfa dfa avg sf vss nmos_lvt nfin=800 adej=5.832e-13 asej=5.832e-13 pdej=4.32e-05 psej=4.32e-05
 Nfb dfb rflt sf vss nmos_lvt nfin=800 adej=5.832e-13 asej=5.832e-13 pdej=4.32e-05 psej=4.32e-05
 Nftl sf nb xftl vss nmos_lvt nfin=24 adej=1.75e-14 asej=1.75e-14 pdej=1.296e-06 psej=1.296e-06    $ 24 nb units, 150 to 175 uA
@@ -217,34 +230,44 @@ Npuc da fastonb vss vss nmos_lvt nfin=2 adej=1.458e-15 asej=1.458e-15 pdej=1.08e
 Npub db fastonb vss vss nmos_lvt nfin=2 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 
 * OTA SECOND STAGE, INTEGRATOR
-* The load mirrors a replica of Npc biased at d1, so stage 2 balances with o1 at d1 at any
-* corner and stage 1 carries no systematic offset. About 90 to 150 uA, twice the first design's,
-* since at half of it sg slewed too slowly into the doubled Cc for a wake-up at 1 mA. The replica
-* sees d1 through an 8 kHz RC, or d1 would reach the sink gate around the integrator. Rrd brings
-* Nrp's drain down near Npc's.
-Rrp d1 grp {2e6*rfactor}
-Crp grp vss {10e-12*cfactor}
-Nrp nrd grp xrp vss nmos_lvt nfin=8 adej=5.832e-15 asej=5.832e-15 pdej=4.32e-07 psej=4.32e-07
-Nrps xrp vdd vss vss nmos_lvt nfin=8 adej=5.832e-15 asej=5.832e-15 pdej=4.32e-07 psej=4.32e-07    $ matches Npcs
-Nld nld nld vdd vdd pmos_lvt nfin=24 adej=1.75e-14 asej=1.75e-14 pdej=1.296e-06 psej=1.296e-06
-Npc sg o1 xpc vss nmos_lvt nfin=80 adej=5.832e-14 asej=5.832e-14 pdej=4.32e-06 psej=4.32e-06
-Npcs xpc presetb vss vss nmos_lvt nfin=80 adej=5.832e-14 asej=5.832e-14 pdej=4.32e-06 psej=4.32e-06
-Nl sg nlg vdd vdd pmos_lvt nfin=240 adej=1.75e-13 asej=1.75e-13 pdej=1.296e-05 psej=1.296e-05
+* The load mirrors a replica of Npc biased at d1's normal-mode level, so stage 2 balances with o1
+* near d1 at any corner and stage 1 carries little systematic offset. About 100 uA (72 uA at ss
+* and 0 C). At half of it, the stage-2 current with grp at its true level, sg slewed too slowly
+* into Cc and the 500 uA fast settle took 107 ns at ss. Rrd brings Nrp's drain down near Npc's.
+Nrp nrd grp xrp vss nmos_lvt nfin=16 adej=1.166e-14 asej=1.166e-14 pdej=8.64e-07 psej=8.64e-07
+Nrps xrp vdd vss vss nmos_lvt nfin=16 adej=1.166e-14 asej=1.166e-14 pdej=8.64e-07 psej=8.64e-07    $ matches Npcs
+Nld nld nld vdd vdd pmos_lvt nfin=48 adej=3.499e-14 asej=3.499e-14 pdej=2.592e-06 psej=2.592e-06
+Npc sg o1 xpc vss nmos_lvt nfin=160 adej=1.166e-13 asej=1.166e-13 pdej=8.64e-06 psej=8.64e-06
+Npcs xpc presetb vss vss nmos_lvt nfin=160 adej=1.166e-13 asej=1.166e-13 pdej=8.64e-06 psej=8.64e-06
+Nl sg nlg vdd vdd pmos_lvt nfin=480 adej=3.499e-13 asej=3.499e-13 pdej=2.592e-05 psej=2.592e-05
 Rrd nld nrd {20e3*rfactor}
-* The load mirror multiplies the replica's noise by 10, so its gate is filtered at 1.6 MHz.
-Rlg nld nlg {100e3*rfactor}
-Clg nlg vdd {1e-12*cfactor}
-Rz o1 cz {1400*rfactor}               $ Miller zero; 700 ohm left the fast settle at 122 ns at ss
+* The load mirror multiplies the replica's noise by 10, so its gate is filtered at 1.6 MHz. Preset
+* shorts the filter, which at 1 pF left nlg 9 mV off its operating point at the end of preset at
+* ss and 0 C.
+Rlg nld nlg {200e3*rfactor}
+Clg nlg vdd {0.5e-12*cfactor}
+Rz o1 cz {1400*rfactor}               $ Miller zero; 700 ohm slowed the fast settle at ss
 Cc cz sg {10e-12*cfactor}             $ twice the first design's, with twice its gm
 Cl sg vss {1e-12*cfactor}             $ keeps stage 2 noise off the sink
+
+* STAGE-2 REPLICA BIAS
+* grp is a copy of one load stack on half the tail current, not d1 itself: d1 carries the signal,
+* which would reach the sink gate around the integrator, and the 8 kHz RC that kept it out left
+* stage 2 unbiased for about 20 us after power-up. Nrt has 12 fins rather than the 16 of half a
+* tail unit, since at its larger VSD 16 fins held grp 9 mV above d1.
+Nrt grp pdiv vdd vdd pmos_lvt nfin=12 adej=8.748e-15 asej=8.748e-15 pdej=6.48e-07 psej=6.48e-07    $ 0.15 uA
+Xrlu grp grp yr vss dcl_load
+Nrsw yr vdd xr vss nmos_lvt nfin=2 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07    $ matches Nsla
+Xrll xr grp vss vss dcl_load
 
 * PRESET
 * Balances stage 1, turns Npc off and hangs Npd on sg, which then carries the stage-2 load
 * current. The sink starts at about 20 to 25 uA, and fast mode takes it from there.
 Npsn o1 preset d1 vss nmos_lvt nfin=2 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Npsp o1 presetb d1 vdd pmos_lvt nfin=2 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Npd sg sg pd vss nmos_lvt nfin=256 adej=1.866e-13 asej=1.866e-13 pdej=1.382e-05 psej=1.382e-05
-Npsg pd preset vss vss nmos_lvt nfin=64 adej=4.666e-14 asej=4.666e-14 pdej=3.456e-06 psej=3.456e-06
+Npd sg sg pd vss nmos_lvt nfin=512 adej=3.732e-13 asej=3.732e-13 pdej=2.765e-05 psej=2.765e-05
+Npsg pd preset vss vss nmos_lvt nfin=128 adej=9.331e-14 asej=9.331e-14 pdej=6.912e-06 psej=6.912e-06
+Nplg nld presetb nlg vdd pmos_lvt nfin=8 adej=5.832e-15 asej=5.832e-15 pdej=4.32e-07 psej=4.32e-07    $ shorts Rlg
 
 * SINK
 Nsk sink sg vss vss nmos_lvt nfin=80 adej=5.832e-14 asej=5.832e-14 pdej=4.32e-06 psej=4.32e-06    $ 1 mA at ss with 0.3 V across it
@@ -293,4 +316,9 @@ Cw37 xrp 0 {cwire*cfactor}
 Cw38 xpc 0 {cwire*cfactor}
 Cw39 pd 0 {cwire*cfactor}
 Cw40 nrd 0 {cwire*cfactor}
+Cw41 yr 0 {cwire*cfactor}
+Cw42 xr 0 {cwire*cfactor}
+Cw47 xbyp 0 {cwire*cfactor}
+Cw48 bypb 0 {cwire*cfactor}
+Cw49 byp 0 {cwire*cfactor}
 .ends dc_loop

@@ -17,8 +17,10 @@ R3 vdd raw {545*rfactor}          $ 3% low: ref sits about 10 mV above the TIA, 
 Rf raw n2 {24000*rfactor}
 
 * OUTPUT FILTER
-Rflt raw out {20e3*rfactor}
-Cflt out vss {2e-12*cfactor}          $ 4 MHz, keeps replica noise off ref
+* 32 MHz keeps the replica's noise off ref and lets ref settle within preset. At 4 MHz ref was
+* still 5 mV short when fast mode ended after power-up.
+Rflt raw out {2.5e3*rfactor}
+Cflt out vss {2e-12*cfactor}
 
 Cw1 in 0 {cwire*cfactor}
 Cw2 nbst 0 {cwire*cfactor}

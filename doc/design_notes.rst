@@ -412,6 +412,61 @@ on scratch copies of circuits/dc_loop.sp over them (build/me), one ngspice threa
   stacks: several variants above failed to solve at one corner (gmin and source stepping both
   failing). Each variant taken was run at tt, ss, ff and ss cold on every deck that holds the loop.
 
+DC loop from power-up
+~~~~~~~~~~~~~~~~~~~~~
+
+The powerup bench (benches/powerup.sh) ramps vdd, vdds, the 20 uA reference and the light from 0 in
+10 ns, from the unpowered chip's operating point, and runs preset for 40.96 ns and fast mode for
+160 ns after the ramp. Figures below are from the schematic, from that bench and the dcloop fast
+settle alone, by hand on cced812 and on scratch copies of the circuits over it (build/exp), one
+ngspice thread a run.
+
+- **No stage-2 bias for 20 us after power-up (LR26).** The sink read 0 at the end of fast mode at
+  every corner and light (0 against 135 uA at tt and 100 uA), with the TIA output 64 to 175 mV
+  under ref. Stage 2's replica gate grp reached d1 through 2 MOhm and 10 pF, and nlg started at the
+  supply on Clg, so Nl stayed off. First attempt: the fast path running through preset with its
+  inputs tied, holding d1 on its mirror while a switch across Rrp charged grp (Crp cut to 2 pF).
+  The sink came within 0.3 uA at tt, but grp then held the fast-mode d1, 37 mV above the normal-mode
+  one, which doubles stage 2's current for the 20 us that grp takes to return. Taken: grp from a
+  copy of one load stack on half the tail current, so no long RC is left on it. With 16 fins on
+  Nrt, the larger VSD held grp 9 mV above d1; with 12 fins it is within 1.6 mV at tt, ss and ff
+  (4.7 mV at ff hot).
+- **Four more slow nodes.** With grp fixed, the sink still ended fast mode 8 uA short at tt: ref
+  settles behind the replica's 4 MHz filter and was 5 mV short when fast mode ended, nlg followed
+  nld on its 100 ns RC, avg and rflt sat behind their filters (rflt 0.18 V short at the end of
+  preset at ss cold), and the tail reference's divider (10 MOhm, 100 fF) gave its diode loop a
+  0.7 us mode, so pdiv, and grp with it, still moved 1.5 us after power-up at ss cold. The replica's
+  filter is now 2.5 kOhm (32 MHz; 5 kOhm left ref 18 mV short at the end of preset at ss cold),
+  preset shorts Rlg and bypasses the averaging filters, and the divider is 0.8 and 1.2 MOhm with
+  10 fF, its 0.16 uA taken from the diode's fins (112 for 128). A divider of 0.4 and 0.6 MOhm
+  settled faster, but the normal-mode operating point at ss cold did not solve once. Nl's gate
+  filter at 1 pF left nlg 9 mV off at the end of preset at ss cold; it is 200 kOhm and 0.5 pF.
+- **Fast mode balanced 2.8 uA short of normal mode.** With stage 2 at the normal-mode d1, the fast
+  mirror (160 fins) held d1 37 mV higher in fast mode, and fast mode balanced 2.8 uA under the
+  normal-mode sink at ff and 100 uA, over the powerup row's bound of 2.44 uA before any settling.
+  The mirror is 320 fins: d1 sits 11 mV higher and the step is 1.1 uA.
+- **The fast settle ran on a stage 2 that no wake-up has.** The dcloop deck starts its fast settle
+  from an operating point in fast mode, where grp followed d1 through Rrp to the fast-mode level,
+  so stage 2 ran at 100 uA at ss. A wake-up holds grp at the normal-mode level, where stage 2 ran
+  at 49 uA, and with grp pinned there the old circuit settled in 103.8 ns at ss (35.5 ns in the
+  bench). With the replica the deck sees the true bias, and the new loop settled in 107 ns at ss
+  and 140 ns at ss cold. Stage 2 and its replica now run at twice the current (Npc 160, Nl 480,
+  Nld 48 and Nrp 16 fins, Npd 512 so that the preset sink stays at 20 to 23 uA): 30.3 ns at ss and
+  83.5 ns at ss cold (dcloop bench). The tail of the settle is Cc charging through Rz. Rz at
+  700 ohm gave 68.9 ns at ss cold but 43.4 ns at ss, so it stays at 1400 ohm.
+- **Solver in the powerup deck.** With the slicer outputs unloaded, their output latches came up
+  balanced, and their resolution at about 6 ns stopped the run on a time step too small at ff.
+  Each p output now carries 1 fF, a demux12 input as in the lane. With KLU under trapezoidal
+  integration the end of preset stopped the run at ss cold, so the deck runs as the wakedata decks
+  do (reltol 3e-4, rshunt 1e12, KLU, Gear). Over the first 60 ns every corner and light solved
+  at step limits of 30 to 70 ps (tt, ss, ff, ss cold and ff hot), while 8 of 30 runs at 100 and
+  200 ps stopped in the ramp, so the step limit stays at 50 ps.
+- **An operating point at tt and 0 C.** No row runs there, but a hand run of the dcloop deck at
+  tt and 0 C did not solve its first operating point (slicer latch nodes, gmin and source stepping
+  failing) with the loop as built, where the loop before solved it. The same circuit with Nl's
+  gate filter at 100 kOhm and 1 pF solved it, so it is taken as the latches' known fragility
+  (pending dcloop_gmin_warning).
+
 Sampler
 -------
 

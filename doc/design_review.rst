@@ -448,9 +448,9 @@ A review of the hand-written DC loop, the wider s2d, the wake-up with data on tr
 logic's flow and the firmware, by a whole run on a clean clone of 97d94dc on a busy host, by
 reading the changed netlists, benches, model, RTL, flow scripts and firmware, and by hand runs of
 the data-shift deck, a held-out transistor wake-up and one flow run on LVT cells alone. This table
-holds the items of the logic, the flow and the firmware. LR22 to LR27 (the s2d's tail, the
-wake-up's figure at the eye centre, the model's gap in mV, headroom on the devices that carry
-current, the loop from power-up and the switches' leakage at ff hot) are open and stand in
+holds the items of the logic, the flow and the firmware, and LR26. LR22 to LR25 and LR27 (the
+s2d's tail, the wake-up's figure at the eye centre, the model's gap in mV, headroom on the devices
+that carry current and the switches' leakage at ff hot) are open and stand in
 ``signoff/pending``. The whole run that the README names gives the rows.
 
 .. list-table::
@@ -471,6 +471,11 @@ current, the loop from power-up and the switches' leakage at ff hot) are open an
        least 2.5 times its time in the whole run; the README's run-time table gives each bench's
        time beside its limit. In the whole run on 0010b33 the flow took 1870 s beside the lanes (1853 s
        of make), under 40% of its 80 minutes
+   * - LR26
+     - From power-up, grp's 20 us RC left stage 2 unbiased; the sink read 0 after fast mode
+     - fixed
+     - grp from a load-stack copy, preset shorts Nl's gate filter, faster ref and tail reference;
+       row powerup_sink
    * - LR28
      - The pending row logic_cell_vt quoted the flow's report from before the project's own repair
        after the tree, and the logic ran on SLVT and RVT cells; on LVT the lock detector's path
