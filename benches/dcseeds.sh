@@ -262,8 +262,10 @@ GIRTA DC loop wake-up at seed $seed, $name
 .include $HEADER
 .include $OUT/balance/run/seed_$seed.cells
 .include $ROOT/benches/dcseeds_front_end.inc
-* rshunt as in the balance decks, whose operating points these transients are read against
-.options reltol=3e-4 rshunt=1e12
+* rshunt as in the balance decks, whose operating points these transients are read against. Under
+* trapezoidal integration seed 6's wake-up at ff and 100 uA stopped on a time step too small where
+* preset ends; Gear runs through, as in the wakedata decks.
+.options reltol=3e-4 rshunt=1e12 method=gear
 
 Ipd 0 in dc $current
 Vpreset preset 0 pwl(0 {vdd} 41n {vdd} 41.02n 0)

@@ -461,6 +461,11 @@ ngspice thread a run.
   do (reltol 3e-4, rshunt 1e12, KLU, Gear). Over the first 60 ns every corner and light solved
   at step limits of 30 to 70 ps (tt, ss, ff, ss cold and ff hot), while 8 of 30 runs at 100 and
   200 ps stopped in the ramp, so the step limit stays at 50 ps.
+- **The worst seed's wake-up stopped at the end of preset.** In the whole run on ce1b3fe the
+  dcseeds bench's wake-up of seed 6 at ff and 100 uA stopped on a time step too small 80 ps after
+  preset ended, under trapezoidal integration at a 100 ps step limit, so the bench gave no figure.
+  Gear, reltol 1e-4 or a 50 ps limit each ran through; the wake-up decks now run Gear, as the
+  wakedata decks do.
 - **An operating point at tt and 0 C.** No row runs there, but a hand run of the dcloop deck at
   tt and 0 C did not solve its first operating point (slicer latch nodes, gmin and source stepping
   failing) with the loop as built, where the loop before solved it. The same circuit with Nl's

@@ -462,6 +462,19 @@ At every start the firmware:
 The first start writes CONTROL 32 words (41 ns) after the reset release. A wake-up that takes no
 retry is therefore the sequencer's own time plus 41 ns and up to one poll (12 ns).
 
+rst_n may be released, and the firmware started, as soon as vdd, vdds, the 20 uA reference and the
+light have reached their levels: no wait after power-up is needed, and the cold wake-up counts
+from the reset release. Reset holds dc_preset high, and the DC loop biases itself within PRESET.
+The powerup bench starts PRESET at the end of a 10 ns ramp of every supply, the reference and the
+light from 0, the earliest start. When PRESET ends, every bias node of the loop and the replica is
+within 0.65, 2.0 and 0.19 mV of its preset operating point at tt, ss and ff, and the preset sink
+within 0.3 uA of its own. The stage-1 outputs d1 and o1, which preset ties together on the
+0.3 uA tail and the integrating capacitor, are up to 5.8, 13.6 and 4.9 mV off, and fast mode takes
+them over. At the end of FAST the sink is within 0.67, 0.32 and 1.13 uA of its normal-mode balance,
+28.7, 14.0 and 46.3% of the bound of 1% plus 1 uA (row powerup_sink; schematic, whole run on
+ce1b3fe). With a 2 us ramp at tt the sink ends FAST at 28.8% of the bound (by hand on ce1b3fe).
+The firmware's 41 ns before its start write only lengthen the preset.
+
 A failure is handled by the fail code that STATUS holds:
 
 ========================== =============================== ============================================
