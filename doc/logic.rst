@@ -472,7 +472,7 @@ within 0.3 uA of its own. The stage-1 outputs d1 and o1, which preset ties toget
 0.3 uA tail and the integrating capacitor, are up to 5.8, 13.6 and 4.9 mV off, and fast mode takes
 them over. At the end of FAST the sink is within 0.67, 0.32 and 1.13 uA of its normal-mode balance,
 28.7, 14.0 and 46.3% of the bound of 1% plus 1 uA (row powerup_sink; schematic, whole run on
-ce1b3fe). With a 2 us ramp at tt the sink ends FAST at 28.8% of the bound (by hand on ce1b3fe).
+14ffea7). With a 2 us ramp at tt the sink ends FAST at 28.8% of the bound (by hand on ce1b3fe).
 The firmware's 41 ns before its start write only lengthen the preset.
 
 A failure is handled by the fail code that STATUS holds:

@@ -52,7 +52,7 @@ at the slow and fast corners, one corner at a time.
 ## Results
 
 All figures below come from one whole sign-off run, `bash .ci/run` on a fresh clone of commit
-0010b33 with ../shared beside it and an empty HOME (2026-12-23, 8 cores). Its run folder was
+14ffea7 with ../shared beside it and an empty HOME (2026-12-24, 8 cores). Its run folder was
 build/signoff/girta in that clone, not kept. "Transistors" means the schematic netlists of every
 block on the kit's models, with estimated wire loads and junction areas. There is no layout, and
 no figure comes from an extracted layout. The logic's flow figures come from its routed layout,
@@ -60,46 +60,46 @@ with the flow's own OpenRCX extraction. "Model" means the link model on tables t
 bench characterised at that corner. The transistor lane at every corner, with nominal and with
 doubled wire loads, ran with mismatch (one fixed die, seed 1, delvtrand on every FinFET of the
 slicers, s2d, postamp and DC loop) on the interpolator code and the four trims that girta_logic
-found on the model of that same die: codes 43, 43 and 24 at tt, ss and ff with trims -1, -7, -2
+found on the model of that same die: codes 40, 40 and 24 at tt, ss and ff with trims -1, -7, -2
 and 11 (d0, d1, e0, e1; -1, -7, -1 and 11 at ss, 0, -8, -2 and 11 at ff), and with doubled loads
-codes 40, 42 and 39 with trims -1, -7, -2 and 11 at tt and ff and 0, -6, 0 and 12 at ss. The
-lock detector's judged word moved the wake-ups by two words, and with them the codes.
+codes 40, 42 and 40 with trims -1, -7, -2 and 11 at tt and ff and 0, -6, 0 and 12 at ss.
 
 | Row | Limit | Figure (tt, ss, ff) | Source | Status |
 |---|---|---|---|---|
 | prbs7_typical, prbs7_typical_bits | 0 errors, at least 254 bits | 0 errors in 264 bits at tt | transistors with mismatch, lane bench | met |
 | prbs7_corners, prbs7_bits | 0 errors, at least 254 bits | 0, 0, 0 errors in 264 bits each | transistors with mismatch, lane bench | met |
-| energy | at most 1.6 pJ/bit | 0.874 at tt, without the bench's quadrature clock buffers (0.149 pJ/bit apart, quadclk_energy_pj) | transistors, lane bench | met |
-| eye_agreement | at most 20% | 4.81, 3.72, 4.85% | model against transistors | met |
-| margin_agreement | at most 20% | 0.70, 6.88, 1.06% | model against transistors | met |
-| eye_height (stretch) | reported | 100.5, 87.5, 92.5 mV (model 105.4, 90.7, 97.0) | transistors, lane bench | reported |
-| sampling_margin (stretch) | reported | 32.9, 32.7, 30.3 ps (model 32.7, 35.0, 30.6) | transistors, lane bench | reported |
-| wakeup | at most 2000 ns | 1823, 1821, 1983 ns, the lock probes included (three probes at ff) | model, worst of 2048 cold starts a corner: +200 and -200 ppm, 100 uA and 1 mA, 16 PRBS31 phases, 32 DC-loop seeds | met |
-| firmware_wakeup (own row) | at most 2000 ns | 1873, 1873, 2034 ns from the reset release (the sequencer's own 1821, 1820, 1981 ns of the worst start, 41 ns of register writes and read-backs before the start, the rest the 9-word poll) | model, firmware through the register port on the worst cold start as the firmware meets it (data, jitter and noise aligned at its start write), the worse of +200 and -200 ppm | missed at ff (pending) |
-| firmware_cases (own row) | 0 failures | 0 of 4 at each corner: both cold starts reach READY, a d0 offset of 84.4, 86.0 and 86.0 mV stops at CALIBRATE with d0 named at trim -31, a 500 ns loss of light in READY is seen (fail 5) and the restart passes 1624, 1624 and 1786 ns after it starts | model, benches/firmware.sh | met |
-| wake_dc_error (own row) | at most 5 mV | 4.84, 2.29, 6.27 mV, with the postamp's data shift of -2.87, -1.03 and -4.14 mV at 100 uA | model, DC error at the slicer input at the CDR step, worst of the same 2048 cold starts | missed at ff (pending) |
-| wake_data_error_100ua, wake_data_error_1ma (own rows) | at most 5 mV | ss 1.75, ff 4.34 mV at 100 uA; ss 1.48, ff 2.16 mV at 1 mA (model 2.01, 6.27; 2.29, 6.15 mV on the same cold starts) | transistors, wakedata bench: the model's worst cold start at that average through every loop mode with PRBS31, zt_mid times the sink's distance from the DC balance plus the data shift | met |
-| wake_data_model_gap_100ua, wake_data_model_gap_1ma (own rows) | at most 20% | ss 14.6, ff 44.5% at 100 uA; ss 54.9, ff 184.8% at 1 mA | model against transistors on the same cold start, the model reading high | missed except ss at 100 uA (pending) |
-| model_fast_loop_fit (own row) | at most 0.06 | 0.0137, 0.0276, 0.0191 | model, rms log error of the fast loop's fit to its measured open loop | met |
-| wake_mode_error_100ua, wake_mode_error_1ma (own rows) | at most 5 mV | 1.61, 1.75, 2.05 mV; 2.96, 1.56, 3.60 mV | transistors, dcseeds bench: the worst of 32 seeds through preset, fast, mid and normal mode, DC input | met |
-| dc_offset_seeds (own, stretch) | at most 10 mV | 7.00, 5.73, 7.93 mV | transistors, dcseeds bench, offset at 0 uA with the DC loop, TIA and replica mismatched | met |
-| jitter_tolerance (stretch) | at least 0.2 UIpp | 1.07, 1.10, 1.03 UIpp, the worst of 0, +200 and -200 ppm | model estimate: SJ at 5 MHz, no error in 10^6 bits, 100 uApp at 100 uA, 3.46, 2.92, 3.70 mV rms noise, 0.5 ps rms RJ, receiver clock ideal | met |
-| ber_50uapp (stretch) | at most -12 | -13.44, -14.45, -10.52, the worst of noise seeds 1 to 10 | model estimate: the same noise and RJ, the die's offsets; it leaves out code dither, the DC error at READY, the postamp's data shift, receiver clock jitter and slicer noise | missed at ff |
+| energy | at most 1.6 pJ/bit | 0.878 at tt, without the bench's quadrature clock buffers (0.149 pJ/bit apart, quadclk_energy_pj) | transistors, lane bench | met |
+| eye_agreement | at most 20% | 4.78, 3.72, 4.83% | model against transistors | met |
+| margin_agreement | at most 20% | 0.73, 6.86, 1.03% | model against transistors | met |
+| eye_height (stretch) | reported | 100.6, 87.5, 92.6 mV (model 105.4, 90.7, 97.0) | transistors, lane bench | reported |
+| sampling_margin (stretch) | reported | 33.0, 32.8, 30.4 ps (model 32.7, 35.0, 30.7) | transistors, lane bench | reported |
+| wakeup | at most 2000 ns | 1823, 1861, 1983 ns, the lock probes included (three probes at ff) | model, worst of 2048 cold starts a corner: +200 and -200 ppm, 100 uA and 1 mA, 16 PRBS31 phases, 32 DC-loop seeds | met |
+| firmware_wakeup (own row) | at most 2000 ns | 1873, 1907, 2034 ns from the reset release (the sequencer's own 1821, 1860, 1981 ns of the worst start, 41 ns of register writes and read-backs before the start, the rest the 9-word poll) | model, firmware through the register port on the worst cold start as the firmware meets it (data, jitter and noise aligned at its start write), the worse of +200 and -200 ppm | missed at ff (pending) |
+| firmware_cases (own row) | 0 failures | 0 of 4 at each corner: both cold starts reach READY, a d0 offset of 84.4, 86.0 and 86.0 mV stops at CALIBRATE with d0 named at trim -31, a 500 ns loss of light in READY is seen (fail 5) and the restart passes 1624 ns after it starts at each corner | model, benches/firmware.sh | met |
+| wake_dc_error (own row) | at most 5 mV | 4.95, 2.53, 6.28 mV, with the postamp's data shift of -2.87, -1.04 and -4.11 mV at 100 uA | model, DC error at the slicer input at the CDR step, worst of the same 2048 cold starts | missed at ff (pending) |
+| wake_data_error_100ua, wake_data_error_1ma (own rows) | at most 5 mV | ss 1.93, ff 4.50 mV at 100 uA; ss 1.65, ff 2.58 mV at 1 mA (model 2.21, 6.28; 2.53, 6.17 mV on the same cold starts) | transistors, wakedata bench: the model's worst cold start at that average through every loop mode with PRBS31, zt_mid times the sink's distance from the DC balance plus the data shift | met |
+| wake_data_model_gap_100ua, wake_data_model_gap_1ma (own rows) | at most 20% | ss 14.6, ff 39.7% at 100 uA; ss 53.0, ff 139.4% at 1 mA | model against transistors on the same cold start, the model reading high | missed except ss at 100 uA (pending) |
+| model_fast_loop_fit (own row) | at most 0.06 | 0.0193, 0.0266, 0.0220 | model, rms log error of the fast loop's fit to its measured open loop | met |
+| wake_mode_error_100ua, wake_mode_error_1ma (own rows) | at most 5 mV | 1.78, 1.43, 2.20 mV; 3.16, 2.56, 3.97 mV | transistors, dcseeds bench: the worst of 32 seeds through preset, fast, mid and normal mode, DC input | met |
+| dc_offset_seeds (own, stretch) | at most 10 mV | 6.98, 5.77, 8.06 mV | transistors, dcseeds bench, offset at 0 uA with the DC loop, TIA and replica mismatched | met |
+| jitter_tolerance (stretch) | at least 0.2 UIpp | 1.07, 1.09, 1.02 UIpp, the worst of 0, +200 and -200 ppm | model estimate: SJ at 5 MHz, no error in 10^6 bits, 100 uApp at 100 uA, 3.49, 2.94, 3.74 mV rms noise, 0.5 ps rms RJ, receiver clock ideal | met |
+| ber_50uapp (stretch) | at most -12 | -13.49, -14.22, -10.65, the worst of noise seeds 1 to 10 | model estimate: the same noise and RJ, the die's offsets; it leaves out code dither, the DC error at READY, the postamp's data shift, receiver clock jitter and slicer noise | missed at ff |
 | logic_bench, logic_cases | 0 failures, at least 5 cases | 0 failures in 32 cases, three of them listed misses (tests/known_misses) | Verilator logic around the model, synthetic tables | met |
 | logic_reset | 0 bits | 0 unknown output bits | Icarus | met |
 | transimpedance | at least 58 dBOhm | 59.03 at ss | schematic, frontend bench | met |
 | bandwidth | at least 7.5 GHz | 9.14 at ss | schematic, frontend bench | met |
-| input_noise | at most 25 pA/rtHz | 20.24 at ss, 1 MHz to exactly 8.75 GHz | schematic, frontend bench (.noise) | met |
-| transimpedance_all (stretch) | at least 58 dBOhm | 60.35, 59.03, 60.18 | schematic, frontend bench | met |
-| bandwidth_all (stretch) | at least 7.5 GHz | 10.45, 9.14, 11.36 | schematic, frontend bench | met |
-| input_noise_all (stretch) | at most 25 pA/rtHz | 16.46, 20.24, 15.45 | schematic, frontend bench | met |
+| input_noise | at most 25 pA/rtHz | 20.75 at ss, 1 MHz to exactly 8.75 GHz | schematic, frontend bench (.noise) | met |
+| transimpedance_all (stretch) | at least 58 dBOhm | 60.36, 59.03, 60.18 | schematic, frontend bench | met |
+| bandwidth_all (stretch) | at least 7.5 GHz | 10.44, 9.14, 11.36 | schematic, frontend bench | met |
+| input_noise_all (stretch) | at most 25 pA/rtHz | 17.33, 20.75, 16.71 | schematic, frontend bench | met |
 | channel_loss | 1.9 to 2.1 dB | 2.000 at tt | trace model, channel bench | met |
-| dc_offset | at most 10 mV | 0.73, 0.68, 1.05 | transistors, dcloop bench | met |
-| dc_cutoff | at most 1 MHz | 0.26, 0.17, 0.35 | transistors, dcloop bench | met |
-| dc_fast_settle | at most 100 ns | 27.2, 35.5, 22.5 | transistors, dcloop bench | met |
-| dc_fast_settle_ss_cold (own row) | at most 100 ns | 48.5 at ss, 0 C | transistors, dcloop bench | met |
-| headroom (own row) | at least 50 mV | 73.3, 36.0, 86.1, the least VDS - VDSAT of any biased front-end FinFET in normal, mid and fast mode at 0 and 1 mA | transistors, headroom bench | missed at ss (pending) |
-| headroom_ss_cold (own row) | at least 50 mV | 52.5 at ss, 0 C | transistors, headroom bench | met |
+| dc_offset | at most 10 mV | 0.59, 0.46, 1.03 | transistors, dcloop bench | met |
+| dc_cutoff | at most 1 MHz | 0.27, 0.18, 0.35 | transistors, dcloop bench | met |
+| dc_fast_settle | at most 100 ns | 46.9, 30.3, 33.4 | transistors, dcloop bench, stage 2 at its wake-up bias | met |
+| dc_fast_settle_ss_cold (own row) | at most 100 ns | 83.5 at ss, 0 C | transistors, dcloop bench | met |
+| powerup_sink (own row) | at most 100% of the bound | 28.7, 14.0, 46.3% of 1% of the normal-mode sink plus 1 uA: 0.67, 0.32 and 1.13 uA at 100 uA, the worst light | transistors, powerup bench: every supply, the bias reference and the light from 0 in 10 ns, preset and fast mode, worst of 100 uA, 500 uA and 1 mA | met |
+| headroom (own row) | at least 50 mV | 80.0, 44.6, 91.8, the least VDS - VDSAT of any biased front-end FinFET in normal, mid and fast mode at 0 and 1 mA | transistors, headroom bench | missed at ss (pending) |
+| headroom_ss_cold (own row) | at least 50 mV | 52.2 at ss, 0 C | transistors, headroom bench | met |
 | slicer_offset | at most 12 mV | 7.25, 5.63, 7.75, the worse of the previous decision high and low | transistors, slicer bench, 32 fixed seeds | met |
 | slicer_seeds | at least 32 seeds | 32 at each corner | slicer bench | met |
 | pi_inl | at most 15 deg | 7.02, 6.06, 9.48 | transistors, pi bench | met |
@@ -108,23 +108,23 @@ lock detector's judged word moved the wake-ups by two words, and with them the c
 | flow_setup_slack | at least 0 ns | 0.034 ns at the slow corner (SS, 0.63 V, 100 C), 0.268 ns at the fast one (FF, 0.77 V, 25 C), 5% derate | routed layout on LVT cells with its extraction, OpenSTA one corner at a time | met |
 | flow_hold_slack | at least 0 ns | 0.009 ns slow, 0.010 ns fast, 5% derate, with 15 ps minimum input delay on data_in and edge_in and 0 elsewhere | routed layout on LVT cells with its extraction, OpenSTA one corner at a time | met |
 | demux24_hold_delay (own row) | at least 15 ps | 16.26 ps at ff (21.63 at tt and 29.79 at ss by hand on aa42613) | transistors, demux24_delay bench, least clock-to-output delay of demux24 | met |
-| wire2x_transimpedance, wire2x_bandwidth, wire2x_noise (stretch) | as their rows | 59.03 dBOhm, 9.12 GHz, 20.24 pA/rtHz at ss | schematic, frontend bench, cwire 0.3 fF | met |
-| wire2x_dc_fast_settle (stretch) | at most 100 ns | 27.2, 35.5, 22.5 | transistors, dcloop bench, cwire 0.3 fF | met |
+| wire2x_transimpedance, wire2x_bandwidth, wire2x_noise (stretch) | as their rows | 59.03 dBOhm, 9.11 GHz, 20.76 pA/rtHz at ss | schematic, frontend bench, cwire 0.3 fF | met |
+| wire2x_dc_fast_settle (stretch) | at most 100 ns | 46.9, 30.3, 33.4 | transistors, dcloop bench, cwire 0.3 fF | met |
 | wire2x_pi_inl (stretch) | at most 15 deg | 6.84, 5.82, 9.25 | transistors, pi bench, cwire 0.3 fF | met |
 | wire2x_errors (stretch) | 0 errors | 0, 0, 0 | transistors with mismatch, lane bench, cwire 0.3 fF | met |
-| wire2x_eye_height, wire2x_sampling_margin (stretch) | reported | 100.8, 87.8, 93.2 mV; 31.0, 33.7, 31.3 ps | transistors, lane bench, cwire 0.3 fF | reported |
-| wire2x_energy (stretch) | at most 1.6 pJ/bit | 0.877 at tt | transistors, lane bench, cwire 0.3 fF | met |
+| wire2x_eye_height, wire2x_sampling_margin (stretch) | reported | 100.9, 87.8, 93.2 mV; 31.1, 33.7, 31.4 ps | transistors, lane bench, cwire 0.3 fF | reported |
+| wire2x_energy (stretch) | at most 1.6 pJ/bit | 0.881 at tt | transistors, lane bench, cwire 0.3 fF | met |
 
 The DC loop (`circuits/dc_loop.sp`, hand-written, each stack a small subcircuit) has a PMOS-input
 OTA, a 4800-fin pair over 20-high NMOS load stacks with a single 32-fin tail, at twice the fins
 and current of the first design so that its own offset, which the muted calibration cannot see,
-falls by the root of two: 1.70, 1.52 and 1.75 mV sigma at the TIA output over 32 seeds at tt,
+falls by the root of two: 1.69, 1.52 and 1.76 mV sigma at the TIA output over 32 seeds at tt,
 ss and ff (slicer bench in the run above). Fast mode runs an 800-fin NMOS pair on its own tail,
 folded into the first stage by PMOS mirrors, because at ss cold the PMOS pair cannot take the fast current under
 the 0.665 V supply; the PMOS pair is off then. Mid mode adds four tail units, five times the
 normal current, and runs each load stack's halves in parallel. The fast path balances apart from
 the normal loop, so mid mode takes down a step of 4.6 to 5.4 mV sigma at the postamp (dcseeds
-bench by hand on 2460c4b; the worst seed's 13.4 mV at tt in the run above), and the sequencer's
+bench by hand on 2460c4b; the worst seed's 14.9 mV at tt in the run above), and the sequencer's
 MID step lasts 854 words (1093 ns). The TIA's input resistor draws about 20 uA less
 than the replica asks for, which the sink carries at every input: at 0 uA it stands 3.6 sigma or
 more above cut-off. doc/design_notes.rst gives the attempts behind each size, and doc/corners.rst
@@ -153,13 +153,14 @@ of -4.1 mV there (pending, with the attempts in doc/design_notes.rst).
 Five planted faults are caught. The CDR's swapped early and late votes fails the logic bench at
 LOCK (18 failing cases), because the probe sees the votes turn the wrong way. A TIA booster
 resistor written as 30k for 30 ohm fails bandwidth at ss (1.05 GHz). The swapped interpolator
-decoder lines (c1b and c3b) fail pi_inl at their block (74.4 to 77.5 deg over the three corners, 77.5 at ff) and wakeup:
-with the broken table 225, 135 and 299 of the 2048 cold starts never reach READY at tt, ss and ff.
-The DC loop's fast tail Nftl written with 2 fins for 24 fails dc_fast_settle at its block (159.3,
-199.1 and 103.0 ns at tt, ss and ff). On wakeup it is a listed miss in `signoff/pending`: mid
-mode removes most of what the slower fast mode leaves, so wakeup reads 1823, 1861 and 1983 ns
-against 1823, 1821 and 1983 ns on the healthy circuit, while the model's fit to the slipped fast
-loop misses its bound and runs on.
+decoder lines (c1b and c3b) fail pi_inl at their block (74.4 to 77.5 deg over the three corners,
+77.5 at ff) and wakeup: with the broken table 183, 162 and 241 of the 2048 cold starts never reach
+READY at tt, ss and ff. The DC loop's fast tail Nftl written with 2 fins for 24 fails
+dc_fast_settle at its block (157.0, 193.9 and 105.1 ns at tt, ss and ff). On wakeup it is a listed
+miss in `signoff/pending`: mid mode removes most of what the slower fast mode leaves, so wakeup
+reads 1823 and 1983 ns at tt and ff, as on the healthy circuit, and at ss the model refuses the
+slipped tables (their 100 uA fast settle is shorter than the fitted fast loop's own) and gives no
+figure, which the faults stage counts as an error, not a catch.
 
 The model bench also prints the RGC TIA's gain, poles and input noise by the equations of "A
 3.125-Gb/s inductorless transimpedance amplifier for optical communication in 0.35 um CMOS"
@@ -179,56 +180,53 @@ port. The flow's make lvs fails as installed and KLayout's DRC deck is not run, 
 stands behind the layout (pending flow_lvs and flow_drc_deck). doc/logic.rst gives the flow's
 settings and the firmware's policy.
 
-The verdict of that run was SIGNOFF FAIL: spec 34 of 39 items, and faults 5 of 6 (the DC-loop
-slip on wakeup is the listed miss). Headroom at ss, wake_dc_error at ff and the two model-gap rows
-of the wake-up with data were pending, and firmware_wakeup at ff (2034 ns) failed. The firmware
-now runs on the worst cold start as it meets it, and at ff the model's worst start needs three lock
-probes (1983 ns for the sequencer), so the firmware's 41 ns of register writes before its start and
-its poll carry it past 2 us. That row now stands in `signoff/pending`, and the tree that lands
-differs from 0010b33 only in that row, the flow bench's minutes (70 to 80) and the documents, so
-its verdict is SIGNOFF OPEN on the same figures. No whole run was made on that tree itself. There
-were 842 unit tests passed, with four listed misses (the BER spread cases on seeds that tie, in
-`tests/known_misses`), and three listed misses of the logic bench's 32 cases. Every item that
-failed stands in `signoff/pending`, with the parts of the specification that are not built yet
-(the datasheet, the runs outside CI, the plots) and the design items found on the way.
+The verdict of that run was SIGNOFF OPEN: spec 35 of 40 items and faults 5 of 6, with everything
+that failed standing in `signoff/pending`: headroom at ss (44.6 mV), wake_dc_error and
+firmware_wakeup at ff, the two model-gap rows of the wake-up with data, and the DC-loop slip on
+wakeup. There were 868 unit tests passed, with four listed misses (the BER spread cases on seeds
+that tie, in `tests/known_misses`), and three listed misses of the logic bench's 32 cases.
+`signoff/pending` also holds the parts of the specification that are not built yet (the datasheet,
+the runs outside CI, the plots) and the design items found on the way. The tree that lands differs
+from 14ffea7 only in this README.
 
 ## Run time
 
-The whole CI run on 0010b33 took 3194 s of `make check`, 53.2 minutes, on 8 cores (spec check
-2368 s, faults 710 s, build and unit tests about 116 s). That is under the 120-minute limit, and
-23.2 minutes over the 30 minutes that the specification aims at (pending, ci_run_time). The flow
-starts with the six lanes and holds two cores for 1870 s beside them, and the wakedata bench,
+The whole CI run on 14ffea7 took 2785 s of `make check`, 46.4 minutes, on 8 cores (spec check
+2134 s, faults 558 s, build and unit tests about 93 s). That is under the 120-minute limit, and
+16.4 minutes over the 30 minutes that the specification aims at (pending, ci_run_time). The flow
+starts with the six lanes and holds two cores for 1677 s beside them, and the wakedata bench,
 whose rows follow the locked ones, starts after the lanes and ends the spec check.
 
 Each bench's wall time in the spec check, from its run folder's creation to its last file, beside
-its minutes, which bound each of its runs. Every run stays under 40% of its bench's minutes. The
-flow had 70 minutes in that run, where its 1870 s was 45%, so its bench now has 80 (39%):
+its minutes, which bound each of its runs. Every run stays under 40% of its bench's minutes:
 
 | Bench | Runs | Wall time, each | Minutes | Largest share of the minutes | Share of the added time |
 |---|---|---|---|---|---|
-| lane (mismatched netlist, characterisation, model and transistor lane) | 6 | 994 to 1200 s | 90 | 22% | 43% |
-| slicer (32 seeds, previous decision both ways) | 3 | 707 to 727 s | 40 | 30% | 14% |
-| flow (ORFS on two cores, then OpenSTA at each corner) | 1 | 1870 s (1853 s of make) | 80 | 39% | 12% |
-| wakedata (characterisation, 2048 cold starts, the slicers' load, two transistor wake-ups) | 2 | 722 to 797 s | 45 | 30% | 10% |
-| pi | 6 | 151 to 198 s | 20 | 17% | 7% |
-| model (characterisation, 2048 cold starts, firmware cases, jitter tolerance, BER) | 3 | 269 to 344 s | 30 | 19% | 6% |
-| dcloop (tt, ss, ff, each with doubled wire loads, and ss at 0 C) | 7 | 55 to 114 s | 10 | 19% | 4% |
-| dcseeds (32 seeds and the worst seed's wake-up) | 3 | 122 to 131 s | 10 | 22% | 2% |
-| demux24_delay (ff) | 1 | 142 s | 10 | 24% | 1% |
-| headroom (tt, ss, ff and ss at 0 C) | 4 | 36 to 47 s | 5 | 16% | 1% |
-| frontend, channel, logic | 6 | 1 to 19 s | 10, 5, 15 | 3% | under 1% |
+| lane (mismatched netlist, characterisation, model and transistor lane) | 6 | 820 to 986 s | 90 | 18% | 39% |
+| slicer (32 seeds, previous decision both ways) | 3 | 716 to 750 s | 40 | 31% | 16% |
+| flow (ORFS on two cores, then OpenSTA at each corner) | 1 | 1677 s (1661 s of make) | 80 | 35% | 12% |
+| wakedata (characterisation, 2048 cold starts, the slicers' load, two transistor wake-ups) | 2 | 710 to 759 s | 45 | 28% | 10% |
+| pi | 6 | 139 to 171 s | 20 | 14% | 7% |
+| model (characterisation, 2048 cold starts, firmware cases, jitter tolerance, BER) | 3 | 219 to 346 s | 30 | 19% | 6% |
+| powerup (three lights from power-up) | 3 | 115 to 181 s | 20 | 15% | 3% |
+| dcloop (tt, ss, ff, each with doubled wire loads, and ss at 0 C) | 7 | 40 to 79 s | 10 | 13% | 3% |
+| dcseeds (32 seeds and the worst seed's wake-up) | 3 | 132 to 157 s | 10 | 26% | 3% |
+| demux24_delay (ff) | 1 | 96 s | 10 | 16% | 1% |
+| headroom (tt, ss, ff and ss at 0 C) | 4 | 18 to 27 s | 5 | 9% | 1% |
+| frontend, channel, logic | 6 | 0 to 21 s | 10, 5, 15 | 4% | under 1% |
 
 The faults stage starts when the spec check ends and runs the six faults side by side. Each fault
-reruns its row's bench at every corner, within that bench's minutes:
+reruns its row's bench at every corner, within that bench's minutes; the stage took 558 s, set by
+pi_decoder_swap's three model runs.
 
-| Fault | Bench and corners | Path |
-|---|---|---|
-| dcloop_fast_tail_slip | model at tt, ss and ff | 708 s |
-| pi_decoder_swap | model at tt, ss and ff | 616 s |
-| pi_decoder_swap_block | pi at tt, ss and ff | 351 s |
-| dcloop_fast_tail_slip_block | dcloop at tt, ss and ff | 158 s |
-| frontend_unit_slip | frontend at ss | 11 s |
-| cdr_vote_swap | build, then the logic bench | 9 s |
+| Fault | Bench and corners |
+|---|---|
+| dcloop_fast_tail_slip | model at tt, ss and ff |
+| pi_decoder_swap | model at tt, ss and ff |
+| pi_decoder_swap_block | pi at tt, ss and ff |
+| dcloop_fast_tail_slip_block | dcloop at tt, ss and ff |
+| frontend_unit_slip | frontend at ss |
+| cdr_vote_swap | build, then the logic bench |
 
 The lane transient runs with a 2 ps step limit and KLU, at 1.99, 1.85 and 2.04 CPU seconds a
 simulated bit at tt, ss and ff over 301.5 bits in the run on 02f4342 (1.91, 1.75 and 2.02 with
