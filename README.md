@@ -186,8 +186,11 @@ firmware_wakeup at ff, the two model-gap rows of the wake-up with data, and the 
 wakeup. There were 868 unit tests passed, with four listed misses (the BER spread cases on seeds
 that tie, in `tests/known_misses`), and three listed misses of the logic bench's 32 cases.
 `signoff/pending` also holds the parts of the specification that are not built yet (the datasheet,
-the runs outside CI, the plots) and the design items found on the way. The tree that lands differs
-from 14ffea7 only in this README.
+the runs outside CI, the plots) and the design items found on the way. A second whole run, on a
+clean clone of 7808850, which differs from 14ffea7 only in the documents and the pending list's
+texts, gave the same 57 figures and SIGNOFF OPEN in 3385 s of make check (the flow's make took
+1995 s there). The tree that lands differs from 7808850 only in this paragraph and the pending
+row ci_run_time.
 
 ## Run time
 
