@@ -26,14 +26,6 @@ sink_figures() {
         printf "sink_share_%s_pct = %.2f\n", name, 100 * (error < 0 ? -error : error) / bound }'
 }
 
-# The largest share of the bound and its light, the first on a tie: stdin rows "light share"
-worst_share() {
-    awk -v number="$NUMBER" '
-        NF != 2 || $1 !~ number || $2 !~ number || $2 < 0 { print "powerup: garbled row " $0 > "/dev/stderr"; bad = 1; exit }
-        { if (!n++ || $2 + 0 > top) { top = $2 + 0; light = $1; kept = $2 } }
-        END { if (bad || !n) exit 1; print light, kept }'
-}
-
 # The name and magnitude of the largest magnitude, the first on a tie: stdin rows "name value"
 worst_named() {
     awk -v number="$NUMBER" '
@@ -63,15 +55,6 @@ self_test() {
     check figures_no_balance "$(fails sink_figures 100e-6 1e-4 '')"
     check figures_zero_balance "$(fails sink_figures 100e-6 1e-4 0)"
 
-    check worst_last "$(same "$(printf '100e-6 12.5\n500e-6 3\n1e-3 80.25\n' | worst_share)" "1e-3 80.25")"
-    check worst_first "$(same "$(printf '1e-3 80.25\n500e-6 3\n100e-6 12.5\n' | worst_share)" "1e-3 80.25")"
-    check worst_middle "$(same "$(printf '100e-6 1\n500e-6 7\n1e-3 2\n' | worst_share)" "500e-6 7")"
-    check worst_tie_first "$(same "$(printf '500e-6 4\n100e-6 4\n' | worst_share)" "500e-6 4")"
-    check worst_negative "$(fails worst_share <<< $'100e-6 -4\n500e-6 2')"
-    check worst_garbled "$(fails worst_share <<< $'100e-6 4\n500e-6 2x')"
-    check worst_short_row "$(fails worst_share <<< $'100e-6 4\n500e-6')"
-    check worst_empty "$(fails worst_share < /dev/null)"
-
     check named_negative_last "$(same "$(printf 'grp 1.5\nref -7.25\nsg 3\n' | worst_named)" "ref 7.25")"
     check named_negative_first "$(same "$(printf 'ref -7.25\ngrp 1.5\nsg 3\n' | worst_named)" "ref 7.25")"
     check named_positive_middle "$(same "$(printf 'grp -2\nnlg 4.5\nsg 3\n' | worst_named)" "nlg 4.5")"
@@ -80,6 +63,8 @@ self_test() {
     check named_no_name "$(fails worst_named <<< $'grp 1\n2.5')"
     check named_bad_name "$(fails worst_named <<< $'grp 1\nx.dc 2')"
     check named_empty "$(fails worst_named < /dev/null)"
+    check named_light_last "$(same "$(printf 'light_100ua 12.5\nlight_500ua 3\nlight_1000ua 80.25\n' | worst_named)" "light_1000ua 80.25")"
+    check named_light_first "$(same "$(printf 'light_1000ua 80.25\nlight_500ua 3\nlight_100ua 12.5\n' | worst_named)" "light_1000ua 80.25")"
     return $status
 }
 
@@ -210,7 +195,7 @@ for light in $LIGHTS; do
     cat "$RUN/$name.figures"
     awk -v v="$tout_ref" -v b="$offset" -v n="${name#light_}" 'BEGIN {
         printf "tout_ref_%s_mv = %.3f\nbalanced_tout_ref_%s_mv = %.3f\n", n, v * 1e3, n, b * 1e3 }'
-    echo "$light $(value "sink_share_${name#light_}_pct" "$RUN/$name.figures")" >> "$RUN/shares.txt"
+    echo "$name $(value "sink_share_${name#light_}_pct" "$RUN/$name.figures")" >> "$RUN/shares.txt"
 
     # END OF PRESET
     column=4
@@ -235,9 +220,11 @@ for light in $LIGHTS; do
     awk -v h="$here" -v t="$there" -v n="${name#light_}" 'BEGIN {
         printf "preset_sink_%s_ua = %.3f\npreset_sink_error_%s_ua = %.3f\n", n, h * 1e6, n, (h - t) * 1e6 }'
 done
-worst=$(worst_share < "$RUN/shares.txt") || fail "no worst share in $RUN/shares.txt"
+worst=$(worst_named < "$RUN/shares.txt") || fail "no worst share in $RUN/shares.txt"
 echo "sink_error_pct = ${worst#* }"
-awk -v l="${worst% *}" 'BEGIN { printf "worst_light_ua = %.0f\n", l * 1e6 }'
+light=${worst% *}
+light=${light#light_}
+echo "worst_light_ua = ${light%ua}"
 awk -v t="$FAST_END" 'BEGIN { printf "fast_end_ns = %.2f\n", t * 1e9 }'
 cat "$RUN"/*.cpu | awk '{ s += $1 + $2 } END { printf "powerup_cpu_s = %.0f\n", s }'
 echo "powerup_wall_s = $(( $(date +%s) - START ))"
