@@ -260,10 +260,17 @@ over 8 words (64 samples).
   the way the sign corrects fails the calibration.
 
 The search leaves each slicer within one trim step of its offset, on the side that the sign started
-from. At the 1.5 mV step of the slicer the range is 46.5 mV. With 2 mV rms of noise, a 50 mV offset
-ends at magnitude 31 with 3.5 mV left, about 1.75 sigma, and about 61 samples in 64 on one side, so
-it fails. A rule of 64 equal samples would have passed it as trimmed. A 40 mV offset ends near
-magnitude 27 and passes.
+from. In the characterisation that the model's trim table comes from, a single decision of a slicer
+copy from a settled state, the threshold moves 1.815, 1.847 and 1.847 mV a code at tt, ss and ff,
+a reach of 56.3, 57.3 and 57.3 mV (char.txt of the model bench; schematic, whole run on 14ffea7).
+Clocked continuously at 6.25 GHz, as calibration runs, the slicers move less a code (hand runs,
+pending trim_table_continuous): a 40 mV offset then takes the whole range at tt and ff, and a few
+mV more ends at magnitude 31 leaning far enough to fail calibration (fail 1).
+
+On the synthetic tables, 1.5 mV a code and a reach of 46.5 mV, with 2 mV rms of noise, a 50 mV
+offset ends at magnitude 31 with 3.5 mV left, about 1.75 sigma, and about 61 samples in 64 on one
+side, so it fails. A rule of 64 equal samples would have passed it as trimmed. A 40 mV offset ends
+near magnitude 27 there and passes (logic bench).
 
 Balance check
 -------------
@@ -450,6 +457,8 @@ one wake-up on a corner's tables and prints what the firmware saw and did.
 
 At every start the firmware:
 
+* needs no wait after power-up: rst_n may be released, and the start written, as soon as vdd,
+  vdds, the 20 uA reference and the light have reached their levels (row powerup_sink, below),
 * waits 4 words after rst_n is released, for the reset synchronisers,
 * writes PRESET_WORDS, FAST_WORDS, MID_WORDS, the four time-outs, CDR_GAIN, LOCK_CONFIG,
   PRBS_WORDS, CAL_SETTLE, PROBE_CONFIG and LOCK_WATCH with the reset values of the register table,
@@ -462,18 +471,16 @@ At every start the firmware:
 The first start writes CONTROL 32 words (41 ns) after the reset release. A wake-up that takes no
 retry is therefore the sequencer's own time plus 41 ns and up to one poll (12 ns).
 
-rst_n may be released, and the firmware started, as soon as vdd, vdds, the 20 uA reference and the
-light have reached their levels: no wait after power-up is needed, and the cold wake-up counts
-from the reset release. Reset holds dc_preset high, and the DC loop biases itself within PRESET.
-The powerup bench starts PRESET at the end of a 10 ns ramp of every supply, the reference and the
-light from 0, the earliest start. When PRESET ends, every bias node of the loop and the replica is
-within 0.65, 2.0 and 0.19 mV of its preset operating point at tt, ss and ff, and the preset sink
-within 0.3 uA of its own. The stage-1 outputs d1 and o1, which preset ties together on the
-0.3 uA tail and the integrating capacitor, are up to 5.8, 13.6 and 4.9 mV off, and fast mode takes
-them over. At the end of FAST the sink is within 0.67, 0.32 and 1.13 uA of its normal-mode balance,
-28.7, 14.0 and 46.3% of the bound of 1% plus 1 uA (row powerup_sink; schematic, whole run on
-14ffea7). With a 2 us ramp at tt the sink ends FAST at 28.8% of the bound (by hand on ce1b3fe).
-The firmware's 41 ns before its start write only lengthen the preset.
+The cold wake-up counts from the reset release. Reset holds dc_preset high, and the DC loop biases
+itself within PRESET. The powerup bench starts PRESET at the end of a 10 ns ramp of every supply,
+the reference and the light from 0, the earliest start. When PRESET ends, every bias node of the
+loop and the replica is within 0.65, 2.0 and 0.19 mV of its preset operating point at tt, ss and ff,
+and the preset sink within 0.3 uA of its own. The stage-1 outputs d1 and o1, which preset ties
+together on the 0.3 uA tail and the integrating capacitor, are up to 5.8, 13.6 and 4.9 mV off, and
+fast mode takes them over. At the end of FAST the sink is within 0.67, 0.32 and 1.13 uA of its
+normal-mode balance, 28.7, 14.0 and 46.3% of the bound of 1% plus 1 uA (row powerup_sink; schematic,
+whole run on 14ffea7). With a 2 us ramp at tt the sink ends FAST at 28.8% of the bound (by hand on
+ce1b3fe). The firmware's 41 ns before its start write only lengthen the preset.
 
 A failure is handled by the fail code that STATUS holds:
 
