@@ -52,7 +52,7 @@ at the slow and fast corners, one corner at a time.
 ## Results
 
 All figures below come from one whole sign-off run, `bash .ci/run` on a fresh clone of commit
-14ffea7 with ../shared beside it and an empty HOME (2026-12-24, 8 cores). Its run folder was
+3bf8c62 with ../shared beside it and an empty HOME (2026-12-24, 8 cores). Its run folder was
 build/signoff/girta in that clone, not kept. "Transistors" means the schematic netlists of every
 block on the kit's models, with estimated wire loads and junction areas. There is no layout, and
 no figure comes from an extracted layout. The logic's flow figures come from its routed layout,
@@ -183,21 +183,20 @@ settings and the firmware's policy.
 The verdict of that run was SIGNOFF OPEN: spec 35 of 40 items and faults 5 of 6, with everything
 that failed standing in `signoff/pending`: headroom at ss (44.6 mV), wake_dc_error and
 firmware_wakeup at ff, the two model-gap rows of the wake-up with data, and the DC-loop slip on
-wakeup. There were 868 unit tests passed, with four listed misses (the BER spread cases on seeds
+wakeup. There were 862 unit tests passed, with four listed misses (the BER spread cases on seeds
 that tie, in `tests/known_misses`), and three listed misses of the logic bench's 32 cases.
 `signoff/pending` also holds the parts of the specification that are not built yet (the datasheet,
-the runs outside CI, the plots) and the design items found on the way. A second whole run, on a
-clean clone of 7808850, which differs from 14ffea7 only in the documents and the pending list's
-texts, gave the same 57 figures and SIGNOFF OPEN in 3385 s of make check (the flow's make took
-1995 s there). The tree that lands differs from 7808850 only in this paragraph and the pending
+the runs outside CI, the plots) and the design items found on the way. The whole runs on 14ffea7
+and 7808850 gave the same 133 values (spec/values.csv of the run folder) and the same verdict. The
+tree that lands differs from 3bf8c62 only in this section, the run-time section and the pending
 row ci_run_time.
 
 ## Run time
 
-The whole CI run on 14ffea7 took 2785 s of `make check`, 46.4 minutes, on 8 cores (spec check
-2134 s, faults 558 s, build and unit tests about 93 s). That is under the 120-minute limit, and
-16.4 minutes over the 30 minutes that the specification aims at (pending, ci_run_time). The flow
-starts with the six lanes and holds two cores for 1677 s beside them, and the wakedata bench,
+The whole CI run on 3bf8c62 took 3146 s of `make check`, 52.4 minutes, on 8 cores (spec check
+2358 s, faults 698 s, build and unit tests about 90 s). That is under the 120-minute limit, and
+22.4 minutes over the 30 minutes that the specification aims at (pending, ci_run_time). The flow
+starts with the six lanes and holds two cores for 1768 s beside them, and the wakedata bench,
 whose rows follow the locked ones, starts after the lanes and ends the spec check.
 
 Each bench's wall time in the spec check, from its run folder's creation to its last file, beside
@@ -205,21 +204,21 @@ its minutes, which bound each of its runs. Every run stays under 40% of its benc
 
 | Bench | Runs | Wall time, each | Minutes | Largest share of the minutes | Share of the added time |
 |---|---|---|---|---|---|
-| lane (mismatched netlist, characterisation, model and transistor lane) | 6 | 820 to 986 s | 90 | 18% | 39% |
-| slicer (32 seeds, previous decision both ways) | 3 | 716 to 750 s | 40 | 31% | 16% |
-| flow (ORFS on two cores, then OpenSTA at each corner) | 1 | 1677 s (1661 s of make) | 80 | 35% | 12% |
-| wakedata (characterisation, 2048 cold starts, the slicers' load, two transistor wake-ups) | 2 | 710 to 759 s | 45 | 28% | 10% |
-| pi | 6 | 139 to 171 s | 20 | 14% | 7% |
-| model (characterisation, 2048 cold starts, firmware cases, jitter tolerance, BER) | 3 | 219 to 346 s | 30 | 19% | 6% |
-| powerup (three lights from power-up) | 3 | 115 to 181 s | 20 | 15% | 3% |
-| dcloop (tt, ss, ff, each with doubled wire loads, and ss at 0 C) | 7 | 40 to 79 s | 10 | 13% | 3% |
-| dcseeds (32 seeds and the worst seed's wake-up) | 3 | 132 to 157 s | 10 | 26% | 3% |
-| demux24_delay (ff) | 1 | 96 s | 10 | 16% | 1% |
-| headroom (tt, ss, ff and ss at 0 C) | 4 | 18 to 27 s | 5 | 9% | 1% |
-| frontend, channel, logic | 6 | 0 to 21 s | 10, 5, 15 | 4% | under 1% |
+| lane (mismatched netlist, characterisation, model and transistor lane) | 6 | 823 to 1017 s | 90 | 19% | 37% |
+| slicer (32 seeds, previous decision both ways) | 3 | 771 to 813 s | 40 | 34% | 16% |
+| flow (ORFS on two cores, then OpenSTA at each corner) | 1 | 1768 s (1744 s of make) | 80 | 37% | 12% |
+| wakedata (characterisation, 2048 cold starts, the slicers' load, two transistor wake-ups) | 2 | 822 to 966 s | 45 | 36% | 12% |
+| pi | 6 | 160 to 194 s | 20 | 16% | 7% |
+| model (characterisation, 2048 cold starts, firmware cases, jitter tolerance, BER) | 3 | 226 to 323 s | 30 | 18% | 5% |
+| powerup (three lights from power-up) | 3 | 146 to 226 s | 20 | 19% | 4% |
+| dcloop (tt, ss, ff, each with doubled wire loads, and ss at 0 C) | 7 | 42 to 92 s | 10 | 15% | 3% |
+| dcseeds (32 seeds and the worst seed's wake-up) | 3 | 126 to 163 s | 10 | 27% | 3% |
+| demux24_delay (ff) | 1 | 142 s | 10 | 24% | 1% |
+| headroom (tt, ss, ff and ss at 0 C) | 4 | 16 to 32 s | 5 | 11% | 1% |
+| frontend, channel, logic | 6 | 0 to 25 s | 10, 5, 15 | 4% | under 1% |
 
 The faults stage starts when the spec check ends and runs the six faults side by side. Each fault
-reruns its row's bench at every corner, within that bench's minutes; the stage took 558 s, set by
+reruns its row's bench at every corner, within that bench's minutes; the stage took 698 s, set by
 pi_decoder_swap's three model runs.
 
 | Fault | Bench and corners |
