@@ -189,7 +189,8 @@ that tie, in `tests/known_misses`), and three listed misses of the logic bench's
 the runs outside CI, the plots) and the design items found on the way. The whole runs on 14ffea7
 and 7808850 gave the same 133 values (spec/values.csv of the run folder) and the same verdict. The
 tree that lands differs from 3bf8c62 only in this section, the run-time section and the texts of
-the pending rows ci_run_time and trim_table_continuous.
+the pending rows ci_run_time and trim_table_continuous; a last whole run on the tree that lands
+is named in ci_run_time.
 
 ## Run time
 
