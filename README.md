@@ -187,10 +187,10 @@ wakeup. There were 862 unit tests passed, with four listed misses (the BER sprea
 that tie, in `tests/known_misses`), and three listed misses of the logic bench's 32 cases.
 `signoff/pending` also holds the parts of the specification that are not built yet (the datasheet,
 the runs outside CI, the plots) and the design items found on the way. The whole runs on 14ffea7
-and 7808850 gave the same 133 values (spec/values.csv of the run folder) and the same verdict. The
-tree that lands differs from 3bf8c62 only in this section, the run-time section and the texts of
-the pending rows ci_run_time and trim_table_continuous; a last whole run on the tree that lands
-is named in ci_run_time.
+and 7808850 gave the same 133 values (spec/values.csv of the run folder) and the same verdict, and
+so did the last whole run, on a clean clone of 5363782, which differs from 3bf8c62 in the README,
+the texts of two pending rows and a comment of the logic cases. The tree that lands differs from
+5363782 only in this paragraph, the run-time section and the pending row ci_run_time.
 
 ## Run time
 
@@ -217,6 +217,11 @@ its minutes, which bound each of its runs. Every run stays under 40% of its benc
 | demux24_delay (ff) | 1 | 142 s | 10 | 24% | 1% |
 | headroom (tt, ss, ff and ss at 0 C) | 4 | 16 to 32 s | 5 | 11% | 1% |
 | frontend, channel, logic | 6 | 0 to 25 s | 10, 5, 15 | 4% | under 1% |
+
+The last whole run, on 5363782, took 3531 s of make check (spec check 2731 s, faults 669 s, the
+flow's make 2117 s), every bench slower than on 3bf8c62 on the same tree of benches: the slicer
+runs took 1054 to 1070 s and the flow 2141 s, 45% of their minutes, and the dcseeds runs 217 to
+261 s, 44% of theirs.
 
 The faults stage starts when the spec check ends and runs the six faults side by side. Each fault
 reruns its row's bench at every corner, within that bench's minutes; the stage took 698 s, set by
