@@ -219,7 +219,7 @@ its minutes, which bound each of its runs. Every run stays under 40% of its benc
 | frontend, channel, logic | 6 | 0 to 25 s | 10, 5, 15 | 4% | under 1% |
 
 The last whole run, on 5363782, took 3531 s of make check (spec check 2731 s, faults 669 s, the
-flow's make 2117 s), every bench slower than on 3bf8c62 on the same tree of benches: the slicer
+flow's make 2117 s), most benches slower than on 3bf8c62 with the same benches: the slicer
 runs took 1054 to 1070 s and the flow 2141 s, 45% of their minutes, and the dcseeds runs 217 to
 261 s, 44% of theirs.
 
